@@ -1,0 +1,98 @@
+Design review
+=============
+
+The architecture of the tunable OTA block was read before any design work, and concrete cases were worked through it on paper at the worst corner (headroom, tuning range, stability, start-up, supply current, offset and CI time). The table below lists every fault that could be shown with a failing case, its severity, the change made to the architecture or the reason for none, and the test or run that covers it. Nothing was simulated unless a row says so. No limit of the specification was changed.
+
+Most of the covering tests and benches do not exist yet. Each of them is held on a row of the pending list, which CI prints, and the cover column names that row.
+
+.. list-table:: Architecture review
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - With the loads sized for offset (about 330 um^2 each) on vgload, that node carries about 1.6 pF and its pole lies near 3.8 MHz. The common-mode loop crosses unity near 41 MHz, so the CMFB has about 17 deg of phase margin at mid-range Gm, tt, with 1 pF on each output.
+     - serious
+     - The main loads M7 and M8 take their gate from vrep, a replica of I1 + I2 outside the CMFB loop. Only the small trim devices M9 and M10 sit on vgload, and the CMFB amplifier is a source-degenerated differential difference pair. The engine raises flag cmfb when the crossover with 1 pF loads exceeds 0.4 times the vgload pole (architecture, sections "OTA core" and "Solver").
+     - Neither exists yet. The cmfb bench, run at both ends of the control range with 1 pF and with 10 pF per output, is held on pending row ``tunable_ota:spec:cmfb_pm``. The engine test of flag cmfb just past its bound is held on ``lofts:engine:*``.
+   * - R2
+     - A bench that pins each output to vcm through a separate 0 V source feeds the pairs itself, about 40 uA at full scale. The measured idd is then too low, the loads never see the CMFB act, and the offset is taken at a load current the block never runs at.
+     - serious
+     - Every bench joins outp to outn through one 0 V source, which carries only differential current, and takes Iout as 2 I(Vshort). ictrl is sourced from vdd, so idd is the whole supply current (architecture, sections "Transconductance convention" and "Benches").
+     - Does not exist yet. The gm bench, whose idd is compared once at tt with the sum of the engine's branch currents, is held on pending rows ``lofts:bench:*`` and ``lofts:engine:*``.
+   * - R3
+     - With no control current the loop sets I11 equal to I12, and Gm becomes a small difference of two large, equal terms. Channel-length modulation alone puts M16 and M17 2 to 3 % apart, which is enough for a Gm near -1 uS. Row gm_min then reads a negative value and fails, and with mismatch its sign is a matter of chance.
+     - serious
+     - The control range starts at K_MIN instead of zero, chosen so that Gm stays within 0 to 10 uS at each corner under 3 sigma mismatch. M17 is either cascoded or run at the same VSD as M16. The engine solves the mirrors from the device tables and raises flag sign (architecture, section "Gm control").
+     - None of these exists yet. The engine test of flag sign is held on ``lofts:engine:*``. Row gm_min at the five corners is held on ``tunable_ota:spec:gm_min``, and the same row in the Monte Carlo samples on ``tunable_ota:spec:yield``.
+   * - R4
+     - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
+     - serious
+     - tail_shorted and m11_missized (M11 at 0.67 times its width) are declared to fail spec:gm_min, where Gm at K_MIN stays above 100 uS or rises by about 17 uS. A second m11 entry widens M11 (Gm_max near 80 uS) and is caught by gm_max (architecture, section "Faults").
+     - These do not exist yet. The [[fault]] entries and their patches are held on ``tunable_ota:faults:*`` and ``lofts:fault:*``.
+   * - R5
+     - The gate map of M3 to M6 was missing from the plan. The output current printed in "A Study on Tuning Technique for Variable Bandwidth Gm-C Filter", section 2.1, sums I3 with I5 and I4 with I6, and under the paper's own gate map that adds the two pairs instead of subtracting them. A netlist built on it shows a Gm of about 173 uS for any k.
+     - minor
+     - The architecture's section "OTA core" now gives the terminals of M1 to M10, and its section "Transconductance convention" names the misprint and uses Iout = (I3 + I6) - (I4 + I5).
+     - The netlist writer test (tests/test_netlist.py) checks the gate map of M3 to M6.
+   * - R6
+     - Fed from a constant-gm reference, the overdrive sum S = Vov1 + Vov2 goes as 1/(beta R). With res_xhigh_po it spans about 0.5 V to 1.5 V from the cold to the hot ss corner, a ratio near 3. The cold end misses HD3 (about -42 dBc) and the hot end drives M1 into triode, and one sizing cannot satisfy both.
+     - serious
+     - bias_ref is built to hold the overdrive constant. In its beta-multiplier loop the resistor is replaced by an nfet_g5v0d10v5 biased in triode from vdd, which makes Iref track beta (vdd - Vth)^2. On the schematic, simulated over tt, ss and ff, -40 C to 125 C and both supplies, the overdrive stayed within 0.36 V to 0.44 V. Driving the loop from a divider voltage in place of the resistor drop was simulated first and left only the zero-current and full-current states, so that option was dropped. Because Gm_max now tracks beta, the margin needed for ss at 125 C is built into the tt design (architecture, section "Current reference").
+     - None of these exists yet. The engine report of S at the five corners and both supplies is held on ``lofts:engine:*``. The bias_ref bench, which checks Iref against the engine's reference law at tt and at one extreme corner, is held on ``lofts:bench:*``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
+   * - R7
+     - A fixed 40 uA full-scale control current does not fit a P2^2 that varies by a factor of 0.5 to 2.2 over the corners. At ss, -40 C the loop leaves its range half way up the sweep, and at ff, 125 C the top step only reaches 93 uS, below the gm_max limit. Raising the full-scale current instead breaks the supply current limit.
+     - serious
+     - The control current is set as a ratio. ictrl equals k times the current drawn at iref, which the benches produce with a current-controlled source and the filter later with a DAC referenced to iref. K_FS is limited to P2^2 divided by the iref current, which keeps the tail currents finite at the top of the range. A schematic simulation of the loop alone (ideal Ia and Ib, m = 0.1) showed Gm linear in Ictrl up to P2^2 with a slope near 10.5 uS/uA at tt. With Ictrl at zero it gave -2.2 uS (tt), -1.7 uS (ss, -40 C) and -3.8 uS (ff, 125 C), in line with R3 (architecture, section "Block").
+     - None of these exists yet. Rows gm_max and idd_gm_max at the two hot corners and 3.0 V are held on ``tunable_ota:spec:gm_max`` and ``tunable_ota:spec:idd_gm_max``. The engine test at 1.05 K_FS, which must raise loop_open, is held on ``lofts:engine:*``.
+   * - R8
+     - When the project first lands, ota_core is its only cell. A sign-off configuration of its own would carry no locked limits. A pending row of the faults check with no [[fault]] entry under it fails, because the sign-off tool rejects a row that nothing fails under. A further concern, that ROW/schematic items could not be covered, does not hold, because the lock comparison of the sign-off tool, as read, accepts ROW/schematic rows of every locked row.
+     - serious
+     - ota_core is a cell of the tunable_ota configuration, and cells not yet drawn are listed there with layout = "". A pending row of the faults check is kept only while its [[fault]] entry exists and misses (architecture, section "Repository").
+     - The first sign-off run of tunable_ota ends SIGNOFF OPEN, with every failing item on a row of the pending list.
+   * - R9
+     - The current budget was drawn up at tt values. When each branch fed from the reference is scaled by its own corner law, the supply current at Gm_max comes to about 530 uA at ff, 125 C, against a limit of 400 uA.
+     - serious
+     - Ratiometric control and the constant-overdrive reference bound the tails. Every branch is budgeted by its own corner law, and m near 0.1 shrinks the control branches. At ff, -40 C the OTA takes about 220 uA and the other branches share about 150 uA (architecture, section "Budgets").
+     - Neither exists yet. Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``. The engine's current budget per corner, compared once with the gm bench at tt, is held on ``lofts:engine:*`` and ``lofts:bench:*``.
+   * - R10
+     - With the plan's first S of 0.75 V, HD3 at 55 uS fails at tt. Vov1 Vov2 is 0.117 V^2, which gives about -47.5 dBc after the 4 dB loss to mobility degradation found in the schematic simulation of the architecture's section "OTA core".
+     - serious
+     - The target for S is about 0.9 V at all corners, with vcm at about 2.1 V to leave the tails their headroom. Each candidate of the engine is scored for HD3 at the cold corners and for tail saturation at the hot corners together (architecture, section "Starting point").
+     - Neither exists yet. Row hd3 is held on ``tunable_ota:spec:hd3``. The engine's HD3 estimate, compared once with the hd3 bench at tt, is held on ``lofts:engine:*`` and ``lofts:bench:*``.
+   * - R11
+     - With 330 um^2 per input device the quad alone gives an offset sigma of 1.7 mV at tt, and the total reaches 4.3 mV at the fast hot corner. A 40-sample sigma can read up to 1.18 times high, so the true sigma must stay at or below 2.5 mV to meet 3 mV.
+     - serious
+     - Devices are sized at the worst corner, about 1000 um^2 for each input device and about 1500 um^2 for each main load, with about 8000 um^2 of active gate area in total (architecture, section "Budgets").
+     - None of these exists yet. Row offset at the five corners is held on ``tunable_ota:spec:offset``. The engine's offset estimate, compared once with a 40-sample Monte Carlo run at tt, is held on ``lofts:engine:*`` and ``lofts:bench:*``. The 400-sample run is held on ``lofts:mc_full:*``.
+   * - R12
+     - On a 2-core machine CI needs about 9300 core-seconds, 5700 of them in the mc bench at 25 s a sample. That is about 78 minutes against the 60-minute limit.
+     - serious
+     - One mc sample is held to 10 s including model loading. All of its measurements run in one ngspice process, a servo nulls the offset within a single operating point, and HD3 is taken over 16 coherent periods. The CI budget is 6000 core-seconds, and the four mc rows share their 200 runs because the sign-off tool groups rows of the same bench and conditions (architecture, section "Budgets").
+     - None of this exists yet. The mc bench is held on ``lofts:bench:*``, and its rows on ``tunable_ota:spec:offset`` and ``tunable_ota:spec:yield``. The CPU time of one mc sample and of a complete sign-off run is to be recorded as a benchmark, not a timed test, when each bench is added.
+
+Second review
+-------------
+
+The plan for the Release 3 filter (architecture, section "Filter (Release 3)", and "A Study on Tuning Technique for Variable Bandwidth Gm-C Filter", section 2.3) was read in the same way. Nothing was simulated.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - The master integrator of the tuning loop sees none of the large, bias-dependent gate capacitance of the filter nodes. Each OTA input drives two gates of about 1000 um^2 (about 2 pF each), so a filter node that feeds two OTAs carries about 8 pF of gate capacitance beside its MIM capacitor. A master built from one OTA and a MIM capacitor lacks this load. When the MIM capacitance rises 10 %, the loop raises Gm 10 % while the capacitance of a filter node rises only about 5 %. Towards K_FS, M5 and M6 approach cut-off and lose much of their channel capacitance, which shifts the node a further 10 to 15 %. The master stays locked while the filter cutoff moves.
+     - serious
+     - Rule for the filter, which is not built yet. The outputs of the master integrator are loaded with dummy OTA inputs at the same ictrl, in the same ratio to MIM capacitance as the filter nodes. The input capacitance of the OTA over the tuning range is budgeted.
+     - Not built yet. Held on pending row ``lofts:filter:*``.
+
+With the starting sizing of design/sizing.toml each input device is 44 um wide and 20 um long (880 um^2). The kit's models give the thick oxide an electrical thickness of 11.6 nm, so Cox is about 3.0 fF/um^2 and one input device has about 2.6 pF of full channel capacitance. In saturation about two thirds of it appears at the gate, about 1.8 pF, and overlap adds to that, so the figure of about 2 pF per gate stands. This is an estimate from the oxide thickness and was not simulated.

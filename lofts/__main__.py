@@ -1,0 +1,5 @@
+import sys
+
+from lofts.cli import main
+
+sys.exit(main())

@@ -1,0 +1,60 @@
+"""Command line of LOFTS."""
+
+import argparse
+import importlib
+import importlib.util
+import sys
+from pathlib import Path
+
+from lofts import netlist, sizing
+
+
+def _shown(path):
+    try:
+        return path.resolve().relative_to(Path.cwd().resolve())
+    except ValueError:
+        return path
+
+
+def _netlist(arguments):
+    parser = argparse.ArgumentParser(prog="lofts netlist", description="write the schematic netlists")
+    parser.add_argument("sizing", type=Path, help="sizing file, for example design/sizing.toml")
+    parser.add_argument("--output", type=Path, default=netlist.NETLIST_DIR, help="netlist folder")
+    options = parser.parse_args(arguments)
+
+    design = sizing.load(options.sizing)
+    for path in netlist.write_netlists(design, options.output):
+        print(f"wrote {_shown(path)}")
+    return 0
+
+
+def _layout(arguments):
+    # look for the module first, so that an import error inside it is not taken for its absence
+    if importlib.util.find_spec("lofts.layout") is None:
+        print("lofts: the layout writer lofts/layout.py is not in this tree", file=sys.stderr)
+        return 2
+    layout = importlib.import_module("lofts.layout")
+    return layout.main(arguments)
+
+
+COMMANDS = {
+    "netlist": _netlist,
+    "layout": _layout,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if not argv or argv[0] not in COMMANDS:
+        names = ", ".join(COMMANDS)
+        print(f"usage: python -m lofts {{{names}}} SIZING [options]", file=sys.stderr)
+        return 2
+
+    try:
+        return COMMANDS[argv[0]](argv[1:]) or 0
+    except sizing.SizingError as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 1

@@ -1,0 +1,60 @@
+"""Connections of every cell, as in the architecture's device tables."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Connection:
+    name: str
+    type: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    role: str
+
+
+def _nfet(name, drain, gate, source, role):
+    return Connection(name, "nfet", drain, gate, source, "vss", role)
+
+
+def _pfet(name, drain, gate, source, role):
+    return Connection(name, "pfet", drain, gate, source, "vdd", role)
+
+
+OTA_CORE_PORTS = (
+    "vdd", "vss", "inp", "inn", "outp", "outn", "vcm",
+    "vg1", "vg2", "cmfb", "vgload", "icmfb",
+)
+
+OTA_CORE = (
+    # tails
+    _nfet("M1", "p1", "vg1", "vss", "tail of pair 1, I1"),
+    _nfet("M2", "p2", "vg2", "vss", "tail of pair 2, I2"),
+
+    # input quad
+    _nfet("M3", "outn", "inp", "p1", "pair 1"),
+    _nfet("M4", "outp", "inn", "p1", "pair 1"),
+    _nfet("M5", "outp", "inp", "p2", "pair 2"),
+    _nfet("M6", "outn", "inn", "p2", "pair 2"),
+
+    # loads and their replica
+    _pfet("M7", "outp", "vrep", "vdd", "main load"),
+    _pfet("M8", "outn", "vrep", "vdd", "main load"),
+    _pfet("M9", "outp", "vgload", "vdd", "CMFB trim"),
+    _pfet("M10", "outn", "vgload", "vdd", "CMFB trim"),
+    _nfet("MR1", "vrep", "vg1", "vss", "replica of I1"),
+    _nfet("MR2", "vrep", "vg2", "vss", "replica of I2"),
+    _pfet("MR7", "vrep", "vrep", "vdd", "replica diode"),
+
+    # CMFB amplifier
+    _nfet("M21", "vdd", "outp", "sx", "sense pair"),
+    _nfet("M22", "vdd", "outn", "sx", "sense pair"),
+    _nfet("M23", "cmfb", "vcm", "sy", "reference pair"),
+    _nfet("M24", "cmfb", "vcm", "sy", "reference pair"),
+    _nfet("M25", "sx", "icmfb", "vss", "CMFB tail"),
+    _nfet("M26", "sy", "icmfb", "vss", "CMFB tail"),
+    _pfet("M27", "cmfb", "cmfb", "vdd", "CMFB output diode"),
+    _nfet("M28", "sx", "vdd", "sy", "degeneration, triode"),
+    _nfet("M29", "icmfb", "icmfb", "vss", "CMFB tail bias diode"),
+)

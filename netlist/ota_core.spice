@@ -1,0 +1,80 @@
+* ota_core, written by lofts.netlist from design/sizing.toml; do not edit
+
+.subckt ota_core vdd vss inp inn outp outn vcm vg1 vg2 cmfb vgload icmfb
+
+* tails
+XM1_1 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM1_2 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM1_3 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM1_4 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM1_5 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM1_6 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM1_7 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM1_8 p1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_1 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_2 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_3 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_4 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_5 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_6 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_7 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XM2_8 p2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+
+* input quad
+XM3_1 outn inp p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM3_2 outn inp p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM3_3 outn inp p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM3_4 outn inp p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM4_1 outp inn p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM4_2 outp inn p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM4_3 outp inn p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM4_4 outp inn p1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM5_1 outp inp p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM5_2 outp inp p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM5_3 outp inp p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM5_4 outp inp p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM6_1 outn inn p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM6_2 outn inn p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM6_3 outn inn p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+XM6_4 outn inn p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
+
+* loads and replica
+XM7_1 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM7_2 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM7_3 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM7_4 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM7_5 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM7_6 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM7_7 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM8_1 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM8_2 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM8_3 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM8_4 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM8_5 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM8_6 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM8_7 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM9_1 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XM9_2 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XM10_1 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XM10_2 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XMR1_1 vrep vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XMR2_1 vrep vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
+XMR7_1 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XMR7_2 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+
+* cmfb amplifier
+XM21_1 vdd outp sx vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XM22_1 vdd outn sx vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XM23_1 cmfb vcm sy vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XM24_1 cmfb vcm sy vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1
+XM25_1 sx icmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1
+XM25_2 sx icmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1
+XM26_1 sy icmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1
+XM26_2 sy icmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1
+XM27_1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XM27_2 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XM27_3 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XM28_1 sx vdd sy vss sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4 nf=1
+XM29_1 icmfb icmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1
+
+.ends ota_core

@@ -1,0 +1,36 @@
+# LOFTS
+
+LOFTS sizes a tail-current-tuned transconductor for the SKY130 PDK and proves the sizing on a real layout. The block, `tunable_ota`, is the double-MOS-pair OTA of "A Study on Tuning Technique for Variable Bandwidth Gm-C Filter" (section 2.1) with replica-biased loads and a continuous-time CMFB, the translinear Gm control of section 2.2 and an on-block current reference. Every device is a thick-oxide `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V nominal and 3.0 V minimum. One sizing file, `design/sizing.toml`, is read by LOFTS to write the schematic netlists and the Magic layout script, so that the netlist and the layout always carry the same devices.
+
+## Set-up and use
+
+Two commands are used:
+
+| Command | What it does |
+| --- | --- |
+| `make` | sets everything up on a fresh machine and builds the netlists and layouts |
+| `make test` | runs the tests and the sign-off |
+
+The Python packages (numpy, scipy, pandas, sympy, jinja2, pytest and optuna) are installed by `make` with pip from `requirements.txt`. Every one of them is served by the package registry, so no substitute is used. The machine must also have the `signoff` command installed, together with ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT` (`/opt/pdk` when the variable is not set).
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has unmet rows, and these are listed in `signoff/pending`. CI runs `.ci/run`, which calls `make` and `make test` and then prints the pending rows.
+
+A single step can be run on its own:
+
+```
+python3 -m lofts netlist design/sizing.toml
+python3 -m lofts layout design/sizing.toml --run
+```
+
+A sizing file that is missing an entry, holds a value outside the kit and layout limits or names another kit is refused with one line naming the entry, and no netlist is written.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| `lofts/` | Python package: sizing file reader, topology, netlist and layout writers, command line |
+| `design/` | committed sizing (`sizing.toml`) |
+| `netlist/` | schematic netlists written from the sizing and committed as written |
+| `signoff/` | sign-off configuration, the locked limits and the list of pending rows |
+| `tests/` | pytest tests, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
+| `doc/` | cell descriptions and the design review |
