@@ -5,7 +5,7 @@ export PDK_ROOT
 SIZING = design/sizing.toml
 SETUP_STAMP = build/setup.stamp
 
-.PHONY: all setup netlist layout test
+.PHONY: all setup netlist layout check-guard test
 
 all: netlist layout
 
@@ -21,6 +21,9 @@ netlist: setup
 
 layout: setup netlist
 	$(PYTHON) -m lofts layout $(SIZING) --run
+
+check-guard: setup
+	$(PYTHON) -m lofts.guard build/gds/ota_core.gds --cell ota_core
 
 test: setup
 	$(PYTHON) -m pytest -q tests

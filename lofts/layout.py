@@ -94,7 +94,7 @@ class UnitKind:
 
     @property
     def key(self):
-        return f"{self.type}_w{self.w:g}_l{self.l:g}_nf{self.nf}"
+        return f"{self.type}_w{self.w:g}_l{self.l:g}_nf{self.nf}".replace(".", "p")
 
     def gencell(self):
         return (f"magic::gencell sky130::{MODELS[self.type]} {{NAME}} w {self.w:g} l {self.l:g} "
@@ -283,16 +283,17 @@ def spread(counts):
 def common_centroid(names, units):
     """Point-symmetric array of four devices, each with an even number of units."""
     if units % 2:
-        raise LayoutError(f"the common-centroid quad needs an even number of units, not {units}")
+        raise LayoutError(f"the common-centroid quad {names[0]} to {names[-1]} needs an even number of units, "
+                          f"not {units}")
     count = len(names)
     rows = max(2, int(round((units * count) ** 0.5 / 2)) * 2)
     while (units * count) % rows:
         rows -= 2
     columns = units * count // rows
-    half = []
-    for row in range(rows // 2):
-        shift = (row * 2) % count
-        half.append([names[(column + shift) % count] for column in range(columns)])
+    sequence = [names[index % count] for index in range(units * count // 2)]
+    half = [sequence[start:start + columns] for start in range(0, len(sequence), columns)]
+    if columns % count == 0:
+        half = [row[2 * index % count:] + row[:2 * index % count] for index, row in enumerate(half)]
     return half + [list(reversed(row)) for row in reversed(half)]
 
 

@@ -74,7 +74,8 @@ XM26_2 sy icmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1
 XM27_1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
 XM27_2 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
 XM27_3 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
-XM28_1 sx vdd sy vss sky130_fd_pr__nfet_g5v0d10v5 L=16 W=4 nf=1
+XM27_4 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
+XM28_1 sx vdd sy vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1
 XM29_1 icmfb icmfb vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=4 nf=1
 
 .ends ota_core

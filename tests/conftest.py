@@ -7,6 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from lofts import layout, sizing  # noqa: E402
+
 SIZING = ROOT / "design" / "sizing.toml"
 CASES = ROOT / "tests" / "cases"
 
@@ -42,3 +44,15 @@ def drop_table(text, table):
 @pytest.fixture
 def sizing_text():
     return SIZING.read_text()
+
+
+@pytest.fixture(scope="session")
+def design():
+    return sizing.load(SIZING)
+
+
+@pytest.fixture(scope="session")
+def written(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("run")
+    layout.write_layout(design, folder, run=True)
+    return folder

@@ -1,0 +1,112 @@
+import random
+
+import klayout.db as db
+import pytest
+
+from lofts import guard
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+NWELL = (64, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+
+def draw(path, shapes, cell="top"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for layer, box in shapes:
+        top.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    layout.write(str(path))
+    return path
+
+
+def transistor(x, well=False):
+    shapes = [(DIFF, (x, 0, x + 2000, 1000)), (POLY, (x + 750, -300, x + 1250, 1300))]
+    if well:
+        shapes.append((NWELL, (x - 4000, -4500, x + 6000, 5500)))
+    return shapes
+
+
+def ring(x, implant, gap=0):
+    # a 0.5 um frame around the transistor at x, its bottom side drawn in two halves `gap` apart
+    x0, y0, x1, y1 = x - 2000, -2500, x + 4000, 3500
+    middle = (x0 + x1) // 2
+    sides = [(x0, y1 - 500, x1, y1), (x0, y0 + 500, x0 + 500, y1 - 500), (x1 - 500, y0 + 500, x1, y1 - 500),
+             (x0, y0, middle, y0 + 500), (middle + gap, y0, x1, y0 + 500)]
+    return [(layer, side) for side in sides for layer in (TAP, implant)]
+
+
+def run(capsys, path, cell="top"):
+    code = guard.main([str(path), "--cell", cell])
+    output = capsys.readouterr()
+    return code, output.out + output.err
+
+
+# rings around one transistor
+
+@pytest.mark.parametrize("shapes, expected", [
+    pytest.param(transistor(0) + ring(0, PSDM), 0, id="nmos-ptap"),
+    pytest.param(transistor(0) + ring(0, PSDM, gap=1), 1, id="nmos-ptap-gap"),
+    pytest.param(transistor(0) + ring(0, NSDM), 1, id="nmos-ntap"),
+    pytest.param(transistor(0, well=True) + ring(0, NSDM), 0, id="pmos-ntap"),
+    pytest.param(transistor(0, well=True) + ring(0, PSDM), 1, id="pmos-ptap"),
+])
+def test_ring_type_and_closure(tmp_path, capsys, shapes, expected):
+    code, message = run(capsys, draw(tmp_path / "cell.gds", shapes))
+    assert code == expected, message
+
+
+@pytest.mark.parametrize("unguarded_first", [True, False])
+def test_one_unguarded_gate_is_counted(tmp_path, capsys, unguarded_first):
+    guarded = transistor(0) + ring(0, PSDM)
+    unguarded = transistor(20000)
+    shapes = unguarded + guarded if unguarded_first else guarded + unguarded
+    code, message = run(capsys, draw(tmp_path / "cell.gds", shapes))
+    assert code == 1
+    assert "around 1 NMOS and 0 PMOS gates" in message
+
+
+# unreadable input
+
+def test_missing_file(tmp_path, capsys):
+    code, message = run(capsys, tmp_path / "absent.gds")
+    assert code == 2
+    assert "absent.gds is missing or empty" in message
+
+
+def test_empty_file(tmp_path, capsys):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    code, message = run(capsys, path)
+    assert code == 2
+    assert "empty.gds is missing or empty" in message
+
+
+def test_garbled_file(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(130).randbytes(4096))
+    code, message = run(capsys, path)
+    assert code == 2
+    assert "garbled.gds cannot be read" in message
+
+
+def test_missing_cell(tmp_path, capsys):
+    path = draw(tmp_path / "cell.gds", transistor(0) + ring(0, PSDM))
+    code, message = run(capsys, path, cell="ota_core")
+    assert code == 2
+    assert "has no cell ota_core" in message
+
+
+def test_cell_without_transistor_fails(tmp_path, capsys):
+    code, message = run(capsys, draw(tmp_path / "cell.gds", ring(0, PSDM)))
+    assert code != 0
+    assert "no transistor" in message
+
+
+# committed layout
+
+def test_committed_layout_is_guarded(written):
+    assert guard.check(written / "gds" / "ota_core.gds", "ota_core") == (0, 0)
