@@ -33,7 +33,7 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
      - serious
      - tail_shorted and m11_missized (M11 at 0.67 times its width) are declared to fail spec:gm_min, where Gm at K_MIN stays above 100 uS or rises by about 17 uS. A second m11 entry widens M11 (Gm_max near 80 uS) and is caught by gm_max (architecture, section "Faults").
-     - These do not exist yet. The [[fault]] entries and their patches are held on ``tunable_ota:faults:*`` and ``lofts:fault:*``.
+     - Neither entry exists yet, because the gm bench they need is not built. Both are held on ``lofts:fault:*``. The two faults that the ota_core layout can already show are entries of signoff/tunable_ota.toml and run on every sign-off: pair_source_open (caught by lvs) and guard_ring_removed (caught by make check-guard).
    * - R5
      - The gate map of M3 to M6 was missing from the plan. The output current printed in "A Study on Tuning Technique for Variable Bandwidth Gm-C Filter", section 2.1, sums I3 with I5 and I4 with I6, and under the paper's own gate map that adds the two pairs instead of subtracting them. A netlist built on it shows a Gm of about 173 uS for any k.
      - minor
@@ -53,7 +53,7 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - When the project first lands, ota_core is its only cell. A sign-off configuration of its own would carry no locked limits. A pending row of the faults check with no [[fault]] entry under it fails, because the sign-off tool rejects a row that nothing fails under. A further concern, that ROW/schematic items could not be covered, does not hold, because the lock comparison of the sign-off tool, as read, accepts ROW/schematic rows of every locked row.
      - serious
      - ota_core is a cell of the tunable_ota configuration, and cells not yet drawn are listed there with layout = "". A pending row of the faults check is kept only while its [[fault]] entry exists and misses (architecture, section "Repository").
-     - The first sign-off run of tunable_ota ends SIGNOFF OPEN, with every failing item on a row of the pending list.
+     - The sign-off run of CI ends SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing for ota_core and every failing item on a row of the pending list.
    * - R9
      - The current budget was drawn up at tt values. When each branch fed from the reference is scaled by its own corner law, the supply current at Gm_max comes to about 530 uA at ff, 125 C, against a limit of 400 uA.
      - serious
@@ -93,6 +93,6 @@ The plan for the Release 3 filter (architecture, section "Filter (Release 3)", a
      - The master integrator of the tuning loop sees none of the large, bias-dependent gate capacitance of the filter nodes. Each OTA input drives two gates of about 1000 um^2 (about 2 pF each), so a filter node that feeds two OTAs carries about 8 pF of gate capacitance beside its MIM capacitor. A master built from one OTA and a MIM capacitor lacks this load. When the MIM capacitance rises 10 %, the loop raises Gm 10 % while the capacitance of a filter node rises only about 5 %. Towards K_FS, M5 and M6 approach cut-off and lose much of their channel capacitance, which shifts the node a further 10 to 15 %. The master stays locked while the filter cutoff moves.
      - serious
      - Rule for the filter, which is not built yet. The outputs of the master integrator are loaded with dummy OTA inputs at the same ictrl, in the same ratio to MIM capacitance as the filter nodes. The input capacitance of the OTA over the tuning range is budgeted.
-     - Not built yet. Held on pending row ``lofts:filter:*``.
+     - Not built yet. Held on pending rows ``lofts:filter:*`` and ``lofts:filter:master_gate_load``.
 
 With the starting sizing of design/sizing.toml each input device is 44 um wide and 20 um long (880 um^2). The kit's models give the thick oxide an electrical thickness of 11.6 nm, so Cox is about 3.0 fF/um^2 and one input device has about 2.6 pF of full channel capacitance. In saturation about two thirds of it appears at the gate, about 1.8 pF, and overlap adds to that, so the figure of about 2 pF per gate stands. This is an estimate from the oxide thickness and was not simulated.

@@ -59,242 +59,30 @@ Devices
 
 Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nfet) or sky130_fd_pr__pfet_g5v0d10v5 (pfet). NMOS bulks are at vss and PMOS bulks at vdd. The sizes are those of the starting sizing in design/sizing.toml. W is the total width of one unit, drawn as the listed number of fingers, and each device is built from the listed number of repeated units.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 8 7 8 8 7 10 8 8 8 28
-
-   * - Device
-     - Type
-     - Drain
-     - Gate
-     - Source
-     - W per unit (um)
-     - L (um)
-     - Fingers
-     - Units
-     - Role
-   * - M1
-     - nfet
-     - p1
-     - vg1
-     - vss
-     - 12
-     - 2
-     - 2
-     - 8
-     - tail of pair 1, I1
-   * - M2
-     - nfet
-     - p2
-     - vg2
-     - vss
-     - 12
-     - 2
-     - 2
-     - 8
-     - tail of pair 2, I2
-   * - M3
-     - nfet
-     - outn
-     - inp
-     - p1
-     - 11
-     - 20
-     - 1
-     - 4
-     - pair 1
-   * - M4
-     - nfet
-     - outp
-     - inn
-     - p1
-     - 11
-     - 20
-     - 1
-     - 4
-     - pair 1
-   * - M5
-     - nfet
-     - outp
-     - inp
-     - p2
-     - 11
-     - 20
-     - 1
-     - 4
-     - pair 2
-   * - M6
-     - nfet
-     - outn
-     - inn
-     - p2
-     - 11
-     - 20
-     - 1
-     - 4
-     - pair 2
-   * - M7
-     - pfet
-     - outp
-     - vrep
-     - vdd
-     - 12
-     - 15
-     - 1
-     - 7
-     - main load
-   * - M8
-     - pfet
-     - outn
-     - vrep
-     - vdd
-     - 12
-     - 15
-     - 1
-     - 7
-     - main load
-   * - M9
-     - pfet
-     - outp
-     - vgload
-     - vdd
-     - 4
-     - 2
-     - 1
-     - 2
-     - CMFB trim
-   * - M10
-     - pfet
-     - outn
-     - vgload
-     - vdd
-     - 4
-     - 2
-     - 1
-     - 2
-     - CMFB trim
-   * - MR1
-     - nfet
-     - vrep
-     - vg1
-     - vss
-     - 12
-     - 2
-     - 2
-     - 1
-     - replica of I1
-   * - MR2
-     - nfet
-     - vrep
-     - vg2
-     - vss
-     - 12
-     - 2
-     - 2
-     - 1
-     - replica of I2
-   * - MR7
-     - pfet
-     - vrep
-     - vrep
-     - vdd
-     - 12
-     - 15
-     - 1
-     - 2
-     - replica diode
-   * - M21
-     - nfet
-     - vdd
-     - outp
-     - sx
-     - 4
-     - 2
-     - 1
-     - 1
-     - sense pair
-   * - M22
-     - nfet
-     - vdd
-     - outn
-     - sx
-     - 4
-     - 2
-     - 1
-     - 1
-     - sense pair
-   * - M23
-     - nfet
-     - cmfb
-     - vcm
-     - sy
-     - 4
-     - 2
-     - 1
-     - 1
-     - reference pair
-   * - M24
-     - nfet
-     - cmfb
-     - vcm
-     - sy
-     - 4
-     - 2
-     - 1
-     - 1
-     - reference pair
-   * - M25
-     - nfet
-     - sx
-     - icmfb
-     - vss
-     - 4
-     - 8
-     - 1
-     - 2
-     - CMFB tail
-   * - M26
-     - nfet
-     - sy
-     - icmfb
-     - vss
-     - 4
-     - 8
-     - 1
-     - 2
-     - CMFB tail
-   * - M27
-     - pfet
-     - cmfb
-     - cmfb
-     - vdd
-     - 4
-     - 2
-     - 1
-     - 3
-     - CMFB output diode
-   * - M28
-     - nfet
-     - sx
-     - vdd
-     - sy
-     - 4
-     - 16
-     - 1
-     - 1
-     - degeneration, triode
-   * - M29
-     - nfet
-     - icmfb
-     - icmfb
-     - vss
-     - 4
-     - 8
-     - 1
-     - 1
-     - CMFB tail bias diode
+.. include:: ota_core_devices.rst
 
 Layout
 ------
 
-The layout is drawn by lofts/layout.py from the same sizing file. The input quad is one two-dimensional common-centroid array surrounded by a ring of dummy units. The tails and the loads are matched arrays with dummies at both ends. Each NMOS group sits in a closed substrate guard ring and each PMOS group in a closed n-well guard ring. The devices come from Magic's sky130 device generators. Every net is brought to a vertical metal-3 trunk on the left edge of the cell, and every port is labelled on its metal-3 trunk in the top cell.
+The layout is drawn by lofts/layout.py from the same sizing file, so a changed W, L, finger count or unit count redraws the cell. The devices come from Magic's sky130 device generators, one instance for each unit. The groups are stacked in one column, from the top: main loads with their replica, CMFB trim and output diode, input quad, tails with their replicas, and the CMFB amplifier.
+
+The input quad is one two-dimensional common-centroid array, point-symmetric about its centre, surrounded by a ring of dummy units. The tails and the loads are interleaved arrays with a dummy at both ends of every row. Every dummy has its gate, source and drain on the rail of its group. Each NMOS group sits in a closed substrate guard ring and each PMOS group in a closed n-well guard ring inside its own n-well. Tap straps cross each group between its rows, so that every diffusion lies within the kit's latch-up distance of a tap.
+
+Source and drain contacts reach horizontal metal-2 tracks over each row, and the gates reach tracks in the channel above it. Every track runs to a vertical metal-3 trunk on the left edge of the cell, one trunk for each net, and every port is labelled on its trunk in the top cell. make check-guard reads the GDS and fails when any transistor is not inside a closed ring of its own tap type.
+
+.. list-table:: Layout figures (sign-off run of CI)
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - ota_core.area_um2
+     - 36601
+     - stretch row area of the block is 30000 um2, for the whole tunable_ota
+   * - devices matched in LVS
+     - 68
+     - after parallel devices are merged and shorted dummies dropped
+   * - ota_core.wiring_fF
+     - 2377
+     - wiring capacitance of the extracted netlist

@@ -1,8 +1,6 @@
 """Command line of LOFTS."""
 
 import argparse
-import importlib
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -20,20 +18,18 @@ def _netlist(arguments):
     parser = argparse.ArgumentParser(prog="lofts netlist", description="write the schematic netlists")
     parser.add_argument("sizing", type=Path, help="sizing file, for example design/sizing.toml")
     parser.add_argument("--output", type=Path, default=netlist.NETLIST_DIR, help="netlist folder")
+    parser.add_argument("--doc", type=Path, default=netlist.DOC_DIR, help="folder of the device tables")
     options = parser.parse_args(arguments)
 
     design = sizing.load(options.sizing)
-    for path in netlist.write_netlists(design, options.output):
+    for path in netlist.write_netlists(design, options.output, options.doc):
         print(f"wrote {_shown(path)}")
     return 0
 
 
 def _layout(arguments):
-    # look for the module first, so that an import error inside it is not taken for its absence
-    if importlib.util.find_spec("lofts.layout") is None:
-        print("lofts: the layout writer lofts/layout.py is not in this tree", file=sys.stderr)
-        return 2
-    layout = importlib.import_module("lofts.layout")
+    from lofts import layout
+
     return layout.main(arguments)
 
 

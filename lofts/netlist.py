@@ -11,6 +11,7 @@ from lofts.topology import OTA_CORE, OTA_CORE_PORTS
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 NETLIST_DIR = ROOT / "netlist"
+DOC_DIR = ROOT / "doc"
 
 # label of the group that each of these devices opens, in topology order
 OTA_CORE_GROUPS = {
@@ -65,6 +66,15 @@ def render_ota_core(sizing):
     )
 
 
+def render_device_table(sizing):
+    template = _environment().get_template("ota_core_devices.rst.j2")
+    devices = sizing.cells["ota_core"]
+    return template.render(
+        source=_source_name(sizing.path),
+        devices=[(connection, devices[connection.name]) for connection in OTA_CORE],
+    )
+
+
 def write_atomic(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -80,7 +90,8 @@ def write_atomic(path, text):
     return path
 
 
-def write_netlists(sizing, netlist_dir=NETLIST_DIR):
-    netlist_dir = Path(netlist_dir)
-    text = render_ota_core(sizing)
-    return [write_atomic(netlist_dir / "ota_core.spice", text)]
+def write_netlists(sizing, netlist_dir=NETLIST_DIR, doc_dir=DOC_DIR):
+    netlist_text = render_ota_core(sizing)
+    table_text = render_device_table(sizing)
+    return [write_atomic(Path(netlist_dir) / "ota_core.spice", netlist_text),
+            write_atomic(Path(doc_dir) / "ota_core_devices.rst", table_text)]

@@ -34,15 +34,10 @@ def instances(text):
 
 
 @pytest.fixture(scope="module")
-def design():
-    return sizing.load(SIZING)
-
-
-@pytest.fixture(scope="module")
 def written(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    [path] = netlist.write_netlists(design, folder)
-    assert path == folder / "ota_core.spice"
+    path, table = netlist.write_netlists(design, folder, folder)
+    assert (path, table) == (folder / "ota_core.spice", folder / "ota_core_devices.rst")
     return path.read_text()
 
 
@@ -131,7 +126,7 @@ def test_failed_sizing_leaves_netlist(sizing_text, tmp_path):
     bad = tmp_path / "sizing.toml"
     bad.write_text(set_value(sizing_text, "ota_core.M3", "l", "0.495"))
 
-    assert main(["netlist", str(bad), "--output", str(folder)]) == 2
+    assert main(["netlist", str(bad), "--output", str(folder), "--doc", str(folder)]) == 2
     assert os.listdir(folder) == ["ota_core.spice"]
     assert (folder / "ota_core.spice").read_text() == "previous\n"
 
@@ -144,7 +139,7 @@ def test_failed_write_leaves_no_temporary(design, tmp_path, monkeypatch):
 
     monkeypatch.setattr(netlist.os, "replace", refuse)
     with pytest.raises(OSError, match="refused"):
-        netlist.write_netlists(design, tmp_path)
+        netlist.write_netlists(design, tmp_path, tmp_path)
     assert os.listdir(tmp_path) == ["ota_core.spice"]
     assert (tmp_path / "ota_core.spice").read_text() == "previous\n"
 
@@ -155,7 +150,7 @@ def test_command_line_reports_one_line(sizing_text, tmp_path):
     folder = tmp_path / "netlist"
 
     result = subprocess.run(
-        [sys.executable, "-m", "lofts", "netlist", str(bad), "--output", str(folder)],
+        [sys.executable, "-m", "lofts", "netlist", str(bad), "--output", str(folder), "--doc", str(folder)],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode == 2
@@ -167,8 +162,10 @@ def test_command_line_reports_one_line(sizing_text, tmp_path):
 
 def test_command_line_writes_netlist(tmp_path):
     result = subprocess.run(
-        [sys.executable, "-m", "lofts", "netlist", "design/sizing.toml", "--output", str(tmp_path)],
+        [sys.executable, "-m", "lofts", "netlist", "design/sizing.toml", "--output", str(tmp_path),
+         "--doc", str(tmp_path)],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "ota_core.spice").read_text() == COMMITTED.read_text()
+    assert (tmp_path / "ota_core_devices.rst").read_text() == (ROOT / "doc" / "ota_core_devices.rst").read_text()

@@ -20,7 +20,10 @@ A single step can be run on its own:
 ```
 python3 -m lofts netlist design/sizing.toml
 python3 -m lofts layout design/sizing.toml --run
+make check-guard
 ```
+
+The first writes the schematic netlists and the device tables of doc/, the second writes the Magic script build/layout/ota_core.tcl and runs Magic to produce build/gds/ota_core.gds, and the third fails when a transistor of that GDS lies outside a closed guard ring of its own tap type. The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
 
 A sizing file that is missing an entry, holds a value outside the kit and layout limits or names another kit is refused with one line naming the entry, and no netlist is written.
 
@@ -34,3 +37,4 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 | `signoff/` | sign-off configuration, the locked limits and the list of pending rows |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 | `doc/` | cell descriptions and the design review |
+| `tests/faults/` | deliberate test bugs that the sign-off plants |
