@@ -3,7 +3,7 @@ ota_core
 
 ota_core is the double-pair transconductor of the tunable OTA block with its loads and its common-mode feedback amplifier. Pair 1 (M3, M4) sits on the tail M1 and pair 2 (M5, M6) on the tail M2. The tail gates vg1 and vg2 come from the Gm control, which sets the tail currents I1 and I2. The two pairs are cross-coupled at the outputs, so Iout = (I3 + I6) - (I4 + I5) and Gm follows the difference of sqrt(I1) and sqrt(I2). The four input devices are placed in one common-centroid array.
 
-The main loads M7 and M8 are PMOS devices whose gates are biased from the replica diode MR7 on the internal net vrep. MR1 and MR2 copy I1 and I2 into MR7. Each is one unit of the eight units of M1 and M2, so MR7 carries an eighth of each tail current. M7 and M8 have seven units each and MR7 has two, all of the same unit, so each main load carries 7/16 of I1 + I2 and follows the tuning without the CMFB. The CMFB trim devices M9 and M10 on vgload supply the remaining eighth of the half tail current.
+The main loads M7 and M8 are PMOS devices whose gates are biased from the replica diode MR7 on the internal net vrep. MR1 and MR2 copy I1 and I2 into MR7. Each is one unit of the eight units of M1 and M2, so MR7 carries an eighth of each tail current. M7 and M8 have fourteen units each and MR7 has four, all of the same unit, so each main load carries 7/16 of I1 + I2 and follows the tuning without the CMFB. The CMFB trim devices M9 and M10 on vgload supply the remaining eighth of the half tail current.
 
 The CMFB amplifier is a source-degenerated differential difference pair. The sense pair M21, M22 has its gates on outp and outn, its common source on sx and its drains at vdd. The reference pair M23, M24 has both gates at vcm, its common source on sy and its drains into the PMOS diode M27, whose gate is the cmfb port. The triode nfet M28 (gate at vdd) joins sx and sy as degeneration. The tails M25 and M26 are mirrored from the diode M29, which is fed by the icmfb input current. When the output common mode rises, sx rises and M28 carries more current into sy, which takes current from M23, M24 and M27. The cmfb node then rises, and with cmfb joined to vgload outside the cell, M9 and M10 give less current and the output common mode falls back.
 
@@ -78,11 +78,11 @@ Source and drain contacts reach horizontal metal-2 tracks over each row, and the
      - Value
      - Note
    * - ota_core.area_um2
-     - 36601
+     - 39825
      - stretch row area of the block is 30000 um2, for the whole tunable_ota
    * - devices matched in LVS
-     - 68
+     - 84
      - after parallel devices are merged and shorted dummies dropped
    * - ota_core.wiring_fF
-     - 2377
+     - 2892
      - wiring capacitance of the extracted netlist

@@ -79,20 +79,20 @@
      - outp
      - vrep
      - vdd
-     - 12
+     - 6
      - 15
      - 1
-     - 7
+     - 14
      - main load
    * - M8
      - pfet
      - outn
      - vrep
      - vdd
-     - 12
+     - 6
      - 15
      - 1
-     - 7
+     - 14
      - main load
    * - M9
      - pfet
@@ -139,10 +139,10 @@
      - vrep
      - vrep
      - vdd
-     - 12
+     - 6
      - 15
      - 1
-     - 2
+     - 4
      - replica diode
    * - M21
      - nfet

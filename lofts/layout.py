@@ -297,9 +297,20 @@ def common_centroid(names, units):
     return half + [list(reversed(row)) for row in reversed(half)]
 
 
-def split_rows(sequence, per_row):
-    rows = [sequence[start:start + per_row] for start in range(0, len(sequence), per_row)]
-    return [row if index % 2 == 0 else list(reversed(row)) for index, row in enumerate(rows)]
+def symmetric(counts):
+    """Palindrome of the units: even counts are centred exactly, odd leftovers sit in the middle."""
+    half = spread({name: count // 2 for name, count in counts.items() if count // 2})
+    middle = spread({name: count % 2 for name, count in counts.items() if count % 2})
+    return half + middle + list(reversed(half))
+
+
+def split_rows(sequence, most):
+    """Equal rows in raster order, so that a palindrome becomes a point-symmetric array."""
+    count = -(-len(sequence) // most)
+    while len(sequence) % count:
+        count += 1
+    per_row = len(sequence) // count
+    return [sequence[start:start + per_row] for start in range(0, len(sequence), per_row)]
 
 
 # groups of ota_core
@@ -336,11 +347,9 @@ def row_width(units, shapes):
 
 def matched_rows(names, devices, table, shapes, target_width):
     kind = check_same([devices[name] for name in names], " and ".join(names))
-    sequence = spread({name: devices[name].units for name in names})
+    sequence = symmetric({name: devices[name].units for name in names})
     unit_pitch = shapes[kind].width + UNIT_GAP
-    most = max(1, min(len(sequence), (target_width - 2 * unit_pitch) // unit_pitch))
-    count = -(-len(sequence) // most)
-    rows = split_rows(sequence, -(-len(sequence) // count))
+    rows = split_rows(sequence, max(1, (target_width - 2 * unit_pitch) // unit_pitch))
     return [[dummy(kind)] + [make_unit(name, kind, table) for name in row] + [dummy(kind)] for row in rows]
 
 
@@ -385,9 +394,7 @@ def plan_groups(devices, shapes_for):
     shapes = shapes_for(kinds)
 
     cmfb_pairs = ["M21", "M23", "M24", "M22"]
-    cmfb_bias = spread({"M25": devices["M25"].units, "M26": devices["M26"].units,
-                        "M29": devices["M29"].units})
-    cmfb_bias = cmfb_bias + ["M28"] * devices["M28"].units
+    cmfb_bias = symmetric({name: devices[name].units for name in ("M25", "M26", "M29", "M28")})
     for name in cmfb_pairs:
         if devices[name].units != 1:
             raise LayoutError(f"ota_core.{name}.units must be 1 in the CMFB pair row")

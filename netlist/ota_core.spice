@@ -39,28 +39,44 @@ XM6_3 outn inn p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
 XM6_4 outn inn p2 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=11 nf=1
 
 * loads and replica
-XM7_1 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM7_2 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM7_3 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM7_4 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM7_5 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM7_6 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM7_7 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM8_1 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM8_2 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM8_3 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM8_4 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM8_5 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM8_6 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XM8_7 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XM7_1 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_2 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_3 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_4 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_5 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_6 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_7 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_8 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_9 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_10 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_11 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_12 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_13 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM7_14 outp vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_1 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_2 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_3 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_4 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_5 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_6 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_7 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_8 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_9 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_10 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_11 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_12 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_13 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XM8_14 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
 XM9_1 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
 XM9_2 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
 XM10_1 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
 XM10_2 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1
 XMR1_1 vrep vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
 XMR2_1 vrep vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=12 nf=2
-XMR7_1 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
-XMR7_2 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=12 nf=1
+XMR7_1 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XMR7_2 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XMR7_3 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
+XMR7_4 vrep vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6 nf=1
 
 * cmfb amplifier
 XM21_1 vdd outp sx vss sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4 nf=1

@@ -98,6 +98,23 @@ def test_rows_end_in_dummies(built, group):
     assert_end_dummies(groups[group])
 
 
+@pytest.mark.parametrize("pair", [("M1", "M2"), ("M7", "M8"), ("M9", "M10"), ("M25", "M26")])
+def test_matched_pairs_share_centroid(built, pair):
+    _, drawing, _ = built
+    first, second = (centroid(placed(drawing, name)) for name in pair)
+    assert abs(first[0] - second[0]) <= layout.GRID and abs(first[1] - second[1]) <= layout.GRID
+
+
+def test_symmetric_keeps_counts_and_centres_even_devices():
+    for counts in ({"A": 8, "B": 8, "C": 1, "D": 1}, {"A": 1, "B": 8, "C": 8}, {"A": 14, "B": 14, "C": 4}):
+        sequence = layout.symmetric(counts)
+        assert Counter(sequence) == counts
+        middle = (len(sequence) - 1) / 2
+        for name, count in counts.items():
+            if count % 2 == 0:
+                assert sum(index for index, item in enumerate(sequence) if item == name) / count == middle
+
+
 def test_rings_enclose_instances(built):
     groups, drawing, shapes = built
     for group in groups.values():
