@@ -1,8 +1,6 @@
 """Magic Tcl writer for the layout of ota_core."""
 
 import argparse
-import hashlib
-import json
 import os
 import re
 import shutil
@@ -145,7 +143,6 @@ class Drawing:
     instances: list = field(default_factory=list)
     paint: list = field(default_factory=list)
     labels: list = field(default_factory=list)
-    box: Rect = None
 
 
 # device shapes
@@ -218,7 +215,7 @@ def magic_command(script, folder):
         raise LayoutError("magic is not on PATH")
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1800)
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / f"{Path(script).stem}.log").write_text(log)
     if result.returncode != 0 or "LOFTS DONE" not in log:
@@ -231,25 +228,18 @@ def probe(kinds, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kinds = sorted(set(kinds), key=lambda kind: kind.key)
-    cache = folder / "shapes.json"
-    digest = hashlib.sha256(json.dumps([kind.key for kind in kinds]).encode()).hexdigest()
-    if cache.is_file():
-        stored = json.loads(cache.read_text())
-        if stored.get("digest") == digest:
-            return {kind: Shape(stored["shapes"][kind.key]["width"], stored["shapes"][kind.key]["height"],
-                                Rect(*stored["shapes"][kind.key]["diffusion"]),
-                                [Rect(*r) for r in stored["shapes"][kind.key]["stripes"]],
-                                [Rect(*r) for r in stored["shapes"][kind.key]["gates"]]) for kind in kinds}
 
     lines = []
     for kind in kinds:
         lines += [f"load {kind.key} -force", "box 0 0 0 0",
                   kind.gencell().replace("{NAME}", "device"),
-                  "select top cell", "expand", "flatten -nolabels flat_" + kind.key,
+                  "select top cell", "expand", f"flatten -nolabels flat_{kind.key}",
                   f"load flat_{kind.key}", f"save flat_{kind.key}"]
-    lines += ["puts \"LOFTS DONE\"", "quit -noprompt"]
+    lines += ['puts "LOFTS DONE"', "quit -noprompt"]
     script = folder / "probe.tcl"
     script.write_text("\n".join(lines) + "\n")
+    for stale in folder.glob("*.mag"):
+        stale.unlink()
     magic_command(script.name, folder)
 
     shapes = {}
@@ -258,11 +248,6 @@ def probe(kinds, folder):
         if not mag.is_file():
             raise LayoutError(f"Magic wrote no {mag.name}")
         shapes[kind] = shape_from_mag(mag.read_text(), kind)
-    cache.write_text(json.dumps({"digest": digest, "shapes": {kind.key: {
-        "width": shape.width, "height": shape.height,
-        "diffusion": list(vars(shape.diffusion).values()),
-        "stripes": [list(vars(r).values()) for r in shape.stripes],
-        "gates": [list(vars(r).values()) for r in shape.gates]} for kind, shape in shapes.items()}}))
     return shapes
 
 
@@ -374,24 +359,14 @@ def mixed_row(names, devices, table):
     return [dummy(units[0].kind)] + units + [dummy(units[-1].kind)]
 
 
-def repeat(names, devices):
-    sequence = []
-    for name in names:
-        sequence += [name] * devices[name].units
-    return sequence
-
-
-def plan_groups(devices, shapes_for):
+def plan_groups(devices, shapes):
     table = connections()
     quad = quad_rows(devices, table)
-    shapes = shapes_for([unit.kind for row in quad for unit in row])
     target = row_width(quad[0], shapes)
 
     tail_names = ["M1", "M2", "MR1", "MR2"]
     load_names = ["M7", "M8", "MR7"]
     trim_names = ["M9", "M10", "M27"]
-    kinds = [kind_of(devices[name]) for name in devices]
-    shapes = shapes_for(kinds)
 
     cmfb_pairs = ["M21", "M23", "M24", "M22"]
     cmfb_bias = symmetric({name: devices[name].units for name in ("M25", "M26", "M29", "M28")})
@@ -409,7 +384,7 @@ def plan_groups(devices, shapes_for):
     for group in groups:
         for row in group.rows:
             check_row(group.name, row)
-    return groups, shapes
+    return groups
 
 
 def check_row(group, units):
@@ -567,22 +542,12 @@ def route(groups, shapes, drawing, ports):
     missing = [port for port in ports if port not in reach]
     if missing:
         raise LayoutError(f"ports {', '.join(missing)} reach no device")
-    drawing.box = Rect(trunk_x[nets[0]] - TRUNK_WIDTH, bottom, max(g.box.x1 for g in groups), top)
 
 
 def build(sizing, folder):
     devices = sizing.cells["ota_core"]
-    probe_folder = Path(folder) / "probe"
-    shapes_cache = {}
-
-    def shapes_for(kinds):
-        wanted = set(kinds) | set(shapes_cache)
-        if not wanted <= set(shapes_cache):
-            shapes_cache.update(probe(wanted, probe_folder))
-        return shapes_cache
-
-    groups, shapes = plan_groups(devices, shapes_for)
-    shapes = shapes_for([unit.kind for group in groups for row in group.rows for unit in row])
+    shapes = probe({kind_of(device) for device in devices.values()}, Path(folder) / "probe")
+    groups = plan_groups(devices, shapes)
     drawing = place(groups, shapes)
     for group in groups:
         draw_ring(group, drawing)
