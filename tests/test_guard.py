@@ -4,13 +4,7 @@ import klayout.db as db
 import pytest
 
 from lofts import guard
-
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-NWELL = (64, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
+from lofts.guard import DIFF, NSDM, NWELL, POLY, PSDM, TAP
 
 
 def draw(path, shapes, cell="top"):
