@@ -489,9 +489,7 @@ def draw_ring(group, drawing):
 
 
 def route(groups, shapes, drawing, ports):
-    vias = {}
-
-    def via1(net, x, y, track_end):
+    def via1(x, y, track_end):
         drawing.paint.append(("metal1", around(x, y, VIA1_PAD)))
         drawing.paint.append(("metal2", around(x, y, VIA1_PAD)))
         drawing.paint.append(("via1", around(x, y, VIA1)))
@@ -504,14 +502,14 @@ def route(groups, shapes, drawing, ports):
             for unit in row.units:
                 shape = shapes[unit.kind]
                 for net, stripe in terminals(unit, shape):
-                    via1(net, unit.x + stripe.xc, row.tracks[net], ends.setdefault(("track", net), []))
+                    via1(unit.x + stripe.xc, row.tracks[net], ends.setdefault(("track", net), []))
                 pads = [pad.moved(unit.x, unit.y) for pad in shape.gates]
                 bar = Rect(pads[0].x0, pads[0].y0, pads[-1].x1, pads[0].y1)
                 drawing.paint.append(("metal1", bar))
                 x = snap(bar.xc)
                 y_track = row.channel[unit.gate]
                 drawing.paint.append(("metal1", Rect(x - JOG_WIDTH // 2, bar.y0, x + JOG_WIDTH // 2, y_track)))
-                via1(unit.gate, x, y_track, ends.setdefault(("channel", unit.gate), []))
+                via1(x, y_track, ends.setdefault(("channel", unit.gate), []))
             for (where, net), xs in ends.items():
                 y = row.tracks[net] if where == "track" else row.channel[net]
                 reach.setdefault(net, []).append((y, max(xs)))
