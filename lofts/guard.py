@@ -58,8 +58,7 @@ def unguarded(layers):
 
 
 def check(path, cell):
-    lost_n, lost_p = unguarded(regions(path, cell))
-    return lost_n, lost_p
+    return unguarded(regions(path, cell))
 
 
 def main(argv=None):

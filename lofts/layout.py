@@ -143,6 +143,7 @@ class Drawing:
     instances: list = field(default_factory=list)
     paint: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    shapes: dict = field(default_factory=dict)
 
 
 # device shapes
@@ -547,6 +548,7 @@ def build(sizing, folder):
     shapes = probe({kind_of(device) for device in devices.values()}, Path(folder) / "probe")
     groups = plan_groups(devices, shapes)
     drawing = place(groups, shapes)
+    drawing.shapes = shapes
     for group in groups:
         draw_ring(group, drawing)
     route(groups, shapes, drawing, OTA_CORE_PORTS)

@@ -62,8 +62,7 @@ def assert_end_dummies(group):
 def built(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
     groups, drawing = layout.build(design, folder)
-    shapes = layout.probe({unit.kind for unit in drawing.instances}, folder / "probe")
-    return {group.name: group for group in groups}, drawing, shapes
+    return {group.name: group for group in groups}, drawing, drawing.shapes
 
 
 # committed sizing
