@@ -9,9 +9,9 @@ EXTRACTED = build/extracted/ota_core_rc.spice
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
-.PHONY: all setup netlist layout extracted tables bench-tables check-guard test
+.PHONY: all setup netlist layout extracted tables analyse bench-tables bench-engine check-guard test
 
-all: netlist layout extracted tables
+all: netlist layout extracted tables analyse
 
 setup: $(SETUP_STAMP)
 
@@ -37,6 +37,13 @@ tables: $(TABLES)
 
 $(TABLES): $(SETUP_STAMP) $(TABLE_SOURCES)
 	$(PYTHON) -m lofts tables --output $(@D)
+
+analyse: $(TABLES)
+	$(PYTHON) -m lofts analyse $(SIZING)
+
+# processor time of one engine analysis once the splines are built
+bench-engine: $(TABLES)
+	$(PYTHON) -m lofts.speed $(SIZING)
 
 # core-seconds of a clean make tables
 bench-tables: setup

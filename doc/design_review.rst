@@ -18,17 +18,17 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - With the loads sized for offset (about 330 um^2 each) on vgload, that node carries about 1.6 pF and its pole lies near 3.8 MHz. The common-mode loop crosses unity near 41 MHz, so the CMFB has about 17 deg of phase margin at mid-range Gm, tt, with 1 pF on each output.
      - serious
      - The main loads M7 and M8 take their gate from vrep, a replica of I1 + I2 outside the CMFB loop. Only the small trim devices M9 and M10 sit on vgload, and the CMFB amplifier is a source-degenerated differential difference pair. The engine raises flag cmfb when the crossover with 1 pF loads exceeds 0.4 times the vgload pole (architecture, sections "OTA core" and "Solver").
-     - Neither exists yet. The cmfb bench, run at both ends of the control range with 1 pF and with 10 pF per output, is held on pending row ``tunable_ota:spec:cmfb_pm``. The engine test of flag cmfb just past its bound is held on ``lofts:engine:*``.
+     - The engine raises flag cmfb, tested just inside and just past its bound in tests/test_engine.py (``test_cmfb_flag_rises_above_its_share_of_the_vgload_pole``), with the ratio checked against a hand calculation in tests/test_engine_equations.py. On the committed sizing the ratio stays between 0.09 and 0.15. The cmfb bench, run at both ends of the control range with 1 pF and with 10 pF per output, does not exist yet and is held on pending row ``tunable_ota:spec:cmfb_pm``.
    * - R2
      - A bench that pins each output to vcm through a separate 0 V source feeds the pairs itself, about 40 uA at full scale. The measured idd is then too low, the loads never see the CMFB act, and the offset is taken at a load current the block never runs at.
      - serious
      - Every bench joins outp to outn through one 0 V source, which carries only differential current, and takes Iout as 2 I(Vshort). ictrl is sourced from vdd, so idd is the whole supply current (architecture, sections "Transconductance convention" and "Benches").
-     - Does not exist yet. The gm bench, whose idd is compared once at tt with the sum of the engine's branch currents, is held on pending rows ``lofts:bench:*`` and ``lofts:engine:*``.
+     - Does not exist yet. The gm bench, whose idd is compared once at tt with the sum of the engine's branch currents, is held on pending row ``lofts:bench:*``.
    * - R3
      - With no control current the loop sets I11 equal to I12, and Gm becomes a small difference of two large, equal terms. Channel-length modulation alone puts M16 and M17 2 to 3 % apart, which is enough for a Gm near -1 uS. Row gm_min then reads a negative value and fails, and with mismatch its sign is a matter of chance.
      - serious
      - The control range starts at K_MIN instead of zero, chosen so that Gm stays within 0 to 10 uS at each corner under 3 sigma mismatch. M17 is either cascoded or run at the same VSD as M16. The engine solves the mirrors from the device tables and raises flag sign (architecture, section "Gm control").
-     - None of these exists yet. The engine test of flag sign is held on ``lofts:engine:*``. Row gm_min at the five corners is held on ``tunable_ota:spec:gm_min``, and the same row in the Monte Carlo samples on ``tunable_ota:spec:yield``.
+     - The engine raises flag sign, tested at both edges in tests/test_engine.py. With M17 made 2 % wider, the engine gives a negative Gm at k = 0 and a positive one at K_MIN at every corner at 3.0 V (``test_wide_m17_turns_gm_negative_at_zero_control_but_not_at_k_min``). M17 is not cascoded, for the reason of case V1. Row gm_min at the five corners is held on ``tunable_ota:spec:gm_min``, and the same row in the Monte Carlo samples on ``tunable_ota:spec:yield``.
    * - R4
      - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
      - serious
@@ -43,12 +43,12 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - Fed from a constant-gm reference, the overdrive sum S = Vov1 + Vov2 goes as 1/(beta R). With res_xhigh_po it spans about 0.5 V to 1.5 V from the cold to the hot ss corner, a ratio near 3. The cold end misses HD3 (about -42 dBc) and the hot end drives M1 into triode, and one sizing cannot satisfy both.
      - serious
      - bias_ref is built to hold the overdrive constant. In its beta-multiplier loop the resistor is replaced by an nfet_g5v0d10v5 biased in triode from vdd, which makes Iref track beta (vdd - Vth)^2. On the schematic, simulated over tt, ss and ff, -40 C to 125 C and both supplies, the overdrive stayed within 0.36 V to 0.44 V. Driving the loop from a divider voltage in place of the resistor drop was simulated first and left only the zero-current and full-current states, so that option was dropped. Because Gm_max now tracks beta, the margin needed for ss at 125 C is built into the tt design (architecture, section "Current reference").
-     - None of these exists yet. The engine report of S at the five corners and both supplies is held on ``lofts:engine:*``. The bias_ref bench, which checks Iref against the engine's reference law at tt and at one extreme corner, is held on ``lofts:bench:*``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
+     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a hand solution of the beta multiplier in tests/test_engine_equations.py. The bias_ref bench, which checks Iref against the engine's reference law at tt and at one extreme corner, does not exist yet and is held on ``lofts:bench:*``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
    * - R7
      - A fixed 40 uA full-scale control current does not fit a P2^2 that varies by a factor of 0.5 to 2.2 over the corners. At ss, -40 C the loop leaves its range half way up the sweep, and at ff, 125 C the top step only reaches 93 uS, below the gm_max limit. Raising the full-scale current instead breaks the supply current limit.
      - serious
      - The control current is set as a ratio. ictrl equals k times the current drawn at iref, which the benches produce with a current-controlled source and the filter later with a DAC referenced to iref. K_FS is limited to P2^2 divided by the iref current, which keeps the tail currents finite at the top of the range. A schematic simulation of the loop alone (ideal Ia and Ib, m = 0.1) showed Gm linear in Ictrl up to P2^2 with a slope near 10.5 uS/uA at tt. With Ictrl at zero it gave -2.2 uS (tt), -1.7 uS (ss, -40 C) and -3.8 uS (ff, 125 C), in line with R3 (architecture, section "Block").
-     - None of these exists yet. Rows gm_max and idd_gm_max at the two hot corners and 3.0 V are held on ``tunable_ota:spec:gm_max`` and ``tunable_ota:spec:idd_gm_max``. The engine test at 1.05 K_FS, which must raise loop_open, is held on ``lofts:engine:*``.
+     - The engine raises loop_open at 1.05 K_FS at every corner and both supplies, in table and in square-law mode (``test_loop_opens_past_full_scale_at_every_corner`` in tests/test_engine.py). Rows gm_max and idd_gm_max at the two hot corners and 3.0 V are held on ``tunable_ota:spec:gm_max`` and ``tunable_ota:spec:idd_gm_max``.
    * - R8
      - When the project first lands, ota_core is its only cell. A sign-off configuration of its own would carry no locked limits. A pending row of the faults check with no [[fault]] entry under it fails, because the sign-off tool rejects a row that nothing fails under. A further concern, that ROW/schematic items could not be covered, does not hold, because the lock comparison of the sign-off tool, as read, accepts ROW/schematic rows of every locked row.
      - serious
@@ -58,17 +58,17 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - The current budget was drawn up at tt values. When each branch fed from the reference is scaled by its own corner law, the supply current at Gm_max comes to about 530 uA at ff, 125 C, against a limit of 400 uA.
      - serious
      - Ratiometric control and the constant-overdrive reference bound the tails. Every branch is budgeted by its own corner law, and m near 0.1 shrinks the control branches. At ff, -40 C the OTA takes about 220 uA and the other branches share about 150 uA (architecture, section "Budgets").
-     - Neither exists yet. Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``. The engine's current budget per corner, compared once with the gm bench at tt, is held on ``lofts:engine:*`` and ``lofts:bench:*``.
+     - The engine gives the supply current at the highest Gm per corner from every branch (doc/engine.rst, 166 uA to 388 uA in table mode), and its sum is checked against a hand list of the branches in tests/test_engine_equations.py. Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``, and the comparison with the gm bench at tt on ``lofts:bench:*``.
    * - R10
      - With the plan's first S of 0.75 V, HD3 at 55 uS fails at tt. Vov1 Vov2 is 0.117 V^2, which gives about -47.5 dBc after the 4 dB loss to mobility degradation found in the schematic simulation of the architecture's section "OTA core".
      - serious
      - The target for S is about 0.9 V at all corners, with vcm at about 2.1 V to leave the tails their headroom. Each candidate of the engine is scored for HD3 at the cold corners and for tail saturation at the hot corners together (architecture, section "Starting point").
-     - Neither exists yet. Row hd3 is held on ``tunable_ota:spec:hd3``. The engine's HD3 estimate, compared once with the hd3 bench at tt, is held on ``lofts:engine:*`` and ``lofts:bench:*``.
+     - The engine estimates HD3 at mid-range Gm at every corner (-52.2 dBc to -55.9 dBc in table mode), checked against the closed form of the double pair in square-law mode in tests/test_engine_equations.py. Row hd3 is held on ``tunable_ota:spec:hd3``, and the comparison with the hd3 bench at tt on ``lofts:bench:*``.
    * - R11
      - With 330 um^2 per input device the quad alone gives an offset sigma of 1.7 mV at tt, and the total reaches 4.3 mV at the fast hot corner. A 40-sample sigma can read up to 1.18 times high, so the true sigma must stay at or below 2.5 mV to meet 3 mV.
      - serious
      - Devices are sized at the worst corner, about 1000 um^2 for each input device and about 1500 um^2 for each main load, with about 8000 um^2 of active gate area in total (architecture, section "Budgets").
-     - None of these exists yet. Row offset at the five corners is held on ``tunable_ota:spec:offset``. The engine's offset estimate, compared once with a 40-sample Monte Carlo run at tt, is held on ``lofts:engine:*`` and ``lofts:bench:*``. The 400-sample run is held on ``lofts:mc_full:*``.
+     - The engine estimates the offset sigma at mid-range Gm at every corner, checked against a hand sum in tests/test_engine_equations.py. On the committed sizing it misses the row at 3.0 V at every corner (3.1 mV to 5.7 mV), mostly from the trim devices (case U2). Row offset at the five corners is held on ``tunable_ota:spec:offset``, the comparison with a 40-sample Monte Carlo run at tt on ``lofts:bench:*`` and the 400-sample run on ``lofts:mc_full:*``.
    * - R12
      - On a 2-core machine CI needs about 9300 core-seconds, 5700 of them in the mc bench at 25 s a sample. That is about 78 minutes against the 60-minute limit.
      - serious
@@ -150,7 +150,7 @@ A separate check of the changed load bias started from the requirements and the 
      - With I1 = 240 uA at ss, 125 C, the tail M1 sits 137 mV in triode and the output common mode follows the input common mode with a gain of -2.5 (-1.6 at 150 uA). Two such OTAs in a common-mode loop of the filter would latch.
      - serious as stated, none within the range
      - The control cannot reach those currents. With S held at 0.9 V, I1 reaches about 95 uA at 125 C and 154 uA at tt. Within each corner's range the gain is at most 0.57 in magnitude (ss, -40 C, 3.0 V, at K_FS), 0.25 at tt and 0.12 at 125 C, so a loop of two OTAs stays below 0.33. The review's proposal, replica gates on the sensed input common mode, is kept for the filter if its tails must reach triode.
-     - Sweep of the input common mode by 40 mV at three points of each corner's range, outside CI. The engine's saturation flag on the tails is held on ``lofts:engine:*``.
+     - Sweep of the input common mode by 40 mV at three points of each corner's range, outside CI. The engine's saturation flag on the tails, which on the committed sizing is raised at the top of the range at 3.3 V only (case V2).
    * - U2
      - At tt, 3.0 V and Gm = 41.9 uS the offset sigma is 5.1 mV, 4.5 mV of it from the trim devices M9 and M10 (4/2 um), which are unchanged from the first layout.
      - serious
@@ -201,3 +201,28 @@ A separate check of the changed load bias started from the requirements and the 
      - minor
      - The variant of U2 would lower it.
      - Stretch row noise, not measured until the noise bench exists.
+
+Findings of the sizing engine
+-----------------------------
+
+The engine (doc/engine.rst) was run on the committed sizing at the five corners and both supplies in table mode. The table lists what it showed against the architecture. These cases were not read by a second party. Each gives the run or test that covers it.
+
+.. list-table:: Engine findings
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - V1
+     - The fix of R3 asks for M17 cascoded or held at the VSD of M16. A cascode M18 whose gate sits one VSG of M16 and one of M18 below vdd, from a diode stack fed with a copy of Iref, was added to the engine on this sizing. Its gate came to 0.23 V at tt and 3.0 V, with the nfet that feeds the stack in triode, and the stack had no operating point at ss, -40 C at both supplies and at ff, -40 C and 3.0 V, because two pfet VSG with body effect reach 2.8 V to 3.1 V there.
+     - minor
+     - The cascode was dropped. M17 is a plain mirror of M16 with L = 8 um, and the engine solves it at its own VSD, so its error is part of every Gm it reports. At k = 0 it gives Gm of -0.55 uS to -0.82 uS over the corners at 3.0 V, against a 3 sigma spread from the mirrors of 1.6 uS to 4.3 uS that K_MIN must already cover.
+     - Engine run of 2026-12-23 (doc/engine.rst, section "Cells"). The sign flag at K_MIN at every corner in the engine results.
+   * - V2
+     - At 3.3 V the top two or three control points put M1 and its replica MR1 below the saturation margin at every corner (least margin -58 mV at ss, -40 C). S grows from about 0.84 V at 3.0 V to 0.94 V at 3.3 V at tt, because the reference's overdrive follows vdd, and p1 falls with it.
+     - minor
+     - Not fixed in the starting sizing. Wider tails or a lower S at 3.3 V are left to the search, which scores tail saturation at the hot corners (R10).
+     - Saturation flag in the engine results. Rows gm_max and idd_gm_max at 3.3 V once the gm bench exists.

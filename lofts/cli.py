@@ -33,6 +33,16 @@ def _layout(arguments):
     return layout.main(arguments)
 
 
+def _analyse(arguments):
+    from lofts import analyse, engine
+
+    try:
+        return analyse.main(arguments)
+    except engine.EngineError as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -43,6 +53,7 @@ COMMANDS = {
     "netlist": _netlist,
     "layout": _layout,
     "tables": _tables,
+    "analyse": _analyse,
 }
 
 

@@ -122,14 +122,21 @@ class Device:
         check_table(table, f"file {self.path}", self.lengths, self.width, self.vds, self.vgs, self.vsb)
         self._table = table
         self._splines = {}
+        self._indices = {}
+        self._logarithmic = _runs(LOGARITHMIC)
+        self._scaled = _runs(SCALED)
+        self._drain = _runs(DRAIN_FACTOR)
 
     def _index(self, l):
+        if l in self._indices:
+            return self._indices[l]
         l = float(l)
         matches = np.flatnonzero(abs(self.lengths - l) <= LENGTH_TOLERANCE)
         if len(matches) == 0:
             swept = ", ".join(f"{value:g}" for value in self.lengths)
             raise TableError(f"L = {l:g} um is not a swept length of {self.type} (swept: {swept} um)")
-        return int(matches[0])
+        self._indices[l] = int(matches[0])
+        return self._indices[l]
 
     def _interpolant(self, index):
         if index not in self._splines:
@@ -178,24 +185,28 @@ class Device:
         self._check("VSB", vsb, self.vsb)
         if np.any(w <= 0):
             raise TableError(f"{self.type}: width must be positive")
+        return self.evaluate(vgs, vds, vsb, l, w)
+
+    def evaluate(self, vgs, vds, vsb, l, w):
+        """op() without its checks, for arrays of one shape already inside the grid."""
         spline = self._interpolant(self._index(l))
+        shape = np.shape(vgs)
+        values = spline(np.stack([np.ravel(vgs), np.ravel(vds), np.ravel(vsb)], axis=-1)).T.copy()
+        for rows in self._logarithmic:
+            np.exp(values[rows], out=values[rows])
+        scale = np.ravel(w) / self.width
+        for rows in self._scaled:
+            values[rows] *= scale
+        factor = self._drain_factor(np.ravel(vds))
+        for rows in self._drain:
+            values[rows] *= factor
+        if len(shape) != 1:
+            values = values.reshape((len(QUANTITIES),) + shape)
+        return OperatingPoint(*values)
 
-        points = np.stack([vgs.ravel(), vds.ravel(), vsb.ravel()], axis=-1)
-        raw = spline(points).reshape(vgs.shape + (len(QUANTITIES),))
-
-        scale = w / self.width
-        factor = self._drain_factor(vds)
-        result = {}
-        for position, quantity in enumerate(QUANTITIES):
-            value = raw[..., position]
-            if quantity in LOGARITHMIC:
-                value = np.exp(value)
-            if quantity in SCALED:
-                value = value * scale
-            if quantity in DRAIN_FACTOR:
-                value = value * factor
-            result[quantity] = value
-        return OperatingPoint(**result)
+    def grid(self):
+        """Lowest and highest VGS, VDS and VSB of the tables."""
+        return ((self.vgs[0], self.vgs[-1]), (self.vds[0], self.vds[-1]), (self.vsb[0], self.vsb[-1]))
 
     def beta_eff(self, vgs, vds, vsb, l, w):
         return self.op(vgs, vds, vsb, l, w).beta_eff
@@ -208,6 +219,18 @@ class Device:
         vth, beta = square_law_line(vgs[0], vgs[1], current[0], current[1])
         return SquareLaw(self.type, self.process, self.temperature, kp=float(beta * l / self.width),
                          vth=float(vth))
+
+
+def _runs(quantities):
+    """Slices over the rows of QUANTITIES that hold the given quantities, neighbours joined."""
+    rows = sorted(QUANTITIES.index(quantity) for quantity in quantities)
+    runs = []
+    for row in rows:
+        if runs and runs[-1][1] == row:
+            runs[-1][1] = row + 1
+        else:
+            runs.append([row, row + 1])
+    return [slice(start, stop) for start, stop in runs]
 
 
 def _fill_noise(values, current):

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lofts import KIT, MODELS
-from lofts.topology import OTA_CORE
+from lofts.topology import BIAS_REF, GM_CONTROL, OTA_CORE
 
 # kit and layout bounds, in um
 L_MIN = 0.5
@@ -19,10 +19,15 @@ UNITS_MAX = 64
 OPERATING = {
     "vdd": (3.0, 3.3),
     "vcm": (1.0, 3.0),
-    "m": (0.01, 1.0),
 }
 
-CELLS = {"ota_core": OTA_CORE}
+# control current over the iref current
+CONTROL = {
+    "k_min": (0.0, 20.0),
+    "k_fs": (0.0, 20.0),
+}
+
+CELLS = {"ota_core": OTA_CORE, "gm_control": GM_CONTROL, "bias_ref": BIAS_REF}
 
 
 class SizingError(ValueError):
@@ -52,6 +57,7 @@ class Sizing:
     path: Path
     kit: str
     operating: dict
+    control: dict
     cells: dict
 
     def device(self, cell, name):
@@ -111,17 +117,10 @@ def parse(text, path=Path("<text>")):
     if kit != KIT:
         raise SizingError(f"{path}: kit = {kit!r} is not supported, only {KIT!r}")
 
-    table = data.get("operating")
-    if not isinstance(table, dict):
-        raise SizingError(f"{path}: [operating] is missing")
-    operating = {}
-    for key, (low, high) in OPERATING.items():
-        if key not in table:
-            raise SizingError(f"operating.{key} is missing")
-        operating[key] = _bounded(f"operating.{key}", table[key], low, high)
-    unknown = set(table) - set(OPERATING)
-    if unknown:
-        raise SizingError(f"operating: unknown key {sorted(unknown)[0]!r}")
+    operating = _settings(data, "operating", OPERATING, path)
+    control = _settings(data, "control", CONTROL, path)
+    if not control["k_min"] < control["k_fs"]:
+        raise SizingError(f"control.k_min = {control['k_min']:g} must lie below control.k_fs = {control['k_fs']:g}")
 
     cells = {}
     for cell, connections in CELLS.items():
@@ -139,10 +138,25 @@ def parse(text, path=Path("<text>")):
             devices[connection.name] = _device(cell, connection.name, entries[connection.name], connection.type)
         cells[cell] = devices
 
-    unknown = set(data) - {"kit", "operating"} - set(CELLS)
+    unknown = set(data) - {"kit", "operating", "control"} - set(CELLS)
     if unknown:
         raise SizingError(f"{path}: unknown table {sorted(unknown)[0]!r}")
-    return Sizing(path=Path(path), kit=kit, operating=operating, cells=cells)
+    return Sizing(path=Path(path), kit=kit, operating=operating, control=control, cells=cells)
+
+
+def _settings(data, name, bounds, path):
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: [{name}] is missing")
+    values = {}
+    for key, (low, high) in bounds.items():
+        if key not in table:
+            raise SizingError(f"{name}.{key} is missing")
+        values[key] = _bounded(f"{name}.{key}", table[key], low, high)
+    unknown = set(table) - set(bounds)
+    if unknown:
+        raise SizingError(f"{name}: unknown key {sorted(unknown)[0]!r}")
+    return values
 
 
 def load(path):

@@ -61,3 +61,39 @@ OTA_CORE = (
     _nfet("M29", "vbias", "vbias", "vss", "CMFB tail bias diode"),
     _pfet("M30", "vbias", "vrep", "vdd", "CMFB tail current, copy of the load"),
 )
+
+GM_CONTROL_PORTS = ("vdd", "vss", "vg1", "vg2", "ia", "ib")
+
+GM_CONTROL = (
+    # translinear loop
+    _nfet("M11", "vg1", "vg1", "vss", "loop diode, I11 = I12 + Ictrl, gate of M1"),
+    _nfet("M12", "d", "ia", "vg1", "loop device, I12"),
+    _nfet("M13", "ib", "ib", "vss", "loop diode, Ia + Ib"),
+    _nfet("M14", "ia", "ia", "ib", "loop diode, Ia"),
+
+    # copy of I12 into the second tail
+    _pfet("M16", "d", "d", "vdd", "mirror diode, I12"),
+    _pfet("M17", "vg2", "d", "vdd", "mirror output, I12, at its own VSD"),
+    _nfet("M15", "vg2", "vg2", "vss", "diode, gate of M2"),
+)
+
+BIAS_REF_PORTS = ("vdd", "vss", "ia", "ib", "iref")
+
+BIAS_REF = (
+    # constant-overdrive beta multiplier
+    _nfet("MA", "na", "na", "vss", "reference diode, Iref"),
+    _nfet("MB", "nb", "na", "nr", "wide device"),
+    _nfet("MT", "nr", "vdd", "vss", "resistor, triode"),
+    _pfet("MP1", "na", "nb", "vdd", "mirror output into MA"),
+    _pfet("MP2", "nb", "nb", "vdd", "mirror diode"),
+
+    # start-up
+    _nfet("MS1", "nb", "ns", "na", "start-up injector, off once running"),
+    _pfet("MS2", "ns", "na", "vdd", "start-up pull-up"),
+    _nfet("MS3", "ns", "na", "vss", "start-up pull-down"),
+
+    # outputs
+    _pfet("MPA", "ia", "nb", "vdd", "Ia into the loop"),
+    _pfet("MPB", "ib", "nb", "vdd", "Ib into the loop"),
+    _nfet("MI", "iref", "na", "vss", "copy of Iref for the control DAC"),
+)

@@ -25,6 +25,33 @@ def test_missing_operating_key_is_named(sizing_text):
         sizing.parse(drop_key(sizing_text, "operating", "vcm"))
 
 
+def test_missing_control_key_is_named(sizing_text):
+    with pytest.raises(SizingError, match=r"control\.k_fs is missing"):
+        sizing.parse(drop_key(sizing_text, "control", "k_fs"))
+
+
+def test_missing_control_table_is_named(sizing_text):
+    with pytest.raises(SizingError, match=r"\[control\] is missing"):
+        sizing.parse(drop_table(sizing_text, "control"))
+
+
+@pytest.mark.parametrize("k_min, k_fs", [("2.0", "2.0"), ("3.0", "2.0")])
+def test_control_range_must_rise(sizing_text, k_min, k_fs):
+    text = set_value(set_value(sizing_text, "control", "k_min", k_min), "control", "k_fs", k_fs)
+    with pytest.raises(SizingError, match=r"control\.k_min = .* must lie below control\.k_fs"):
+        sizing.parse(text)
+
+
+def test_missing_loop_device_is_named(sizing_text):
+    with pytest.raises(SizingError, match=r"gm_control\.M12 is missing"):
+        sizing.parse(drop_table(sizing_text, "gm_control.M12"))
+
+
+def test_reference_device_of_the_wrong_type_is_named(sizing_text):
+    with pytest.raises(SizingError, match=r"bias_ref\.MT\.type = 'pfet'"):
+        sizing.parse(set_value(sizing_text, "bias_ref.MT", "type", '"pfet"'))
+
+
 def test_missing_device_is_named(sizing_text):
     with pytest.raises(SizingError, match=r"ota_core\.M9 is missing"):
         sizing.parse(drop_table(sizing_text, "ota_core.M9"))
@@ -85,8 +112,8 @@ PAST_LIMIT = [
     ("operating", "vdd", "3.31"),
     ("operating", "vcm", "0.99"),
     ("operating", "vcm", "3.01"),
-    ("operating", "m", "0.009"),
-    ("operating", "m", "1.01"),
+    ("control", "k_min", "-0.001"),
+    ("control", "k_fs", "20.001"),
 ]
 
 AT_LIMIT = [
@@ -104,8 +131,8 @@ AT_LIMIT = [
     ("operating", "vdd", "3.3"),
     ("operating", "vcm", "1.0"),
     ("operating", "vcm", "3.0"),
-    ("operating", "m", "0.01"),
-    ("operating", "m", "1.0"),
+    ("control", "k_min", "0.0"),
+    ("control", "k_fs", "20.0"),
 ]
 
 
@@ -118,8 +145,8 @@ def test_value_past_limit_is_refused(sizing_text, table, key, value):
 @pytest.mark.parametrize("table, key, value", AT_LIMIT)
 def test_value_at_limit_is_accepted(sizing_text, table, key, value):
     design = sizing.parse(set_value(sizing_text, table, key, value))
-    if table == "operating":
-        assert design.operating[key] == float(value)
+    if table in ("operating", "control"):
+        assert getattr(design, table)[key] == float(value)
     else:
         assert getattr(design.device(*table.split(".")), key) == float(value)
 

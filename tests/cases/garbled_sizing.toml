@@ -3,7 +3,6 @@ kit = "sky130A"
 [operating]
 vdd = 3.3
 vcm = 2.1
-m = 0.1
 
 [ota_core.M3
 type = "nfet"

@@ -1,0 +1,1010 @@
+"""Operating points of tunable_ota over its control range and corners."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from lofts.devices import L_REF, OperatingPoint
+from lofts.tables import TableError
+from lofts.topology import BIAS_REF, GM_CONTROL, OTA_CORE
+
+LIMITS = Path("signoff/tunable_ota.limits.toml")
+
+MODES = ("table", "square_law")
+K_POINTS = 11
+
+# flag bounds of the architecture (section Solver)
+AMPLITUDE_PP = 0.2
+SATURATION_MARGIN = 0.05
+SIGMAS = 3.0
+LOOP_OPEN = 0.05
+CMFB_POLE_RATIO = 0.4
+LOAD_CAPACITANCE = 1e-12
+
+# solver
+ITERATIONS = 80
+TOLERANCE = 1e-9
+PASSES = 2
+RESIDUAL = 1e-4
+CURRENT_FLOOR = 1e-30
+HARMONIC_SAMPLES = 32
+MID_TOLERANCE = 0.01
+
+# devices drawn to work in triode or to stay off
+TRIODE = ("MT", "M28", "MS3")
+OFF = ("MS1",)
+
+FLAGS = ("eq7", "saturation", "loop_open", "sign", "cmfb")
+
+# rows the engine scores and the bound it reads from each
+ROWS = {
+    "gm_min": "max",
+    "gm_max": "min",
+    "idd_gm_max": "max",
+    "hd3": "max",
+    "offset": "max",
+}
+
+
+class EngineError(ValueError):
+    pass
+
+
+# limits
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: int
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bound: float
+    sense: str
+    supplies: tuple
+
+    def misses(self, value):
+        if value is None or not math.isfinite(value):
+            return True
+        return value > self.bound if self.sense == "max" else value < self.bound
+
+
+@dataclass(frozen=True)
+class Limits:
+    path: Path
+    corners: tuple
+    rows: dict
+
+    @property
+    def supplies(self):
+        return tuple(sorted({vdd for row in self.rows.values() for vdd in row.supplies}))
+
+    @property
+    def gm_mid_us(self):
+        return 0.5 * (self.rows["gm_min"].bound + self.rows["gm_max"].bound)
+
+
+def read_limits(path=LIMITS):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise EngineError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise EngineError(f"{path}: not valid TOML ({error})") from None
+
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            name, process, temperature = entry["name"], entry["process"], entry["temp"]
+        except (KeyError, TypeError):
+            raise EngineError(f"{path}: a [[corner]] lacks name, process or temp") from None
+        if not isinstance(temperature, int) or isinstance(temperature, bool):
+            raise EngineError(f"{path}: corner {name} has temp = {temperature!r}, not a whole number")
+        corners.append(Corner(str(name), str(process), temperature))
+    if not corners:
+        raise EngineError(f"{path}: no [[corner]] is given")
+
+    specs = {entry.get("name"): entry for entry in data.get("spec", []) if isinstance(entry, dict)}
+    rows = {}
+    for name, sense in ROWS.items():
+        if name not in specs:
+            raise EngineError(f"{path}: the engine needs the row {name!r}, which is missing")
+        spec = specs[name]
+        bound = spec.get(sense)
+        if isinstance(bound, bool) or not isinstance(bound, (int, float)):
+            raise EngineError(f"{path}: row {name!r} has no {sense} bound")
+        at = spec.get("at", {})
+        if not isinstance(at, dict):
+            raise EngineError(f"{path}: row {name!r} has at = {at!r}, not a table")
+        supplies = at.get("vdd")
+        supplies = supplies if isinstance(supplies, list) else [supplies]
+        if not supplies or not all(isinstance(vdd, (int, float)) and not isinstance(vdd, bool) for vdd in supplies):
+            raise EngineError(f"{path}: row {name!r} gives no supply in at.vdd")
+        rows[name] = Row(name, float(bound), sense, tuple(float(vdd) for vdd in supplies))
+    return Limits(path, tuple(corners), rows)
+
+
+# device models
+
+class TableModel:
+    mode = "table"
+
+    def __init__(self, tables, process, temperature):
+        self.tables = tables
+        self.devices = {}
+        self._bounds = {}
+        for type in ("nfet", "pfet"):
+            self.devices[type] = table = tables.device(type, process, temperature)
+            grid = np.array(table.grid())
+            self._bounds[type] = (grid[:, :1], grid[:, 1:])
+        self._diodes = {}
+
+    def op(self, device, vgs, vds, vsb):
+        table = self.devices[device.type]
+        lowest, highest = self._bounds[device.type]
+        voltages = np.empty((3,) + np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb)))
+        voltages[0], voltages[1], voltages[2] = vgs, vds, vsb
+        bad = None
+        if not np.isfinite(voltages).all():
+            bad = ~np.isfinite(voltages).all(axis=0)
+            voltages[:, bad] = 0.0
+        np.clip(voltages, lowest, highest, out=voltages)
+        point = table.evaluate(voltages[0], voltages[1], voltages[2], device.l,
+                               np.full(voltages.shape[1:], device.total_w))
+        if bad is not None:
+            point = OperatingPoint(**{name: np.where(bad, np.nan, value) for name, value in vars(point).items()})
+        return point
+
+    def op_many(self, devices, vgs, vds, vsb):
+        """op() of several devices of one type and length in one table call."""
+        count = len(vgs[0])
+        width = np.repeat([device.total_w for device in devices], count)
+        joined = _Joined(devices[0].type, devices[0].l, width)
+        point = self.op(joined, np.concatenate(vgs), np.concatenate(vds), np.concatenate(vsb))
+        return [OperatingPoint(**{name: value[index * count:(index + 1) * count] for name, value in vars(point).items()})
+                for index in range(len(devices))]
+
+    def outside(self, device, vgs, vds, vsb):
+        """Points whose voltages lie outside the grid by more than 1 mV, VGS below 0 excepted."""
+        _, highest = self._bounds[device.type]
+        return ((vgs > highest[0, 0] + 1e-3) | (vds > highest[1, 0] + 1e-3) | (vsb > highest[2, 0] + 1e-3)
+                | (vsb < -1e-3))
+
+    def diode_vgs(self, device, current):
+        """VGS of a diode-connected device with its source at its bulk."""
+        key = (device.type, device.l)
+        if key not in self._diodes:
+            table = self.devices[device.type]
+            gate = np.arange(0.0, table.vgs[-1] + 1e-9, 0.005)
+            density = table.evaluate(gate, gate, np.zeros_like(gate), device.l, np.full_like(gate, table.width)).id
+            with np.errstate(divide="ignore", invalid="ignore"):
+                density = np.log(density / table.width)
+                rising = np.isfinite(density) & (np.diff(density, prepend=-np.inf) > 0)
+            # the top run over which the density rises at every step
+            used = np.arange(np.flatnonzero(~rising)[-1] + 1 if not rising.all() else 0, len(gate))
+            self._diodes[key] = (PchipInterpolator(density[used], gate[used], extrapolate=False),
+                                 density[used[0]], density[used[-1]], gate[used[0]], gate[used[-1]])
+        spline, low, high, gate_low, gate_high = self._diodes[key]
+        target = np.log(np.maximum(np.asarray(current, dtype=float), CURRENT_FLOOR) / device.total_w)
+        gate = spline(np.clip(target, low, high))
+        gate = np.where(target < low, gate_low, np.where(target > high, gate_high, gate))
+        return np.where(np.isfinite(current), gate, np.nan)
+
+    def square_law(self, device):
+        return self.tables.square_law(device.type, *self._corner(device.type), device.l)
+
+    def _corner(self, type):
+        table = self.devices[type]
+        return table.process, table.temperature
+
+
+@dataclass(frozen=True)
+class _Joined:
+    type: str
+    l: float
+    total_w: np.ndarray
+
+
+class SquareLawModel:
+    """One KP and Vth a type, fitted at L_REF, no body effect, no channel-length modulation."""
+
+    mode = "square_law"
+
+    def __init__(self, tables, process, temperature):
+        self.tables = tables
+        self.laws = {}
+        self.oxide = {}
+        for type in ("nfet", "pfet"):
+            device = tables.device(type, process, temperature)
+            law = device.square_law(L_REF)
+            self.laws[type] = law
+            # gate capacitance per area, 2/3 Cox W L in saturation
+            point = device.op(law.vth + 0.5, 1.5, 0.0, L_REF, device.width)
+            self.oxide[type] = 1.5 * float(point.cgg) / (device.width * L_REF)
+
+    def op(self, device, vgs, vds, vsb):
+        law = self.laws[device.type]
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        beta = law.kp * device.total_w / device.l
+        overdrive = np.clip(vgs - law.vth, 0.0, None)
+        vds = np.clip(vds, 0.0, None)
+        saturated = vds >= overdrive
+        current = np.where(saturated, 0.5 * beta * overdrive ** 2, beta * (overdrive * vds - 0.5 * vds ** 2))
+        gm = np.where(saturated, beta * overdrive, beta * vds)
+        gds = np.where(saturated, 0.0, beta * (overdrive - vds))
+        capacitance = np.full(vgs.shape, self.oxide[device.type] * device.total_w * device.l / 1.5)
+        return OperatingPoint(id=current, gm=gm, gds=gds, gmb=np.zeros(vgs.shape), vth=np.full(vgs.shape, law.vth),
+                              vdsat=overdrive, cgg=capacitance)
+
+    def op_many(self, devices, vgs, vds, vsb):
+        return [self.op(device, *voltages) for device, voltages in zip(devices, zip(vgs, vds, vsb))]
+
+    def outside(self, device, vgs, vds, vsb):
+        return np.zeros(np.shape(vgs), dtype=bool)
+
+    def diode_vgs(self, device, current):
+        law = self.laws[device.type]
+        beta = law.kp * device.total_w / device.l
+        return law.vth + np.sqrt(2.0 * np.clip(np.asarray(current, dtype=float), 0.0, None) / beta)
+
+    def square_law(self, device):
+        return self.laws[device.type]
+
+
+def model(mode, tables, corner):
+    if mode not in MODES:
+        raise EngineError(f"mode {mode!r} is not one of {', '.join(MODES)}")
+    kind = TableModel if mode == "table" else SquareLawModel
+    try:
+        return kind(tables, corner.process, corner.temperature)
+    except TableError as error:
+        raise EngineError(f"corner {corner.name} ({corner.process}, {corner.temperature} C) is missing from the "
+                          f"tables: {error}") from None
+
+
+# solver
+
+def root(function, low, high, tolerance=None, iterations=None):
+    """Zero of a monotonic function of each element between low and high (Illinois).
+
+    Elements without a sign change, or not settled within the iteration
+    count, come back as NaN.
+    """
+    tolerance = TOLERANCE if tolerance is None else tolerance
+    iterations = ITERATIONS if iterations is None else iterations
+    a, b = (np.array(np.broadcast_to(value, np.broadcast(low, high).shape), dtype=float) for value in (low, high))
+    fa, fb = function(a), function(b)
+    found = np.isfinite(fa) & np.isfinite(fb) & (np.sign(fa) * np.sign(fb) <= 0)
+    for _ in range(iterations):
+        active = found & (np.abs(b - a) > tolerance) & (fb != 0)
+        if not active.any():
+            break
+        slope = fb - fa
+        step = np.where(slope != 0, fb * (b - a) / np.where(slope != 0, slope, 1.0), 0.5 * (b - a))
+        x = np.where(active, b - step, b)
+        fx = function(x)
+        crossed = np.sign(fx) != np.sign(fb)
+        a = np.where(active & crossed, b, a)
+        fa = np.where(active, np.where(crossed, fb, 0.5 * fa), fa)
+        b = np.where(active, x, b)
+        fb = np.where(active, fx, fb)
+        found &= np.isfinite(fb)
+    settled = found & ((np.abs(b - a) <= tolerance) | (fb == 0))
+    return np.where(settled, b, np.nan)
+
+
+def newton(function, low, high, start=None, rising=True, tolerance=None, iterations=None):
+    """Zero of a monotonic function given with its slope, Newton steps kept inside a shrinking bracket.
+
+    rising tells which way the function goes, since the slope can be 0 on
+    a flat stretch (a square-law device in saturation).
+
+    Elements whose zero lies outside low to high, or that do not settle
+    within the iteration count, come back as NaN.
+    """
+    tolerance = TOLERANCE if tolerance is None else tolerance
+    iterations = ITERATIONS if iterations is None else iterations
+    low, high = (np.array(np.broadcast_to(value, np.broadcast(low, high).shape), dtype=float) for value in (low, high))
+    lowest, highest = low.copy(), high.copy()
+    x = 0.5 * (low + high) if start is None else np.clip(np.where(np.isfinite(start), start, 0.5 * (low + high)),
+                                                             low, high)
+    settled = np.zeros(x.shape, dtype=bool)
+    for _ in range(iterations):
+        value, slope = function(x)
+        above = value > 0 if rising else value < 0
+        high = np.where(above, x, high)
+        low = np.where(above, low, x)
+        candidate = x - value / np.where(slope != 0, slope, np.inf)
+        inside = (candidate > low) & (candidate < high) & (slope != 0)
+        following = np.where(value == 0, x, np.where(inside, candidate, 0.5 * (low + high)))
+        settled |= np.isfinite(value) & (np.abs(following - x) <= tolerance)
+        x = np.where(settled, x, following)
+        if settled.all():
+            break
+    edge = (np.abs(x - lowest) <= 2 * tolerance) | (np.abs(x - highest) <= 2 * tolerance)
+    return np.where(settled & ~edge, x, np.nan)
+
+
+class Circuit:
+    """tunable_ota at one corner, solved node by node from its device model."""
+
+    def __init__(self, design, model, gm_min_us=math.inf):
+        self.model = model
+        self.vcm = design.operating["vcm"]
+        self.control = design.control
+        self.gm_min_us = gm_min_us
+        self.devices = {}
+        for cell in ("ota_core", "gm_control", "bias_ref"):
+            self.devices.update(design.cells[cell])
+        self._bias = {}
+
+    def current(self, name, vgs, vds, vsb=0.0):
+        return self.model.op(self.devices[name], vgs, vds, vsb).id
+
+    def branch(self, name, vgs, vds, vsb, gate, drain, bulk):
+        """Current and its slope against one node, given how VGS, VDS and VSB move with that node."""
+        point = self.model.op(self.devices[name], vgs, vds, vsb)
+        return point.id, point.gm * gate + point.gds * drain - point.gmb * bulk
+
+    def diode(self, name, current):
+        return self.model.diode_vgs(self.devices[name], current)
+
+    # bias_ref
+    def reference(self, vdd):
+        def state(vs, passes=1):
+            j = self.current("MT", vdd, vs)
+            vnb = vdd - self.diode("MP2", j)
+            vna = self.diode("MA", j)
+            for _ in range(passes):
+                vna = self.diode("MA", self.current("MP1", vdd - vnb, vdd - vna))
+            return j, vna, vnb
+
+        def residual(vs):
+            j, vna, vnb = state(vs)
+            return self.current("MB", vna - vs, vnb - vs, vs) - j
+
+        # the zero-current state sits at vs = 0 and is kept out of the bracket
+        vs = root(residual, 1e-3, 1.0)
+        j, vna, vnb = state(vs, PASSES)
+
+        def startup(v):
+            down, slope_down = self.branch("MS3", vna, v, 0.0, 0, 1, 0)
+            up, slope_up = self.branch("MS2", vdd - vna, vdd - v, 0.0, 0, -1, 0)
+            return down - up, slope_down - slope_up
+
+        ns = newton(startup, 0.0, vdd)
+        return {"nr": vs, "na": vna, "nb": vnb, "ns": ns}
+
+    # Ia and Ib into the loop
+    def loop_bias(self, vdd, vnb):
+        vt, va, vgs = vdd - 2.0, vdd - 2.0, None
+        for _ in range(PASSES):
+            ia = self.current("MPA", vdd - vnb, vdd - vt)
+            ib = self.current("MPB", vdd - vnb, vdd - va)
+            va = self.diode("M13", ia + ib)
+
+            def diode14(v):
+                current, slope = self.branch("M14", v, v, va, 1, 1, 0)
+                return current - ia, slope
+
+            vgs = newton(diode14, 0.0, vdd - va, vgs)
+            vt = va + vgs
+        return {"ib": va, "ia": vt}
+
+    # equations 12 and 13, with M12 at the drain voltage of M16
+    def loop(self, vdd, vt, ictrl):
+        def nodes(u):
+            i12 = np.exp(u)
+            return i12, self.diode("M11", i12 + ictrl), vdd - self.diode("M16", i12)
+
+        def residual(u):
+            i12, vb, vd = nodes(u)
+            return np.log(np.maximum(self.current("M12", vt - vb, vd - vb, vb), CURRENT_FLOOR)) - u
+
+        low, high = math.log(1e-15), math.log(1e-3)
+        u = root(residual, low, high, tolerance=1e-7)
+        # square law only: M12 cut off, I12 = 0
+        cut = np.isnan(u) & (residual(np.full_like(u, low)) <= 0)
+        i12, vb, vd = nodes(np.where(cut, low, u))
+        i12 = np.where(cut, 0.0, i12)
+        vb = np.where(cut, self.diode("M11", ictrl), vb)
+        vd = np.where(cut, vdd - self.diode("M16", np.zeros_like(i12)), vd)
+
+        vg2 = self.diode("M15", i12)
+        for _ in range(PASSES):
+            vg2 = self.diode("M15", self.current("M17", vdd - vd, vdd - vg2))
+        return {"vg1": vb, "d": vd, "vg2": vg2}
+
+    # equations 6 and 8 at zero input, replica loads, CMFB
+    def core(self, vdd, vg1, vg2):
+        vcm = np.full_like(vg1, self.vcm)
+        vout = vcm.copy()
+        vrep = vdd - self.diode("MR7", np.full_like(vg1, 1e-5))
+        vbias = np.full_like(vg1, 1.0)
+        guess = {}
+        for _ in range(PASSES):
+            vp1 = guess["p1"] = self.source("M1", vg1, ("M3", "M4"), vcm, vcm, vout, guess.get("p1"))
+            vp2 = guess["p2"] = self.source("M2", vg2, ("M5", "M6"), vcm, vcm, vout, guess.get("p2"))
+            i1, i2 = self.current("M1", vg1, vp1), self.current("M2", vg2, vp2)
+
+            pr1, pr2, vrep = self.replica(vdd, vg1, vg2, vcm, guess.get("pr1"), guess.get("pr2"), vrep)
+            guess["pr1"], guess["pr2"] = pr1, pr2
+
+            trim = 0.5 * (i1 + i2) - self.current("M7", vdd - vrep, vdd - vout)
+
+            def trim_gate(v):
+                current, slope = self.branch("M9", v, vdd - vout, 0.0, 1, 0, 0)
+                return current - trim, slope
+
+            vsg = guess["vsg"] = newton(trim_gate, 0.0, vdd, guess.get("vsg"))
+            vgload = vdd - vsg
+            i27 = self.current("M27", vsg, vsg)
+
+            vbias = self.diode("M29", self.current("M30", vdd - vrep, vdd - vbias))
+
+            def reference_pair(v):
+                current, slope = self.branch("M23", vcm - v, vgload - v, v, -1, -1, 1)
+                return 2.0 * current - i27, 2.0 * slope
+
+            sy = guess["sy"] = newton(reference_pair, 0.0, vcm, guess.get("sy"), rising=False)
+            i28 = i27 - self.current("M26", vbias, sy)
+
+            def degeneration(v):
+                current, slope = self.degeneration(vdd, v, sy)
+                return current - i28, slope
+
+            sx = guess["sx"] = newton(degeneration, 0.0, vcm, guess.get("sx"), rising=False)
+            i21 = 0.5 * (self.current("M25", vbias, sx) - i28)
+
+            def sense_pair(v):
+                current, slope = self.branch("M21", v - sx, vdd - sx, sx, 1, 0, 0)
+                return current - i21, slope
+
+            vout = guess["vout"] = newton(sense_pair, sx, vdd, guess.get("vout"))
+        return {"p1": vp1, "p2": vp2, "pr1": pr1, "pr2": pr2, "vrep": vrep, "vgload": vgload, "vbias": vbias,
+                "sx": sx, "sy": sy, "vout": vout}
+
+    def source(self, tail, gate, pair, inp, inn, vout, start=None):
+        """Source voltage of one pair from its tail (equation 6); pair names the devices at inp and inn."""
+        balanced = inp is inn
+
+        def residual(v):
+            current, slope = self.branch(tail, gate, v, 0.0, 0, 1, 0)
+            for device, vin in ((pair[0], inp),) if balanced else zip(pair, (inp, inn)):
+                branch, branch_slope = self.branch(device, vin - v, vout - v, v, -1, -1, 1)
+                weight = 2.0 if balanced else 1.0
+                current, slope = current - weight * branch, slope - weight * branch_slope
+            return current, slope
+
+        return newton(residual, 0.0, np.minimum(inp, inn), start)
+
+    def replica(self, vdd, vg1, vg2, vcm, pr1, pr2, vrep):
+        """pr1, pr2 and vrep together, because MR3 and MR5 reach triode near the ends of the range."""
+        pr1 = 0.5 * (vcm - 1.0) if pr1 is None else pr1
+        pr2 = 0.5 * (vcm - 1.0) if pr2 is None else pr2
+        x = np.stack([pr1, pr2, vrep], axis=-1)
+        settled = np.zeros(len(vdd), dtype=bool)
+        for _ in range(ITERATIONS):
+            pr1, pr2, vrep = x[:, 0], x[:, 1], x[:, 2]
+            first = self.model.op(self.devices["MR1"], vg1, pr1, 0.0)
+            second = self.model.op(self.devices["MR2"], vg2, pr2, 0.0)
+            third = self.model.op(self.devices["MR3"], vcm - pr1, vrep - pr1, pr1)
+            fifth = self.model.op(self.devices["MR5"], vcm - pr2, vrep - pr2, pr2)
+            diode = self.model.op(self.devices["MR7"], vdd - vrep, vdd - vrep, 0.0)
+            residual = np.stack([first.id - third.id, second.id - fifth.id, diode.id - third.id - fifth.id], axis=-1)
+
+            source3 = third.gm + third.gds + third.gmb
+            source5 = fifth.gm + fifth.gds + fifth.gmb
+            zero = np.zeros_like(pr1)
+            jacobian = np.stack([
+                np.stack([first.gds + source3, zero, -third.gds], axis=-1),
+                np.stack([zero, second.gds + source5, -fifth.gds], axis=-1),
+                np.stack([source3, source5, -diode.gm - diode.gds - third.gds - fifth.gds], axis=-1),
+            ], axis=-2)
+            usable = np.isfinite(jacobian).all(axis=(1, 2)) & np.isfinite(residual).all(axis=1)
+            jacobian[~usable] = np.eye(3)
+            residual[~usable] = 0.0
+            step = np.linalg.solve(jacobian, residual[..., None])[..., 0]
+            step = np.clip(step, -0.2, 0.2)
+            settled |= usable & (np.abs(step).max(axis=1) <= TOLERANCE)
+            x = np.where(settled[:, None], x, x - step)
+            x[:, :2] = np.clip(x[:, :2], 0.0, vcm[:, None])
+            x[:, 2] = np.clip(x[:, 2], 0.0, vdd)
+            if settled.all():
+                break
+        x[~settled] = np.nan
+        return x[:, 0], x[:, 1], x[:, 2]
+
+    def degeneration(self, vdd, sx, sy):
+        """Current of M28 from sy to sx, either way round, and its slope against sx."""
+        forward = sy >= sx
+        low = np.minimum(sx, sy)
+        point = self.model.op(self.devices["M28"], vdd - low, np.abs(sy - sx), low)
+        slope = np.where(forward, -point.gm - point.gds - point.gmb, -point.gds)
+        return np.where(forward, point.id, -point.id), slope
+
+    def bias(self, vdd):
+        """bias_ref, the iref copy and the loop bias, which depend on the supply only."""
+        supplies = np.unique(vdd)
+        missing = [supply for supply in supplies if supply not in self._bias]
+        if missing:
+            supply = np.array(missing)
+            nodes = self.reference(supply)
+            nodes["iref_current"] = self.current("MI", nodes["na"], supply)
+            nodes.update(self.loop_bias(supply, nodes["nb"]))
+            for index, value in enumerate(missing):
+                self._bias[value] = {name: column[index] for name, column in nodes.items()}
+        return {name: np.array([self._bias[supply][name] for supply in vdd]) for name in self._bias[supplies[0]]}
+
+    def transconductance(self, vdd, k, vout):
+        """Gm at control ratios k with the outputs held at vout, the CMFB left out."""
+        vdd = np.asarray(vdd, dtype=float)
+        bias = self.bias(vdd)
+        nodes = self.loop(vdd, bias["ia"], k * bias["iref_current"])
+        vcm = np.full_like(vdd, self.vcm)
+        gm = 0.0
+        for tail, gate, pair, sign in (("M1", "vg1", ("M3", "M4"), 1.0), ("M2", "vg2", ("M5", "M6"), -1.0)):
+            vp = self.source(tail, nodes[gate], pair, vcm, vcm, vout)
+            gm = gm + sign * self.model.op(self.devices[pair[0]], vcm - vp, vout - vp, vp).gm
+        return gm
+
+    def solve(self, vdd, k):
+        """Node voltages of the whole block at supplies vdd and control ratios k."""
+        vdd, k = (np.array(value, dtype=float) for value in np.broadcast_arrays(vdd, k))
+        nodes = {"vdd": vdd, "vss": np.zeros_like(vdd), "vcm": np.full_like(vdd, self.vcm)}
+        nodes.update(self.bias(vdd))
+        iref = nodes.pop("iref_current")
+        ictrl = k * iref
+        nodes.update(self.loop(vdd, nodes["ia"], ictrl))
+        nodes.update(self.core(vdd, nodes["vg1"], nodes["vg2"]))
+        nodes.update({"inp": nodes["vcm"], "inn": nodes["vcm"], "outp": nodes["vout"], "outn": nodes["vout"],
+                      "cmfb": nodes["vgload"], "iref": vdd})
+        return nodes, ictrl, iref
+
+
+# device operating points from node voltages
+
+CONNECTIONS = OTA_CORE + GM_CONTROL + BIAS_REF
+
+
+def terminals(connection, nodes):
+    """VGS, VDS, VSB magnitudes and the direction of a device, drain and source swapped where VDS < 0."""
+    gate, drain, source = (nodes[connection.gate], nodes[connection.drain], nodes[connection.source])
+    rail = nodes["vss"] if connection.type == "nfet" else nodes["vdd"]
+    sense = 1.0 if connection.type == "nfet" else -1.0
+    swapped = sense * (drain - source) < 0
+    drain, source = np.where(swapped, source, drain), np.where(swapped, drain, source)
+    return sense * (gate - source), sense * (drain - source), sense * (source - rail), swapped
+
+
+def device_points(circuit, nodes):
+    groups = {}
+    for connection in CONNECTIONS:
+        device = circuit.devices[connection.name]
+        groups.setdefault((device.type, device.l), []).append(connection)
+    points = {}
+    for connections in groups.values():
+        voltages = [terminals(connection, nodes) for connection in connections]
+        devices = [circuit.devices[connection.name] for connection in connections]
+        found = circuit.model.op_many(devices, *([entry[position] for entry in voltages] for position in range(3)))
+        for connection, device, point, (vgs, vds, vsb, swapped) in zip(connections, devices, found, voltages):
+            points[connection.name] = {
+                "point": point, "vgs": vgs, "vds": vds, "vsb": vsb, "swapped": swapped,
+                "outside": circuit.model.outside(device, vgs, vds, vsb),
+            }
+    return points
+
+
+def node_residuals(points, nodes, injections):
+    """Kirchhoff's current law at every node not held by a source, relative to its largest branch."""
+    held = {"vdd", "vss", "vcm", "inp", "inn", "iref"}
+    total, largest = {}, {}
+    for connection in CONNECTIONS:
+        entry = points[connection.name]
+        # current out of the drain node into the device, the drain being the terminal named so
+        current = entry["point"].id * np.where(entry["swapped"], -1.0, 1.0)
+        current = current if connection.type == "nfet" else -current
+        for node, sign in ((connection.drain, 1.0), (connection.source, -1.0)):
+            name = _joined(node)
+            total[name] = total.get(name, 0.0) + sign * current
+            largest[name] = np.maximum(largest.get(name, 0.0), np.abs(current))
+    for node, current in injections.items():
+        total[node] = total[node] - current
+    # below 1 nA a branch is held to an absolute 0.1 pA
+    return {node: np.abs(total[node]) / np.maximum(largest[node], 1e-9)
+            for node in total if node not in held}
+
+
+def _joined(node):
+    return {"outp": "out", "outn": "out", "cmfb": "vgload"}.get(node, node)
+
+
+def supply_current(points, nodes, ictrl):
+    """Current drawn from vdd, with ictrl and the iref copy, which the benches source from vdd."""
+    total = np.asarray(ictrl, dtype=float).copy()
+    by_cell = {"ota_core": 0.0, "gm_control": ictrl, "bias_ref": 0.0}
+    for cell, connections in (("ota_core", OTA_CORE), ("gm_control", GM_CONTROL), ("bias_ref", BIAS_REF)):
+        for connection in connections:
+            entry = points[connection.name]
+            current = entry["point"].id
+            if connection.type == "pfet" and connection.source == "vdd":
+                drawn = current
+            elif connection.type == "nfet" and connection.drain in ("vdd", "iref"):
+                drawn = current
+            else:
+                continue
+            total = total + drawn
+            by_cell[cell] = by_cell[cell] + drawn
+    return total, by_cell
+
+
+# flags
+
+def eq7_margin(vcm, source, threshold):
+    """Room left by the differential input in equation 7, in volts."""
+    return (vcm - source - threshold) - AMPLITUDE_PP
+
+
+def saturation_margin(vds, vdsat, sigma_vt):
+    return vds - vdsat - SIGMAS * sigma_vt - SATURATION_MARGIN
+
+
+def loop_open(i11, i12):
+    return i12 < LOOP_OPEN * i11
+
+
+def sign_flag(gm, sigma_gm, gm_min_us):
+    """Gm at K_MIN outside 0 to the gm_min bound with the mismatch spread, both in S."""
+    return (gm - SIGMAS * sigma_gm <= 0.0) | (gm + SIGMAS * sigma_gm >= gm_min_us * 1e-6)
+
+
+def cmfb_ratio(points, load=LOAD_CAPACITANCE):
+    """Common-mode unity-gain frequency over the vgload pole."""
+    def get(name, quantity):
+        return getattr(points[name]["point"], quantity)
+
+    sense = get("M21", "gm") + get("M22", "gm")
+    sense_source = sense + get("M21", "gmb") + get("M22", "gmb")
+    reference = get("M23", "gm") + get("M24", "gm") + get("M23", "gmb") + get("M24", "gmb")
+    resistance = 1.0 / np.maximum(get("M28", "gds"), 1e-15)
+    pair = (sense / sense_source) / (resistance + 1.0 / sense_source + 1.0 / reference)
+
+    output = load + get("M21", "cgg")
+    unity = pair * get("M9", "gm") / (get("M27", "gm") * output)
+    pole = get("M27", "gm") / (get("M9", "cgg") + get("M10", "cgg") + get("M27", "cgg"))
+    return unity / pole
+
+
+# figures of one set of points
+
+@dataclass
+class Points:
+    mode: str
+    corner: Corner
+    vdd: np.ndarray
+    k: np.ndarray
+    nodes: dict
+    points: dict
+    ictrl: np.ndarray
+    iref: np.ndarray
+    columns: dict
+    status: list
+
+
+def _op(points, name, quantity):
+    return getattr(points[name]["point"], quantity)
+
+
+def evaluate(circuit, corner, vdd, k, mismatch):
+    nodes, ictrl, iref = circuit.solve(vdd, k)
+    points = device_points(circuit, nodes)
+    vdd, k = np.broadcast_arrays(np.asarray(vdd, dtype=float), np.asarray(k, dtype=float))
+
+    i1, i2 = _op(points, "M1", "id"), _op(points, "M2", "id")
+    i11, i12 = _op(points, "M11", "id"), _op(points, "M12", "id")
+    gm3, gm5 = _op(points, "M3", "gm"), _op(points, "M5", "gm")
+    gm = gm3 - gm5
+    p1 = np.sqrt(i1) + np.sqrt(i2)
+    p2 = np.sqrt(i11) + np.sqrt(i12)
+    overdrive1 = points["M3"]["vgs"] - _op(points, "M3", "vth")
+    overdrive2 = points["M5"]["vgs"] - _op(points, "M5", "vth")
+
+    law = circuit.model.square_law(circuit.devices["M3"])
+    beta = law.beta(circuit.devices["M3"].total_w, circuit.devices["M3"].l)
+    sizes = circuit.devices
+    m = (sizes["M11"].total_w / sizes["M11"].l) / (sizes["M1"].total_w / sizes["M1"].l)
+    eq11 = 0.5 * (p1 ** 2 + gm ** 2 / beta)
+    eq15 = np.sqrt(beta / m) * ictrl / p2
+
+    margins = {}
+    for name, entry in points.items():
+        if name in TRIODE or name in OFF:
+            continue
+        device = sizes[name]
+        sigma = mismatch[device.type].sigma_vt(device.total_w, device.l)
+        margins[name] = saturation_margin(entry["vds"], entry["point"].vdsat, sigma)
+    names = list(margins)
+    stack = np.stack([margins[name] for name in names])
+    worst = np.argmin(np.where(np.isnan(stack), np.inf, stack), axis=0)
+    worst_margin = stack[worst, np.arange(stack.shape[1])]
+    failing = np.array([" ".join(name for name, margin in zip(names, column) if margin < 0) for column in stack.T])
+
+    eq7 = np.minimum(eq7_margin(circuit.vcm, nodes["p1"], _op(points, "M3", "vth")),
+                     eq7_margin(circuit.vcm, nodes["p2"], _op(points, "M5", "vth")))
+    ratio = cmfb_ratio(points)
+    idd, by_cell = supply_current(points, nodes, ictrl)
+    spread = gm_sigma(points, circuit, mismatch)
+    sign = (k == circuit.control["k_min"]) & sign_flag(gm, spread, circuit.gm_min_us)
+
+    status = _status(nodes, points, ictrl)
+    failed = np.array([state != "ok" for state in status])
+    columns = {
+        "ictrl_ua": ictrl * 1e6, "iref_ua": iref * 1e6,
+        "ia_ua": _op(points, "MPA", "id") * 1e6, "ib_ua": _op(points, "MPB", "id") * 1e6,
+        "i11_ua": i11 * 1e6, "i12_ua": i12 * 1e6, "i1_ua": i1 * 1e6, "i2_ua": i2 * 1e6,
+        "p1_sqrt_ua": p1 * 1e3, "p2_sqrt_ua": p2 * 1e3, "m": (p2 / p1) ** 2,
+        "vg1": nodes["vg1"], "vg2": nodes["vg2"], "vp1": nodes["p1"], "vp2": nodes["p2"],
+        "vout": nodes["vout"], "vrep": nodes["vrep"], "vgload": nodes["vgload"],
+        "gm_us": gm * 1e6, "gm_eq5_us": beta * (nodes["p2"] - nodes["p1"]) * 1e6,
+        "gm_eq9_us": np.sqrt(beta) * (np.sqrt(i1) - np.sqrt(i2)) * 1e6, "gm_eq15_us": eq15 * 1e6,
+        "s_v": overdrive1 + overdrive2, "eq11_error_pct": ((i1 + i2) / eq11 - 1.0) * 100.0,
+        "idd_ua": idd * 1e6, "idd_ota_core_ua": by_cell["ota_core"] * 1e6,
+        "idd_gm_control_ua": by_cell["gm_control"] * 1e6, "idd_bias_ref_ua": by_cell["bias_ref"] * 1e6,
+        "eq7_margin_mv": eq7 * 1e3, "saturation_margin_mv": worst_margin * 1e3,
+        "saturation_device": np.array(names)[worst], "saturation_failing": failing, "cmfb_ratio": ratio,
+        "eq7": eq7 < 0, "saturation": worst_margin < 0, "loop_open": loop_open(i11, i12),
+        "sigma_gm_us": spread * 1e6, "sign": sign, "cmfb": ratio > CMFB_POLE_RATIO,
+    }
+    for name, column in columns.items():
+        if column.dtype == bool:
+            columns[name] = column & ~failed
+        elif column.dtype.kind == "f":
+            columns[name] = np.where(failed, np.nan, column)
+        else:
+            columns[name] = np.where(failed, "", column)
+    return Points(circuit.model.mode, corner, vdd, k, nodes, points, ictrl, iref, columns, status)
+
+
+def _status(nodes, points, ictrl):
+    count = np.shape(ictrl)[0]
+    status = ["ok"] * count
+    for name, value in nodes.items():
+        for index in np.flatnonzero(~np.isfinite(value)):
+            if status[index] == "ok":
+                status[index] = f"no solution for node {name}"
+    for name, entry in points.items():
+        for index in np.flatnonzero(entry["outside"]):
+            if status[index] == "ok":
+                status[index] = f"{name} outside the tables"
+    residuals = node_residuals(points, nodes, {"vg1": ictrl})
+    for name, value in residuals.items():
+        for index in np.flatnonzero(~(value <= RESIDUAL)):
+            if status[index] == "ok":
+                status[index] = f"current law not met at node {name}"
+    return status
+
+
+# mid-range Gm, distortion and mismatch
+
+def _single_sigma(mismatch, device):
+    """Threshold and relative beta sigma of one device against the mean."""
+    table = mismatch[device.type]
+    return (table.sigma_vt(device.total_w, device.l) / math.sqrt(2.0),
+            table.sigma_beta(device.total_w, device.l) / math.sqrt(2.0))
+
+
+def mirror_error(points, circuit, mismatch, reference, output):
+    """Sigma of the relative current error of a mirror from its two devices."""
+    vt_in, beta_in = _single_sigma(mismatch, circuit.devices[reference])
+    vt_out, beta_out = _single_sigma(mismatch, circuit.devices[output])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        efficiency = _op(points, output, "gm") / _op(points, output, "id")
+    return np.sqrt(efficiency ** 2 * (vt_in ** 2 + vt_out ** 2) + beta_in ** 2 + beta_out ** 2)
+
+
+def gm_sigma(points, circuit, mismatch):
+    """Sigma of Gm from the tail mirrors M11 to M1, M15 to M2 and M16 to M17.
+
+    The loop devices do not enter, because I11 - I12 = Ictrl holds at node vg1
+    whatever their mismatch. The quad and loads shift the offset, not Gm.
+    """
+    first = mirror_error(points, circuit, mismatch, "M11", "M1")
+    second = np.hypot(mirror_error(points, circuit, mismatch, "M15", "M2"),
+                      mirror_error(points, circuit, mismatch, "M16", "M17"))
+    # d Gm / d ln I of a pair is gm / 2 in strong inversion
+    return np.hypot(0.5 * _op(points, "M3", "gm") * first, 0.5 * _op(points, "M5", "gm") * second)
+
+
+def offset_sigma(points, circuit, mismatch):
+    """Input offset sigma in volts from the quad, the loads and the trim devices."""
+    squares = 0.0
+    for device, partner in (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
+        size = circuit.devices[device]
+        sigma_vt = mismatch[size.type].sigma_vt(size.total_w, size.l)
+        sigma_beta = mismatch[size.type].sigma_beta(size.total_w, size.l)
+        squares = squares + (_op(points, device, "gm") * sigma_vt) ** 2 + (_op(points, device, "id") * sigma_beta) ** 2
+    gm = _op(points, "M3", "gm") - _op(points, "M5", "gm")
+    return np.sqrt(squares) / gm
+
+
+def harmonic_distortion(circuit, nodes, amplitude=0.5 * AMPLITUDE_PP, samples=HARMONIC_SAMPLES):
+    """HD3 in dB of the static transfer of both pairs over one period of a sine of the given peak,
+    and the fundamental of Iout over the amplitude, a large-signal Gm with its sign."""
+    count = len(nodes["vdd"])
+    phase = 2.0 * np.pi * np.arange(samples) / samples
+    vin = np.tile(amplitude * np.cos(phase), count)
+
+    def repeat(value):
+        return np.repeat(np.asarray(value, dtype=float), samples)
+
+    vcm, vout = repeat(nodes["vcm"]), repeat(nodes["vout"])
+    inp, inn = vcm + 0.5 * vin, vcm - 0.5 * vin
+    output = 0.0
+    for tail, gate, pair, sign in (("M1", "vg1", ("M3", "M4"), 1.0), ("M2", "vg2", ("M5", "M6"), -1.0)):
+        vp = circuit.source(tail, repeat(nodes[gate]), pair, inp, inn, vout, repeat(nodes["p1" if tail == "M1" else "p2"]))
+        plus = circuit.current(pair[0], inp - vp, vout - vp, vp)
+        minus = circuit.current(pair[1], inn - vp, vout - vp, vp)
+        output = output + sign * (plus - minus)
+    output = output.reshape(count, samples)
+    first = 2.0 / samples * (output * np.cos(phase)).sum(axis=1)
+    third = 2.0 / samples * (output * np.cos(3.0 * phase)).sum(axis=1)
+    return 20.0 * np.log10(np.abs(third) / np.abs(first)), first / amplitude
+
+
+def _mean_slope(k, gm):
+    slopes = np.diff(k) / np.diff(gm)
+    slopes = slopes[np.isfinite(slopes)]
+    return float(slopes.mean()) if len(slopes) else math.nan
+
+
+def crossing(k, gm, target):
+    """k where the sweep first reaches target, by linear interpolation; NaN where it never does."""
+    above = np.flatnonzero(np.isfinite(gm) & (gm >= target))
+    if len(above) and above[0] == 0 and gm[0] == target:
+        return float(k[0])
+    if len(above) == 0 or above[0] == 0 or not np.isfinite(gm[above[0] - 1]):
+        return math.nan
+    index = above[0]
+    fraction = (target - gm[index - 1]) / (gm[index] - gm[index - 1])
+    return float(k[index - 1] + fraction * (k[index] - k[index - 1]))
+
+
+def worst(values, sense):
+    """Index of the worst finite value, the greatest for a max bound and the least for a min bound."""
+    values = np.asarray(values, dtype=float)
+    values = np.where(np.isfinite(values), values, np.nan)
+    if np.isnan(values).all():
+        return None
+    return int(np.nanargmax(values) if sense == "max" else np.nanargmin(values))
+
+
+@dataclass
+class CornerResult:
+    mode: str
+    corner: Corner
+    sweep: Points
+    mid: Points
+    estimates: dict
+
+
+def analyse_corner(design, tables, corner, limits, mode, mismatch, circuit=None):
+    circuit = circuit or Circuit(design, model(mode, tables, corner), limits.rows["gm_min"].bound)
+    supplies = np.array(limits.supplies)
+    k_min, k_fs = design.control["k_min"], design.control["k_fs"]
+    k_range = np.linspace(k_min, k_fs, K_POINTS)
+    vdd, k = np.repeat(supplies, K_POINTS), np.tile(k_range, len(supplies))
+    sweep = evaluate(circuit, corner, vdd, k, mismatch)
+
+    first = np.flatnonzero(k == k_min)
+    sigma = sweep.columns["sigma_gm_us"][first]
+
+    # mid-range Gm by interpolation, then secant steps on the control ratio with the pairs alone
+    target = limits.gm_mid_us
+    k_mid = np.array([crossing(k_range, sweep.columns["gm_us"][vdd == supply], target) for supply in supplies])
+    vout = np.array([np.interp(value, k_range, sweep.nodes["vout"][vdd == supply]) if np.isfinite(value) else
+                     circuit.vcm for value, supply in zip(k_mid, supplies)])
+    slope = np.array([_mean_slope(k_range, sweep.columns["gm_us"][vdd == supply]) for supply in supplies])
+    for _ in range(3):
+        gm_mid = circuit.transconductance(supplies, np.where(np.isfinite(k_mid), k_mid, k_min), vout) * 1e6
+        if np.all(~(np.abs(gm_mid / target - 1.0) >= 0.1 * MID_TOLERANCE)):
+            break
+        k_mid = k_mid + (target - gm_mid) * slope
+    mid = evaluate(circuit, corner, supplies, np.where(np.isfinite(k_mid), k_mid, k_min), mismatch)
+    gm_mid = np.where(np.isfinite(k_mid), mid.columns["gm_us"], np.nan)
+    found = np.isfinite(gm_mid) & (np.abs(gm_mid / target - 1.0) <= MID_TOLERANCE)
+    ok = found & np.array([state == "ok" for state in mid.status])
+    hd3 = np.where(ok, harmonic_distortion(circuit, {name: np.asarray(value) for name, value in mid.nodes.items()})[0],
+                   np.nan)
+    offset = np.where(ok, offset_sigma(mid.points, circuit, mismatch), np.nan)
+
+    estimates = {}
+    for index, supply in enumerate(supplies):
+        rows = np.flatnonzero(vdd == supply)
+        gm = sweep.columns["gm_us"][rows]
+        top = worst(gm, "max")
+        estimates[float(supply)] = {
+            "gm_low_us": float(gm[worst(gm, "min")]) if top is not None else math.nan,
+            "gm_high_us": float(gm[top]) if top is not None else math.nan,
+            "idd_gm_high_ua": float(sweep.columns["idd_ua"][rows][top]) if top is not None else math.nan,
+            "k_mid": float(k_mid[index]) if ok[index] else math.nan,
+            "hd3_dbc": float(hd3[index]),
+            "offset_mv": float(offset[index]) * 1e3,
+            "s_v": float(mid.columns["s_v"][index]) if ok[index] else math.nan,
+            "sigma_gm_kmin_us": float(sigma[index]),
+            "sign": bool(sweep.columns["sign"][first][index]),
+            "converged": all(state == "ok" for state in np.asarray(sweep.status)[rows]),
+        }
+    return CornerResult(mode, corner, sweep, mid, estimates)
+
+
+# rows of the specification against the estimates
+FIGURES = {
+    "gm_min": "gm_low_us",
+    "gm_max": "gm_high_us",
+    "idd_gm_max": "idd_gm_high_ua",
+    "hd3": "hd3_dbc",
+    "offset": "offset_mv",
+}
+
+
+def misses(result, limits):
+    """Rows of the specification that the estimates of one corner miss, as (row, supply, value).
+
+    At a supply whose sweep did not converge at every point, every row counts as missed.
+    """
+    found = []
+    for name, figure in FIGURES.items():
+        row = limits.rows[name]
+        for supply in row.supplies:
+            estimate = result.estimates.get(supply, {})
+            value = estimate.get(figure, math.nan)
+            if row.misses(value) or not estimate.get("converged", False):
+                found.append((name, supply, value))
+    return found
+
+
+def analyse(design, tables, limits, mode="table", circuits=None):
+    """Every corner of the limits in one mode; circuits may hold models kept from an earlier call."""
+    mismatch = {type: tables.mismatch(type) for type in ("nfet", "pfet")}
+    results = []
+    for corner in limits.corners:
+        circuit = None
+        if circuits is not None:
+            key = (mode, corner)
+            if key not in circuits:
+                circuits[key] = model(mode, tables, corner)
+            circuit = Circuit(design, circuits[key], limits.rows["gm_min"].bound)
+        results.append(analyse_corner(design, tables, corner, limits, mode, mismatch, circuit))
+    return results
+
+
+def control_ratios(design, k, beyond=False):
+    """k as an array, refused outside K_MIN to K_FS, or below 0 when beyond is set for a study."""
+    k = np.atleast_1d(np.asarray(k, dtype=float))
+    low, high = design.control["k_min"], design.control["k_fs"]
+    if not np.isfinite(k).all():
+        raise EngineError("a control ratio k is not a number")
+    if beyond:
+        if (k < 0).any():
+            raise EngineError(f"k = {k[k < 0][0]:g} is negative; ictrl is sourced into the block and cannot be")
+    elif ((k < low - 1e-12) | (k > high + 1e-12)).any():
+        outside = k[(k < low - 1e-12) | (k > high + 1e-12)][0]
+        raise EngineError(f"k = {outside:g} is outside the control range {low:g} to {high:g}")
+    return k
+
+
+def operating_points(design, tables, corner, vdd, k, mode="table", beyond=False, gm_min_us=math.inf):
+    """Points of one corner at chosen supplies and control ratios; gm_min_us bounds the sign flag."""
+    k = control_ratios(design, k, beyond)
+    mismatch = {type: tables.mismatch(type) for type in ("nfet", "pfet")}
+    circuit = Circuit(design, model(mode, tables, corner), gm_min_us)
+    vdd, k = np.broadcast_arrays(np.asarray(vdd, dtype=float), k)
+    return evaluate(circuit, corner, vdd, k, mismatch)

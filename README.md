@@ -4,14 +4,16 @@ LOFTS sizes a tail-current-tuned transconductor for the SKY130 PDK and proves th
 
 ## Set-up and use
 
-Two commands are used:
+Four commands are used:
 
 | Command | What it does |
 | --- | --- |
-| `make` | sets everything up on a fresh machine and builds the netlists, layouts, extracted netlists and device tables |
+| `make setup` | installs the Python packages of `requirements.txt` with pip |
+| `make` | builds the netlists, layouts, extracted netlists and device tables, and runs the sizing engine |
+| `make analyse` | runs the sizing engine on `design/sizing.toml` against the specification in `signoff/tunable_ota.limits.toml` and writes `build/engine/` |
 | `make test` | runs the tests and the sign-off |
 
-The Python packages (numpy, scipy, matplotlib, jinja2, pytest and klayout) are installed by `make` with pip from `requirements.txt`. The machine must also have the `signoff` command installed, together with ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT` (`/opt/pdk` when the variable is not set).
+The first two set up a fresh machine. The Python packages are numpy, scipy, matplotlib, jinja2, sympy, pytest and klayout. The machine must also have the `signoff` command installed, together with ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT` (`/opt/pdk` when the variable is not set).
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has unmet rows, and these are listed in `signoff/pending`. CI runs `.ci/run`, which calls `make` and `make test` and then prints the pending rows.
 
@@ -25,6 +27,8 @@ A single step can be run on its own:
 | `make check-guard` | fails when a transistor of the GDS lies outside a closed guard ring of its own tap type |
 | `make tables` | runs the ngspice sweeps and the mismatch Monte Carlo of doc/device_tables.rst into build/tables/ |
 | `make bench-tables` | times a clean build of the tables with /usr/bin/time |
+| `python3 -m lofts analyse design/sizing.toml --mode table` | runs the engine in one mode; doc/engine.rst gives the options |
+| `make bench-engine` | processor time of one engine analysis in table mode |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
 
 The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
@@ -35,12 +39,12 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 
 | Folder | Contents |
 | --- | --- |
-| `lofts/` | Python package: sizing file reader, topology, netlist and layout writers, command line |
+| `lofts/` | Python package: sizing file reader, topology, device tables, sizing engine, netlist and layout writers, command line |
 | `design/` | committed sizing (`sizing.toml`) |
 | `netlist/` | schematic netlists written from the sizing and committed as written |
 | `benches/` | benches of the project's own rows, run by the sign-off |
 | `flow/` | Magic extraction script and its Makefile rule |
 | `signoff/` | sign-off configuration, the locked limits and the list of pending rows |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
-| `doc/` | cell descriptions, device tables and the design review |
+| `doc/` | cell descriptions, device tables, the sizing engine and the design review |
 | `tests/faults/` | deliberate test bugs that the sign-off plants |
