@@ -364,4 +364,4 @@ In square-law mode the same sizing gives Iref about 25 % higher than in table mo
 Run time
 --------
 
-``make bench-engine`` (2026-12-23, this 8-core machine, one thread) gave, for one analysis of five corners, two supplies and eleven control points in table mode, 2.8 s of processor time for the first run, which builds the table splines, and a median of 0.70 s (least 0.54 s) over five later runs that keep the splines. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.
+Two runs of ``make bench-engine`` (2026-12-23, this 8-core machine, one thread, other jobs idle) gave, for one analysis of five corners, two supplies and eleven control points in table mode, 2.45 s and 2.93 s of processor time for the first run, which builds the table splines, and a median of 0.59 s and 0.74 s over five later runs that keep the splines (least 0.54 s and 0.59 s). The target is 1 s. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.
