@@ -226,3 +226,63 @@ The engine (doc/engine.rst) was run on the committed sizing at the five corners 
      - minor
      - Not fixed in the starting sizing. Wider tails or a lower S at 3.3 V are left to the search, which scores tail saturation at the hot corners (R10).
      - Saturation flag in the engine results. Rows gm_max and idd_gm_max at 3.3 V once the gm bench exists.
+
+Review of the Gm control and reference cells
+--------------------------------------------
+
+The connections and sizes of gm_control and bias_ref that the engine solves (doc/engine.rst, section "Cells") were read by a reviewer who had no part in them and was given only the requirements, the architecture's sections on the block, the Gm control, the reference, the starting point and the budgets, and these cells. The reviewer simulated both cells with M1 to M6 in ngspice 45 (tt, ss and ff at -40 C, 27 C and 125 C, both supplies, outputs held at vcm by sources, ictrl a behavioural source at k times the iref current) and worked the rest by hand, as each row says.
+
+.. list-table:: Review of gm_control and bias_ref
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W1
+     - At ss, 125 C, 3.0 V, K_FS gives Gm = 98.9 uS in the simulation, below the gm_max row, and 101.1 uS (tt, 125 C) and 103.4 uS (ff, 125 C) leave nothing for mismatch or extraction. The engine gives 101.2 uS at ss, 125 C with the CMFB and loads in place. Raising K_FS does not help, because the loop is open there and Gm grows only as the root of k while the tail current grows with k.
+     - serious
+     - Not fixed in the starting sizing. More beta in M3 to M6 (about 25 % for about 12 % more Gm at the same current, by hand) is left to the search, which must then recheck HD3, offset and W2.
+     - Row gm_max, held on ``tunable_ota:spec:gm_max``. Gm high in the engine results.
+   * - W2
+     - At K_FS, ff, -40 C, 3.3 V the control and the reference draw 67.5 uA and the tails 258 uA in the simulation, above the 220 uA that the budget allows the OTA. The engine gives 387.6 uA for the whole block there.
+     - minor
+     - The budget is taken from the engine's figures per corner. The start-up inverter's 1.3 uA can be cut with a longer MS2.
+     - Row idd_gm_max, held on ``tunable_ota:spec:idd_gm_max``.
+   * - W3
+     - At K_FS, ff, -40 C, 3.3 V, M1 has 11 mV of VDS - Vdsat and I1 is 8.8 % below 8 I11.
+     - minor
+     - The same case as V2.
+     - Saturation flag in the engine results.
+   * - W4
+     - P2^2 over the iref current is 5.93 to 5.97 in the simulation, so K_FS = 5.6 lies 6 % below it. Body effect puts the threshold of M12 32 mV to 38 mV above that of M14 at K_FS, and I12 is 2.8 % to 4.8 % of I11 at k = 4, so the top third of the range runs with the loop open. No latch was seen.
+     - minor
+     - doc/engine.rst states that loop_open is raised over the top of the range. The choice of K_FS is left to the search.
+     - loop_open flag in the engine results, and ``test_loop_opens_past_full_scale_at_every_corner``.
+   * - W5
+     - Gm at K_MIN under 3 sigma threshold mismatch lies between 0.21 uS (ff, 125 C, 3.0 V) and 9.05 uS (ff, -40 C, 3.3 V), from simulated sensitivities, and a 60-seed Monte Carlo of the kit at ff, 3.0 V gave 0.74 uS to 7.96 uS. M11, M15, M16, M17, M1 and M2 carry 99 % of the variance, as the engine assumes.
+     - none
+     - None needed. The margin to a sign change is 0.21 uS.
+     - Sign flag in the engine results.
+   * - W6
+     - The M16 to M17 error at its own VSD is 1.05 % to 2.50 % near K_MIN in the simulation, and Gm at k = 0 is -0.56 uS to -1.13 uS (the engine gives -0.55 uS to -1.12 uS over both supplies). L = 16 um changes it little. The reason given for dropping the cascode holds at 3.0 V and -40 C by hand, but the hand figure without body effect leaves 0.35 V at ss, -40 C, 3.3 V.
+     - none
+     - doc/engine.rst now gives the sizes of the cascode that was tried and says that its failure at 3.3 V rests on the body effect of the upper diode.
+     - Case V1.
+   * - W7
+     - Headroom of M12: the least VDS - Vdsat over the range is 0.42 V (ss, -40 C, 3.0 V, k = 0), and 3 sigma offsets move it by 3 mV or less.
+     - none
+     - None needed.
+     - Saturation flag in the engine results.
+   * - W8
+     - MT stays in triode (VDS 0.095 V to 0.126 V against Vdsat above 1.6 V) and MB in saturation (at least 1.30 V of margin) at every corner and supply. Every other device of the two cells has at least 0.37 V.
+     - none
+     - None needed.
+     - Saturation flag in the engine results.
+   * - W9
+     - Start-up: one stable point in every case of a scan of node na, 72 transients from 1 us and 100 us supply ramps settle within 0.04 % of the operating point, and MS1 ends off.
+     - none
+     - None needed.
+     - Row startup, held on ``tunable_ota:spec:startup`` until the start-up bench exists.

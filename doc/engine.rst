@@ -107,7 +107,7 @@ Every nfet has its bulk at vss and every pfet at vdd, so M12, M14, MB and the re
 
 The committed sizing makes the four loop devices and M15 one unit of the tails (12 um fingers, two fingers, L = 4 um), so m = 1/8 by width. MB is four units of MA, MPA and MPB are one MP1 each, so Ia = Ib = Iref.
 
-M17 runs at its own VSD. The architecture asks for M17 to be cascoded or held at the VSD of M16 (design review, case R3). A cascode whose gate is one VSG of M16 and one of M18 below vdd was tried in the engine on this sizing. Its gate came to 0.23 V at tt and 3.0 V, which leaves the nfet that sets its current in triode, and it has no operating point at ss, -40 C (both supplies) and at ff, -40 C and 3.0 V. The plain mirror with L = 8 um was kept. The engine solves it at its own VSD, so its error is part of every Gm the engine reports (case V1 of the design review).
+M17 runs at its own VSD. The architecture asks for M17 to be cascoded or held at the VSD of M16 (design review, case R3). A cascode M18 equal to M16, whose gate is one VSG of a replica of M16 and one of a replica of M18 below vdd (both pfet diodes 8/8 um with three fingers, fed with a copy of Iref), was tried in the engine on this sizing. Its gate came to 0.23 V at tt and 3.0 V, which leaves the nfet that feeds the stack in triode, and the stack had no operating point at ss, -40 C at either supply or at ff, -40 C and 3.0 V. A hand estimate without the body effect of the upper diode leaves 0.35 V at ss, -40 C and 3.3 V, so the failure at 3.3 V depends on that body effect. The plain mirror with L = 8 um was kept. The engine solves it at its own VSD, so its error is part of every Gm the engine reports (case V1 of the design review).
 
 Models
 ------
@@ -162,7 +162,11 @@ The cells are solved in the order below, each step as one unknown at a time with
 
 Gm is gm of M3 less gm of M5, each taken at half its tail current from the tables, which is equation 9 with beta taken at each device's own point. Equations 5, 9 and 15 are also reported with the square-law beta of the input device, so the difference between the table and square law can be read at each point. P1 = sqrt(I1) + sqrt(I2), P2 = sqrt(I11) + sqrt(I12) and m = (P2/P1)^2 are reported at every point, and the total current is compared with equation 11.
 
-A point is reported as converged only when Kirchhoff's current law holds at every node to 1e-4 of its largest branch (of 1 nA where every branch is smaller), every root was found and every device lies inside the table grid. Any other point is printed as not converged with the node or device at fault, and none of its figures is printed.
+A point is reported as converged only when Kirchhoff's current law holds at every node to 1e-4 of its largest branch (of 1 nA where every branch is smaller), every root was found and every device lies inside the table grid. Any other point is printed as not converged with its reason, and none of its figures is printed. The reasons the circuit itself gives are named first: the start-up device MS1 conducting at the operating point, the main loads carrying more than (I1 + I2)/2, the trim devices unable to supply the trim, and the trim needing more than the CMFB tails give. Otherwise the first node without a solution in the order of the table above, a device outside the grid or a node where the current law is not met is named.
+
+The engine solves M3 and M4, M5 and M6, M7 and M8, M9 and M10, M21 and M22, and M23 and M24 as the two halves of one pair, so a sizing in which the two differ is refused.
+
+A study outside CI varied the width of every device group of the committed sizing at random by a factor of 0.7 to 1.4 and its length by one step of the table lengths, with K_MIN, K_FS and vcm also drawn, for 40 candidates at all five corners (fixed seed 4101). No candidate raised an error. Two candidates converged at every point and 16 at some of their points. Of the 38 with failed points, the reason given was the start-up device in 4, the loads against the trim in 16, the CMFB tails in 15 and the trim devices in 1 (the first of these that applied, in this order). In the other 2 the current law was not met at a node or a device left the grid. The study was run once and is not part of CI.
 
 Flags
 -----
@@ -300,7 +304,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 3.0
      - 1.81
      - 101.2
-     - 166.3
+     - 166.2
      - -52.2
      - 3.12
      - 0.903
@@ -330,7 +334,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 3.3
      - 4.84
      - 261.1
-     - 387.7
+     - 387.6
      - -55.9
      - 6.26
      - 0.917
@@ -349,7 +353,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
    * - ff_hot
      - 3.3
      - 1.86
-     - 112.7
+     - 112.6
      - 203.7
      - -54.5
      - 3.46
@@ -364,4 +368,4 @@ In square-law mode the same sizing gives Iref about 25 % higher than in table mo
 Run time
 --------
 
-Two runs of ``make bench-engine`` (2026-12-23, this 8-core machine, one thread, other jobs idle) gave, for one analysis of five corners, two supplies and eleven control points in table mode, 2.45 s and 2.93 s of processor time for the first run, which builds the table splines, and a median of 0.59 s and 0.74 s over five later runs that keep the splines (least 0.54 s and 0.59 s). The target is 1 s. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.
+``python3 -m lofts.speed design/sizing.toml`` (the command of ``make bench-engine``) was run three times on 2026-12-23 on this 8-core machine with one thread, with no other job running. One analysis of five corners, two supplies and eleven control points in table mode took a median of 0.82 s, 0.65 s and 0.85 s of processor time over five runs that keep the table splines (least 0.56 s), against a target of 1 s. The first run of a process, which builds the splines, took 2.5 s to 4.4 s over the day. The same command on the engine's first commit, run in turn with these, gave medians of 1.02 s, 0.87 s and 0.57 s, so the spread between runs is the machine's and not the code's. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.

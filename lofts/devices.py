@@ -189,20 +189,26 @@ class Device:
 
     def evaluate(self, vgs, vds, vsb, l, w):
         """op() without its checks, for arrays of one shape already inside the grid."""
-        spline = self._interpolant(self._index(l))
         shape = np.shape(vgs)
-        values = spline(np.stack([np.ravel(vgs), np.ravel(vds), np.ravel(vsb)], axis=-1)).T.copy()
+        points = np.empty((int(np.prod(shape)), 3))
+        points[:, 0], points[:, 1], points[:, 2] = np.ravel(vgs), np.ravel(vds), np.ravel(vsb)
+        point = self.evaluate_points(points, l, np.ravel(w))
+        if len(shape) == 1:
+            return point
+        return OperatingPoint(*(np.reshape(value, shape) for value in vars(point).values()))
+
+    def evaluate_points(self, points, l, w):
+        """Operating points at rows (VGS, VDS, VSB) of a C-ordered array already inside the grid."""
+        values = self._interpolant(self._index(l))(points)
         for rows in self._logarithmic:
-            np.exp(values[rows], out=values[rows])
-        scale = np.ravel(w) / self.width
+            np.exp(values[:, rows], out=values[:, rows])
+        scale = (w / self.width)[:, None]
         for rows in self._scaled:
-            values[rows] *= scale
-        factor = self._drain_factor(np.ravel(vds))
+            values[:, rows] *= scale
+        factor = self._drain_factor(points[:, 1])[:, None]
         for rows in self._drain:
-            values[rows] *= factor
-        if len(shape) != 1:
-            values = values.reshape((len(QUANTITIES),) + shape)
-        return OperatingPoint(*values)
+            values[:, rows] *= factor
+        return OperatingPoint(*values.T)
 
     def grid(self):
         """Lowest and highest VGS, VDS and VSB of the tables."""

@@ -27,11 +27,14 @@ LOAD_CAPACITANCE = 1e-12
 
 # solver
 ITERATIONS = 80
-TOLERANCE = 1e-9
+TOLERANCE = 1e-8
 PASSES = 2
+SETTLING = 8
+SETTLED = 1e-4
 RESIDUAL = 1e-4
 CURRENT_FLOOR = 1e-30
 HARMONIC_SAMPLES = 32
+STARTUP_LEAK = 0.01
 MID_TOLERANCE = 0.01
 
 # devices drawn to work in triode or to stay off
@@ -39,6 +42,19 @@ TRIODE = ("MT", "M28", "MS3")
 OFF = ("MS1",)
 
 FLAGS = ("eq7", "saturation", "loop_open", "sign", "cmfb")
+
+# devices solved as the two halves of one pair
+HALVES = (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M21", "M22"), ("M23", "M24"))
+
+# nodes in the order they are solved, and the reasons the common mode cannot be held
+SOLVED = ("nr", "na", "nb", "ns", "ib", "ia", "vg1", "d", "vg2", "p1", "p2", "pr1", "pr2", "vrep", "vgload", "vbias",
+          "sy", "sx", "vout")
+CAUSES = (
+    "the start-up device MS1 conducts at the operating point",
+    "the main loads carry more than (I1 + I2)/2, so the trim cannot balance the outputs",
+    "M9 and M10 cannot supply the trim current with their gates at vss",
+    "the trim needs more current than the CMFB tails give, so the output common mode is not held",
+)
 
 # rows the engine scores and the bound it reads from each
 ROWS = {
@@ -144,21 +160,24 @@ class TableModel:
         for type in ("nfet", "pfet"):
             self.devices[type] = table = tables.device(type, process, temperature)
             grid = np.array(table.grid())
-            self._bounds[type] = (grid[:, :1], grid[:, 1:])
+            self._bounds[type] = (grid[:, 0], grid[:, 1])
         self._diodes = {}
 
     def op(self, device, vgs, vds, vsb):
         table = self.devices[device.type]
         lowest, highest = self._bounds[device.type]
-        voltages = np.empty((3,) + np.broadcast_shapes(np.shape(vgs), np.shape(vds), np.shape(vsb)))
-        voltages[0], voltages[1], voltages[2] = vgs, vds, vsb
+        count = max(np.size(vgs), np.size(vds), np.size(vsb))
+        points = np.empty((count, 3))
+        points[:, 0], points[:, 1], points[:, 2] = vgs, vds, vsb
+        finite = np.isfinite(points)
         bad = None
-        if not np.isfinite(voltages).all():
-            bad = ~np.isfinite(voltages).all(axis=0)
-            voltages[:, bad] = 0.0
-        np.clip(voltages, lowest, highest, out=voltages)
-        point = table.evaluate(voltages[0], voltages[1], voltages[2], device.l,
-                               np.full(voltages.shape[1:], device.total_w))
+        if not finite.all():
+            bad = ~finite.all(axis=1)
+            points[bad] = 0.0
+        np.maximum(points, lowest, out=points)
+        np.minimum(points, highest, out=points)
+        width = device.total_w if np.ndim(device.total_w) else np.full(count, device.total_w)
+        point = table.evaluate_points(points, device.l, width)
         if bad is not None:
             point = OperatingPoint(**{name: np.where(bad, np.nan, value) for name, value in vars(point).items()})
         return point
@@ -175,7 +194,7 @@ class TableModel:
     def outside(self, device, vgs, vds, vsb):
         """Points whose voltages lie outside the grid by more than 1 mV, VGS below 0 excepted."""
         _, highest = self._bounds[device.type]
-        return ((vgs > highest[0, 0] + 1e-3) | (vds > highest[1, 0] + 1e-3) | (vsb > highest[2, 0] + 1e-3)
+        return ((vgs > highest[0] + 1e-3) | (vds > highest[1] + 1e-3) | (vsb > highest[2] + 1e-3)
                 | (vsb < -1e-3))
 
     def diode_vgs(self, device, current):
@@ -341,13 +360,22 @@ class Circuit:
         self.vcm = design.operating["vcm"]
         self.control = design.control
         self.gm_min_us = gm_min_us
+        self.causes = {}
         self.devices = {}
         for cell in ("ota_core", "gm_control", "bias_ref"):
             self.devices.update(design.cells[cell])
+        for first, second in HALVES:
+            one, other = self.devices[first], self.devices[second]
+            if (one.w, one.l, one.nf, one.units) != (other.w, other.l, other.nf, other.units):
+                raise EngineError(f"ota_core.{first} and ota_core.{second} differ in size; the engine solves them "
+                                  f"as the two halves of one pair")
         self._bias = {}
 
     def current(self, name, vgs, vds, vsb=0.0):
         return self.model.op(self.devices[name], vgs, vds, vsb).id
+
+    def _note(self, cause, found):
+        self.causes[cause] = self.causes.get(cause, False) | found
 
     def branch(self, name, vgs, vds, vsb, gate, drain, bulk):
         """Current and its slope against one node, given how VGS, VDS and VSB move with that node."""
@@ -359,7 +387,7 @@ class Circuit:
 
     # bias_ref
     def reference(self, vdd):
-        def state(vs, passes=1):
+        def state(vs, passes=PASSES):
             j = self.current("MT", vdd, vs)
             vnb = vdd - self.diode("MP2", j)
             vna = self.diode("MA", j)
@@ -373,7 +401,7 @@ class Circuit:
 
         # the zero-current state sits at vs = 0 and is kept out of the bracket
         vs = root(residual, 1e-3, 1.0)
-        j, vna, vnb = state(vs, PASSES)
+        j, vna, vnb = state(vs)
 
         def startup(v):
             down, slope_down = self.branch("MS3", vna, v, 0.0, 0, 1, 0)
@@ -381,22 +409,31 @@ class Circuit:
             return down - up, slope_down - slope_up
 
         ns = newton(startup, 0.0, vdd)
-        return {"nr": vs, "na": vna, "nb": vnb, "ns": ns}
+        injected = self.current("MS1", ns - vna, vnb - vna, vna) / j
+        return {"nr": vs, "na": vna, "nb": vnb, "ns": ns, "startup_share": injected}
 
     # Ia and Ib into the loop
     def loop_bias(self, vdd, vnb):
-        vt, va, vgs = vdd - 2.0, vdd - 2.0, None
-        for _ in range(PASSES):
+        vt, va = vdd - 1.0, vdd - 2.0
+        for _ in range(SETTLING):
+            previous = vt
             ia = self.current("MPA", vdd - vnb, vdd - vt)
-            ib = self.current("MPB", vdd - vnb, vdd - va)
-            va = self.diode("M13", ia + ib)
+
+            def diode13(v):
+                current, slope = self.branch("M13", v, v, 0.0, 1, 1, 0)
+                source, source_slope = self.branch("MPB", vdd - vnb, vdd - v, 0.0, 0, -1, 0)
+                return current - source - ia, slope - source_slope
+
+            va = newton(diode13, 0.0, vdd, va)
 
             def diode14(v):
-                current, slope = self.branch("M14", v, v, va, 1, 1, 0)
-                return current - ia, slope
+                current, slope = self.branch("M14", v - va, v - va, va, 1, 1, 0)
+                source, source_slope = self.branch("MPA", vdd - vnb, vdd - v, 0.0, 0, -1, 0)
+                return current - source, slope - source_slope
 
-            vgs = newton(diode14, 0.0, vdd - va, vgs)
-            vt = va + vgs
+            vt = newton(diode14, va, vdd, vt)
+            if np.all(~(np.abs(vt - previous) > SETTLED)):
+                break
         return {"ib": va, "ia": vt}
 
     # equations 12 and 13, with M12 at the drain voltage of M16
@@ -430,21 +467,24 @@ class Circuit:
         vrep = vdd - self.diode("MR7", np.full_like(vg1, 1e-5))
         vbias = np.full_like(vg1, 1.0)
         guess = {}
-        for _ in range(PASSES):
-            vp1 = guess["p1"] = self.source("M1", vg1, ("M3", "M4"), vcm, vcm, vout, guess.get("p1"))
-            vp2 = guess["p2"] = self.source("M2", vg2, ("M5", "M6"), vcm, vcm, vout, guess.get("p2"))
+        for _ in range(SETTLING):
+            previous = vout
+            vp1, vp2 = self.sources(vg1, vg2, vcm, vout, guess.get("p1"), guess.get("p2"))
+            guess["p1"], guess["p2"] = vp1, vp2
             i1, i2 = self.current("M1", vg1, vp1), self.current("M2", vg2, vp2)
 
             pr1, pr2, vrep = self.replica(vdd, vg1, vg2, vcm, guess.get("pr1"), guess.get("pr2"), vrep)
             guess["pr1"], guess["pr2"] = pr1, pr2
 
             trim = 0.5 * (i1 + i2) - self.current("M7", vdd - vrep, vdd - vout)
+            self._note(CAUSES[1], np.isfinite(trim) & (trim <= 0))
 
             def trim_gate(v):
                 current, slope = self.branch("M9", v, vdd - vout, 0.0, 1, 0, 0)
                 return current - trim, slope
 
             vsg = guess["vsg"] = newton(trim_gate, 0.0, vdd, guess.get("vsg"))
+            self._note(CAUSES[2], (trim > 0) & ~np.isfinite(vsg))
             vgload = vdd - vsg
             i27 = self.current("M27", vsg, vsg)
 
@@ -463,18 +503,45 @@ class Circuit:
 
             sx = guess["sx"] = newton(degeneration, 0.0, vcm, guess.get("sx"), rising=False)
             i21 = 0.5 * (self.current("M25", vbias, sx) - i28)
+            self._note(CAUSES[3], np.isfinite(i21) & (i21 <= 0))
 
             def sense_pair(v):
                 current, slope = self.branch("M21", v - sx, vdd - sx, sx, 1, 0, 0)
                 return current - i21, slope
 
             vout = guess["vout"] = newton(sense_pair, sx, vdd, guess.get("vout"))
+            if np.all(~(np.abs(vout - previous) > SETTLED)):
+                break
         return {"p1": vp1, "p2": vp2, "pr1": pr1, "pr2": pr2, "vrep": vrep, "vgload": vgload, "vbias": vbias,
                 "sx": sx, "sy": sy, "vout": vout}
 
+    def sources(self, vg1, vg2, vcm, vout, start1=None, start2=None):
+        """Both pair source voltages at zero input, in one table call a step where the sizes allow it."""
+        tails = [self.devices[name] for name in ("M1", "M2")]
+        pairs = [self.devices[name] for name in ("M3", "M5")]
+        if len({(device.type, device.l) for device in tails}) > 1 or len({(device.type, device.l) for device in pairs}) > 1:
+            return (self.source("M1", vg1, ("M3", "M4"), vcm, vcm, vout, start1),
+                    self.source("M2", vg2, ("M5", "M6"), vcm, vcm, vout, start2))
+
+        count = len(vg1)
+        tail = _Joined(tails[0].type, tails[0].l, np.repeat([device.total_w for device in tails], count))
+        pair = _Joined(pairs[0].type, pairs[0].l, np.repeat([device.total_w for device in pairs], count))
+        gate, common, output = np.concatenate([vg1, vg2]), np.concatenate([vcm, vcm]), np.concatenate([vout, vout])
+
+        def residual(v):
+            below = self.model.op(tail, gate, v, 0.0)
+            above = self.model.op(pair, common - v, output - v, v)
+            return below.id - 2.0 * above.id, below.gds + 2.0 * (above.gm + above.gds + above.gmb)
+
+        start = None if start1 is None else np.concatenate([start1, start2])
+        found = newton(residual, 0.0, common, start)
+        return found[:count], found[count:]
+
     def source(self, tail, gate, pair, inp, inn, vout, start=None):
         """Source voltage of one pair from its tail (equation 6); pair names the devices at inp and inn."""
-        balanced = inp is inn
+        first, second = (self.devices[name] for name in pair)
+        balanced = inp is inn and (first.type, first.w, first.l, first.nf, first.units) == \
+            (second.type, second.w, second.l, second.nf, second.units)
 
         def residual(v):
             current, slope = self.branch(tail, gate, v, 0.0, 0, 1, 0)
@@ -550,11 +617,9 @@ class Circuit:
         bias = self.bias(vdd)
         nodes = self.loop(vdd, bias["ia"], k * bias["iref_current"])
         vcm = np.full_like(vdd, self.vcm)
-        gm = 0.0
-        for tail, gate, pair, sign in (("M1", "vg1", ("M3", "M4"), 1.0), ("M2", "vg2", ("M5", "M6"), -1.0)):
-            vp = self.source(tail, nodes[gate], pair, vcm, vcm, vout)
-            gm = gm + sign * self.model.op(self.devices[pair[0]], vcm - vp, vout - vp, vp).gm
-        return gm
+        vp1, vp2 = self.sources(nodes["vg1"], nodes["vg2"], vcm, vout)
+        return (self.model.op(self.devices["M3"], vcm - vp1, vout - vp1, vp1).gm
+                - self.model.op(self.devices["M5"], vcm - vp2, vout - vp2, vp2).gm)
 
     def solve(self, vdd, k):
         """Node voltages of the whole block at supplies vdd and control ratios k."""
@@ -562,6 +627,7 @@ class Circuit:
         nodes = {"vdd": vdd, "vss": np.zeros_like(vdd), "vcm": np.full_like(vdd, self.vcm)}
         nodes.update(self.bias(vdd))
         iref = nodes.pop("iref_current")
+        self.causes = {CAUSES[0]: nodes.pop("startup_share") > STARTUP_LEAK}
         ictrl = k * iref
         nodes.update(self.loop(vdd, nodes["ia"], ictrl))
         nodes.update(self.core(vdd, nodes["vg1"], nodes["vg2"]))
@@ -744,7 +810,7 @@ def evaluate(circuit, corner, vdd, k, mismatch):
     spread = gm_sigma(points, circuit, mismatch)
     sign = (k == circuit.control["k_min"]) & sign_flag(gm, spread, circuit.gm_min_us)
 
-    status = _status(nodes, points, ictrl)
+    status = _status(nodes, points, ictrl, circuit.causes)
     failed = np.array([state != "ok" for state in status])
     columns = {
         "ictrl_ua": ictrl * 1e6, "iref_ua": iref * 1e6,
@@ -773,11 +839,15 @@ def evaluate(circuit, corner, vdd, k, mismatch):
     return Points(circuit.model.mode, corner, vdd, k, nodes, points, ictrl, iref, columns, status)
 
 
-def _status(nodes, points, ictrl):
+def _status(nodes, points, ictrl, causes):
     count = np.shape(ictrl)[0]
     status = ["ok"] * count
-    for name, value in nodes.items():
-        for index in np.flatnonzero(~np.isfinite(value)):
+    for cause in CAUSES:
+        for index in np.flatnonzero(causes.get(cause, np.zeros(count, dtype=bool))):
+            if status[index] == "ok":
+                status[index] = cause
+    for name in SOLVED:
+        for index in np.flatnonzero(~np.isfinite(nodes[name])):
             if status[index] == "ok":
                 status[index] = f"no solution for node {name}"
     for name, entry in points.items():
