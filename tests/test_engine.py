@@ -624,3 +624,46 @@ def test_every_corner_block_is_printed(committed_run, limits):
             assert heading in lines
     estimate_headings = [line for line in lines if line.startswith("vdd  Gm low uS")]
     assert len(estimate_headings) == len(engine.MODES) * len(limits.corners)
+
+
+# reasons of the circuit for points that do not converge
+
+def variant(design, changes):
+    cells = {cell: dict(devices) for cell, devices in design.cells.items()}
+    for (cell, name), sizes in changes.items():
+        cells[cell][name] = dataclasses.replace(cells[cell][name], **sizes)
+    return dataclasses.replace(design, cells=cells)
+
+
+@pytest.mark.parametrize("changes, cause", [
+    ({("ota_core", "M7"): {"units": 17}, ("ota_core", "M8"): {"units": 17}}, engine.CAUSES[1]),
+    ({("ota_core", "M9"): {"w": 0.42, "l": 20.0, "units": 1}, ("ota_core", "M10"): {"w": 0.42, "l": 20.0, "units": 1}},
+     engine.CAUSES[2]),
+    ({("ota_core", "M25"): {"w": 1.0}, ("ota_core", "M26"): {"w": 1.0}}, engine.CAUSES[3]),
+    ({("bias_ref", "MS3"): {"w": 0.42, "l": 20.0}, ("bias_ref", "MS2"): {"w": 20.0, "l": 0.5}}, engine.CAUSES[0]),
+])
+def test_a_point_the_circuit_cannot_hold_names_its_reason(design, tables, limits, changes, cause):
+    points = engine.operating_points(variant(design, changes), tables, limits.corners[0], limits.supplies,
+                                     design.control["k_min"])
+    assert points.status == [cause] * len(limits.supplies)
+    assert np.isnan(points.columns["gm_us"]).all()
+
+
+@pytest.mark.parametrize("factor, held", [(0.999, False), (1.001, True)])
+def test_start_up_leak_is_a_reason_just_past_its_bound(design, tables, limits, monkeypatch, factor, held):
+    corner = limits.corners[0]
+    circuit = engine.Circuit(design, engine.model("table", tables, corner))
+    share = float(circuit.bias(np.array([limits.supplies[0]]))["startup_share"][0])
+    assert 0 < share < engine.STARTUP_LEAK
+    monkeypatch.setattr(engine, "STARTUP_LEAK", share * factor)
+    points = engine.operating_points(design, tables, corner, limits.supplies[0], design.control["k_min"])
+    assert (points.status == ["ok"]) == held
+    if not held:
+        assert points.status == [engine.CAUSES[0]]
+
+
+@pytest.mark.parametrize("changed, pair", [("M7", ("M7", "M8")), ("M10", ("M9", "M10"))])
+def test_unequal_halves_of_a_pair_are_refused(design, tables, limits, changed, pair):
+    sizes = variant(design, {("ota_core", changed): {"units": design.cells["ota_core"][changed].units + 1}})
+    with pytest.raises(EngineError, match=rf"ota_core\.{pair[0]} and ota_core\.{pair[1]} differ in size"):
+        engine.Circuit(sizes, engine.model("table", tables, limits.corners[0]))
