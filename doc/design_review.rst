@@ -18,7 +18,7 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - With the loads sized for offset (about 330 um^2 each) on vgload, that node carries about 1.6 pF and its pole lies near 3.8 MHz. The common-mode loop crosses unity near 41 MHz, so the CMFB has about 17 deg of phase margin at mid-range Gm, tt, with 1 pF on each output.
      - serious
      - The main loads M7 and M8 take their gate from vrep, a replica of I1 + I2 outside the CMFB loop. Only the small trim devices M9 and M10 sit on vgload, and the CMFB amplifier is a source-degenerated differential difference pair. The engine raises flag cmfb when the crossover with 1 pF loads exceeds 0.4 times the vgload pole (architecture, sections "OTA core" and "Solver").
-     - The engine raises flag cmfb, tested just inside and just past its bound in tests/test_engine.py (``test_cmfb_flag_rises_above_its_share_of_the_vgload_pole``), with the ratio checked against a hand calculation in tests/test_engine_equations.py. On the committed sizing the ratio stays between 0.09 and 0.15. The cmfb bench, run at both ends of the control range with 1 pF and with 10 pF per output, does not exist yet and is held on pending row ``tunable_ota:spec:cmfb_pm``.
+     - The engine raises flag cmfb, tested just inside and just past its bound in tests/test_engine.py (``test_cmfb_flag_rises_above_its_share_of_the_vgload_pole``), with the ratio checked against a separate small-signal calculation in tests/test_engine_equations.py. On the committed sizing the ratio stays between 0.09 and 0.15. The cmfb bench, run at both ends of the control range with 1 pF and with 10 pF per output, does not exist yet and is held on pending row ``tunable_ota:spec:cmfb_pm``.
    * - R2
      - A bench that pins each output to vcm through a separate 0 V source feeds the pairs itself, about 40 uA at full scale. The measured idd is then too low, the loads never see the CMFB act, and the offset is taken at a load current the block never runs at.
      - serious
@@ -43,7 +43,7 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - Fed from a constant-gm reference, the overdrive sum S = Vov1 + Vov2 goes as 1/(beta R). With res_xhigh_po it spans about 0.5 V to 1.5 V from the cold to the hot ss corner, a ratio near 3. The cold end misses HD3 (about -42 dBc) and the hot end drives M1 into triode, and one sizing cannot satisfy both.
      - serious
      - bias_ref is built to hold the overdrive constant. In its beta-multiplier loop the resistor is replaced by an nfet_g5v0d10v5 biased in triode from vdd, which makes Iref track beta (vdd - Vth)^2. On the schematic, simulated over tt, ss and ff, -40 C to 125 C and both supplies, the overdrive stayed within 0.36 V to 0.44 V. Driving the loop from a divider voltage in place of the resistor drop was simulated first and left only the zero-current and full-current states, so that option was dropped. Because Gm_max now tracks beta, the margin needed for ss at 125 C is built into the tt design (architecture, section "Current reference").
-     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a hand solution of the beta multiplier in tests/test_engine_equations.py. The bias_ref bench, which checks Iref against the engine's reference law at tt and at one extreme corner, does not exist yet and is held on ``lofts:bench:*``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
+     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a sympy solution of the beta multiplier in tests/test_engine_equations.py. The bias_ref bench, which checks Iref against the engine's reference law at tt and at one extreme corner, does not exist yet and is held on ``lofts:bench:*``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
    * - R7
      - A fixed 40 uA full-scale control current does not fit a P2^2 that varies by a factor of 0.5 to 2.2 over the corners. At ss, -40 C the loop leaves its range half way up the sweep, and at ff, 125 C the top step only reaches 93 uS, below the gm_max limit. Raising the full-scale current instead breaks the supply current limit.
      - serious
@@ -58,7 +58,7 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - The current budget was drawn up at tt values. When each branch fed from the reference is scaled by its own corner law, the supply current at Gm_max comes to about 530 uA at ff, 125 C, against a limit of 400 uA.
      - serious
      - Ratiometric control and the constant-overdrive reference bound the tails. Every branch is budgeted by its own corner law, and m near 0.1 shrinks the control branches. At ff, -40 C the OTA takes about 220 uA and the other branches share about 150 uA (architecture, section "Budgets").
-     - The engine gives the supply current at the highest Gm per corner from every branch (doc/engine.rst, 166 uA to 388 uA in table mode), and its sum is checked against a hand list of the branches in tests/test_engine_equations.py. Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``, and the comparison with the gm bench at tt on ``lofts:bench:*``.
+     - The engine gives the supply current at the highest Gm per corner from every branch (doc/engine.rst, 166 uA to 388 uA in table mode), and its sum is checked against a separate list of the branches in tests/test_engine_equations.py. Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``, and the comparison with the gm bench at tt on ``lofts:bench:*``.
    * - R10
      - With the plan's first S of 0.75 V, HD3 at 55 uS fails at tt. Vov1 Vov2 is 0.117 V^2, which gives about -47.5 dBc after the 4 dB loss to mobility degradation found in the schematic simulation of the architecture's section "OTA core".
      - serious
@@ -68,7 +68,7 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - With 330 um^2 per input device the quad alone gives an offset sigma of 1.7 mV at tt, and the total reaches 4.3 mV at the fast hot corner. A 40-sample sigma can read up to 1.18 times high, so the true sigma must stay at or below 2.5 mV to meet 3 mV.
      - serious
      - Devices are sized at the worst corner, about 1000 um^2 for each input device and about 1500 um^2 for each main load, with about 8000 um^2 of active gate area in total (architecture, section "Budgets").
-     - The engine estimates the offset sigma at mid-range Gm at every corner, checked against a hand sum in tests/test_engine_equations.py. On the committed sizing it misses the row at 3.0 V at every corner (3.1 mV to 5.7 mV), mostly from the trim devices (case U2). Row offset at the five corners is held on ``tunable_ota:spec:offset``, the comparison with a 40-sample Monte Carlo run at tt on ``lofts:bench:*`` and the 400-sample run on ``lofts:mc_full:*``.
+     - The engine estimates the offset sigma at mid-range Gm at every corner, checked against a separately written sum in tests/test_engine_equations.py. On the committed sizing it misses the row at 3.0 V at every corner (3.1 mV to 5.7 mV), mostly from the trim devices (case U2). Row offset at the five corners is held on ``tunable_ota:spec:offset``, the comparison with a 40-sample Monte Carlo run at tt on ``lofts:bench:*`` and the 400-sample run on ``lofts:mc_full:*``.
    * - R12
      - On a 2-core machine CI needs about 9300 core-seconds, 5700 of them in the mc bench at 25 s a sample. That is about 78 minutes against the 60-minute limit.
      - serious
@@ -135,7 +135,7 @@ The landed ota_core schematic was simulated with ngspice 45 at the five corners 
 Review of the load bias
 -----------------------
 
-A separate check of the changed load bias started from the requirements and the changed section of the OTA core alone. It simulated the schematic in ngspice 45 (its decks are not kept in the repository), worked some figures by hand, and requested up to 240 uA of I1 at every temperature. It did not cover sf and fs corners, Monte Carlo runs, HD3, layout or a loop of two OTAs. The answers below were simulated on the extracted netlist unless a row says otherwise.
+A separate check of the changed load bias started from the requirements and the changed section of the OTA core alone. It simulated the schematic in ngspice 45 (its decks are not kept in the repository), calculated some figures without simulation, and requested up to 240 uA of I1 at every temperature. It did not cover sf and fs corners, Monte Carlo runs, HD3, layout or a loop of two OTAs. The answers below were simulated on the extracted netlist unless a row says otherwise.
 
 .. list-table:: Review of the load bias
    :header-rows: 1
@@ -230,7 +230,7 @@ The engine (doc/engine.rst) was run on the committed sizing at the five corners 
 Review of the Gm control and reference cells
 --------------------------------------------
 
-The connections and sizes of gm_control and bias_ref that the engine solves (doc/engine.rst, section "Cells") were read by a reviewer who had no part in them and was given only the requirements, the architecture's sections on the block, the Gm control, the reference, the starting point and the budgets, and these cells. The reviewer simulated both cells with M1 to M6 in ngspice 45 (tt, ss and ff at -40 C, 27 C and 125 C, both supplies, outputs held at vcm by sources, ictrl a behavioural source at k times the iref current) and worked the rest by hand, as each row says.
+The connections and sizes of gm_control and bias_ref that the engine solves (doc/engine.rst, section "Cells") were checked by a separate review that had no part in them and was given only the requirements, the architecture's sections on the block, the Gm control, the reference, the starting point and the budgets, and these cells. It simulated both cells with M1 to M6 in ngspice 45 (tt, ss and ff at -40 C, 27 C and 125 C, both supplies, outputs held at vcm by sources, ictrl a behavioural source at k times the iref current) and calculated the rest without simulation, as each row says.
 
 .. list-table:: Review of gm_control and bias_ref
    :header-rows: 1
@@ -244,7 +244,7 @@ The connections and sizes of gm_control and bias_ref that the engine solves (doc
    * - W1
      - At ss, 125 C, 3.0 V, K_FS gives Gm = 98.9 uS in the simulation, below the gm_max row, and 101.1 uS (tt, 125 C) and 103.4 uS (ff, 125 C) leave nothing for mismatch or extraction. The engine gives 101.2 uS at ss, 125 C with the CMFB and loads in place. Raising K_FS does not help, because the loop is open there and Gm grows only as the root of k while the tail current grows with k.
      - serious
-     - Not fixed in the starting sizing. More beta in M3 to M6 (about 25 % for about 12 % more Gm at the same current, by hand) is left to the search, which must then recheck HD3, offset and W2.
+     - Not fixed in the starting sizing. More beta in M3 to M6 (about 25 % for about 12 % more Gm at the same current, calculated without simulation) is left to the search, which must then recheck HD3, offset and W2.
      - Row gm_max, held on ``tunable_ota:spec:gm_max``. Gm high in the engine results.
    * - W2
      - At K_FS, ff, -40 C, 3.3 V the control and the reference draw 67.5 uA and the tails 258 uA in the simulation, above the 220 uA that the budget allows the OTA. The engine gives 387.6 uA for the whole block there.
@@ -267,7 +267,7 @@ The connections and sizes of gm_control and bias_ref that the engine solves (doc
      - None needed. The margin to a sign change is 0.21 uS.
      - Sign flag in the engine results.
    * - W6
-     - The M16 to M17 error at its own VSD is 1.05 % to 2.50 % near K_MIN in the simulation, and Gm at k = 0 is -0.56 uS to -1.13 uS (the engine gives -0.55 uS to -1.12 uS over both supplies). L = 16 um changes it little. The reason given for dropping the cascode holds at 3.0 V and -40 C by hand, but the hand figure without body effect leaves 0.35 V at ss, -40 C, 3.3 V.
+     - The M16 to M17 error at its own VSD is 1.05 % to 2.50 % near K_MIN in the simulation, and Gm at k = 0 is -0.56 uS to -1.13 uS (the engine gives -0.55 uS to -1.12 uS over both supplies). L = 16 um changes it little. The reason given for dropping the cascode holds at 3.0 V and -40 C by calculation, but the calculated figure, without body effect, leaves 0.35 V at ss, -40 C, 3.3 V.
      - none
      - doc/engine.rst now gives the sizes of the cascode that was tried and says that its failure at 3.3 V rests on the body effect of the upper diode.
      - Case V1.

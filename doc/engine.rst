@@ -107,7 +107,7 @@ Every nfet has its bulk at vss and every pfet at vdd, so M12, M14, MB and the re
 
 The committed sizing makes the four loop devices and M15 one unit of the tails (12 um fingers, two fingers, L = 4 um), so m = 1/8 by width. MB is four units of MA, MPA and MPB are one MP1 each, so Ia = Ib = Iref.
 
-M17 runs at its own VSD. The architecture asks for M17 to be cascoded or held at the VSD of M16 (design review, case R3). A cascode M18 equal to M16, whose gate is one VSG of a replica of M16 and one of a replica of M18 below vdd (both pfet diodes 8/8 um with three fingers, fed with a copy of Iref), was tried in the engine on this sizing. Its gate came to 0.23 V at tt and 3.0 V, which leaves the nfet that feeds the stack in triode, and the stack had no operating point at ss, -40 C at either supply or at ff, -40 C and 3.0 V. A hand estimate without the body effect of the upper diode leaves 0.35 V at ss, -40 C and 3.3 V, so the failure at 3.3 V depends on that body effect. The plain mirror with L = 8 um was kept. The engine solves it at its own VSD, so its error is part of every Gm the engine reports (case V1 of the design review).
+M17 runs at its own VSD. The architecture asks for M17 to be cascoded or held at the VSD of M16 (design review, case R3). A cascode M18 equal to M16, whose gate is one VSG of a replica of M16 and one of a replica of M18 below vdd (both pfet diodes 8/8 um with three fingers, fed with a copy of Iref), was tried in the engine on this sizing. Its gate came to 0.23 V at tt and 3.0 V, which leaves the nfet that feeds the stack in triode, and the stack had no operating point at ss, -40 C at either supply or at ff, -40 C and 3.0 V. An estimate without the body effect of the upper diode, calculated without simulation, leaves 0.35 V at ss, -40 C and 3.3 V, so the failure at 3.3 V depends on that body effect. The plain mirror with L = 8 um was kept. The engine solves it at its own VSD, so its error is part of every Gm the engine reports (case V1 of the design review).
 
 Models
 ------

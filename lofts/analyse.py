@@ -60,11 +60,8 @@ def point_table(points):
             lines.append("  ".join(value.rjust(width) for value, width in zip(values, widths))
                          + f"  not converged: {points.status[index]}")
             continue
-        values = []
-        for heading, column, form in PRINTED:
-            value = points.vdd[index] if heading == "vdd" else points.k[index] if heading == "k" else \
-                points.columns[column][index]
-            values.append(_cell(value, form).rjust(len(heading)))
+        values = [_cell(points.vdd[index], PRINTED[0][2]), _cell(points.k[index], PRINTED[1][2])]
+        values += [_cell(points.columns[column][index], form) for _, column, form in PRINTED[2:]]
         flags = [flag for flag in engine.FLAGS if points.columns[flag][index]]
         if points.columns["saturation"][index]:
             flags[flags.index("saturation")] = f"saturation ({points.columns['saturation_device'][index]})"

@@ -154,7 +154,6 @@ class TableModel:
     mode = "table"
 
     def __init__(self, tables, process, temperature):
-        self.tables = tables
         self.devices = {}
         self._bounds = {}
         for type in ("nfet", "pfet"):
@@ -218,11 +217,8 @@ class TableModel:
         return np.where(np.isfinite(current), gate, np.nan)
 
     def square_law(self, device):
-        return self.tables.square_law(device.type, *self._corner(device.type), device.l)
-
-    def _corner(self, type):
-        table = self.devices[type]
-        return table.process, table.temperature
+        table = self.devices[device.type]
+        return table.square_law(device.l)
 
 
 @dataclass(frozen=True)
@@ -238,7 +234,6 @@ class SquareLawModel:
     mode = "square_law"
 
     def __init__(self, tables, process, temperature):
-        self.tables = tables
         self.laws = {}
         self.oxide = {}
         for type in ("nfet", "pfet"):
@@ -539,9 +534,8 @@ class Circuit:
 
     def source(self, tail, gate, pair, inp, inn, vout, start=None):
         """Source voltage of one pair from its tail (equation 6); pair names the devices at inp and inn."""
-        first, second = (self.devices[name] for name in pair)
-        balanced = inp is inn and (first.type, first.w, first.l, first.nf, first.units) == \
-            (second.type, second.w, second.l, second.nf, second.units)
+        # the two halves are equal (HALVES), so at zero input one device stands for both
+        balanced = inp is inn
 
         def residual(v):
             current, slope = self.branch(tail, gate, v, 0.0, 0, 1, 0)
@@ -929,6 +923,12 @@ def harmonic_distortion(circuit, nodes, amplitude=0.5 * AMPLITUDE_PP, samples=HA
     return 20.0 * np.log10(np.abs(third) / np.abs(first)), first / amplitude
 
 
+def near_mid(gm, target):
+    """Points whose Gm lies within MID_TOLERANCE of the mid-range target, as the benches hold it."""
+    gm = np.asarray(gm, dtype=float)
+    return np.isfinite(gm) & (np.abs(gm / target - 1.0) <= MID_TOLERANCE)
+
+
 def _mean_slope(k, gm):
     slopes = np.diff(k) / np.diff(gm)
     slopes = slopes[np.isfinite(slopes)]
@@ -989,7 +989,7 @@ def analyse_corner(design, tables, corner, limits, mode, mismatch, circuit=None)
         k_mid = k_mid + (target - gm_mid) * slope
     mid = evaluate(circuit, corner, supplies, np.where(np.isfinite(k_mid), k_mid, k_min), mismatch)
     gm_mid = np.where(np.isfinite(k_mid), mid.columns["gm_us"], np.nan)
-    found = np.isfinite(gm_mid) & (np.abs(gm_mid / target - 1.0) <= MID_TOLERANCE)
+    found = near_mid(gm_mid, target)
     ok = found & np.array([state == "ok" for state in mid.status])
     hd3 = np.where(ok, harmonic_distortion(circuit, {name: np.asarray(value) for name, value in mid.nodes.items()})[0],
                    np.nan)
@@ -1041,17 +1041,17 @@ def misses(result, limits):
     return found
 
 
-def analyse(design, tables, limits, mode="table", circuits=None):
-    """Every corner of the limits in one mode; circuits may hold models kept from an earlier call."""
+def analyse(design, tables, limits, mode="table", models=None):
+    """Every corner of the limits in one mode; models may hold device models kept from an earlier call."""
     mismatch = {type: tables.mismatch(type) for type in ("nfet", "pfet")}
     results = []
     for corner in limits.corners:
         circuit = None
-        if circuits is not None:
+        if models is not None:
             key = (mode, corner)
-            if key not in circuits:
-                circuits[key] = model(mode, tables, corner)
-            circuit = Circuit(design, circuits[key], limits.rows["gm_min"].bound)
+            if key not in models:
+                models[key] = model(mode, tables, corner)
+            circuit = Circuit(design, models[key], limits.rows["gm_min"].bound)
         results.append(analyse_corner(design, tables, corner, limits, mode, mismatch, circuit))
     return results
 

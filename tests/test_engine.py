@@ -667,3 +667,27 @@ def test_unequal_halves_of_a_pair_are_refused(design, tables, limits, changed, p
     sizes = variant(design, {("ota_core", changed): {"units": design.cells["ota_core"][changed].units + 1}})
     with pytest.raises(EngineError, match=rf"ota_core\.{pair[0]} and ota_core\.{pair[1]} differ in size"):
         engine.Circuit(sizes, engine.model("table", tables, limits.corners[0]))
+
+
+@pytest.mark.parametrize("fraction, found", [(0.999, True), (1.001, False)])
+def test_mid_range_point_is_taken_within_its_tolerance_only(limits, fraction, found):
+    target = limits.gm_mid_us
+    offsets = np.array([1.0, -1.0]) * fraction * engine.MID_TOLERANCE * target
+    assert (engine.near_mid(target + offsets, target) == found).all()
+
+
+def test_mid_range_point_that_is_not_a_number_is_not_taken(limits):
+    assert not engine.near_mid([math.nan], limits.gm_mid_us).any()
+
+
+@pytest.mark.parametrize("factor, held", [(1.001, True), (0.999, False)])
+def test_current_law_is_held_just_inside_its_bound_only(design, tables, limits, monkeypatch, factor, held):
+    corner, supply = limits.corners[0], limits.supplies[0]
+    points = engine.operating_points(design, tables, corner, supply, design.control["k_min"])
+    residuals = engine.node_residuals(points.points, points.nodes, {"vg1": points.ictrl})
+    node, largest = max(((name, float(value[0])) for name, value in residuals.items()), key=lambda item: item[1])
+    assert 0 < largest < engine.RESIDUAL
+    monkeypatch.setattr(engine, "RESIDUAL", largest * factor)
+    points = engine.operating_points(design, tables, corner, supply, design.control["k_min"])
+    expected = "ok" if held else f"current law not met at node {node}"
+    assert points.status == [expected]
