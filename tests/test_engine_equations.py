@@ -447,3 +447,10 @@ def test_gm_matches_ngspice(table, simulated):
     _, points = table
     assert simulated["gm"] > 0
     assert column(points, "gm_us") * 1e-6 == pytest.approx(simulated["gm"], rel=0.03)
+
+
+def test_overdrive_sum_is_p1_over_root_beta_by_square_law(design, square, law):
+    _, points = square
+    gain = beta(law, design.cells["ota_core"]["M3"])
+    p1 = column(points, "p1_sqrt_ua") * 1e-3
+    assert column(points, "s_v") == pytest.approx(p1 / math.sqrt(gain), rel=1e-6)
