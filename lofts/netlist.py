@@ -6,7 +6,8 @@ from pathlib import Path
 
 import jinja2
 
-from lofts.topology import OTA_CORE, OTA_CORE_PORTS
+from lofts.topology import (BIAS_REF, BIAS_REF_PORTS, GM_CONTROL, GM_CONTROL_PORTS, OTA_CORE, OTA_CORE_PORTS,
+                            TUNABLE_OTA, TUNABLE_OTA_PORTS)
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -14,11 +15,16 @@ NETLIST_DIR = ROOT / "netlist"
 DOC_DIR = ROOT / "doc"
 
 # label of the group that each of these devices opens, in topology order
-OTA_CORE_GROUPS = {
-    "M1": "tails",
-    "M3": "input quad",
-    "M7": "loads and replica",
-    "M21": "cmfb amplifier",
+GROUPS = {
+    "ota_core": {"M1": "tails", "M3": "input quad", "M7": "loads and replica", "M21": "cmfb amplifier"},
+    "gm_control": {"M11": "translinear loop", "M16": "copy of I12 into the second tail"},
+    "bias_ref": {"MA": "beta multiplier", "MS1": "start-up", "MPA": "outputs"},
+}
+
+CELLS = {
+    "ota_core": (OTA_CORE, OTA_CORE_PORTS),
+    "gm_control": (GM_CONTROL, GM_CONTROL_PORTS),
+    "bias_ref": (BIAS_REF, BIAS_REF_PORTS),
 }
 
 
@@ -57,21 +63,34 @@ def _groups(connections, labels, devices):
     return groups
 
 
-def render_ota_core(sizing):
-    template = _environment().get_template("ota_core.spice.j2")
+def _cell(sizing, cell):
+    connections, ports = CELLS[cell]
+    return {"name": cell, "ports": ports, "groups": _groups(connections, GROUPS[cell], sizing.cells[cell])}
+
+
+def render_cell(sizing, cell):
+    """One cell's subcircuit, in a file of its own."""
+    template = _environment().get_template("cell.spice.j2")
+    return template.render(source=_source_name(sizing.path), cell=_cell(sizing, cell))
+
+
+def render_tunable_ota(sizing):
+    """The block with its three cells, so that one include simulates it."""
+    template = _environment().get_template("tunable_ota.spice.j2")
     return template.render(
         source=_source_name(sizing.path),
-        ports=OTA_CORE_PORTS,
-        groups=_groups(OTA_CORE, OTA_CORE_GROUPS, sizing.cells["ota_core"]),
+        cells=[_cell(sizing, cell) for cell in CELLS],
+        ports=TUNABLE_OTA_PORTS,
+        instances=TUNABLE_OTA,
     )
 
 
-def render_device_table(sizing):
-    template = _environment().get_template("ota_core_devices.rst.j2")
-    devices = sizing.cells["ota_core"]
+def render_device_table(sizing, cell):
+    template = _environment().get_template("devices.rst.j2")
+    devices = sizing.cells[cell]
     return template.render(
         source=_source_name(sizing.path),
-        devices=[(connection, devices[connection.name]) for connection in OTA_CORE],
+        devices=[(connection, devices[connection.name]) for connection in CELLS[cell][0]],
     )
 
 
@@ -91,7 +110,7 @@ def write_atomic(path, text):
 
 
 def write_netlists(sizing, netlist_dir=NETLIST_DIR, doc_dir=DOC_DIR):
-    netlist_text = render_ota_core(sizing)
-    table_text = render_device_table(sizing)
-    return [write_atomic(Path(netlist_dir) / "ota_core.spice", netlist_text),
-            write_atomic(Path(doc_dir) / "ota_core_devices.rst", table_text)]
+    texts = {Path(netlist_dir) / f"{cell}.spice": render_cell(sizing, cell) for cell in CELLS}
+    texts[Path(netlist_dir) / "tunable_ota.spice"] = render_tunable_ota(sizing)
+    texts.update({Path(doc_dir) / f"{cell}_devices.rst": render_device_table(sizing, cell) for cell in CELLS})
+    return [write_atomic(path, text) for path, text in texts.items()]

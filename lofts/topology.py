@@ -97,3 +97,23 @@ BIAS_REF = (
     _pfet("MPB", "ib", "nb", "vdd", "Ib into the loop"),
     _nfet("MI", "iref", "na", "vss", "copy of Iref for the control DAC"),
 )
+
+TUNABLE_OTA_PORTS = (
+    "vdd", "vss", "inp", "inn", "outp", "outn", "vcm",
+    "ictrl", "iref", "cmfb", "vgload",
+)
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nets: tuple
+
+
+# ictrl is sourced straight into the gate of M1 and M11
+TUNABLE_OTA = (
+    Instance("xcore", "ota_core", ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ictrl", "vg2", "cmfb", "vgload")),
+    Instance("xcontrol", "gm_control", ("vdd", "vss", "ictrl", "vg2", "ia", "ib")),
+    Instance("xreference", "bias_ref", ("vdd", "vss", "ia", "ib", "iref")),
+)

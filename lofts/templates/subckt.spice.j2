@@ -1,7 +1,5 @@
-* ota_core, written by lofts.netlist from {{ source }}; do not edit
-
-.subckt ota_core {{ ports | join(" ") }}
-{% for label, devices in groups %}
+.subckt {{ cell.name }} {{ cell.ports | join(" ") }}
+{% for label, devices in cell.groups %}
 
 * {{ label }}
 {% for connection, device in devices %}
@@ -11,4 +9,4 @@ X{{ connection.name }}_{{ k }} {{ connection.drain }} {{ connection.gate }} {{ c
 {% endfor %}
 {% endfor %}
 
-.ends ota_core
+.ends {{ cell.name }}

@@ -1,0 +1,3 @@
+* {{ cell.name }}, written by lofts.netlist from {{ source }}; do not edit
+
+{% include "subckt.spice.j2" %}
