@@ -9,9 +9,9 @@ EXTRACTED = build/extracted/ota_core_rc.spice
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
-.PHONY: all setup netlist layout extracted tables analyse bench-tables bench-engine check-guard test
+.PHONY: all setup netlist layout extracted tables analyse proof bench-tables bench-engine check-guard test
 
-all: netlist layout extracted tables analyse
+all: netlist layout extracted tables analyse proof
 
 setup: $(SETUP_STAMP)
 
@@ -40,6 +40,10 @@ $(TABLES): $(SETUP_STAMP) $(TABLE_SOURCES)
 
 analyse: $(TABLES)
 	$(PYTHON) -m lofts analyse $(SIZING)
+
+# engine Gm against ngspice on the tunable_ota schematic
+proof: $(TABLES) netlist
+	$(PYTHON) -m lofts proof $(SIZING)
 
 # processor time of one engine analysis once the splines are built
 bench-engine: $(TABLES)

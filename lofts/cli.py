@@ -43,6 +43,16 @@ def _analyse(arguments):
         return 2
 
 
+def _proof(arguments):
+    from lofts import engine, proof
+
+    try:
+        return proof.main(arguments)
+    except (engine.EngineError, proof.ProofError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -54,6 +64,7 @@ COMMANDS = {
     "layout": _layout,
     "tables": _tables,
     "analyse": _analyse,
+    "proof": _proof,
 }
 
 

@@ -9,7 +9,7 @@ Four commands are used:
 | Command | What it does |
 | --- | --- |
 | `make setup` | installs the Python packages of `requirements.txt` with pip |
-| `make` | builds the netlists, layouts, extracted netlists and device tables, and runs the sizing engine |
+| `make` | builds the netlists, layouts, extracted netlists and device tables, runs the sizing engine and proves its Gm against ngspice |
 | `make analyse` | runs the sizing engine on `design/sizing.toml` against the specification in `signoff/tunable_ota.limits.toml` and writes `build/engine/` |
 | `make test` | runs the tests and the sign-off |
 
@@ -29,6 +29,7 @@ A single step can be run on its own:
 | `make bench-tables` | times a clean build of the tables with /usr/bin/time |
 | `python3 -m lofts analyse design/sizing.toml --mode table` | runs the engine in one mode; doc/engine.rst gives the options |
 | `make bench-engine` | processor time of one engine analysis in table mode |
+| `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/; `--pending signoff/pending` rewrites the rows of the square-law misses |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
 
 The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
