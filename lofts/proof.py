@@ -54,10 +54,16 @@ class Simulated:
     iref: np.ndarray
     idd: np.ndarray
     s: np.ndarray
+    i11: np.ndarray
+    i12: np.ndarray
 
 
-def _device(instance, quantity):
-    return f"@m.xdut.xcore.{instance}.m{MODELS['nfet']}[{quantity}]"
+def _device(instance, quantity, cell="xcore"):
+    return f"@m.xdut.{cell}.{instance}.m{MODELS['nfet']}[{quantity}]"
+
+
+PROBES = [_device(instance, quantity) for instance in ("xm3_1", "xm5_1") for quantity in ("vgs", "vth")]
+PROBES += [_device(instance, "id", "xcontrol") for instance in ("xm11_1", "xm12_1")]
 
 
 def deck(design, corner, vdd, k, netlist=NETLIST):
@@ -70,7 +76,6 @@ def deck(design, corner, vdd, k, netlist=NETLIST):
         raise ProofError("the control ratios must be evenly spaced, because ngspice sweeps them")
 
     vcm = design.operating["vcm"]
-    probes = [_device(instance, quantity) for instance in ("xm3_1", "xm5_1") for quantity in ("vgs", "vth")]
     lines = [
         "* tunable_ota operating points over the control range",
         kit.section(corner.process),
@@ -91,7 +96,7 @@ def deck(design, corner, vdd, k, netlist=NETLIST):
         "xdut " + " ".join("irefsink" if port == "iref" else port for port in TUNABLE_OTA_PORTS) + " tunable_ota",
         ".control",
         "set filetype=binary",
-        "save v(k) i(vshort) i(viref) i(vsupply) " + " ".join(probes),
+        "save v(k) i(vshort) i(viref) i(vsupply) " + " ".join(PROBES),
         # the stop lies half a step past the last point, so that rounding neither drops nor adds one
         f"dc vk {k[0]:.9g} {k[-1] + 0.5 * step:.9g} {step:.9g} vdiff 0 {STEP:g} {STEP:g}",
         "write dc.raw",
@@ -103,8 +108,7 @@ def deck(design, corner, vdd, k, netlist=NETLIST):
 
 def read(vectors, count):
     """Figures at each control ratio from the nested sweep, inputs at zero then at STEP."""
-    needed = ["v(k)", "i(vshort)", "i(viref)", "i(vsupply)"]
-    needed += [_device(instance, quantity) for instance in ("xm3_1", "xm5_1") for quantity in ("vgs", "vth")]
+    needed = ["v(k)", "i(vshort)", "i(viref)", "i(vsupply)"] + PROBES
     missing = [name for name in needed if name not in vectors]
     if missing:
         raise ProofError(f"the sweep lacks {', '.join(missing)}")
@@ -125,6 +129,8 @@ def read(vectors, count):
         iref=half("i(viref)", 0),
         idd=-half("i(vsupply)", 0),
         s=overdrive[0] + overdrive[1],
+        i11=half(_device("xm11_1", "id", "xcontrol"), 0),
+        i12=half(_device("xm12_1", "id", "xcontrol"), 0),
     )
 
 
@@ -229,6 +235,9 @@ def second(design, tables, corner, vdd, simulated, gm_mid):
         "s_v": (predicted.columns["s_v"][mid], simulated.s[mid]),
         "k_idd": simulated.k[-1],
         "idd_ua": (predicted.columns["idd_ua"][-1], simulated.idd[-1] * 1e6),
+        "i11_ua": (predicted.columns["i11_ua"][-1], simulated.i11[-1] * 1e6),
+        "i12_ua": (predicted.columns["i12_ua"][-1], simulated.i12[-1] * 1e6),
+        "loop_open": bool(predicted.columns["loop_open"][-1]),
     }
 
 

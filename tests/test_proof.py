@@ -124,6 +124,33 @@ def test_supply_current_at_full_scale_matches_ngspice(proven, design):
     assert engine_value == pytest.approx(simulated, rel=IDD_TOLERANCE)
 
 
+@pytest.mark.parametrize("corner", [corner.name for corner in proof.CORNERS])
+def test_loop_leaves_square_law_at_full_scale_as_predicted(proven, corner):
+    entry = second(proven, corner)
+    i11, i12 = entry["i11_ua"][1], entry["i12_ua"][1]
+    assert entry["loop_open"] == (i12 < engine.LOOP_OPEN * i11)
+    assert entry["i12_ua"][0] == pytest.approx(i12, rel=0.05)
+    assert entry["i11_ua"][0] == pytest.approx(i11, rel=0.05)
+
+
+@pytest.fixture(scope="module")
+def low_end(design, tables, tmp_path_factory):
+    found = {}
+    for corner in proof.CORNERS:
+        k = [0.0, design.control["k_min"]]
+        simulated = proof.simulate(design, corner, proof.VDD, k, tmp_path_factory.mktemp(f"low_{corner.name}"))
+        predicted = engine.operating_points(design, tables, corner, proof.VDD, k, beyond=True)
+        found[corner.name] = (predicted.columns["gm_us"], simulated.gm * 1e6)
+    return found
+
+
+@pytest.mark.parametrize("corner", [corner.name for corner in proof.CORNERS])
+def test_gm_changes_sign_below_k_min_in_ngspice_as_predicted(low_end, corner):
+    predicted, simulated = low_end[corner]
+    assert simulated[0] < 0 < simulated[1] < 10.0
+    assert predicted == pytest.approx(simulated, abs=0.2)
+
+
 # the comparison itself
 
 def test_miss_just_past_the_limit_in_both_senses():
@@ -157,8 +184,7 @@ def test_deck_refuses_uneven_or_missing_ratios(design):
 
 
 def vectors(count):
-    names = ["v(k)", "i(vshort)", "i(viref)", "i(vsupply)"]
-    names += [proof._device(instance, quantity) for instance in ("xm3_1", "xm5_1") for quantity in ("vgs", "vth")]
+    names = ["v(k)", "i(vshort)", "i(viref)", "i(vsupply)"] + proof.PROBES
     found = {name: np.zeros(2 * count) for name in names}
     found["v(k)"] = np.tile(np.arange(count, dtype=float), 2)
     return found
