@@ -6,102 +6,7 @@ Sizing engine
 Cells
 -----
 
-The engine solves the three cells of the block from the connection lists of ``lofts/topology.py``, the same lists from which the netlists are written. ota_core is described in doc/ota_core.rst. gm_control and bias_ref exist so far only as these lists and the sizing file, and their netlists are not written yet.
-
-.. list-table:: gm_control
-   :header-rows: 1
-   :widths: 10 12 12 12 54
-
-   * - Device
-     - Drain
-     - Gate
-     - Source
-     - Function
-   * - M11
-     - vg1
-     - vg1
-     - vss
-     - loop diode, I11 = I12 + Ictrl, drives the gate of M1
-   * - M12
-     - d
-     - ia
-     - vg1
-     - loop device, I12
-   * - M13
-     - ib
-     - ib
-     - vss
-     - loop diode, Ia + Ib
-   * - M14
-     - ia
-     - ia
-     - ib
-     - loop diode, Ia
-   * - M16
-     - d
-     - d
-     - vdd
-     - mirror diode, I12
-   * - M17
-     - vg2
-     - d
-     - vdd
-     - mirror output, I12, at its own VSD
-   * - M15
-     - vg2
-     - vg2
-     - vss
-     - diode, drives the gate of M2
-
-.. list-table:: bias_ref
-   :header-rows: 1
-   :widths: 10 12 12 12 54
-
-   * - Device
-     - Drain
-     - Gate
-     - Source
-     - Function
-   * - MA
-     - na
-     - na
-     - vss
-     - reference diode, Iref
-   * - MB
-     - nb
-     - na
-     - nr
-     - device K times wider than MA
-   * - MT
-     - nr
-     - vdd
-     - vss
-     - resistor of the beta multiplier, nfet in triode
-   * - MP1, MP2
-     - na, nb
-     - nb
-     - vdd
-     - PMOS mirror, MP2 the diode
-   * - MS1
-     - nb
-     - ns
-     - na
-     - start-up injector, off once the reference runs
-   * - MS2, MS3
-     - ns
-     - na
-     - vdd, vss
-     - start-up inverter
-   * - MPA, MPB
-     - ia, ib
-     - nb
-     - vdd
-     - Ia into node ia, Ib into node ib
-   * - MI
-     - iref
-     - na
-     - vss
-     - copy of Iref at port iref
+The engine solves the three cells of the block from the connection lists of ``lofts/topology.py``, the same lists from which the netlists are written. The cells are described in doc/ota_core.rst, doc/gm_control.rst and doc/bias_ref.rst, and the block in doc/tunable_ota.rst.
 
 Every nfet has its bulk at vss and every pfet at vdd, so M12, M14, MB and the replica and input devices carry body effect. ictrl is sourced into vg1, and the benches source it from vdd as k times the current sunk at iref, with iref held at vdd.
 
@@ -363,7 +268,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
 
 The offset row is held at 3.0 V only, so the 3.3 V offsets are printed and not scored. At mid-range Gm and tt, 3.0 V the trim devices M9 and M10 give 3.7 mV of the 4.11 mV, the loads 1.5 mV and the quad 1.0 mV (case U2 of the design review). M1 and its replica MR1 fail the saturation flag over the top two or three points of the range at 3.3 V at every corner, where S grows with the supply and pulls p1 down. eq7 is raised over the upper half of the range (from 88 uS at tt and 3.0 V), where pair 2 runs at a small overdrive. No sign flag is raised, and the cmfb ratio lies between 0.09 and 0.15. The total current differs from equation 11 by at most 2.8 %, and m lies between 0.124 and 0.137 against 0.125 by width.
 
-In square-law mode the same sizing gives Iref about 25 % higher than in table mode, because MB and MT lose their body effect. Gm high rises to 192 uS (tt) and 273 uS to 285 uS at the cold corners, idd at the greatest Gm reaches 449 uA (ss, -40 C) and 482 uA (ff, -40 C) at 3.3 V and 419 uA at ff, -40 C and 3.0 V, which miss idd_gm_max, and the sign flag is raised at both cold corners. The replica devices MR3 and MR5 fail the saturation flag at 3.0 V in square-law mode and not in table mode. These differences are what the table mode is for. They will be measured against ngspice in the proof of the engine.
+In square-law mode the same sizing gives Iref about 25 % higher than in table mode, because MB and MT lose their body effect. Gm high rises to 192 uS (tt) and 273 uS to 285 uS at the cold corners, idd at the greatest Gm reaches 449 uA (ss, -40 C) and 482 uA (ff, -40 C) at 3.3 V and 419 uA at ff, -40 C and 3.0 V, which miss idd_gm_max, and the sign flag is raised at both cold corners. The replica devices MR3 and MR5 fail the saturation flag at 3.0 V in square-law mode and not in table mode. These differences are what the table mode is for. Against ngspice operating points of the schematic at 27 C and 3.3 V, the table mode's Gm lies within 2.1 % at tt, ss and ff and the square law's misses 15 % at every point (doc/tunable_ota.rst, section "Proof of the engine").
 
 Run time
 --------

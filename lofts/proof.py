@@ -35,10 +35,6 @@ STEP = 1e-3
 # fine sweep that finds the k of the lowest Gm in each mode
 SEARCH_POINTS = 57
 
-# extreme corner of the second simulations of Iref and S
-EXTREME = engine.Corner("ss_hot", "ss", 125)
-EXTREME_VDD = 3.0
-
 ROW_PREFIX = "lofts:square_law:"
 ROW_WIDTH = 40
 
@@ -242,9 +238,9 @@ def second(design, tables, corner, vdd, simulated, gm_mid):
 
 
 def second_table(figures):
-    lines = ["corner  vdd  Iref uA engine  ngspice      k  S V engine  ngspice      k  idd uA engine  ngspice"]
+    lines = [" corner  vdd  Iref uA engine  ngspice      k  S V engine  ngspice      k  idd uA engine  ngspice"]
     for entry in figures:
-        lines.append(f"{entry['corner']:>6}  {entry['vdd']:3.1f}  {entry['iref_ua'][0]:14.3f}  "
+        lines.append(f"{entry['corner']:>7}  {entry['vdd']:3.1f}  {entry['iref_ua'][0]:14.3f}  "
                      f"{entry['iref_ua'][1]:7.3f}  {entry['k_s']:5.3f}  {entry['s_v'][0]:10.3f}  "
                      f"{entry['s_v'][1]:7.3f}  {entry['k_idd']:5.3f}  {entry['idd_ua'][0]:13.1f}  "
                      f"{entry['idd_ua'][1]:7.1f}")
@@ -355,9 +351,15 @@ def prove(design, tables, limits, folder, corners=CORNERS):
         comparisons += compare(design, tables, corner, simulated, gm_low)
         figures.append(second(design, tables, corner, VDD, simulated, gm_mid))
 
-    k = [mid_ratio(design, tables, EXTREME, EXTREME_VDD, gm_mid)]
-    simulated = simulate(design, EXTREME, EXTREME_VDD, k, Path(folder) / EXTREME.name)
-    figures.append(second(design, tables, EXTREME, EXTREME_VDD, simulated, gm_mid))
+    # Iref and S at mid-range Gm at every corner and supply of the limits
+    done = {(entry["corner"], entry["vdd"]) for entry in figures}
+    for corner in limits.corners:
+        for vdd in limits.supplies:
+            if (corner.name, vdd) in done:
+                continue
+            k = [mid_ratio(design, tables, corner, vdd, gm_mid)]
+            simulated = simulate(design, corner, vdd, k, Path(folder) / f"{corner.name}_{vdd:g}")
+            figures.append(second(design, tables, corner, vdd, simulated, gm_mid))
     return comparisons, figures
 
 

@@ -89,32 +89,38 @@ def test_sweep_refuses_a_gm_never_reached(design, tables):
 
 # second simulations
 
-def second(proven, corner):
+def second(proven, corner, vdd=proof.VDD):
     _, figures = proven
-    found = [entry for entry in figures if entry["corner"] == corner]
+    found = [entry for entry in figures if entry["corner"] == corner and entry["vdd"] == vdd]
     assert len(found) == 1
     return found[0]
 
 
-@pytest.mark.parametrize("corner", ["tt", proof.EXTREME.name])
-def test_reference_current_matches_ngspice(proven, corner):
-    engine_value, simulated = second(proven, corner)["iref_ua"]
+# the proof corners at 3.3 V, then every corner of the limits at both supplies
+SECOND = [(corner.name, proof.VDD) for corner in proof.CORNERS]
+SECOND += [(corner.name, vdd) for corner in engine.read_limits(LIMITS).corners for vdd in (3.0, 3.3)
+           if (corner.name, vdd) not in SECOND]
+
+
+@pytest.mark.parametrize("corner, vdd", SECOND)
+def test_reference_current_matches_ngspice(proven, corner, vdd):
+    engine_value, simulated = second(proven, corner, vdd)["iref_ua"]
     assert simulated > 0
     assert engine_value == pytest.approx(simulated, rel=IREF_TOLERANCE)
 
 
-@pytest.mark.parametrize("corner", ["tt", proof.EXTREME.name])
-def test_overdrive_sum_matches_ngspice(proven, corner):
-    entry = second(proven, corner)
-    engine_value, simulated = entry["s_v"]
+@pytest.mark.parametrize("corner, vdd", SECOND)
+def test_overdrive_sum_matches_ngspice(proven, corner, vdd):
+    engine_value, simulated = second(proven, corner, vdd)["s_v"]
     assert 0.5 < simulated < 1.2
     assert engine_value == pytest.approx(simulated, rel=S_TOLERANCE)
 
 
-def test_extreme_corner_is_at_mid_range_gm(proven):
-    entry = second(proven, proof.EXTREME.name)
-    assert entry["vdd"] == proof.EXTREME_VDD
-    assert entry["k_s"] == entry["k_idd"]
+def test_every_corner_and_supply_has_one_second_simulation(proven, design):
+    _, figures = proven
+    assert sorted((entry["corner"], entry["vdd"]) for entry in figures) == sorted(SECOND)
+    for entry in figures:
+        assert design.control["k_min"] <= entry["k_s"] <= design.control["k_fs"]
 
 
 def test_supply_current_at_full_scale_matches_ngspice(proven, design):

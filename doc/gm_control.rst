@@ -1,0 +1,76 @@
+gm_control
+==========
+
+gm_control is the translinear loop that sets the two tail gate voltages of ota_core. The NMOS diodes M13 and M14 are stacked from vss and carry Ia + Ib and Ia, which bias_ref sources into ib and ia. The loop diode M11 sits at vg1 and carries I11 = I12 + Ictrl, because the control current is sourced into vg1. M12 has its gate at ia and its source at vg1, so VGS11 + VGS12 = VGS13 + VGS14, and with equal devices sqrt(I11) + sqrt(I12) is held at P2 = sqrt(Ia + Ib) + sqrt(Ia). The drain current of M12 is mirrored by M16 and M17 into the diode M15, whose gate is vg2.
+
+M11 and M15 are one unit of the eight that make up the tails M1 and M2, so the tails carry I1 = 8 I11 and I2 = 8 I12, and sqrt(I1) + sqrt(I2) stays constant. Gm then rises linearly with Ictrl until I12 approaches zero, which is where K_FS lies. Below K_MIN the two tails are equal only as far as M16 and M17 match, so the control range starts at K_MIN, where Gm is small and positive.
+
+M17 runs at its own VSD into M15 and is not cascoded (design review, case V1). Its channel-length modulation is part of the Gm at the low end of the range, which the engine and the schematic give alike (below).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - positive supply, sources of M16 and M17
+   * - vss
+     - supply
+     - ground
+   * - vg1
+     - input and output
+     - loop diode M11, gate of the tail M1; ictrl is sourced into this node
+   * - vg2
+     - output
+     - diode M15, gate of the tail M2
+   * - ia
+     - input
+     - current Ia from bias_ref into the diode M14, gate of M12
+   * - ib
+     - input
+     - current Ib from bias_ref into the diode M13
+
+Devices
+-------
+
+NMOS bulks are at vss and PMOS bulks at vdd, so M12 and M14 carry body effect. M12 carries more of it as Ictrl raises vg1, which the device tables follow and the square law does not.
+
+.. include:: gm_control_devices.rst
+
+Schematic results
+-----------------
+
+The figures below come from ``python3 -m lofts proof design/sizing.toml`` on 2026-12-23 (ngspice 45 operating points of netlist/tunable_ota.spice at 27 C and 3.3 V) and from ``tests/test_proof.py`` in the same tree.
+
+.. list-table:: Loop at the ends of the control range, ngspice against table mode
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Process
+     - Gm at k = 0 (uS)
+     - Gm at K_MIN (uS)
+     - I12 at K_FS (uA)
+     - I11 at K_FS (uA)
+   * - tt
+     - -0.89 / -0.88
+     - 3.03 / 3.10
+     - 0.211 / 0.212
+     - 24.1 / 24.9
+   * - ss
+     - -0.83 / -0.82
+     - 3.00 / 3.09
+     - 0.209 / 0.209
+     - 23.2 / 24.3
+   * - ff
+     - -0.95 / -0.95
+     - 3.06 / 3.11
+     - 0.213 / 0.215
+     - 25.1 / 25.6
+
+I12 is below 5 % of I11 over the top of the range, so the engine raises loop_open there. That is the part of the range where square law no longer holds P1, as the architecture expects.

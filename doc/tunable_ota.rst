@@ -1,0 +1,128 @@
+tunable_ota
+===========
+
+tunable_ota is the tunable transconductor that the filter uses. It contains one instance of each of its three cells: ota_core (the double-pair OTA with its loads and CMFB amplifier), gm_control (the translinear loop that sets the tail gates) and bias_ref (the reference that feeds the loop and gives the iref copy). The control current enters at ictrl, which is the gate node vg1 of M1 and M11. Its ratio k to the current sunk at iref sets Gm, and because the loop's P2^2 is a fixed multiple of that current, the same k gives nearly the same Gm at every process corner.
+
+The netlist, netlist/tunable_ota.spice, is written by ``python3 -m lofts netlist`` from design/sizing.toml and holds the three cells' subcircuits exactly as their own files hold them, so that one include simulates the block. The block has no layout yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 72
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.0 V to 3.3 V
+   * - inp, inn
+     - input
+     - differential input, common mode at vcm
+   * - outp, outn
+     - output
+     - differential output current
+   * - vcm
+     - input
+     - common-mode reference of the CMFB
+   * - ictrl
+     - input
+     - control current sourced into the block, k times the iref current, k from K_MIN to K_FS
+   * - iref
+     - output
+     - copy of the reference current, sunk by MI of bias_ref
+   * - cmfb, vgload
+     - output, input
+     - CMFB amplifier output and trim gates, joined outside the block
+
+.. list-table:: Instances
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Instance
+     - Cell
+     - Nets joined inside the block
+   * - xcore
+     - ota_core
+     - vg1 on ictrl, vg2 from the loop
+   * - xcontrol
+     - gm_control
+     - vg1 on ictrl, vg2, ia and ib
+   * - xreference
+     - bias_ref
+     - ia and ib into the loop, iref to the port
+
+Every bench joins outp to outn through one 0 V source and cmfb to vgload through another, sources ictrl from vdd with a current-controlled source of gain k on the current into iref, and feeds iref from vdd. vdd then supplies every branch, and Iout = 2 I(Vshort).
+
+Proof of the engine
+-------------------
+
+``python3 -m lofts proof design/sizing.toml`` (part of ``make``) compares the engine with ngspice operating points of this netlist at tt, ss and ff, 27 C and 3.3 V. At each corner twelve evenly spaced k run from where the higher of the two modes' predictions reaches 10 uS up to K_FS. Gm is twice the change of I(Vshort) over a 1 mV differential step. A point is compared in a mode when that mode predicts at least 10 uS there. The table mode must lie within 15 % of ngspice at every compared point, which tests/test_proof.py asserts in CI. Each square-law point outside 15 % is a row ``lofts:square_law:CORNER_kK`` of signoff/pending with its error, and the same test fails when a miss is not listed or a listed row no longer misses.
+
+.. list-table:: Worst error of the predicted Gm (python3 -m lofts proof, 2026-12-23)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Process
+     - Table mode, points
+     - Table mode, worst
+     - Square law, points
+     - Square law, worst
+   * - tt
+     - 11
+     - +1.6 % (k = 3.17)
+     - 12
+     - +33.0 % (k = 0.26)
+   * - ss
+     - 11
+     - +2.1 % (k = 3.17)
+     - 12
+     - +32.6 % (k = 0.26)
+   * - ff
+     - 11
+     - +1.2 % (k = 3.17)
+     - 12
+     - +33.4 % (k = 0.25)
+
+The table mode lies 1.1 % to 2.1 % above ngspice at every point. The square law misses at all 36 of its points, by +15.5 % to +33.4 %. Its reference current is 36 % high at tt (5.81 uA against 4.27 uA), because it leaves out the body effect of MB and the triode law of MT, and at low k, where Gm is nearly proportional to Ictrl, the error follows Iref. Higher up the range the error falls to about +16 % and then rises again to +21 % at K_FS, where the square law also misses the weak inversion of M12.
+
+The same run compares the engine's reference current, overdrive sum and supply current with the schematic. S is taken at the point nearest 55 uS and idd at K_FS. The extreme corner is ss at 125 C and 3.0 V, where Gm_max is least, simulated at the k that gives 55 uS in table mode.
+
+.. list-table:: Second simulations, engine (table mode) against ngspice
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Iref (uA)
+     - k for S
+     - S (V)
+     - idd at K_FS (uA)
+     - Test tolerance
+   * - tt, 27 C, 3.3 V
+     - 4.418 / 4.269
+     - 1.714
+     - 0.934 / 0.917
+     - 275.3 / 267.9
+     - Iref 8 %, S 5 %, idd 5 %
+   * - ss, 27 C, 3.3 V
+     - 4.305 / 4.103
+     - 1.717
+     - 0.926 / 0.901
+     - 267.1 / 257.5
+     - not tested
+   * - ff, 27 C, 3.3 V
+     - 4.533 / 4.440
+     - 1.710
+     - 0.942 / 0.934
+     - 283.6 / 278.6
+     - not tested
+   * - ss, 125 C, 3.0 V
+     - 2.534 / 2.405
+     - 2.742
+     - 0.903 / 0.878
+     - at k = 2.742 only
+     - Iref 8 %, S 5 %
+
+The proof run takes about 9 s of processor time, most of it in the engine's splines and the four ngspice runs.
