@@ -88,41 +88,27 @@ Proof of the engine
 
 The table mode lies 1.1 % to 2.1 % above ngspice at every point. The square law misses at all 36 of its points, by +15.5 % to +33.4 %. Its reference current is 36 % high at tt (5.81 uA against 4.27 uA), because it leaves out the body effect of MB and the triode law of MT, and at low k, where Gm is nearly proportional to Ictrl, the error follows Iref. Higher up the range the error falls to about +16 % and then rises again to +21 % at K_FS, where the square law also misses the weak inversion of M12.
 
-The same run compares the engine's reference current, overdrive sum and supply current with the schematic. S is taken at the point nearest 55 uS and idd at K_FS. The extreme corner is ss at 125 C and 3.0 V, where Gm_max is least, simulated at the k that gives 55 uS in table mode.
+The same run compares the engine's reference current and overdrive sum with the schematic at mid-range Gm at every corner of the specification and both supplies (doc/bias_ref.rst, section "Schematic results"), and its supply current at K_FS at tt, ss and ff, 27 C and 3.3 V. tests/test_proof.py holds the supply current at tt to 5 % of ngspice.
 
-.. list-table:: Second simulations, engine (table mode) against ngspice
+.. list-table:: Supply current at K_FS, 3.3 V, engine (table mode) against ngspice (python3 -m lofts proof, 2026-12-23)
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 25 25 25 25
 
-   * - Corner
-     - Iref (uA)
-     - k for S
-     - S (V)
-     - idd at K_FS (uA)
-     - Test tolerance
-   * - tt, 27 C, 3.3 V
-     - 4.418 / 4.269
-     - 1.714
-     - 0.934 / 0.917
-     - 275.3 / 267.9
-     - Iref 8 %, S 5 %, idd 5 %
-   * - ss, 27 C, 3.3 V
-     - 4.305 / 4.103
-     - 1.717
-     - 0.926 / 0.901
-     - 267.1 / 257.5
-     - not tested
-   * - ff, 27 C, 3.3 V
-     - 4.533 / 4.440
-     - 1.710
-     - 0.942 / 0.934
-     - 283.6 / 278.6
-     - not tested
-   * - ss, 125 C, 3.0 V
-     - 2.534 / 2.405
-     - 2.742
-     - 0.903 / 0.878
-     - at k = 2.742 only
-     - Iref 8 %, S 5 %
+   * - Process
+     - Engine (uA)
+     - ngspice (uA)
+     - Error
+   * - tt, 27 C
+     - 275.3
+     - 267.9
+     - +2.8 %
+   * - ss, 27 C
+     - 267.1
+     - 257.5
+     - +3.7 %
+   * - ff, 27 C
+     - 283.6
+     - 278.6
+     - +1.8 %
 
-The proof run takes about 9 s of processor time, most of it in the engine's splines and the four ngspice runs.
+The whole proof command took 16.3 s user and 1.9 s system time (18.2 core-seconds, /usr/bin/time, 2026-12-23) for its 12 ngspice runs and the engine.
