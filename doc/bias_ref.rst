@@ -93,3 +93,51 @@ The table gives the reference current and the overdrive sum at mid-range Gm (55 
      - 1.001 / 0.990
 
 At tt the S of 0.917 V comes from the grid point of the proof sweep nearest 55 uS (57.0 uS at k = 1.714) and not from the exact mid-range point. The engine gives Iref 1.6 % to 5.4 % high and S 0.7 % to 3.1 % high. Over the corners Iref spans 2.4 uA to 6.3 uA, a ratio of 2.6, while S at mid-range Gm stays between 0.77 V and 0.99 V. S grows with the supply, so the 3.0 V figures are the tighter ones for HD3 and the 3.3 V figures for the headroom of M1.
+
+Start-up
+--------
+
+The start-up bench benches/startup.sp ramps the supply of one tunable_ota from 0 V to vdd over the ramp time and reads iref 20 ramp times after the ramp begins. It divides that by the iref of a second tunable_ota on a steady supply in the operating point before the transient, which is the started state. A bench whose operating point gives less than 1 uA prints ``iref_ratio = failed``, because two instances left in the zero-current state would give a ratio near 1 from their leakage. ictrl is 1.8 times the iref current, near mid-range Gm. The sign-off runs it as row startup on the schematic until the block is drawn.
+
+.. list-table:: iref ratio after the ramp (signoff sim signoff/tunable_ota.toml startup --schematic, 2026-12-23)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Iref at 3.0 / 3.3 V (uA)
+     - 1 us, 3.0 V
+     - 1 us, 3.3 V
+     - 100 us, 3.0 V
+     - 100 us, 3.3 V
+   * - tt, 27 C
+     - 3.491 / 4.269
+     - 0.99984
+     - 1.00002
+     - 1.00000
+     - 1.00000
+   * - ss, -40 C
+     - 4.606 / 5.749
+     - 1.00008
+     - 1.00031
+     - 1.00000
+     - 1.00000
+   * - ss, 125 C
+     - 2.405 / 2.872
+     - 1.00000
+     - 1.00000
+     - 1.00000
+     - 1.00000
+   * - ff, -40 C
+     - 5.026 / 6.255
+     - 0.99986
+     - 1.00002
+     - 1.00000
+     - 1.00000
+   * - ff, 125 C
+     - 2.592 / 3.089
+     - 1.00000
+     - 1.00000
+     - 1.00000
+     - 1.00000
+
+With the 100 us ramp the reference starts when vdd passes 1.9 V to 2.2 V, and with the 1 us ramp it reaches its value within about two ramp times. In a copy of the netlist without MS1 the ramped instance stayed in the zero-current state (ratios of 2e-6 to 6e-3 at tt and ss, 27 C and -40 C, 3.0 V), so the start-up branch is what leaves that state and the bench fails without it. The same deck was run once outside CI and outside the sign-off at the crossings sf and fs, -40 C and 125 C, both supplies and both ramps, with the models of each process section. Every ratio lay between 0.99980 and 1.00005.

@@ -3,7 +3,7 @@ Design review
 
 The architecture of the tunable OTA block was read before any design work, and concrete cases were worked through it on paper at the worst corner (headroom, tuning range, stability, start-up, supply current, offset and CI time). The table below lists every fault that could be shown with a failing case, its severity, the change made to the architecture or the reason for none, and the test or run that covers it. Nothing was simulated unless a row says so. No limit of the specification was changed.
 
-Most of the covering tests and benches do not exist yet. Each of them is held on a row of the pending list, which CI prints, and the cover column names that row.
+Some of the covering tests and benches do not exist yet. Each of those is held on a row of the pending list, which CI prints, and the cover column names that row.
 
 .. list-table:: Architecture review
    :header-rows: 1
@@ -23,12 +23,12 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - A bench that pins each output to vcm through a separate 0 V source feeds the pairs itself, about 40 uA at full scale. The measured idd is then too low, the loads never see the CMFB act, and the offset is taken at a load current the block never runs at.
      - serious
      - Every bench joins outp to outn through one 0 V source, which carries only differential current, and takes Iout as 2 I(Vshort). ictrl is sourced from vdd, so idd is the whole supply current (architecture, sections "Transconductance convention" and "Benches").
-     - Does not exist yet. The gm bench, whose idd is compared once at tt with the sum of the engine's branch currents, is held on pending row ``lofts:bench:*``.
+     - The proof deck of lofts/proof.py is built this way. It joins outp to outn through one 0 V source, sources ictrl from vdd as k times the current into iref and feeds iref from vdd. On it the supply current at K_FS at tt, 27 C, 3.3 V is 267.9 uA in ngspice against 275.3 uA summed from the engine's branches (``test_supply_current_at_full_scale_matches_ngspice`` in tests/test_proof.py). The gm bench of the specification, built the same way, is held on ``lofts:bench:*``.
    * - R3
      - With no control current the loop sets I11 equal to I12, and Gm becomes a small difference of two large, equal terms. Channel-length modulation alone puts M16 and M17 2 to 3 % apart, which is enough for a Gm near -1 uS. Row gm_min then reads a negative value and fails, and with mismatch its sign is a matter of chance.
      - serious
      - The control range starts at K_MIN instead of zero, chosen so that Gm stays within 0 to 10 uS at each corner under 3 sigma mismatch. M17 is either cascoded or run at the same VSD as M16. The engine solves the mirrors from the device tables and raises flag sign (architecture, section "Gm control").
-     - The engine raises flag sign, tested at both edges in tests/test_engine.py. With M17 made 2 % wider, the engine gives a negative Gm at k = 0 and a positive one at K_MIN at every corner at 3.0 V (``test_wide_m17_turns_gm_negative_at_zero_control_but_not_at_k_min``). M17 is not cascoded, for the reason of case V1. Row gm_min at the five corners is held on ``tunable_ota:spec:gm_min``, and the same row in the Monte Carlo samples on ``tunable_ota:spec:yield``.
+     - The engine raises flag sign, tested at both edges in tests/test_engine.py. With M17 made 2 % wider, the engine gives a negative Gm at k = 0 and a positive one at K_MIN at every corner at 3.0 V (``test_wide_m17_turns_gm_negative_at_zero_control_but_not_at_k_min``). M17 is not cascoded, for the reason of case V1. On the tunable_ota schematic ngspice gives Gm = -0.89 uS at k = 0 and +3.03 uS at K_MIN at tt, 27 C, 3.3 V (ss and ff alike), within 0.2 uS of the engine (``test_gm_changes_sign_below_k_min_in_ngspice_as_predicted`` in tests/test_proof.py). That test has no mismatch. Row gm_min at the five corners is held on ``tunable_ota:spec:gm_min``, and the same row in the Monte Carlo samples on ``tunable_ota:spec:yield``.
    * - R4
      - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
      - serious
@@ -43,12 +43,12 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - Fed from a constant-gm reference, the overdrive sum S = Vov1 + Vov2 goes as 1/(beta R). With res_xhigh_po it spans about 0.5 V to 1.5 V from the cold to the hot ss corner, a ratio near 3. The cold end misses HD3 (about -42 dBc) and the hot end drives M1 into triode, and one sizing cannot satisfy both.
      - serious
      - bias_ref is built to hold the overdrive constant. In its beta-multiplier loop the resistor is replaced by an nfet_g5v0d10v5 biased in triode from vdd, which makes Iref track beta (vdd - Vth)^2. On the schematic, simulated over tt, ss and ff, -40 C to 125 C and both supplies, the overdrive stayed within 0.36 V to 0.44 V. Driving the loop from a divider voltage in place of the resistor drop was simulated first and left only the zero-current and full-current states, so that option was dropped. Because Gm_max now tracks beta, the margin needed for ss at 125 C is built into the tt design (architecture, section "Current reference").
-     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a sympy solution of the beta multiplier in tests/test_engine_equations.py. The bias_ref bench, which checks Iref against the engine's reference law at tt and at one extreme corner, does not exist yet and is held on ``lofts:bench:*``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
+     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a sympy solution of the beta multiplier in tests/test_engine_equations.py. On the tunable_ota schematic the engine's Iref and S at mid-range Gm lie within 5.4 % and 3.1 % of ngspice at every corner and both supplies, and S stays between 0.77 V and 0.99 V (``test_reference_current_matches_ngspice`` and ``test_overdrive_sum_matches_ngspice`` in tests/test_proof.py, figures in doc/bias_ref.rst). The start-up bench benches/startup.sp ramps the supply from 0 V over 1 us and 100 us and gives an iref ratio of 0.9998 to 1.0003 at every corner and supply on the schematic (row startup/schematic of the sign-off). Row startup on the drawn block is held on ``tunable_ota:spec:startup``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
    * - R7
      - A fixed 40 uA full-scale control current does not fit a P2^2 that varies by a factor of 0.5 to 2.2 over the corners. At ss, -40 C the loop leaves its range half way up the sweep, and at ff, 125 C the top step only reaches 93 uS, below the gm_max limit. Raising the full-scale current instead breaks the supply current limit.
      - serious
      - The control current is set as a ratio. ictrl equals k times the current drawn at iref, which the benches produce with a current-controlled source and the filter later with a DAC referenced to iref. K_FS is limited to P2^2 divided by the iref current, which keeps the tail currents finite at the top of the range. A schematic simulation of the loop alone (ideal Ia and Ib, m = 0.1) showed Gm linear in Ictrl up to P2^2 with a slope near 10.5 uS/uA at tt. With Ictrl at zero it gave -2.2 uS (tt), -1.7 uS (ss, -40 C) and -3.8 uS (ff, 125 C), in line with R3 (architecture, section "Block").
-     - The engine raises loop_open at 1.05 K_FS at every corner and both supplies, in table and in square-law mode (``test_loop_opens_past_full_scale_at_every_corner`` in tests/test_engine.py). Rows gm_max and idd_gm_max at the two hot corners and 3.0 V are held on ``tunable_ota:spec:gm_max`` and ``tunable_ota:spec:idd_gm_max``.
+     - The engine raises loop_open at 1.05 K_FS at every corner and both supplies, in table and in square-law mode (``test_loop_opens_past_full_scale_at_every_corner`` in tests/test_engine.py). On the tunable_ota schematic at tt, ss and ff, 27 C, 3.3 V, ngspice gives I12 of 0.21 uA against I11 of 23 uA to 25 uA at K_FS, the engine's I12 lies within 1 % of it, and its loop_open flag agrees (``test_loop_leaves_square_law_at_full_scale_as_predicted`` in tests/test_proof.py). The same k reaches 166 uS to 174 uS at the three processes, so the ratio holds the top of the range over process. Rows gm_max and idd_gm_max at the two hot corners and 3.0 V are held on ``tunable_ota:spec:gm_max`` and ``tunable_ota:spec:idd_gm_max``.
    * - R8
      - When the project first lands, ota_core is its only cell. A sign-off configuration of its own would carry no locked limits. A pending row of the faults check with no [[fault]] entry under it fails, because the sign-off tool rejects a row that nothing fails under. A further concern, that ROW/schematic items could not be covered, does not hold, because the lock comparison of the sign-off tool, as read, accepts ROW/schematic rows of every locked row.
      - serious
@@ -58,7 +58,7 @@ Most of the covering tests and benches do not exist yet. Each of them is held on
      - The current budget was drawn up at tt values. When each branch fed from the reference is scaled by its own corner law, the supply current at Gm_max comes to about 530 uA at ff, 125 C, against a limit of 400 uA.
      - serious
      - Ratiometric control and the constant-overdrive reference bound the tails. Every branch is budgeted by its own corner law, and m near 0.1 shrinks the control branches. At ff, -40 C the OTA takes about 220 uA and the other branches share about 150 uA (architecture, section "Budgets").
-     - The engine gives the supply current at the highest Gm per corner from every branch (doc/engine.rst, 166 uA to 388 uA in table mode), and its sum is checked against a separate list of the branches in tests/test_engine_equations.py. Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``, and the comparison with the gm bench at tt on ``lofts:bench:*``.
+     - The engine gives the supply current at the highest Gm per corner from every branch (doc/engine.rst, 166 uA to 388 uA in table mode), and its sum is checked against a separate list of the branches in tests/test_engine_equations.py. At K_FS on the tunable_ota schematic it lies 1.8 % to 3.7 % above ngspice at tt, ss and ff, 27 C, 3.3 V, and the tt point is tested (``test_supply_current_at_full_scale_matches_ngspice`` in tests/test_proof.py). Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``.
    * - R10
      - With the plan's first S of 0.75 V, HD3 at 55 uS fails at tt. Vov1 Vov2 is 0.117 V^2, which gives about -47.5 dBc after the 4 dB loss to mobility degradation found in the schematic simulation of the architecture's section "OTA core".
      - serious
@@ -230,7 +230,7 @@ The engine (doc/engine.rst) was run on the committed sizing at the five corners 
 Review of the Gm control and reference cells
 --------------------------------------------
 
-The connections and sizes of gm_control and bias_ref that the engine solves (doc/engine.rst, section "Cells") were checked by a separate review that had no part in them and was given only the requirements, the architecture's sections on the block, the Gm control, the reference, the starting point and the budgets, and these cells. It simulated both cells with M1 to M6 in ngspice 45 (tt, ss and ff at -40 C, 27 C and 125 C, both supplies, outputs held at vcm by sources, ictrl a behavioural source at k times the iref current) and calculated the rest without simulation, as each row says.
+The connections and sizes of gm_control and bias_ref that the engine solves (doc/gm_control.rst and doc/bias_ref.rst) were checked by a separate review that had no part in them and was given only the requirements, the architecture's sections on the block, the Gm control, the reference, the starting point and the budgets, and these cells. It simulated both cells with M1 to M6 in ngspice 45 (tt, ss and ff at -40 C, 27 C and 125 C, both supplies, outputs held at vcm by sources, ictrl a behavioural source at k times the iref current) and calculated the rest without simulation, as each row says.
 
 .. list-table:: Review of gm_control and bias_ref
    :header-rows: 1
@@ -245,7 +245,7 @@ The connections and sizes of gm_control and bias_ref that the engine solves (doc
      - At ss, 125 C, 3.0 V, K_FS gives Gm = 98.9 uS in the simulation, below the gm_max row, and 101.1 uS (tt, 125 C) and 103.4 uS (ff, 125 C) leave nothing for mismatch or extraction. The engine gives 101.2 uS at ss, 125 C with the CMFB and loads in place. Raising K_FS does not help, because the loop is open there and Gm grows only as the root of k while the tail current grows with k.
      - serious
      - Not fixed in the starting sizing. More beta in M3 to M6 (about 25 % for about 12 % more Gm at the same current, calculated without simulation) is left to the search, which must then recheck HD3, offset and W2.
-     - Row gm_max, held on ``tunable_ota:spec:gm_max``. Gm high in the engine results.
+     - Row gm_max, held on ``tunable_ota:spec:gm_max``. Gm high in the engine results. The assembled schematic netlist/tunable_ota.spice gives the same figure, 98.9 uS at ss, 125 C, 3.0 V and K_FS (101.1 uS at tt and 103.4 uS at ff, 125 C), in a run outside CI on 2026-12-23 with ``lofts.proof.simulate``. Raising beta of the input devices raises idd at K_FS in proportion, and at ff, -40 C, 3.3 V idd is already 387.6 uA of the 400 uA row, so the fix needs the search.
    * - W2
      - At K_FS, ff, -40 C, 3.3 V the control and the reference draw 67.5 uA and the tails 258 uA in the simulation, above the 220 uA that the budget allows the OTA. The engine gives 387.6 uA for the whole block there.
      - minor
@@ -285,4 +285,4 @@ The connections and sizes of gm_control and bias_ref that the engine solves (doc
      - Start-up: one stable point in every case of a scan of node na, 72 transients from 1 us and 100 us supply ramps settle within 0.04 % of the operating point, and MS1 ends off.
      - none
      - None needed.
-     - Row startup, held on ``tunable_ota:spec:startup`` until the start-up bench exists.
+     - The start-up bench benches/startup.sp, met on the schematic at every corner and supply (row startup/schematic of the sign-off). Row startup on the drawn block is held on ``tunable_ota:spec:startup``.
