@@ -140,4 +140,4 @@ The start-up bench benches/startup.sp ramps the supply of one tunable_ota from 0
      - 1.00000
      - 1.00000
 
-With the 100 us ramp the reference starts when vdd passes 1.9 V to 2.2 V, and with the 1 us ramp it reaches its value within about two ramp times. In a copy of the netlist without MS1 the ramped instance stayed in the zero-current state (ratios of 2e-6 to 6e-3 at tt and ss, 27 C and -40 C, 3.0 V), so the start-up branch is what leaves that state and the bench fails without it. The same deck was run once outside CI and outside the sign-off at the crossings sf and fs, -40 C and 125 C, both supplies and both ramps, with the models of each process section. Every ratio lay between 0.99980 and 1.00005.
+With the 100 us ramp the reference starts when vdd passes 1.9 V to 2.2 V, and with the 1 us ramp it reaches its value within about two ramp times. In a copy of the netlist without MS1 the ramped instance stayed in the zero-current state (ratios of 2e-6 to 6e-3 at tt and ss, 27 C and -40 C, 3.0 V), so the start-up branch is what leaves that state and the bench fails without it. The sign-off plants that case as the fault startup_removed (tests/faults/startup_removed.patch), which must fail row startup on the schematic. The same deck was run once outside CI and outside the sign-off at the crossings sf and fs, -40 C and 125 C, both supplies and both ramps, with the models of each process section. Every ratio lay between 0.99980 and 1.00005.

@@ -31,6 +31,7 @@ A single step can be run on its own:
 | `make bench-engine` | processor time of one engine analysis in table mode |
 | `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/; `--pending signoff/pending` rewrites the rows of the square-law misses |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
+| `signoff sim signoff/tunable_ota.toml startup --schematic` | runs the start-up bench of benches/startup.sp on the tunable_ota schematic at every corner |
 
 The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
 
@@ -42,7 +43,7 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 | --- | --- |
 | `lofts/` | Python package: sizing file reader, topology, device tables, sizing engine, netlist and layout writers, command line |
 | `design/` | committed sizing (`sizing.toml`) |
-| `netlist/` | schematic netlists written from the sizing and committed as written |
+| `netlist/` | schematic netlists of ota_core, gm_control, bias_ref and tunable_ota, written from the sizing and committed as written |
 | `benches/` | benches of the project's own rows, run by the sign-off |
 | `flow/` | Magic extraction script and its Makefile rule |
 | `signoff/` | sign-off configuration, the locked limits and the list of pending rows |
