@@ -19,7 +19,6 @@ from lofts.topology import TUNABLE_OTA_PORTS
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "tunable_ota.spice"
-PENDING = ROOT / "signoff" / "pending"
 PROOF_DIR = Path("build/proof")
 
 CORNERS = (
@@ -92,7 +91,7 @@ def deck(design, corner, vdd, k, netlist=NETLIST):
         "xdut " + " ".join("irefsink" if port == "iref" else port for port in TUNABLE_OTA_PORTS) + " tunable_ota",
         ".control",
         "set filetype=binary",
-        "save v(k) i(vshort) i(viref) i(vsupply) " + " ".join(PROBES),
+        "save v(k) v(diff) i(vshort) i(viref) i(vsupply) " + " ".join(PROBES),
         # the stop lies half a step past the last point, so that rounding neither drops nor adds one
         f"dc vk {k[0]:.9g} {k[-1] + 0.5 * step:.9g} {step:.9g} vdiff 0 {STEP:g} {STEP:g}",
         "write dc.raw",
@@ -104,7 +103,7 @@ def deck(design, corner, vdd, k, netlist=NETLIST):
 
 def read(vectors, count):
     """Figures at each control ratio from the nested sweep, inputs at zero then at STEP."""
-    needed = ["v(k)", "i(vshort)", "i(viref)", "i(vsupply)"] + PROBES
+    needed = ["v(k)", "v(diff)", "i(vshort)", "i(viref)", "i(vsupply)"] + PROBES
     missing = [name for name in needed if name not in vectors]
     if missing:
         raise ProofError(f"the sweep lacks {', '.join(missing)}")
@@ -117,6 +116,9 @@ def read(vectors, count):
     k = half("v(k)", 0)
     if not np.allclose(half("v(k)", 1), k, rtol=1e-9, atol=1e-12):
         raise ProofError("the two halves of the sweep hold different control ratios")
+    if not (np.allclose(half("v(diff)", 0), 0.0, rtol=0, atol=1e-9)
+            and np.allclose(half("v(diff)", 1), STEP, rtol=1e-6, atol=0)):
+        raise ProofError(f"the differential input is not 0 V in the first half and {STEP:g} V in the second")
     overdrive = [half(_device(instance, "vgs"), 0) - half(_device(instance, "vth"), 0)
                  for instance in ("xm3_1", "xm5_1")]
     return Simulated(
@@ -386,7 +388,10 @@ def main(arguments):
         rewrite_pending(options.pending, square_law_rows(comparisons))
         print(f"rewrote the square-law rows of {options.pending}")
     table_misses = sum(int((missed(c.error) & c.compared).sum()) for c in comparisons if c.mode == "table")
-    return 1 if table_misses else 0
+    if table_misses:
+        print(f"lofts: {table_misses} table-mode points lie outside {LIMIT:.0%} of ngspice", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

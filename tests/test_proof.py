@@ -190,9 +190,10 @@ def test_deck_refuses_uneven_or_missing_ratios(design):
 
 
 def vectors(count):
-    names = ["v(k)", "i(vshort)", "i(viref)", "i(vsupply)"] + proof.PROBES
+    names = ["v(k)", "v(diff)", "i(vshort)", "i(viref)", "i(vsupply)"] + proof.PROBES
     found = {name: np.zeros(2 * count) for name in names}
     found["v(k)"] = np.tile(np.arange(count, dtype=float), 2)
+    found["v(diff)"] = np.repeat([0.0, proof.STEP], count)
     return found
 
 
@@ -220,6 +221,16 @@ def test_read_refuses_a_missing_vector_or_a_short_sweep():
     found = vectors(2)
     found["v(k)"] = np.array([0.0, 1.0, 0.0, 1.5])
     with pytest.raises(proof.ProofError, match="different control ratios"):
+        proof.read(found, 2)
+
+
+def test_read_refuses_steps_in_the_wrong_order():
+    found = vectors(2)
+    found["v(diff)"] = np.array([proof.STEP, proof.STEP, 0.0, 0.0])
+    with pytest.raises(proof.ProofError, match="differential input"):
+        proof.read(found, 2)
+    found["v(diff)"] = np.array([0.0, 0.0, 2 * proof.STEP, 2 * proof.STEP])
+    with pytest.raises(proof.ProofError, match="differential input"):
         proof.read(found, 2)
 
 
