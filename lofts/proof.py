@@ -343,6 +343,32 @@ def write_points(comparisons, path):
                                  comparison.status[index]])
 
 
+def plot(comparisons, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    names = list(dict.fromkeys(comparison.corner.name for comparison in comparisons))
+    figure, axes = pyplot.subplots(1, len(names), figsize=(4 * len(names), 3.8), sharey=True, squeeze=False)
+    for axis, name in zip(axes[0], names):
+        chosen = [comparison for comparison in comparisons if comparison.corner.name == name]
+        axis.plot(chosen[0].k, chosen[0].simulated_us, "o", color="black", markersize=4, label="ngspice")
+        for comparison in chosen:
+            style = "-" if comparison.mode == "table" else "--"
+            axis.plot(comparison.k, comparison.predicted_us, style, label=comparison.mode.replace("_", "-"))
+        axis.set_title(f"{name}, 27 C, {VDD:g} V")
+        axis.set_xlabel("k = ictrl / iref")
+        axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("Gm (uS)")
+    axes[0][0].legend(fontsize=7)
+    figure.tight_layout()
+    path = Path(folder) / "gm_proof.png"
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+    return path
+
+
 def prove(design, tables, limits, folder, corners=CORNERS):
     gm_low = limits.rows["gm_min"].bound * 1e-6
     gm_mid = limits.gm_mid_us * 1e-6
@@ -370,7 +396,7 @@ def main(arguments):
     parser.add_argument("sizing", type=Path, help="sizing file, for example design/sizing.toml")
     parser.add_argument("--tables", type=Path, default=TABLES_DIR, help="device tables of make tables")
     parser.add_argument("--limits", type=Path, default=engine.LIMITS, help="limits of the specification")
-    parser.add_argument("--output", type=Path, default=PROOF_DIR, help="folder of the runs and points.csv")
+    parser.add_argument("--output", type=Path, default=PROOF_DIR, help="folder of the runs, points.csv and gm_proof.png")
     parser.add_argument("--pending", type=Path, help="pending list whose square-law rows are rewritten")
     options = parser.parse_args(arguments)
 
@@ -384,6 +410,7 @@ def main(arguments):
 
     print("\n".join(table(comparisons) + second_table(figures)))
     write_points(comparisons, options.output / "points.csv")
+    plot(comparisons, options.output)
     if options.pending:
         rewrite_pending(options.pending, square_law_rows(comparisons))
         print(f"rewrote the square-law rows of {options.pending}")

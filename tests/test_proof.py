@@ -302,3 +302,13 @@ def test_command_refuses_missing_tables(tmp_path):
     assert result.returncode == 2
     assert result.stderr.startswith("lofts: ")
     assert result.stderr.count("\n") == 1
+
+
+def test_points_and_plot_are_written(proven, tmp_path):
+    comparisons, _ = proven
+    proof.write_points(comparisons, tmp_path / "points.csv")
+    rows = (tmp_path / "points.csv").read_text().splitlines()
+    assert rows[0].startswith("corner,mode,vdd,k,engine_us,ngspice_us,error_pct")
+    assert len(rows) == 1 + sum(len(comparison.k) for comparison in comparisons)
+    path = proof.plot(comparisons, tmp_path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -29,7 +29,7 @@ A single step can be run on its own:
 | `make bench-tables` | times a clean build of the tables with /usr/bin/time |
 | `python3 -m lofts analyse design/sizing.toml --mode table` | runs the engine in one mode; doc/engine.rst gives the options |
 | `make bench-engine` | processor time of one engine analysis in table mode |
-| `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/; `--pending signoff/pending` rewrites the rows of the square-law misses |
+| `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and gm_proof.png; `--pending signoff/pending` rewrites the rows of the square-law misses |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
 | `signoff sim signoff/tunable_ota.toml startup --schematic` | runs the start-up bench of benches/startup.sp on the tunable_ota schematic at every corner |
 
