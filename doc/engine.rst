@@ -144,7 +144,7 @@ Command
    * - ``make bench-engine``
      - processor time of one analysis in table mode (``python3 -m lofts.speed``)
    * - ``python3 -m lofts proof design/sizing.toml``
-     - compares both modes with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and build/proof/gm_proof.png (Gm against k, ngspice and both modes) (doc/tunable_ota.rst, section "Proof of the engine"); part of ``make``
+     - compares both modes with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and build/proof/gm_proof.png, a plot of Gm against k from ngspice and both modes; part of ``make``, described in doc/tunable_ota.rst, section "Proof of the engine"
 
 Options ``--mode``, ``--tables``, ``--limits`` and ``--output`` choose one mode, another table folder, another limits file and another output folder. A garbled or incomplete sizing file, a limits file without one of the rows gm_min, gm_max, idd_gm_max, hd3 and offset or without its bound or supply, and a corner that the tables do not hold are refused with one line naming the entry, and nothing is written. A study can ask for k outside K_MIN to K_FS through ``operating_points(..., beyond=True)``, and a negative k is always refused.
 
