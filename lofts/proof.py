@@ -396,7 +396,8 @@ def main(arguments):
     parser.add_argument("sizing", type=Path, help="sizing file, for example design/sizing.toml")
     parser.add_argument("--tables", type=Path, default=TABLES_DIR, help="device tables of make tables")
     parser.add_argument("--limits", type=Path, default=engine.LIMITS, help="limits of the specification")
-    parser.add_argument("--output", type=Path, default=PROOF_DIR, help="folder of the runs, points.csv and gm_proof.png")
+    parser.add_argument("--output", type=Path, default=PROOF_DIR,
+                        help="folder of the runs, points.csv and gm_proof.png")
     parser.add_argument("--pending", type=Path, help="pending list whose square-law rows are rewritten")
     options = parser.parse_args(arguments)
 

@@ -113,7 +113,8 @@ class Instance:
 
 # ictrl is sourced straight into the gate of M1 and M11
 TUNABLE_OTA = (
-    Instance("xcore", "ota_core", ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ictrl", "vg2", "cmfb", "vgload")),
+    Instance("xcore", "ota_core",
+             ("vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ictrl", "vg2", "cmfb", "vgload")),
     Instance("xcontrol", "gm_control", ("vdd", "vss", "ictrl", "vg2", "ia", "ib")),
     Instance("xreference", "bias_ref", ("vdd", "vss", "ia", "ib", "iref")),
 )
