@@ -92,7 +92,7 @@ The table gives the reference current and the overdrive sum at mid-range Gm (55 
      - 3.166 / 3.089
      - 1.001 / 0.990
 
-At tt the S of 0.917 V comes from the grid point of the proof sweep nearest 55 uS (57.0 uS at k = 1.714) and not from the exact mid-range point. The engine gives Iref 1.6 % to 5.4 % high and S 0.7 % to 3.1 % high. Over the corners Iref spans 2.4 uA to 6.3 uA, a ratio of 2.6, while S at mid-range Gm stays between 0.77 V and 0.99 V. S grows with the supply, so the 3.0 V figures are the tighter ones for HD3 and the 3.3 V figures for the headroom of M1.
+At tt the S of 0.917 V comes from the grid point of the proof sweep nearest 55 uS (57.0 uS at k = 1.714) and not from the exact mid-range point. The engine gives Iref 1.6 % to 5.4 % high and S 0.8 % to 2.9 % high. Over the corners Iref spans 2.4 uA to 6.3 uA, a ratio of 2.6, while S at mid-range Gm stays between 0.77 V and 0.99 V. S grows with the supply, so the 3.0 V figures are the tighter ones for HD3 and the 3.3 V figures for the headroom of M1.
 
 Start-up
 --------

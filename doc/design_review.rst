@@ -43,7 +43,7 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - Fed from a constant-gm reference, the overdrive sum S = Vov1 + Vov2 goes as 1/(beta R). With res_xhigh_po it spans about 0.5 V to 1.5 V from the cold to the hot ss corner, a ratio near 3. The cold end misses HD3 (about -42 dBc) and the hot end drives M1 into triode, and one sizing cannot satisfy both.
      - serious
      - bias_ref is built to hold the overdrive constant. In its beta-multiplier loop the resistor is replaced by an nfet_g5v0d10v5 biased in triode from vdd, which makes Iref track beta (vdd - Vth)^2. On the schematic, simulated over tt, ss and ff, -40 C to 125 C and both supplies, the overdrive stayed within 0.36 V to 0.44 V. Driving the loop from a divider voltage in place of the resistor drop was simulated first and left only the zero-current and full-current states, so that option was dropped. Because Gm_max now tracks beta, the margin needed for ss at 125 C is built into the tt design (architecture, section "Current reference").
-     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a sympy solution of the beta multiplier in tests/test_engine_equations.py. On the tunable_ota schematic the engine's Iref and S at mid-range Gm lie within 5.4 % and 3.1 % of ngspice at every corner and both supplies, and S stays between 0.77 V and 0.99 V (``test_reference_current_matches_ngspice`` and ``test_overdrive_sum_matches_ngspice`` in tests/test_proof.py, figures in doc/bias_ref.rst). The start-up bench benches/startup.sp ramps the supply from 0 V over 1 us and 100 us and gives an iref ratio of 0.9998 to 1.0003 at every corner and supply on the schematic (row startup/schematic of the sign-off). Row startup on the drawn block is held on ``tunable_ota:spec:startup``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
+     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a sympy solution of the beta multiplier in tests/test_engine_equations.py. On the tunable_ota schematic the engine's Iref and S at mid-range Gm lie within 5.4 % and 2.9 % of ngspice at every corner and both supplies, and S stays between 0.77 V and 0.99 V (``test_reference_current_matches_ngspice`` and ``test_overdrive_sum_matches_ngspice`` in tests/test_proof.py, figures in doc/bias_ref.rst). The start-up bench benches/startup.sp ramps the supply from 0 V over 1 us and 100 us and gives an iref ratio of 0.9998 to 1.0003 at every corner and supply on the schematic (row startup/schematic of the sign-off). Row startup on the drawn block is held on ``tunable_ota:spec:startup``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
    * - R7
      - A fixed 40 uA full-scale control current does not fit a P2^2 that varies by a factor of 0.5 to 2.2 over the corners. At ss, -40 C the loop leaves its range half way up the sweep, and at ff, 125 C the top step only reaches 93 uS, below the gm_max limit. Raising the full-scale current instead breaks the supply current limit.
      - serious

@@ -111,4 +111,4 @@ The same run compares the engine's reference current and overdrive sum with the 
      - 278.6
      - +1.8 %
 
-The whole proof command took 16.3 s user and 1.9 s system time (18.2 core-seconds, /usr/bin/time, 2026-12-23) for its 12 ngspice runs and the engine.
+The proof command took 20.8 s user and 2.6 s system time (23.4 core-seconds, /usr/bin/time, 2026-12-23) for its 12 ngspice runs, the engine and the plot, and ``pytest tests/test_proof.py``, which runs the same proof and three more ngspice runs at the low end of the range, took 29.5 core-seconds. The plot build/proof/gm_proof.png shows Gm against k from ngspice and both modes at each process.
