@@ -43,11 +43,11 @@ def comparison(proven, corner, mode):
 # the proof
 
 @pytest.mark.parametrize("corner", [corner.name for corner in proof.CORNERS])
-def test_table_mode_is_within_15_percent_of_ngspice(proven, corner):
+def test_table_mode_is_within_15_percent_of_ngspice(proven, design, corner):
     entry = comparison(proven, corner, "table")
     assert entry.compared.sum() >= proof.LEAST_POINTS
     assert entry.predicted_us[entry.compared].min() >= 10.0
-    assert entry.k[-1] == pytest.approx(5.6)
+    assert entry.k[-1] == design.control["k_fs"]
     assert all(state == "ok" for state in entry.status)
     outside = proof.missed(entry.error) & entry.compared
     assert not outside.any(), [(k, error) for k, error in zip(entry.k[outside], entry.error[outside])]
