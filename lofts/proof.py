@@ -3,10 +3,8 @@
 import argparse
 import csv
 import math
-import os
 import re
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import numpy as np
 
 from lofts import MODELS, engine, kit, sizing, spice
 from lofts.devices import Tables
+from lofts.netlist import write_atomic
 from lofts.tables import TABLES_DIR, TableError
 from lofts.topology import TUNABLE_OTA_PORTS
 
@@ -143,18 +142,20 @@ def simulate(design, corner, vdd, k, folder, netlist=NETLIST):
     return simulated
 
 
+def ratio_at(design, tables, corner, vdd, gm, mode="table"):
+    """k where a mode's prediction first reaches gm."""
+    fine = np.linspace(design.control["k_min"], design.control["k_fs"], SEARCH_POINTS)
+    predicted = engine.operating_points(design, tables, corner, vdd, fine, mode)
+    k = engine.crossing(fine, predicted.columns["gm_us"] * 1e-6, gm)
+    if math.isnan(k):
+        raise ProofError(f"{corner.name}: the {mode} prediction never reaches {gm * 1e6:g} uS")
+    return k
+
+
 def sweep(design, tables, corner, gm_low, vdd=VDD, points=POINTS):
     """Evenly spaced k from where the lower of the two modes' predictions reaches gm_low up to K_FS."""
-    low, high = design.control["k_min"], design.control["k_fs"]
-    fine = np.linspace(low, high, SEARCH_POINTS)
-    starts = []
-    for mode in engine.MODES:
-        predicted = engine.operating_points(design, tables, corner, vdd, fine, mode)
-        start = engine.crossing(fine, predicted.columns["gm_us"] * 1e-6, gm_low)
-        if math.isnan(start):
-            raise ProofError(f"{corner.name}: the {mode} prediction never reaches {gm_low * 1e6:g} uS")
-        starts.append(start)
-    return np.linspace(min(starts), high, points)
+    start = min(ratio_at(design, tables, corner, vdd, gm_low, mode) for mode in engine.MODES)
+    return np.linspace(start, design.control["k_fs"], points)
 
 
 def errors(predicted, simulated):
@@ -195,11 +196,10 @@ class Comparison:
     compared: np.ndarray
 
 
-def compare(design, tables, corner, simulated, gm_low, vdd=VDD):
-    """Both modes at the simulated k; points where a mode predicts less than gm_low are not compared."""
+def compare(corner, simulated, predictions, gm_low):
+    """Each mode's points at the simulated k; points where a mode predicts less than gm_low are not compared."""
     comparisons = []
-    for mode in engine.MODES:
-        predicted = engine.operating_points(design, tables, corner, vdd, simulated.k, mode)
+    for mode, predicted in predictions.items():
         gm = predicted.columns["gm_us"]
         compared = ~(gm < gm_low * 1e6)
         if compared.sum() < LEAST_POINTS:
@@ -210,19 +210,8 @@ def compare(design, tables, corner, simulated, gm_low, vdd=VDD):
     return comparisons
 
 
-def mid_ratio(design, tables, corner, vdd, gm_mid):
-    """k of mid-range Gm in table mode."""
-    fine = np.linspace(design.control["k_min"], design.control["k_fs"], SEARCH_POINTS)
-    predicted = engine.operating_points(design, tables, corner, vdd, fine)
-    k = engine.crossing(fine, predicted.columns["gm_us"] * 1e-6, gm_mid)
-    if math.isnan(k):
-        raise ProofError(f"{corner.name}: the table prediction never reaches {gm_mid * 1e6:g} uS")
-    return k
-
-
-def second(design, tables, corner, vdd, simulated, gm_mid):
+def second(corner, vdd, simulated, predicted, gm_mid):
     """Engine Iref, S at the point nearest mid-range Gm and idd at the last point, beside ngspice."""
-    predicted = engine.operating_points(design, tables, corner, vdd, simulated.k)
     if any(state != "ok" for state in predicted.status):
         raise ProofError(f"{corner.name}: engine points not solved: {predicted.status}")
     mid = int(np.argmin(np.abs(simulated.gm - gm_mid)))
@@ -287,11 +276,7 @@ def rewrite_pending(path, rows):
             continue
         kept.append(line)
     kept += [f"{key:<{ROW_WIDTH}}{reason}" for key, reason in rows]
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    with os.fdopen(handle, "w") as stream:
-        stream.write("\n".join(kept) + "\n")
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, path)
+    write_atomic(path, "\n".join(kept) + "\n")
 
 
 def pending_rows(path):
@@ -376,8 +361,9 @@ def prove(design, tables, limits, folder, corners=CORNERS):
     for corner in corners:
         k = sweep(design, tables, corner, gm_low)
         simulated = simulate(design, corner, VDD, k, Path(folder) / corner.name)
-        comparisons += compare(design, tables, corner, simulated, gm_low)
-        figures.append(second(design, tables, corner, VDD, simulated, gm_mid))
+        predictions = {mode: engine.operating_points(design, tables, corner, VDD, k, mode) for mode in engine.MODES}
+        comparisons += compare(corner, simulated, predictions, gm_low)
+        figures.append(second(corner, VDD, simulated, predictions["table"], gm_mid))
 
     # Iref and S at mid-range Gm at every corner and supply of the limits
     done = {(entry["corner"], entry["vdd"]) for entry in figures}
@@ -385,9 +371,10 @@ def prove(design, tables, limits, folder, corners=CORNERS):
         for vdd in limits.supplies:
             if (corner.name, vdd) in done:
                 continue
-            k = [mid_ratio(design, tables, corner, vdd, gm_mid)]
+            k = [ratio_at(design, tables, corner, vdd, gm_mid)]
             simulated = simulate(design, corner, vdd, k, Path(folder) / f"{corner.name}_{vdd:g}")
-            figures.append(second(design, tables, corner, vdd, simulated, gm_mid))
+            predicted = engine.operating_points(design, tables, corner, vdd, k)
+            figures.append(second(corner, vdd, simulated, predicted, gm_mid))
     return comparisons, figures
 
 
