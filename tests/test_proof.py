@@ -312,3 +312,34 @@ def test_points_and_plot_are_written(proven, tmp_path):
     assert len(rows) == 1 + sum(len(comparison.k) for comparison in comparisons)
     path = proof.plot(comparisons, tmp_path)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+class Predicted:
+    def __init__(self, gm_us, status=None):
+        count = len(gm_us)
+        self.columns = {name: np.ones(count) for name in ("iref_ua", "s_v", "idd_ua", "i11_ua", "i12_ua")}
+        self.columns["gm_us"] = np.asarray(gm_us, dtype=float)
+        self.columns["loop_open"] = np.zeros(count, dtype=bool)
+        self.status = status or ["ok"] * count
+
+
+def simulated_points(count):
+    ones = np.ones(count)
+    return proof.Simulated(k=np.arange(count, dtype=float), gm=50e-6 * ones, iref=ones, idd=ones, s=ones,
+                           i11=ones, i12=ones)
+
+
+def test_comparison_needs_nine_points_at_or_above_the_lowest_gm():
+    corner = proof.CORNERS[0]
+    enough = [9.9] + [10.0] * 9
+    short = [9.9, 9.9] + [10.0] * 8
+    compared = proof.compare(corner, simulated_points(10), {"table": Predicted(enough)}, 10e-6)
+    assert compared[0].compared.sum() == 9
+    with pytest.raises(proof.ProofError, match="8 points"):
+        proof.compare(corner, simulated_points(10), {"table": Predicted(short)}, 10e-6)
+
+
+def test_second_simulation_refuses_unsolved_engine_points():
+    with pytest.raises(proof.ProofError, match="not solved"):
+        proof.second(proof.CORNERS[0], proof.VDD, simulated_points(2), Predicted([50.0, 60.0], ["ok", "no solution"]),
+                     55e-6)
