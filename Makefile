@@ -9,7 +9,8 @@ EXTRACTED = build/extracted/ota_core_rc.spice
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
-.PHONY: all setup netlist layout extracted tables analyse proof bench-tables bench-engine check-guard test
+.PHONY: all setup netlist layout extracted tables analyse proof search bench-tables bench-engine bench-search \
+	check-guard test
 
 all: netlist layout extracted tables analyse proof
 
@@ -45,9 +46,19 @@ analyse: $(TABLES)
 proof: $(TABLES) netlist
 	$(PYTHON) -m lofts proof $(SIZING)
 
+# optuna search of the sizing; rewrites design/sizing.toml when a candidate holds every margin
+SEARCH_SEED = 1401
+SEARCH_TRIALS = 2048
+search: $(TABLES)
+	$(PYTHON) -m lofts search $(SIZING) --seed $(SEARCH_SEED) --trials $(SEARCH_TRIALS)
+
 # processor time of one engine analysis once the splines are built
 bench-engine: $(TABLES)
 	$(PYTHON) -m lofts.speed $(SIZING)
+
+# candidates per core-second of a 64-trial search, and one candidate in the engine against ngspice
+bench-search: $(TABLES) netlist
+	$(PYTHON) -m lofts.speed $(SIZING) --search
 
 # core-seconds of a clean make tables
 bench-tables: setup

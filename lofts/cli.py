@@ -53,6 +53,17 @@ def _proof(arguments):
         return 2
 
 
+def _search(arguments):
+    from lofts import engine, search
+    from lofts.tables import TableError
+
+    try:
+        return search.main(arguments)
+    except (engine.EngineError, search.SearchError, TableError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -65,6 +76,7 @@ COMMANDS = {
     "tables": _tables,
     "analyse": _analyse,
     "proof": _proof,
+    "search": _search,
 }
 
 

@@ -1041,8 +1041,11 @@ def misses(result, limits):
     return found
 
 
-def analyse(design, tables, limits, mode="table", models=None):
-    """Every corner of the limits in one mode; models may hold device models kept from an earlier call."""
+def analyse(design, tables, limits, mode="table", models=None, first_failure=False):
+    """Every corner of the limits in one mode; models may hold device models kept from an earlier call.
+
+    With first_failure set, corners after the first one that fails to converge are left out.
+    """
     mismatch = {type: tables.mismatch(type) for type in ("nfet", "pfet")}
     results = []
     for corner in limits.corners:
@@ -1053,6 +1056,8 @@ def analyse(design, tables, limits, mode="table", models=None):
                 models[key] = model(mode, tables, corner)
             circuit = Circuit(design, models[key], limits.rows["gm_min"].bound)
         results.append(analyse_corner(design, tables, corner, limits, mode, mismatch, circuit))
+        if first_failure and not all(estimate["converged"] for estimate in results[-1].estimates.values()):
+            break
     return results
 
 

@@ -1,28 +1,25 @@
-"""Time of one full engine analysis: every corner, both supplies, the whole sweep, table mode."""
+"""Processor time of the engine: one full analysis, and the sizing search against ngspice operating points."""
 
 import argparse
+import resource
 import statistics
 import sys
+import tempfile
 import time
 from pathlib import Path
 
-from lofts import engine, sizing
+import numpy as np
+
+from lofts import engine, netlist, proof, search, sizing
 from lofts.devices import Tables
 from lofts.tables import TABLES_DIR
 
 REPEATS = 5
+SEARCH_TRIALS = 64
+SEARCH_SEED = 6401
 
 
-def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m lofts.speed", description=__doc__)
-    parser.add_argument("sizing", type=Path)
-    parser.add_argument("--tables", type=Path, default=TABLES_DIR)
-    parser.add_argument("--limits", type=Path, default=engine.LIMITS)
-    options = parser.parse_args(arguments)
-
-    design = sizing.load(options.sizing)
-    limits = engine.read_limits(options.limits)
-    tables = Tables(options.tables, design.kit)
+def _analysis(options, design, limits, tables):
     models = {}
 
     def run():
@@ -38,6 +35,62 @@ def main(arguments=None):
     print(f"first run, splines built on the way: {cold:.2f} s of processor time")
     print(f"later runs, models kept: median {statistics.median(warm):.3f} s, least {min(warm):.3f} s "
           f"of processor time over {REPEATS} runs")
+    return statistics.median(warm)
+
+
+def _children():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _own():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _search(options, design, limits, tables, engine_seconds):
+    with tempfile.TemporaryDirectory(prefix="lofts-bench-") as folder:
+        folder = Path(folder)
+        own, children = _own(), _children()
+        search.run(design, SEARCH_TRIALS, SEARCH_SEED, options.workers, folder / "search", options.tables,
+                   options.limits, options.configuration, fresh=True)
+        spent = (_own() - own) + (_children() - children)
+        print(f"search of {SEARCH_TRIALS} trials (seed {SEARCH_SEED}, {options.workers} workers): "
+              f"{spent:.1f} core-seconds with the workers' spline builds, "
+              f"{SEARCH_TRIALS / spent:.2f} candidates per core-second")
+
+        # the same candidate and points in ngspice
+        netlist.write_netlists(design, folder / "netlist", folder / "doc")
+        k = np.linspace(design.control["k_min"], design.control["k_fs"], engine.K_POINTS)
+        children = _children()
+        for corner in limits.corners:
+            for vdd in limits.supplies:
+                proof.simulate(design, corner, vdd, k, folder / "spice" / f"{corner.name}_{vdd:g}",
+                               folder / "netlist" / "tunable_ota.spice")
+        spice_seconds = _children() - children
+        runs = len(limits.corners) * len(limits.supplies)
+        print(f"one candidate at {len(limits.corners)} corners, {len(limits.supplies)} supplies and "
+              f"{engine.K_POINTS} control points: engine {engine_seconds:.2f} core-seconds with the mid-range "
+              f"point, distortion and offset; ngspice {spice_seconds:.1f} core-seconds for the operating points "
+              f"alone ({runs} runs, each point at zero and 1 mV input)")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m lofts.speed", description=__doc__)
+    parser.add_argument("sizing", type=Path)
+    parser.add_argument("--tables", type=Path, default=TABLES_DIR)
+    parser.add_argument("--limits", type=Path, default=engine.LIMITS)
+    parser.add_argument("--configuration", type=Path, default=search.CONFIGURATION)
+    parser.add_argument("--search", action="store_true", help="also run the search benchmark")
+    parser.add_argument("--workers", type=int, default=2)
+    options = parser.parse_args(arguments)
+
+    design = sizing.load(options.sizing)
+    limits = engine.read_limits(options.limits)
+    tables = Tables(options.tables, design.kit)
+    seconds = _analysis(options, design, limits, tables)
+    if options.search:
+        _search(options, design, limits, tables, seconds)
     return 0
 
 
