@@ -9,7 +9,7 @@ EXTRACTED = build/extracted/ota_core_rc.spice
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
-.PHONY: all setup netlist layout extracted tables analyse proof bench-tables bench-engine check-guard test
+.PHONY: all setup netlist layout extracted tables analyse proof check-sizing bench-tables bench-engine check-guard test
 
 all: netlist layout extracted tables analyse proof
 
@@ -44,6 +44,10 @@ analyse: $(TABLES)
 # engine Gm against ngspice on the tunable_ota schematic
 proof: $(TABLES) netlist
 	$(PYTHON) -m lofts proof $(SIZING)
+
+# figures of the sizing on the schematic, outside make's main job and CI; run when the sizing changes
+check-sizing: $(TABLES) netlist
+	$(PYTHON) -m lofts check $(SIZING) --record design/sizing_check.txt
 
 # processor time of one engine analysis once the splines are built
 bench-engine: $(TABLES)

@@ -53,6 +53,16 @@ def _proof(arguments):
         return 2
 
 
+def _check(arguments):
+    from lofts import check, engine
+
+    try:
+        return check.main(arguments)
+    except (engine.EngineError, check.CheckError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -65,6 +75,7 @@ COMMANDS = {
     "tables": _tables,
     "analyse": _analyse,
     "proof": _proof,
+    "check": _check,
 }
 
 

@@ -30,6 +30,7 @@ A single step can be run on its own:
 | `python3 -m lofts analyse design/sizing.toml --mode table` | runs the engine in one mode; doc/engine.rst gives the options |
 | `make bench-engine` | processor time of one engine analysis in table mode |
 | `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and gm_proof.png; `--pending signoff/pending` rewrites the rows of the square-law misses |
+| `make check-sizing` | measures the sizing's figures with ngspice on the schematic at every corner and supply (Gm, supply current, HD3 at 55 uS, the common-mode loop and the cm bench), writes build/check/ and records the table in design/sizing_check.txt; doc/sizing_check.rst describes it |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
 | `signoff sim signoff/tunable_ota.toml startup --schematic` | runs the start-up bench of benches/startup.sp on the tunable_ota schematic at every corner |
 
@@ -42,7 +43,7 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 | Folder | Contents |
 | --- | --- |
 | `lofts/` | Python package: sizing file reader, topology, device tables, sizing engine, netlist and layout writers, command line |
-| `design/` | committed sizing (`sizing.toml`) |
+| `design/` | committed sizing (`sizing.toml`) and the table of its schematic check (`sizing_check.txt`) |
 | `netlist/` | schematic netlists of ota_core, gm_control, bias_ref and tunable_ota, written from the sizing and committed as written |
 | `benches/` | benches of the project's own rows, run by the sign-off |
 | `flow/` | Magic extraction script and its Makefile rule |
