@@ -9,8 +9,8 @@ EXTRACTED = build/extracted/ota_core_rc.spice
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
-.PHONY: all setup netlist layout extracted tables analyse proof search bench-tables bench-engine bench-search \
-	check-guard test
+.PHONY: all setup netlist layout extracted tables analyse proof search check-sizing bench-tables bench-engine \
+	bench-search check-guard test
 
 all: netlist layout extracted tables analyse proof
 
@@ -51,6 +51,10 @@ SEARCH_SEED = 1401
 SEARCH_TRIALS = 2048
 search: $(TABLES)
 	$(PYTHON) -m lofts search $(SIZING) --seed $(SEARCH_SEED) --trials $(SEARCH_TRIALS)
+
+# figures of the sizing on the schematic, outside make's main job and CI; run when the sizing changes
+check-sizing: $(TABLES) netlist
+	$(PYTHON) -m lofts check $(SIZING) --record design/sizing_check.txt
 
 # processor time of one engine analysis once the splines are built
 bench-engine: $(TABLES)

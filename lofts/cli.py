@@ -64,6 +64,16 @@ def _search(arguments):
         return 2
 
 
+def _check(arguments):
+    from lofts import check, engine
+
+    try:
+        return check.main(arguments)
+    except (engine.EngineError, check.CheckError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -77,6 +87,7 @@ COMMANDS = {
     "analyse": _analyse,
     "proof": _proof,
     "search": _search,
+    "check": _check,
 }
 
 
