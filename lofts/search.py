@@ -37,6 +37,8 @@ OFFSET_CONFIDENCE = 0.99
 # saturation margins in volts count against one volt
 SATURATION_SCALE = 1.0
 FAILED = -10.0
+# the chosen sizing keeps this share of the greatest worst margin, because layout and extraction move the figures
+CHOSEN_SHARE = 0.5
 
 # drawn over gate area of the landed ota_core (40,658 um^2 drawn, 9,136 um^2 of gate in the sizing it carries)
 DRAWN_RATIO = 40658.0 / 9136.0
@@ -116,6 +118,11 @@ SETTINGS = (
 )
 WIDTH_STEP = 0.5
 
+# local refinement after the sampler's share of the trials: step scale, its bounds and the chance a variable moves
+GLOBAL_SHARE = 0.5
+SCALE = (0.1, 0.01, 0.3)
+MOVED = 0.25
+
 # share of (I1 + I2)/2 that the main loads carry, the trim giving the rest; it sets the units of M7 and M8
 LOAD_SHARE = (0.7, 0.95, 0.005)
 LOADS = _members("ota_core", "M7", "M8")
@@ -145,20 +152,76 @@ def parameters(design):
     return values
 
 
+@dataclass(frozen=True)
+class Variable:
+    name: str
+    kind: str
+    low: float = 0.0
+    high: float = 0.0
+    step: float = 1.0
+    choices: tuple = ()
+
+
+def space():
+    """Every search variable with its kind and bounds, in the order optuna is asked for them."""
+    found = []
+    for group in GROUPS:
+        found.append(Variable(f"{group.name}_w", "float", *group.w, WIDTH_STEP))
+        found.append(Variable(f"{group.name}_l", "choice", choices=group.l))
+        if group.nf[0] != group.nf[1]:
+            found.append(Variable(f"{group.name}_nf", "int", *group.nf, 1))
+    for count in COUNTS:
+        found.append(Variable(count.name, "int", count.low, count.high, count.step))
+    for _, key, low, high, step in SETTINGS:
+        found.append(Variable(key, "float", low, high, step))
+    found.append(Variable("load_share", "float", *LOAD_SHARE))
+    return tuple(found)
+
+
+SPACE = space()
+
+
 def suggest(trial):
     values = {}
-    for group in GROUPS:
-        values[f"{group.name}_w"] = trial.suggest_float(f"{group.name}_w", *group.w, step=WIDTH_STEP)
-        values[f"{group.name}_l"] = trial.suggest_categorical(f"{group.name}_l", group.l)
-        if group.nf[0] != group.nf[1]:
-            values[f"{group.name}_nf"] = trial.suggest_int(f"{group.name}_nf", *group.nf)
-    for count in COUNTS:
-        values[count.name] = trial.suggest_int(count.name, count.low, count.high, step=count.step)
-    for _, key, low, high, step in SETTINGS:
-        values[key] = trial.suggest_float(key, low, high, step=step)
-    low, high, step = LOAD_SHARE
-    values["load_share"] = trial.suggest_float("load_share", low, high, step=step)
+    for variable in SPACE:
+        if variable.kind == "choice":
+            values[variable.name] = trial.suggest_categorical(variable.name, variable.choices)
+        elif variable.kind == "int":
+            values[variable.name] = trial.suggest_int(variable.name, int(variable.low), int(variable.high),
+                                                      step=int(variable.step))
+        else:
+            values[variable.name] = trial.suggest_float(variable.name, variable.low, variable.high,
+                                                        step=variable.step)
     return values
+
+
+def _snap(variable, value):
+    steps = round((min(max(value, variable.low), variable.high) - variable.low) / variable.step)
+    snapped = variable.low + steps * variable.step
+    return int(round(snapped)) if variable.kind == "int" else round(snapped, 9)
+
+
+def neighbours(values, rng, scale, count):
+    """Candidates near values: each variable moves with probability MOVED by a normal step of scale times
+    its range, snapped to its grid; a candidate equal to values is moved once more on one variable."""
+    found = []
+    for _ in range(count):
+        moved = dict(values)
+        chosen = rng.random(len(SPACE)) < MOVED
+        if not chosen.any():
+            chosen[rng.integers(len(SPACE))] = True
+        for variable, move in zip(SPACE, chosen):
+            if not move:
+                continue
+            if variable.kind == "choice":
+                index = variable.choices.index(values[variable.name])
+                shift = int(round(rng.normal(0.0, max(scale * len(variable.choices), 0.6))))
+                moved[variable.name] = variable.choices[min(max(index + shift, 0), len(variable.choices) - 1)]
+            else:
+                spread = max(scale * (variable.high - variable.low), 0.6 * variable.step)
+                moved[variable.name] = _snap(variable, values[variable.name] + rng.normal(0.0, spread))
+        found.append(moved)
+    return found
 
 
 def candidate(base, values):
@@ -356,11 +419,6 @@ def _optuna():
     return optuna
 
 
-def _violation(trial):
-    # optuna counts a candidate feasible when every value is at most zero
-    return [-trial.user_attrs["score"]]
-
-
 def open_study(folder, seed, fresh=False):
     optuna = _optuna()
     from optuna.storages import JournalStorage
@@ -372,7 +430,7 @@ def open_study(folder, seed, fresh=False):
         journal.unlink()
     storage = JournalStorage(JournalFileBackend(str(journal)))
     sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True,
-                                         n_startup_trials=2 * BATCH, constraints_func=_violation)
+                                         n_startup_trials=2 * BATCH)
     return optuna.create_study(study_name=f"tunable_ota_seed{seed}", storage=storage, sampler=sampler,
                                directions=["maximize", "minimize"], load_if_exists=True)
 
@@ -389,21 +447,43 @@ def run(base, trials, seed, workers, folder, tables_path=TABLES_DIR, limits_path
     if not done:
         study.enqueue_trial(parameters(base))
 
+    rng = np.random.default_rng(seed)
+    scale = SCALE[0]
     context = multiprocessing.get_context("forkserver")
     with context.Pool(workers, initializer=_start,
                       initargs=(tables_path, base.kit, limits_path, configuration)) as pool:
         while len(done) < trials:
-            asked = [study.ask() for _ in range(min(BATCH, trials - len(done)))]
+            count = min(BATCH, trials - len(done))
+            incumbent = _incumbent(done)
+            local = len(done) >= GLOBAL_SHARE * trials and incumbent is not None
+            if local:
+                for values in neighbours(incumbent.params, rng, scale, count):
+                    study.enqueue_trial(values)
+            asked = [study.ask() for _ in range(count)]
             jobs = [(base, suggest(trial)) for trial in asked]
             for trial, result in zip(asked, pool.map(_evaluate, jobs, chunksize=1)):
                 for name in ("score", "binding", "reason", "area_um2", "margins", "figures"):
                     trial.set_user_attr(name, result[name])
+                # optuna counts a trial feasible when its constraint is at most zero
+                trial.set_constraint("margin", -result["score"])
                 study.tell(trial, [result["score"], result["area_um2"]])
             done = [trial for trial in study.trials if trial.state == optuna.trial.TrialState.COMPLETE]
+            if local:
+                better = _incumbent(done).values[0] > incumbent.values[0]
+                scale = min(scale * 1.2, SCALE[2]) if better else max(scale * 0.7, SCALE[1])
             if progress:
                 best = max(trial.values[0] for trial in done)
-                progress(f"{len(done)} of {trials} trials, best worst margin {best:+.4f}")
+                stage = f"local, scale {scale:.3f}" if local else "sampler"
+                progress(f"{len(done)} of {trials} trials ({stage}), best worst margin {best:+.4f}")
     return study
+
+
+def _incumbent(trials):
+    """The trial of greatest worst margin, the lesser area breaking a tie."""
+    scored = [trial for trial in trials if trial.values[0] > FAILED]
+    if not scored:
+        return None
+    return max(scored, key=lambda trial: (trial.values[0], -trial.values[1], -trial.number))
 
 
 def completed(study):
@@ -425,11 +505,14 @@ def front(trials):
 
 
 def choose(trials):
-    """The least area among trials that hold every margin; None when none does."""
+    """The least area among trials that hold every margin with at least CHOSEN_SHARE of the greatest worst
+    margin found; None when no trial holds every margin."""
     holding = [trial for trial in trials if trial.values[0] >= 0.0]
     if not holding:
         return None
-    return min(holding, key=lambda trial: (trial.values[1], -trial.values[0], trial.number))
+    floor = CHOSEN_SHARE * max(trial.values[0] for trial in holding)
+    kept = [trial for trial in holding if trial.values[0] >= floor]
+    return min(kept, key=lambda trial: (trial.values[1], -trial.values[0], trial.number))
 
 
 # figure of each row, as the engine's estimates name it
@@ -438,20 +521,24 @@ ROW_FIGURES = {"gm_min": "gm_low_us", "gm_max": "gm_high_us", "idd_gm_max": "idd
 
 
 def conflicts(trials):
-    """Items whose margin no trial holds, each with the best margin, the trial that gave it and its figure."""
+    """Items that the trial of greatest worst margin misses, each with its margin and figure there, and the
+    best margin of that item in any trial with the trial that gave it."""
+    incumbent = _incumbent(trials)
+    if incumbent is None:
+        return {}
     best = {}
     for trial in trials:
         for key, value in trial.user_attrs.get("margins", {}).items():
             if key not in best or value > best[key][0]:
-                best[key] = (value, trial)
+                best[key] = (value, trial.number)
     found = {}
-    for key, (value, trial) in sorted(best.items()):
+    for key, value in sorted(incumbent.user_attrs["margins"].items(), key=lambda entry: (entry[1], entry[0])):
         if value >= 0.0:
             continue
         item, corner, vdd = key.split(":")
-        figure = trial.user_attrs.get("figures", {}).get(f"{ROW_FIGURES[item]}:{corner}:{vdd}") \
+        figure = incumbent.user_attrs["figures"].get(f"{ROW_FIGURES[item]}:{corner}:{vdd}") \
             if item in ROW_FIGURES else None
-        found[key] = (value, trial.number, figure)
+        found[key] = (value, figure, *best[key])
     return found
 
 
@@ -522,8 +609,11 @@ def plot(trials, chosen_front, limits, folder):
     hot = _corner(limits, "ss", False).name
     low, high = min(limits.supplies), max(limits.supplies)
     idd_key, gm_key = f"idd_gm_high_ua:{cold}:{high:g}", f"gm_high_us:{hot}:{low:g}"
-    points = [(trial.user_attrs["figures"][gm_key], trial.user_attrs["figures"][idd_key], trial.values[0] >= 0)
-              for trial in trials if gm_key in trial.user_attrs.get("figures", {})]
+    points = []
+    for trial in trials:
+        figures = trial.user_attrs.get("figures", {})
+        if gm_key in figures and idd_key in figures:
+            points.append((figures[gm_key], figures[idd_key], trial.values[0] >= 0))
     figure, axes = pyplot.subplots(figsize=(6.4, 4.8))
     for holding, colour, label in ((False, "0.6", "misses a margin"), (True, "tab:blue", "holds every margin")):
         chosen = [(gm, idd) for gm, idd, state in points if state == holding and math.isfinite(gm) and math.isfinite(idd)]
@@ -568,6 +658,23 @@ def report(chosen):
     return "\n".join(lines)
 
 
+ITEMS = ("gm_min", "gm_max", "idd_gm_max", "hd3", "offset", "saturation", "sign", "cmfb", "cm_error")
+
+
+def margin_table(trial, limits):
+    """Guarded margin of every item at every corner and supply, in percent, as text columns."""
+    margins = trial.user_attrs["margins"]
+    columns = [(corner.name, vdd) for corner in limits.corners for vdd in limits.supplies]
+    lines = ["item        " + " ".join(f"{f'{name} {vdd:g}':>12s}" for name, vdd in columns)]
+    for item in ITEMS:
+        cells = []
+        for name, vdd in columns:
+            value = margins.get(f"{item}:{name}:{vdd:g}")
+            cells.append(f"{'':>12s}" if value is None else f"{100 * value:>+12.1f}")
+        lines.append(f"{item:12s}" + " ".join(cells))
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="lofts search", description="search the sizing with the engine")
     parser.add_argument("sizing", type=Path, help="sizing file, rewritten with the chosen sizing")
@@ -599,11 +706,16 @@ def main(arguments=None):
 
     chosen = choose(trials)
     if chosen is None:
-        print(f"no candidate of {len(trials)} holds every margin; items in conflict, best margin and trial:",
-              file=sys.stderr)
-        for key, (value, number, figure) in conflicts(trials).items():
-            shown = "" if figure is None else f", {ROW_FIGURES[key.split(':')[0]]} {figure:.4g}"
-            print(f"  {key:32s} {value:+.4f} (trial {number}{shown})", file=sys.stderr)
+        incumbent = _incumbent(trials)
+        if incumbent is None:
+            print(f"no candidate of {len(trials)} has an operating point at every corner and supply",
+                  file=sys.stderr)
+        else:
+            print(f"no candidate of {len(trials)} holds every margin; trial {incumbent.number} comes closest, "
+                  f"and these items conflict there (margin, figure, best margin of any trial):", file=sys.stderr)
+        for key, (value, figure, best, number) in conflicts(trials).items():
+            shown = "" if figure is None else f" {ROW_FIGURES[key.split(':')[0]]} {figure:.4g},"
+            print(f"  {key:24s} {value:+.4f},{shown} best {best:+.4f} in trial {number}", file=sys.stderr)
         print(f"{options.sizing} is left unchanged", file=sys.stderr)
         return 1
 
@@ -611,6 +723,9 @@ def main(arguments=None):
     header = (f"written by python3 -m lofts search (seed {options.seed}, {len(trials)} trials, "
               f"trial {chosen.number} chosen)")
     write_sizing(design, options.sizing, header)
+    table = margin_table(chosen, limits)
+    (options.output / "margins.txt").write_text(f"{header}, guarded margins in percent of each bound\n\n{table}")
     print(report(chosen))
+    print(table)
     print(f"wrote {options.sizing}, {options.output / 'trials.csv'}")
     return 0

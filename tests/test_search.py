@@ -120,10 +120,12 @@ def _trial(number, margin, area, margins=None, figures=None):
                            user_attrs={"margins": margins or {}, "figures": figures or {}})
 
 
-def test_choose_takes_the_least_area_that_holds_in_both_orders():
-    trials = [_trial(0, 0.05, 900.0), _trial(1, 0.01, 800.0), _trial(2, -0.01, 500.0)]
+def test_choose_takes_the_least_area_that_keeps_half_the_margin_in_both_orders():
+    trials = [_trial(0, 0.08, 900.0), _trial(1, 0.05, 800.0), _trial(2, 0.03, 700.0), _trial(3, -0.01, 500.0)]
     assert search.choose(trials).number == 1
     assert search.choose(list(reversed(trials))).number == 1
+    # just past half of the greatest margin
+    assert search.choose([_trial(0, 0.08, 900.0), _trial(1, 0.0399, 800.0)]).number == 0
     assert search.choose([_trial(3, -0.01, 500.0)]) is None
 
 
@@ -133,11 +135,12 @@ def test_front_keeps_trials_no_other_beats():
     assert [trial.number for trial in search.front(list(reversed(trials)))] == [3, 1, 0]
 
 
-def test_conflicts_name_the_best_figure():
-    trials = [_trial(0, -0.3, 1.0, {"gm_max:ss_hot:3": -0.3}, {"gm_high_us:ss_hot:3": 70.0}),
-              _trial(1, -0.1, 1.0, {"gm_max:ss_hot:3": -0.1, "hd3:tt:3": 0.2}, {"gm_high_us:ss_hot:3": 90.0})]
+def test_conflicts_are_the_misses_of_the_closest_trial():
+    trials = [_trial(0, -0.3, 1.0, {"gm_max:ss_hot:3": -0.3, "hd3:tt:3": 0.2}, {"gm_high_us:ss_hot:3": 70.0}),
+              _trial(1, -0.1, 1.0, {"gm_max:ss_hot:3": 0.1, "hd3:tt:3": -0.1}, {"hd3_dbc:tt:3": -46.0})]
     for order in (trials, list(reversed(trials))):
-        assert search.conflicts(order) == {"gm_max:ss_hot:3": (-0.1, 1, 90.0)}
+        assert search.conflicts(order) == {"hd3:tt:3": (-0.1, -46.0, 0.2, 0)}
+    assert search.conflicts([_trial(0, search.FAILED, 1.0)]) == {}
 
 
 # candidates and the sizing file
@@ -240,7 +243,7 @@ def test_first_trial_is_the_committed_sizing(searched):
 def test_search_without_a_holding_candidate_leaves_the_sizing(tmp_path):
     limits = tmp_path / "limits.toml"
     text = LIMITS.read_text()
-    limits.write_text(re.sub(r'(name = "gm_max"\nfigure = "gm.gm_max_us"\n)min = 100', r"\1min = 500", text))
+    limits.write_text(re.sub(r'(name = "idd_gm_max"\nfigure = "gm.idd_ua"\n)max = 400', r"\1max = 100", text))
     assert limits.read_text() != text
     path = tmp_path / "sizing.toml"
     path.write_text(SIZING.read_text())
@@ -249,7 +252,7 @@ def test_search_without_a_holding_candidate_leaves_the_sizing(tmp_path):
                "--output", str(tmp_path / "search"), "--limits", str(limits), "--tables", str(TABLES)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1, result.stderr
-    assert re.search(r"gm_max:ss_hot:3 .*gm_high_us", result.stderr)
+    assert re.search(r"idd_gm_max:ff_cold:3.3 .*idd_gm_high_ua", result.stderr), result.stderr
     assert "left unchanged" in result.stderr
     assert path.read_bytes() == before
     assert (tmp_path / "search" / "trials.csv").is_file()
