@@ -76,7 +76,9 @@ The square-law mode of the engine uses one KP and one Vth for each type and corn
 Mismatch
 --------
 
-The mismatch table comes from a fixed-seed Monte Carlo of 200 device pairs at each of two gate areas of each type, with section tt_mm at 27 C. Each device is swept in VGS at VDS = 1.5 V, and the threshold and beta of each device are the square-law line through its currents at 0.3 V and 0.6 V above the mean threshold. A_VT is the standard deviation of the pair difference in threshold times sqrt(W L), and A_beta likewise for the relative beta difference. The figure of a type pools its two areas as the root mean square.
+The mismatch table comes from a fixed-seed Monte Carlo of device pairs at each of two gate areas of each type, with section tt_mm at 27 C, in five runs of 200 pairs whose seeds step by 10 from the seed of the first. Each device is swept in VGS at VDS = 1.5 V and its ID and gm are kept. The threshold and beta of each device of the first run are the square-law line through its currents at 0.3 V and 0.6 V above the mean threshold. A_VT is the standard deviation of the pair difference in threshold times sqrt(W L), and A_beta likewise for the relative beta difference. The figure of a type pools its two areas as the root mean square.
+
+The current mismatch takes all 1000 pairs. At each VGS above the peak of gm/ID, the standard deviation of (ID,a - ID,b) over the mean gm of the pair, times sqrt(W L), is tabulated against gm/ID of the mean device, from gm/ID = 1 to 20 in steps of 0.5 (a gm/ID beyond the swept range takes the nearest end), and the two areas are pooled as the root mean square at each gm/ID. The engine's offset uses this figure at each device's own gm/ID (doc/engine.rst, section "Offset model"). The saturation flag and the mirror spread of the sign flag use the pooled A_VT and A_beta.
 
 .. list-table:: Mismatch from the make tables run of 2026-12-22
    :header-rows: 1
@@ -113,7 +115,33 @@ The mismatch table comes from a fixed-seed Monte Carlo of 200 device pairs at ea
      - 0.49
      -
 
-The kit models mismatch as a threshold shift only, 8.2 mV um per device for the nfet and 12 mV um for the pfet (11.6 and 17.0 mV um for a pair). The beta figures are therefore the residue of the square-law fit, not a mismatch of the kit. The pfet pairs read 14 % and 28 % above the kit's 17.0 mV um at the two areas, so the PMOS loads may carry more offset than the architecture's budget assumed (17 mV um). The engine takes the pooled figure. The nfet figure is checked against a direct measurement in ``test_a_vt_of_the_nfet_matches_a_direct_pair_measurement``: 200 diode pairs of 5 um x 5 um at 8 uA each, with another seed, whose sigma of VGS difference must agree with the pooled A_VT within the 99.9 % bounds of the F distribution for the two sample counts.
+.. list-table:: Pooled current mismatch from the make tables run of 2026-12-23 (mV um)
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12
+
+   * - Type
+     - gm/ID 2
+     - gm/ID 3
+     - gm/ID 4
+     - gm/ID 6
+     - gm/ID 8
+     - gm/ID 12
+   * - nfet
+     - 12.17
+     - 11.94
+     - 11.84
+     - 11.75
+     - 11.71
+     - 11.68
+   * - pfet
+     - 19.61
+     - 18.91
+     - 18.54
+     - 18.15
+     - 17.94
+     - 17.74
+
+The kit models mismatch as a threshold shift only, 8.2 mV um per device for the nfet and 12 mV um for the pfet (11.6 and 17.0 mV um for a pair). The beta figures are therefore the residue of the square-law fit, not a mismatch of the kit. The pfet pairs of the first runs read 14 % and 28 % above the kit's 17.0 mV um at the two areas by the fit. About half of that is the draw of those 200 pairs, whose thresholds have a pair sigma of 18.0 mV um and 19.3 mV um, and the rest is the fit, which reads the shift of a threshold that also sets the mobility loss as more than the current moves at the gm/ID of the circuit's pfets. Over 1000 pairs and gm/ID from 20 down to 2, the current mismatch of the pfet lies 3 % to 15 % above the kit's figure, rising towards strong inversion, and that of the nfet 0.3 % to 5 % above it. The nfet figure is checked against a direct measurement in ``test_a_vt_of_the_nfet_matches_a_direct_pair_measurement``: 200 diode pairs of 5 um x 5 um at 8 uA each, with another seed, whose sigma of VGS difference must agree with the pooled A_VT within the 99.9 % bounds of the F distribution for the two sample counts.
 
 Run time
 --------
@@ -132,3 +160,7 @@ Run time
      - 184.5
      - 8.7
      - 46.6
+   * - 2026-12-23, ``python3 -m lofts tables --jobs 2`` under time, with the 1000-pair runs
+     - 181.9
+     - 11.4
+     - 106.2

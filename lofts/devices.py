@@ -1,6 +1,7 @@
 """Device lookup from the ngspice tables of make tables."""
 
 import json
+import math
 import zipfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -62,14 +63,23 @@ class Mismatch:
     type: str
     a_vt_mv_um: float
     a_beta_pct_um: float
+    gm_id: tuple = ()
+    current_a_mv_um: tuple = ()
 
     def sigma_vt(self, w, l):
-        """Sigma of the threshold difference of a pair, in volts."""
+        """Sigma of the threshold difference of a pair from the square-law fit, in volts."""
         return self.a_vt_mv_um * 1e-3 / np.sqrt(w * l)
 
     def sigma_beta(self, w, l):
-        """Sigma of the relative beta difference of a pair."""
+        """Sigma of the relative beta difference of a pair from the square-law fit."""
         return self.a_beta_pct_um * 1e-2 / np.sqrt(w * l)
+
+    def sigma_current(self, w, l, gm_id):
+        """Sigma of the current difference of a pair over its gm at the given gm/ID, in volts."""
+        if not self.gm_id:
+            raise TableError(f"the mismatch table holds no current mismatch of {self.type} (run make tables)")
+        figure = np.interp(gm_id, self.gm_id, self.current_a_mv_um)
+        return figure * 1e-3 / np.sqrt(w * l)
 
 
 def _spline(grid, values):
@@ -323,6 +333,13 @@ class Tables:
                 raise TableError(f"mismatch table {path} is garbled: {error}") from error
         try:
             entry = self._mismatch["types"][type]
-            return Mismatch(type, float(entry["a_vt_mv_um"]), float(entry["a_beta_pct_um"]))
+            gm_id = tuple(float(value) for value in self._mismatch["gm_id"])
+            figure = tuple(float(value) for value in entry["current_a_mv_um"])
+            found = Mismatch(type, float(entry["a_vt_mv_um"]), float(entry["a_beta_pct_um"]), gm_id, figure)
         except (KeyError, TypeError, ValueError) as error:
             raise TableError(f"mismatch table has no usable entry for {type!r}") from error
+        if (len(gm_id) < 2 or len(figure) != len(gm_id) or np.any(np.diff(gm_id) <= 0)
+                or not all(math.isfinite(value) and value > 0 for value in figure)):
+            raise TableError(f"mismatch table: the current mismatch of {type!r} is not one positive figure "
+                             f"a gm/ID of an increasing grid")
+        return found

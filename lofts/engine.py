@@ -887,16 +887,33 @@ def gm_sigma(points, circuit, mismatch):
     return np.hypot(0.5 * _op(points, "M3", "gm") * first, 0.5 * _op(points, "M5", "gm") * second)
 
 
+# the pairs of the offset, each by its first device
+OFFSET_PAIRS = ("M3", "M5", "M7", "M9")
+
+
+def offset_terms(points, circuit, mismatch):
+    """Input offset sigma in volts that each pair of the quad, the loads and the trim devices gives alone.
+
+    A pair's current mismatch is taken whole, as sigma(dID) / gm of a pair
+    of its size at its own gm/ID, because the kit varies the threshold only
+    and a square-law threshold and beta read from the same sweep are not
+    independent.
+    """
+    gm = _op(points, "M3", "gm") - _op(points, "M5", "gm")
+    terms = {}
+    for device in OFFSET_PAIRS:
+        size = circuit.devices[device]
+        transconductance = _op(points, device, "gm")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            efficiency = transconductance / _op(points, device, "id")
+        sigma = mismatch[size.type].sigma_current(size.total_w, size.l, efficiency)
+        terms[device] = transconductance * sigma / gm
+    return terms
+
+
 def offset_sigma(points, circuit, mismatch):
     """Input offset sigma in volts from the quad, the loads and the trim devices."""
-    squares = 0.0
-    for device, partner in (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
-        size = circuit.devices[device]
-        sigma_vt = mismatch[size.type].sigma_vt(size.total_w, size.l)
-        sigma_beta = mismatch[size.type].sigma_beta(size.total_w, size.l)
-        squares = squares + (_op(points, device, "gm") * sigma_vt) ** 2 + (_op(points, device, "id") * sigma_beta) ** 2
-    gm = _op(points, "M3", "gm") - _op(points, "M5", "gm")
-    return np.sqrt(squares) / gm
+    return np.sqrt(sum(term ** 2 for term in offset_terms(points, circuit, mismatch).values()))
 
 
 def harmonic_distortion(circuit, nodes, amplitude=0.5 * AMPLITUDE_PP, samples=HARMONIC_SAMPLES):

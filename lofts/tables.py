@@ -56,6 +56,12 @@ PAIR_AREAS = {"small": (2.0, 2.0), "large": (10.0, 10.0)}
 PAIR_SEEDS = {("nfet", "small"): 3101, ("nfet", "large"): 3102,
               ("pfet", "small"): 3103, ("pfet", "large"): 3104}
 FIT_OVERDRIVES = (0.3, 0.6)
+# runs of PAIR_COUNT pairs a type and area; the threshold fit takes the first, the current mismatch all of them
+PAIR_RUNS = 5
+PAIR_SEED_STEP = 10
+# gm/ID at which the current mismatch is tabulated, and the least mean current a point of it needs, per um
+MISMATCH_GM_ID = tuple(float(value) for value in _range(1.0, 20.0, 0.5))
+MISMATCH_FLOOR = 1e-9
 
 SIGN = {"nfet": 1.0, "pfet": -1.0}
 
@@ -79,10 +85,15 @@ class Sweep:
 class Pairs:
     type: str
     area: str
+    run: int = 0
 
     @property
     def name(self):
-        return f"pairs_{self.type}_{self.area}"
+        return f"pairs_{self.type}_{self.area}" + (f"_{self.run}" if self.run else "")
+
+    @property
+    def seed(self):
+        return PAIR_SEEDS[(self.type, self.area)] + PAIR_SEED_STEP * self.run
 
 
 def table_name(type, process, temperature):
@@ -240,11 +251,11 @@ def pairs_deck(pairs, library):
     width, length = PAIR_AREAS[pairs.area]
     sign = SIGN[pairs.type]
     names = [f"x{side}{index}" for index in range(PAIR_COUNT) for side in "ab"]
-    vectors = [f"{device_path(name, pairs.type)}[id]" for name in names]
+    vectors = [f"{device_path(name, pairs.type)}[{quantity}]" for name in names for quantity in ("id", "gm")]
     template = _environment().get_template("pairs.sp.j2")
     return template.render(model=MODELS[pairs.type], section=f"{PAIR_PROCESS}{kit.MISMATCH}",
                            temp=PAIR_TEMPERATURE, library=library, pairs=PAIR_COUNT,
-                           width=f"{width:g}", length=f"{length:g}", seed=PAIR_SEEDS[(pairs.type, pairs.area)],
+                           width=f"{width:g}", length=f"{length:g}", seed=pairs.seed,
                            vd=f"{sign * PAIR_VDS:g}", names=names, vectors=vectors,
                            vg=_sweep_text(sign, PAIR_VGS), raw="pairs.raw")
 
@@ -279,21 +290,23 @@ def square_law_line(vgs_low, vgs_high, current_low, current_high):
 
 
 def read_pairs(pairs, folder):
+    """VGS grid, then ID and gm of the a and b devices, one row a pair."""
     path = Path(folder) / "pairs.raw"
     vectors = spice.read_raw(path)
     sign = SIGN[pairs.type]
     vgs = sign * vectors.get("v(g)", np.empty(0))
     _expect_grid("v(g)", vgs, PAIR_VGS, path)
-    currents = {}
+    found = {}
     for side in "ab":
-        rows = []
-        for index in range(PAIR_COUNT):
-            name = f"{device_path(f'x{side}{index}', pairs.type)}[id]".lower()
-            if name not in vectors:
-                raise TableError(f"{path}: vector {name} missing")
-            rows.append(vectors[name])
-        currents[side] = np.array(rows)
-    return vgs, currents["a"], currents["b"]
+        for quantity in ("id", "gm"):
+            rows = []
+            for index in range(PAIR_COUNT):
+                name = f"{device_path(f'x{side}{index}', pairs.type)}[{quantity}]".lower()
+                if name not in vectors:
+                    raise TableError(f"{path}: vector {name} missing")
+                rows.append(vectors[name])
+            found[side, quantity] = np.array(rows)
+    return vgs, found["a", "id"], found["b", "id"], found["a", "gm"], found["b", "gm"]
 
 
 def pair_statistics(vgs, first, second, width, length):
@@ -310,17 +323,51 @@ def pair_statistics(vgs, first, second, width, length):
             "a_beta_pct_um": sigma_beta * 100 * np.sqrt(area)}
 
 
+def current_mismatch(vgs, current_a, current_b, gm_a, gm_b, width, length):
+    """Pair current mismatch over gm, times sqrt(W L) in mV um, on the MISMATCH_GM_ID grid of the mean device.
+
+    Only the strong-inversion side of the gm/ID peak is used, where gm/ID
+    falls with VGS; a grid value beyond the swept range takes the nearest end.
+    """
+    current = 0.5 * (current_a + current_b)
+    gm = 0.5 * (gm_a + gm_b)
+    mean_current, mean_gm = current.mean(axis=0), gm.mean(axis=0)
+    usable = np.flatnonzero((mean_current > MISMATCH_FLOOR * width) & (mean_gm > 0) & np.all(gm > 0, axis=0))
+    if len(usable) < 2 or np.any(np.diff(usable) != 1):
+        raise TableError("the pair currents do not rise above the floor over one VGS range")
+    efficiency = mean_gm[usable] / mean_current[usable]
+    start = int(np.argmax(efficiency))
+    chosen = usable[start:]
+    efficiency = efficiency[start:]
+    if len(chosen) < 2 or np.any(np.diff(efficiency) >= 0):
+        raise TableError("gm/ID of the pairs does not fall with VGS above its peak")
+    spread = np.std((current_a[:, chosen] - current_b[:, chosen]) / gm[:, chosen], axis=0, ddof=1)
+    figure = spread * 1e3 * np.sqrt(width * length)
+    grid = np.array(MISMATCH_GM_ID)
+    return [float(value) for value in np.interp(grid, efficiency[::-1], figure[::-1])]
+
+
 def run_pairs(pairs, output, ngspice, kit_name=KIT):
     folder = output / "run" / pairs.name
     if folder.exists():
         shutil.rmtree(folder)
     library = kit.section(f"{PAIR_PROCESS}{kit.MISMATCH}", kit_name)
     spice.run(pairs_deck(pairs, library), folder, name="pairs", ngspice=ngspice)
-    vgs, first, second = read_pairs(pairs, folder)
-    width, length = PAIR_AREAS[pairs.area]
-    result = pair_statistics(vgs, first, second, width, length)
-    result["seed"] = PAIR_SEEDS[(pairs.type, pairs.area)]
+    found = read_pairs(pairs, folder)
     shutil.rmtree(folder)
+    return found
+
+
+def area_figures(runs, width, length):
+    """Threshold and beta fit of the first run, and the current mismatch of all runs, of one type and area."""
+    runs = sorted(runs, key=lambda pair: pair[0].run)
+    vgs = runs[0][1][0]
+    result = pair_statistics(vgs, runs[0][1][1], runs[0][1][2], width, length)
+    result["seed"] = runs[0][0].seed
+    joined = [np.concatenate([found[index] for _, found in runs]) for index in range(1, 5)]
+    result["current_pairs"] = len(joined[0])
+    result["current_seeds"] = [pairs.seed for pairs, _ in runs]
+    result["current_a_mv_um"] = current_mismatch(vgs, *joined, width, length)
     return result
 
 
@@ -331,13 +378,19 @@ def pooled(results):
     return float(a_vt), float(a_beta)
 
 
+def pooled_current(results):
+    """Current mismatch of the areas pooled as the root mean square at each gm/ID."""
+    curves = np.array([entry["current_a_mv_um"] for entry in results])
+    return [float(value) for value in np.sqrt(np.mean(curves ** 2, axis=0))]
+
+
 def sweeps():
     return [Sweep(type, process, temperature) for type in MODELS for process in PROCESSES
             for temperature in TEMPERATURES]
 
 
 def pair_runs():
-    return [Pairs(type, area) for type in MODELS for area in PAIR_AREAS]
+    return [Pairs(type, area, run) for type in MODELS for area in PAIR_AREAS for run in range(PAIR_RUNS)]
 
 
 def build(output=TABLES_DIR, jobs=None, ngspice=spice.NGSPICE, pictures=True, kit_name=KIT):
@@ -372,13 +425,15 @@ def build(output=TABLES_DIR, jobs=None, ngspice=spice.NGSPICE, pictures=True, ki
     shutil.rmtree(output / "run", ignore_errors=True)
 
     mismatch = {"kit": KIT, "process": PAIR_PROCESS, "temperature": PAIR_TEMPERATURE,
-                "vds": PAIR_VDS, "overdrives": list(FIT_OVERDRIVES), "generator": "lofts.tables",
-                "types": {}}
+                "vds": PAIR_VDS, "overdrives": list(FIT_OVERDRIVES), "gm_id": list(MISMATCH_GM_ID),
+                "generator": "lofts.tables", "types": {}}
     for type in MODELS:
-        areas = {pairs.area: results[pairs] for pairs in results if pairs.type == type}
+        areas = {area: area_figures([(pairs, found) for pairs, found in results.items()
+                                     if pairs.type == type and pairs.area == area], *PAIR_AREAS[area])
+                 for area in PAIR_AREAS}
         a_vt, a_beta = pooled(list(areas.values()))
         mismatch["types"][type] = {"model": MODELS[type], "a_vt_mv_um": a_vt, "a_beta_pct_um": a_beta,
-                                   "areas": areas}
+                                   "current_a_mv_um": pooled_current(list(areas.values())), "areas": areas}
     _atomic_text(output / "mismatch.json", json.dumps(mismatch, indent=2) + "\n")
 
     if pictures:

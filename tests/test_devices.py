@@ -188,6 +188,24 @@ def test_mismatch_sigma_follows_area(built):
     assert mismatch.sigma_vt(1.0, 4.0) == mismatch.sigma_vt(4.0, 1.0)
 
 
+def test_current_mismatch_follows_area_and_gm_id():
+    # 20 mV um at gm/ID 2 falling to 16 mV um at 10: 18 mV um at 6, over 2 um
+    mismatch = devices.Mismatch("pfet", 20.0, 0.1, (2.0, 10.0), (20.0, 16.0))
+    assert mismatch.sigma_current(4.0, 1.0, 6.0) == pytest.approx(9e-3)
+    assert mismatch.sigma_current(4.0, 1.0, 1.0) == pytest.approx(10e-3)
+    assert mismatch.sigma_current(1.0, 4.0, 30.0) == pytest.approx(8e-3)
+
+
+def test_built_current_mismatch_lies_near_the_kit():
+    # the kit varies the threshold alone, 11.6 mV um (nfet) and 17.0 mV um (pfet) for a pair, and the
+    # current moves a few percent more than that at moderate inversion
+    built = devices.Tables(TABLES)
+    for type, kit_pair in (("nfet", 11.6), ("pfet", 17.0)):
+        mismatch = built.mismatch(type)
+        figure = mismatch.sigma_current(1.0, 1.0, 6.0) * 1e3
+        assert 0.95 * kit_pair < figure < 1.15 * kit_pair, (type, figure)
+
+
 # bad input
 
 @pytest.fixture
@@ -287,6 +305,14 @@ def test_length_outside_the_swept_set_is_refused(built):
 def test_missing_mismatch_table_is_refused(copy):
     (copy / "mismatch.json").unlink()
     with pytest.raises(TableError, match="mismatch table .* is missing"):
+        devices.Tables(copy).mismatch("nfet")
+
+
+@pytest.mark.parametrize("curve", ['[12.0]', '[12.0, "x"]', '[12.0, -1.0]'])
+def test_garbled_current_mismatch_is_refused(copy, curve):
+    entry = ('{"a_vt_mv_um": 12.0, "a_beta_pct_um": 0.1, "current_a_mv_um": ' + curve + '}')
+    replace(copy, "mismatch.json", '{"gm_id": [2.0, 10.0], "types": {"nfet": ' + entry + '}}')
+    with pytest.raises(TableError, match="mismatch table"):
         devices.Tables(copy).mismatch("nfet")
 
 

@@ -289,8 +289,11 @@ def test_offset_sigma_sums_the_quad_loads_and_trim(design, table, mismatch):
     devices = design.cells["ota_core"]
     squares = 0.0
     for name in ("M3", "M5", "M7", "M9"):
-        sigma_vt, sigma_beta = pair_sigmas(mismatch, devices[name])
-        squares += (quantity(points, name, "gm") * sigma_vt) ** 2 + (quantity(points, name, "id") * sigma_beta) ** 2
+        device = devices[name]
+        table_of_type = mismatch[device.type]
+        efficiency = quantity(points, name, "gm") / quantity(points, name, "id")
+        figure = np.interp(efficiency, table_of_type.gm_id, table_of_type.current_a_mv_um)
+        squares += (quantity(points, name, "gm") * figure * 1e-3 / math.sqrt(device.total_w * device.l)) ** 2
     gm = quantity(points, "M3", "gm") - quantity(points, "M5", "gm")
     hand = math.sqrt(squares) / gm
 

@@ -184,6 +184,64 @@ def test_pooled_mismatch_is_order_free():
     assert tables.pooled([small, large])[0] == pytest.approx(np.sqrt((13.0 ** 2 + 11.0 ** 2) / 2))
 
 
+def square_law_pairs(offsets, beta=50e-6, threshold=0.8):
+    vgs = tables.PAIR_VGS
+    overdrive = np.clip(vgs[None, :] - (threshold + np.asarray(offsets)[:, None]), 0, None)
+    current = 0.5 * beta * overdrive ** 2 + 1e-15
+    gm = beta * overdrive + 1e-12
+    return current, gm
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_current_mismatch_follows_the_hand_figure(order):
+    # with square law (Ia - Ib) over the mean gm is the threshold difference at every VGS
+    offsets = order * np.array([-3e-3, 1e-3, 2e-3, 4e-3, -4e-3])
+    first, first_gm = square_law_pairs(offsets)
+    second, second_gm = square_law_pairs(np.zeros(len(offsets)))
+    figure = tables.current_mismatch(tables.PAIR_VGS, first, second, first_gm, second_gm, width=4.0, length=4.0)
+    assert len(figure) == len(tables.MISMATCH_GM_ID)
+    assert figure == pytest.approx(np.full(len(figure), np.std(offsets, ddof=1) * 1e3 * 4.0), rel=1e-3)
+
+
+def test_current_mismatch_needs_gm_id_falling_above_its_peak():
+    first, first_gm = square_law_pairs([1e-3, -1e-3, 2e-3])
+    second, second_gm = square_law_pairs([0.0, 0.0, 0.0])
+    first_gm[:, -5] *= 1.5
+    second_gm[:, -5] *= 1.5
+    with pytest.raises(TableError, match="does not fall"):
+        tables.current_mismatch(tables.PAIR_VGS, first, second, first_gm, second_gm, 2.0, 2.0)
+
+
+def test_current_mismatch_needs_current_above_the_floor():
+    first, first_gm = square_law_pairs([1e-3, -1e-3], beta=1e-18)
+    second, second_gm = square_law_pairs([0.0, 0.0], beta=1e-18)
+    with pytest.raises(TableError, match="floor"):
+        tables.current_mismatch(tables.PAIR_VGS, first, second, first_gm, second_gm, 2.0, 2.0)
+
+
+def test_pooled_current_mismatch_is_order_free():
+    small = {"current_a_mv_um": [13.0, 12.0]}
+    large = {"current_a_mv_um": [11.0, 12.0]}
+    assert tables.pooled_current([small, large]) == tables.pooled_current([large, small])
+    assert tables.pooled_current([small, large]) == pytest.approx([np.sqrt((13.0 ** 2 + 11.0 ** 2) / 2), 12.0])
+
+
+def test_area_figures_fit_the_first_run_and_join_every_run():
+    vgs = tables.PAIR_VGS
+    runs = []
+    for run, offsets in ((1, [6e-3, -6e-3]), (0, [1e-3, -1e-3, 2e-3])):
+        first, first_gm = square_law_pairs(offsets)
+        second, second_gm = square_law_pairs(np.zeros(len(offsets)))
+        runs.append((tables.Pairs("nfet", "small", run), (vgs, first, second, first_gm, second_gm)))
+    result = tables.area_figures(runs, 2.0, 2.0)
+    assert result["seed"] == tables.PAIR_SEEDS[("nfet", "small")]
+    assert result["current_seeds"] == [3101, 3101 + tables.PAIR_SEED_STEP]
+    assert result["pairs"] == 3 and result["current_pairs"] == 5
+    assert result["a_vt_mv_um"] == pytest.approx(np.std([1e-3, -1e-3, 2e-3], ddof=1) * 1e3 * 2.0, rel=1e-6)
+    joined = np.std([1e-3, -1e-3, 2e-3, 6e-3, -6e-3], ddof=1) * 1e3 * 2.0
+    assert result["current_a_mv_um"][0] == pytest.approx(joined, rel=1e-3)
+
+
 # the build
 
 def fake_ngspice(folder, body):
