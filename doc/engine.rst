@@ -121,12 +121,125 @@ For every corner and both supplies the engine reports the figures below and hold
      - at the k where Gm is mid-range (the mean of the gm_min and gm_max bounds, within 1 %), both pairs solved at 32 phases of a 0.1 V peak differential sine with their tails at their own VDS, the third harmonic over the first from a discrete Fourier sum
    * - offset
      - offset
-     - at mid-range Gm, the root sum of gm sigma(Vth) and ID sigma(beta) of the pairs M3/M4 and M5/M6, the loads M7/M8 and the trim devices M9/M10, over Gm
+     - at mid-range Gm, the root sum of gm times sigma(dID)/gm of the pairs M3/M4 and M5/M6, the loads M7/M8 and the trim devices M9/M10, each at its own gm/ID, over Gm (section "Offset model")
    * - S
      - none
      - Vov of M3 plus Vov of M5 at mid-range Gm
 
 HD3 is the static distortion of the pairs. It leaves out the loads, the CMFB and every frequency effect, which the hd3 bench will measure. The same Fourier sum gives the fundamental of Iout over the amplitude, which carries the sign of Gm and is checked against it.
+
+Offset model
+------------
+
+The offset sigma at mid-range Gm is the root sum of four pair terms over Gm. Each term is gm of one device of the pair times sigma(dID)/gm of a pair of that size at the device's own gm/ID. The pairs are M3/M4 and M5/M6 of the quad, the loads M7/M8 and the trim devices M9/M10. sigma(dID)/gm is read from the mismatch table (doc/device_tables.rst, section "Mismatch"), which holds it against gm/ID for each device type, and it scales as 1/sqrt(W L) with W the total width of the device's units. The kit varies the threshold alone, so the current mismatch is taken whole and no beta term is added. The tails, the replica and the CMFB act on both outputs alike and move the offset only in second order, so they are left out.
+
+The model was checked against a Monte Carlo of the tunable_ota schematic in the kit's mismatch section (``lofts/offset.py``). Each sample is one mc_source of the deck after setseed, driven as in the proof (ictrl from vdd as k times the current sunk at iref, one 0 V source between the outputs, cmfb joined to vgload, inputs at vcm). The offset of a sample is the differential input at which the short current crosses zero, found by a secant through 0 V and 1 mV and corrected by a third operating point at that input. The correction never exceeded 4.1 uV in the runs below. Twenty-five samples share one ngspice process, which puts one sample at 0.24 core-seconds with model loading.
+
+.. list-table:: Offset sigma at mid-range Gm, 200 samples, seeds 5001 to 5200, run on 2026-12-23
+   :header-rows: 1
+   :widths: 22 12 13 14 14 13 12
+
+   * - Corner
+     - vdd (V)
+     - k
+     - Engine before (mV)
+     - Engine after (mV)
+     - ngspice (mV)
+     - ngspice mean (mV)
+   * - tt
+     - 3.0
+     - 1.772
+     - 4.11
+     - 3.64
+     - 3.67
+     - +0.18
+   * - ff_cold (ff, -40 C)
+     - 3.0
+     - 1.205
+     - 5.67
+     - 5.02
+     - 5.10
+     - +0.24
+   * - ff_cold (ff, -40 C)
+     - 3.3
+     - 1.100
+     - 6.26
+     - 5.57
+     - 5.66
+     - +0.27
+
+Each row was run by ``python3 -m lofts offset design/sizing.toml --corner CORNER --vdd VDD --samples 200``, which takes the engine's own mid-range k and the default first seed 5001, in 43 to 48 core-seconds. ff_cold is the corner of the highest corrected estimate. A 200-sample sigma has a standard error of 5 %, and the three runs share their seeds, so their draws are the same devices and the rows are not independent samples. The Monte Carlo of the design review (case X1) gave 3.33 mV at tt and 3.0 V with other seeds, within two standard errors of the run above.
+
+The engine's earlier model took sigma(Vth) and sigma(beta) of a pair from a square-law line through two currents of each device, at 0.3 V and 0.6 V above the threshold, over 200 pairs at each of two areas, and added gm sigma(Vth) and ID sigma(beta) as independent terms. ``python3 -m lofts offset design/sizing.toml --terms`` compares each term with ngspice at tt and 3.0 V: the offset per volt of a DC source in series with every gate of the device (nominal section), the offset per volt added to the threshold of every unit (delvto of the kit's model), the kit's own threshold sigma and 200 copies of the whole device at its engine operating point in the mismatch section.
+
+.. list-table:: Terms at tt, 3.0 V, k = 1.772
+   :header-rows: 1
+   :widths: 10 8 9 9 9 9 9 11 9 9 9
+
+   * - Pair
+     - gm/ID
+     - Offset per gate shift, engine
+     - Same, ngspice
+     - Pair sigma, old fit (mV)
+     - Pair sigma, table (mV)
+     - Pair sigma, kit (mV)
+     - Kit times dID/dVth over gm (mV)
+     - 200 copies (mV)
+     - Term, engine (mV)
+     - Term, ngspice (mV)
+   * - M3/M4
+     - 3.39
+     - 2.149
+     - 2.147
+     - 0.417
+     - 0.401
+     - 0.391
+     - 0.403
+     - 0.409
+     - 0.862
+     - 0.865
+   * - M5/M6
+     - 6.52
+     - 1.149
+     - 1.147
+     - 0.417
+     - 0.396
+     - 0.391
+     - 0.397
+     - 0.392
+     - 0.455
+     - 0.455
+   * - M7/M8
+     - 3.73
+     - 2.624
+     - 2.643
+     - 0.562
+     - 0.508
+     - 0.463
+     - 0.498
+     - 0.477
+     - 1.333
+     - 1.317
+   * - M9/M10
+     - 6.77
+     - 0.719
+     - 0.710
+     - 5.147
+     - 4.514
+     - 4.243
+     - 4.441
+     - 4.447
+     - 3.246
+     - 3.153
+
+The ngspice term uses the threshold shift of each device of the pair with the kit's sigma of one device (8.2 mV um for the nfet and 12 mV um for the pfet, from the kit's models), and the four terms sum to 3.55 mV, against 3.64 mV from the engine and 3.67 mV from the Monte Carlo.
+
+The gains gm/Gm of every device agree with the gate shifts within 1.3 %, so the operating point of the trim devices is right. The ngspice terms, built from each device's own shift and the sigma of one device, agree with the engine's pair sigma times the gm of one device, so no pair sigma stands where a single device's belongs or the reverse. Leaving out the beta terms moves the old 4.11 mV by 0.002 mV. The copies of whole devices agree with the kit's sigma of their total area within their 5 % standard error, so the units repeated as instances add as one device of their total width, and the kit's threshold sigma follows 1/sqrt(W L) at every size. The difference lies in the pfet figure, and it has two causes.
+
+* The 200 pairs of the old table drew a pfet spread above the kit's own. The thresholds given to the devices of those runs (delvto) have a pair sigma of 18.0 mV um and 19.3 mV um at the two areas against the kit's 17.0 mV um. With 1000 pairs the old fit reads 18.5 mV um and 19.6 mV um, and the old model then gives 3.82 mV at tt, 3.0 V instead of 4.11 mV.
+* The square-law threshold, taken at 0.3 V to 0.6 V of overdrive, reads the pfet mismatch 2 % to 6 % above the current mismatch at the gm/ID of the loads and the trim devices (19.1 mV um pooled against 18.6 mV um at gm/ID 3.7 and 18.1 mV um at 6.8, all from 1000 pairs). The current there moves 1.05 to 1.08 times as much for a threshold shift as for the same gate shift, because the kit's threshold also sets the mobility loss, and the table's current figure holds that. Taking sigma(dID)/gm at each device's own gm/ID brings 3.82 mV to 3.64 mV.
+
+No factor is applied. The mismatch table now holds sigma(dID)/gm against gm/ID from 1000 pairs at each area, and the threshold and beta figures of the square-law fit are kept from the first 200 pairs, as before, for the saturation flag and the mirror spread of the sign flag, which still carry the higher pfet figure.
 
 Command
 -------
@@ -143,6 +256,8 @@ Command
      - the same on the committed sizing, after the tables
    * - ``make bench-engine``
      - processor time of one analysis in table mode (``python3 -m lofts.speed``)
+   * - ``python3 -m lofts offset design/sizing.toml``
+     - Monte Carlo of the offset of netlist/tunable_ota.spice at the engine's mid-range k, with ``--corner``, ``--vdd``, ``--samples`` and ``--seed``, runs under build/offset/; ``--terms`` adds the term table of section "Offset model"
    * - ``python3 -m lofts proof design/sizing.toml``
      - compares both modes with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and build/proof/gm_proof.png, a plot of Gm against k from ngspice and both modes; part of ``make``, described in doc/tunable_ota.rst, section "Proof of the engine"
 
@@ -151,7 +266,7 @@ Options ``--mode``, ``--tables``, ``--limits`` and ``--output`` choose one mode,
 Results for the committed sizing
 --------------------------------
 
-From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the tables in build/tables. Every point of both modes converged.
+From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the tables in build/tables, with the offset model of section "Offset model". Every point of both modes converged.
 
 .. list-table:: Table mode
    :header-rows: 1
@@ -173,7 +288,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 159.1
      - 233.6
      - -53.0
-     - 4.11
+     - 3.64
      - 0.839
      - 0.89
      - offset
@@ -183,7 +298,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 172.2
      - 275.3
      - -55.3
-     - 4.48
+     - 3.98
      - 0.935
      - 0.91
      -
@@ -193,7 +308,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 230.0
      - 306.1
      - -53.4
-     - 5.38
+     - 4.76
      - 0.796
      - 1.38
      - offset
@@ -203,7 +318,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 249.5
      - 363.0
      - -55.5
-     - 5.94
+     - 5.29
      - 0.898
      - 1.40
      -
@@ -213,17 +328,17 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 101.2
      - 166.2
      - -52.2
-     - 3.12
+     - 2.76
      - 0.903
      - 0.52
-     - offset
+     -
    * - ss_hot
      - 3.3
      - 1.86
      - 108.5
      - 193.1
      - -54.1
-     - 3.32
+     - 2.95
      - 0.988
      - 0.54
      -
@@ -233,7 +348,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 240.3
      - 326.2
      - -53.9
-     - 5.67
+     - 5.02
      - 0.814
      - 1.42
      - offset
@@ -243,7 +358,7 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 261.1
      - 387.6
      - -55.9
-     - 6.26
+     - 5.57
      - 0.917
      - 1.43
      -
@@ -253,22 +368,22 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - 105.0
      - 175.3
      - -52.6
-     - 3.24
+     - 2.87
      - 0.915
      - 0.54
-     - offset
+     -
    * - ff_hot
      - 3.3
      - 1.86
      - 112.6
      - 203.7
      - -54.5
-     - 3.46
+     - 3.07
      - 1.001
      - 0.55
      -
 
-The offset row is held at 3.0 V only, so the 3.3 V offsets are printed and not scored. At mid-range Gm and tt, 3.0 V the trim devices M9 and M10 give 3.7 mV of the 4.11 mV, the loads 1.5 mV and the quad 1.0 mV (case U2 of the design review). M1 and its replica MR1 fail the saturation flag over the top two or three points of the range at 3.3 V at every corner, where S grows with the supply and pulls p1 down. eq7 is raised over the upper half of the range (from 88 uS at tt and 3.0 V), where pair 2 runs at a small overdrive. No sign flag is raised, and the cmfb ratio lies between 0.09 and 0.15. The total current differs from equation 11 by at most 2.8 %, and m lies between 0.124 and 0.137 against 0.125 by width.
+The offset row is held at 3.0 V only, so the 3.3 V offsets are printed and not scored. At mid-range Gm and tt, 3.0 V the trim devices M9 and M10 give 3.25 mV of the 3.64 mV, the loads 1.33 mV and the quad 0.97 mV (case U2 of the design review). M1 and its replica MR1 fail the saturation flag over the top two or three points of the range at 3.3 V at every corner, where S grows with the supply and pulls p1 down. eq7 is raised over the upper half of the range (from 88 uS at tt and 3.0 V), where pair 2 runs at a small overdrive. No sign flag is raised, and the cmfb ratio lies between 0.09 and 0.15. The total current differs from equation 11 by at most 2.8 %, and m lies between 0.124 and 0.137 against 0.125 by width.
 
 In square-law mode the same sizing gives Iref about 25 % higher than in table mode, because MB and MT lose their body effect. Gm high rises to 192 uS (tt) and 273 uS to 285 uS at the cold corners, idd at the greatest Gm reaches 449 uA (ss, -40 C) and 482 uA (ff, -40 C) at 3.3 V and 419 uA at ff, -40 C and 3.0 V, which miss idd_gm_max, and the sign flag is raised at both cold corners. The replica devices MR3 and MR5 fail the saturation flag at 3.0 V in square-law mode and not in table mode. These differences are what the table mode is for. Against ngspice operating points of the schematic at 27 C and 3.3 V, the table mode's Gm lies within 2.1 % at tt, ss and ff and the square law's misses 15 % at every point (doc/tunable_ota.rst, section "Proof of the engine").
 

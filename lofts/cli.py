@@ -53,6 +53,16 @@ def _proof(arguments):
         return 2
 
 
+def _offset(arguments):
+    from lofts import engine, kit, offset, spice
+
+    try:
+        return offset.main(arguments)
+    except (engine.EngineError, offset.OffsetError, kit.KitError, spice.SpiceError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -65,6 +75,7 @@ COMMANDS = {
     "tables": _tables,
     "analyse": _analyse,
     "proof": _proof,
+    "offset": _offset,
 }
 
 
