@@ -74,6 +74,16 @@ def _check(arguments):
         return 2
 
 
+def _offset(arguments):
+    from lofts import engine, kit, offset, spice
+
+    try:
+        return offset.main(arguments)
+    except (engine.EngineError, offset.OffsetError, kit.KitError, spice.SpiceError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -88,6 +98,7 @@ COMMANDS = {
     "proof": _proof,
     "search": _search,
     "check": _check,
+    "offset": _offset,
 }
 
 
