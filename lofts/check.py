@@ -16,7 +16,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from lofts import engine, netlist, proof, sizing, spice
+from lofts import engine, netlist, offset, proof, search, sizing, spice
 from lofts.devices import OperatingPoint, Tables
 from lofts.tables import TABLES_DIR, TableError
 
@@ -455,6 +455,8 @@ class Context:
     core_netlist: Path = CORE_NETLIST
     settling: int = SETTLING
     periods: int = PERIODS
+    offset_limit_mv: float = math.nan
+    offset_samples: int = OFFSET_SAMPLES
     corners: tuple = None
     supplies: tuple = None
     sweeps: dict = field(default_factory=dict)
@@ -624,6 +626,38 @@ def common_mode_error(context):
     return figures
 
 
+def input_offset(context):
+    """Offset sigma from OFFSET_SAMPLES mismatch samples at 55 uS, at the corners whose engine figure lies
+    within OFFSET_SHARE of the worst, held to the true sigma that the row's sample sigma needs."""
+    row = context.rows["offset"]
+    bound = engine.Row("offset", context.offset_limit_mv, "max", row.supplies)
+    supplies = [vdd for vdd in row.supplies if vdd in context.supplies]
+    if not supplies:
+        return []
+    offsets = {corner.name: max(context.estimate(corner, vdd, "offset_mv") for vdd in supplies)
+               for corner in context.corners}
+    chosen = offset_corners(offsets)
+    target = context.limits.gm_mid_us * 1e-6
+    names = (("offset", "mV", bound),)
+    figures = []
+    for corner in context.corners:
+        for vdd in supplies:
+            if corner.name not in chosen:
+                continue
+            case = f"{context.offset_samples} samples at {target * 1e6:g} uS"
+            try:
+                found = context.sweep(corner, vdd)
+                k, _ = ratio_at(found.k, found.gm, target)
+                run = offset.simulate(context.design, corner, vdd, k, context.offset_samples, offset.SEED,
+                                      context.folder / "offset" / f"{corner.name}_{vdd:g}", context.netlist)
+            except Exception as error:
+                figures += failed("offset", names, corner.name, vdd, case, error)
+                continue
+            figures.append(Figure("offset", "offset", corner.name, vdd, f"{case}, k {k:.4f}", run.sigma_mv, "mV",
+                                  bound, context.estimate(corner, vdd, "offset_mv"), "engine, table mode"))
+    return figures
+
+
 @dataclass(frozen=True)
 class Measurement:
     name: str
@@ -636,6 +670,7 @@ MEASUREMENTS = (
     Measurement("hd3", ("hd3",), distortion),
     Measurement("cmfb", ("cmfb_pm",), common_mode_loop),
     Measurement("cm", ("cm_error",), common_mode_error),
+    Measurement("offset", ("offset",), input_offset),
 )
 
 
@@ -777,6 +812,15 @@ def table(figures, context, title):
                          for figure, form in zip(chosen, ("{:.1f}", "{:.3f}", "{:.1f}"))]
             lines.append(f"{corner.name:<8}  {vdd:3.1f}  {k:<4g}  {load * 1e12:2g} pF  {cells[0]:>7}  {cells[1]:>9}  "
                          f"{cells[2]:<11}  {estimates[0]:>7}  {estimates[1]:>9}  {estimates[2]:>10}")
+
+    chosen = [figure for figure in figures if figure.name == "offset"]
+    if chosen:
+        lines.append("")
+        lines.append(f"offset sigma, held to a true sigma of {context.offset_limit_mv:.2f} mV "
+                     f"so that the row's own sample sigma stays {bound('offset')} mV")
+        for figure in chosen:
+            lines.append(f"{figure.corner:<8}  {figure.vdd:3.1f}  {figure.case:<36}  {_cell(figure):<12}  "
+                         f"engine {_against(figure, '{:.2f}', '%')}")
     return lines
 
 
@@ -810,7 +854,9 @@ def main(arguments):
     design = sizing.load(options.sizing)
     limits, rows = read_rows(options.limits, options.signoff)
     matches_netlist(design, proof.NETLIST, CORE_NETLIST)
-    context = Context(design, options.sizing, limits, rows, options.tables, options.output)
+    offset_limit = search.read_bounds(options.limits, options.signoff)[1].offset_limit_mv
+    context = Context(design, options.sizing, limits, rows, options.tables, options.output,
+                      offset_limit_mv=offset_limit)
     context.engine(limits.corners[0])
     measurements = [measurement for measurement in MEASUREMENTS
                     if options.only is None or measurement.name in options.only]

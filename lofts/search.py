@@ -273,8 +273,6 @@ def read_bounds(limits_path=engine.LIMITS, configuration=CONFIGURATION):
     samples = offset.get("samples")
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise SearchError(f"{limits_path}: row 'offset' has samples = {samples!r}, not a count of at least 2")
-    # a sample sigma of n values reads high by sqrt(chi2 / (n - 1))
-    reading = math.sqrt(chi2.ppf(OFFSET_CONFIDENCE, samples - 1) / (samples - 1))
 
     try:
         project = tomllib.loads(Path(configuration).read_text())
@@ -285,7 +283,13 @@ def read_bounds(limits_path=engine.LIMITS, configuration=CONFIGURATION):
     rows = [entry for entry in project.get("spec", []) if isinstance(entry, dict) and entry.get("name") == "cm_error"]
     if not rows or not isinstance(rows[0].get("max"), (int, float)) or isinstance(rows[0].get("max"), bool):
         raise SearchError(f"{configuration}: the row 'cm_error' with a max bound is missing")
-    return limits, Bounds(limits.rows, limits.rows["offset"].bound / reading, float(rows[0]["max"]))
+    return limits, Bounds(limits.rows, true_sigma_limit(limits.rows["offset"].bound, samples), float(rows[0]["max"]))
+
+
+def true_sigma_limit(bound, samples):
+    """The true sigma whose sample sigma of that many values reads above bound with 1 - OFFSET_CONFIDENCE."""
+    # a sample sigma of n values reads high by sqrt(chi2 / (n - 1))
+    return bound / math.sqrt(chi2.ppf(OFFSET_CONFIDENCE, samples - 1) / (samples - 1))
 
 
 def _above(value, bound):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -82,6 +83,17 @@ def test_short_loop_case_agrees_with_the_hand_estimate(context, tmp_path):
     assert gain == pytest.approx(estimate[0], abs=GAIN_TOLERANCE_DB)
     assert unity == pytest.approx(estimate[1], rel=UNITY_TOLERANCE)
     assert margin == pytest.approx(estimate[2], abs=MARGIN_TOLERANCE_DEG)
+
+
+def test_short_offset_case_at_the_worst_corners(context, tmp_path):
+    short = dataclasses.replace(context, folder=tmp_path, offset_samples=4, offset_limit_mv=2.3712)
+    figures = check.input_offset(short)
+    assert figures and all(figure.status in ("pass", "miss") for figure in figures), figures
+    assert {figure.vdd for figure in figures} == set(context.rows["offset"].supplies)
+    for figure in figures:
+        assert figure.row.bound == 2.3712
+        # four samples only: the sigma is held within a factor of 3 of the engine
+        assert figure.estimate / 3 < figure.value < 3 * figure.estimate
 
 
 def test_cm_bench_gives_its_error(context, tmp_path):
@@ -207,7 +219,7 @@ def test_broken_ngspice_gives_errors_never_a_pass(fake, design, rows, tmp_path, 
     monkeypatch.setenv("PATH", str(tools) if fake == "absent" else f"{tools}:/usr/bin:/bin")
     limits, found = rows
     context = check.Context(design, SIZING, limits, found, TABLES, tmp_path / "check",
-                            corners=limits.corners[:1], supplies=(3.3,))
+                            corners=limits.corners[:1], supplies=(3.0,), offset_limit_mv=2.37, offset_samples=2)
     figures, seconds = check.run(context)
     assert {figure.measurement for figure in figures} == {measurement.name for measurement in check.MEASUREMENTS}
     assert {figure.status for figure in figures} == {"error"}
