@@ -47,10 +47,11 @@ proof: $(TABLES) netlist
 	$(PYTHON) -m lofts proof $(SIZING)
 
 # optuna search of the sizing; rewrites design/sizing.toml when a candidate holds every margin
+SEARCH_START = design/search_start.toml
 SEARCH_SEED = 1401
 SEARCH_TRIALS = 2048
 search: $(TABLES)
-	$(PYTHON) -m lofts search $(SIZING) --seed $(SEARCH_SEED) --trials $(SEARCH_TRIALS)
+	$(PYTHON) -m lofts search $(SEARCH_START) --write $(SIZING) --seed $(SEARCH_SEED) --trials $(SEARCH_TRIALS)
 
 # figures of the sizing on the schematic, outside make's main job and CI; run when the sizing changes
 check-sizing: $(TABLES) netlist

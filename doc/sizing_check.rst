@@ -32,10 +32,16 @@ Measurements
      - benches/cm.py with its own options on netlist/ota_core.spice
      - output common-mode error
      - cm_error
+   * - offset
+     - lofts/offset.py: the proof deck with the kit's mismatch section, 200 samples from seed 5001, at the k of 55 uS
+     - offset sigma
+     - offset
 
 Every bench joins outp to outn through one 0 V source, sources ictrl from vdd as k times the current sunk at iref and holds the inputs at vcm, as the proof deck does. Iout is twice the current in the 0 V source.
 
-The offset row has no measurement yet. The check names the corners at which its Monte Carlo run is due: every corner whose engine offset at 3.0 V lies within 10 % of the worst corner's, with at least 200 samples from a fixed seed at each. A new measurement is one more entry of ``MEASUREMENTS`` in lofts/check.py, with the rows that it covers.
+The offset runs at 3.0 V, the supply of its row, and only at the corners whose engine offset lies within 10 % of the worst corner's. Its figure is held to a true sigma of 2.37 mV, the figure whose 40-sample sigma reads above the row's 3 mV with 1 % probability (doc/sizing_search.rst), so one sample sigma of the sign-off is not left to chance.
+
+A new measurement is one more entry of ``MEASUREMENTS`` in lofts/check.py, with the rows that it covers.
 
 HD3
 ~~~

@@ -56,7 +56,7 @@ class SearchError(ValueError):
 
 @dataclass(frozen=True)
 class Group:
-    """Devices that share one unit size (w, l, nf) and are matched to each other."""
+    """Devices that share one unit size (w, l, nf): a matched group, or one row of the layout."""
     name: str
     members: tuple
     w: tuple
@@ -87,14 +87,18 @@ GROUPS = (
           + _members("gm_control", "M11", "M12", "M13", "M14", "M15"), (6.0, 16.0), _lengths(1.0, 8.0), (1, 4)),
     Group("quad", _members("ota_core", "M3", "M4", "M5", "M6", "MR3", "MR5"), (6.0, 16.0), _lengths(2.0, 20.0)),
     Group("load", _members("ota_core", "M7", "M8", "MR7", "M30"), (4.0, 12.0), _lengths(4.0, 20.0)),
-    Group("trim", _members("ota_core", "M9", "M10", "M27"), (2.0, 8.0), _lengths(1.0, 12.0)),
+    Group("trim", _members("ota_core", "M9", "M10", "M27"), (3.0, 8.0), _lengths(1.0, 12.0)),
     Group("sense", _members("ota_core", "M21", "M22", "M23", "M24"), (4.0, 8.0), _lengths(1.0, 8.0)),
-    Group("cmfb_tail", _members("ota_core", "M25", "M26", "M29"), (4.0, 8.0), _lengths(2.0, 12.0)),
-    Group("degeneration", _members("ota_core", "M28"), (4.0, 8.0), _lengths(1.0, 8.0)),
+    Group("cmfb_tail", _members("ota_core", "M25", "M26", "M29", "M28"), (4.0, 8.0), _lengths(2.0, 12.0)),
     Group("copy", _members("gm_control", "M16", "M17"), (4.0, 12.0), _lengths(2.0, 12.0), (1, 6)),
     Group("multiplier", _members("bias_ref", "MA", "MB", "MI"), (2.0, 10.0), _lengths(2.0, 12.0)),
     Group("triode", _members("bias_ref", "MT"), (1.0, 8.0), _lengths(8.0, 20.0)),
     Group("mirror", _members("bias_ref", "MP1", "MP2", "MPA", "MPB"), (4.0, 12.0), _lengths(2.0, 12.0)),
+)
+
+# devices that share a group's width, for their row of the layout, but take a length of their own
+LENGTHS_APART = (
+    ("degeneration_l", _members("ota_core", "M28"), _lengths(1.0, 8.0)),
 )
 
 COUNTS = (
@@ -142,6 +146,9 @@ def parameters(design):
         values[f"{group.name}_l"] = device.l
         if group.nf[0] != group.nf[1]:
             values[f"{group.name}_nf"] = device.nf
+    for name, members, _ in LENGTHS_APART:
+        cell, device = members[0]
+        values[name] = design.cells[cell][device].l
     for count in COUNTS:
         cell, name = count.members[0]
         values[count.name] = design.cells[cell][name].units
@@ -170,6 +177,8 @@ def space():
         found.append(Variable(f"{group.name}_l", "choice", choices=group.l))
         if group.nf[0] != group.nf[1]:
             found.append(Variable(f"{group.name}_nf", "int", *group.nf, 1))
+    for name, _, lengths in LENGTHS_APART:
+        found.append(Variable(name, "choice", choices=lengths))
     for count in COUNTS:
         found.append(Variable(count.name, "int", count.low, count.high, count.step))
     for _, key, low, high, step in SETTINGS:
@@ -233,6 +242,9 @@ def candidate(base, values):
             nf = values.get(f"{group.name}_nf", device.nf)
             cells[cell][name] = dataclasses.replace(device, w=float(values[f"{group.name}_w"]),
                                                     l=float(values[f"{group.name}_l"]), nf=int(nf))
+    for name, members, _ in LENGTHS_APART:
+        for cell, device in members:
+            cells[cell][device] = dataclasses.replace(cells[cell][device], l=float(values[name]))
     for count in COUNTS:
         units = int(values[count.name])
         if units % count.step:
@@ -548,15 +560,20 @@ def conflicts(trials):
 
 # output
 
+def _real(value):
+    text = f"{value:.10g}"
+    return text if any(mark in text for mark in ".en") else f"{text}.0"
+
+
 def sizing_text(design, header):
     lines = [f"# {header}", f'kit = "{design.kit}"', "", "[operating]"]
-    lines += [f"{key} = {value:.10g}" for key, value in design.operating.items()]
+    lines += [f"{key} = {_real(value)}" for key, value in design.operating.items()]
     lines += ["", "[control]"]
-    lines += [f"{key} = {value:.10g}" for key, value in design.control.items()]
+    lines += [f"{key} = {_real(value)}" for key, value in design.control.items()]
     for cell, devices in design.cells.items():
         for name, device in devices.items():
-            lines += ["", f"[{cell}.{name}]", f'type = "{device.type}"', f"w = {device.w:.10g}",
-                      f"l = {device.l:.10g}", f"nf = {device.nf}", f"units = {device.units}"]
+            lines += ["", f"[{cell}.{name}]", f'type = "{device.type}"', f"w = {_real(device.w)}",
+                      f"l = {_real(device.l)}", f"nf = {device.nf}", f"units = {device.units}"]
     return "\n".join(lines) + "\n"
 
 
@@ -681,7 +698,8 @@ def margin_table(trial, limits):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="lofts search", description="search the sizing with the engine")
-    parser.add_argument("sizing", type=Path, help="sizing file, rewritten with the chosen sizing")
+    parser.add_argument("sizing", type=Path, help="start of the search, the first candidate")
+    parser.add_argument("--write", type=Path, help="file of the chosen sizing, the start file when not given")
     parser.add_argument("--trials", type=int, default=TRIALS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
@@ -692,6 +710,7 @@ def main(arguments=None):
     parser.add_argument("--fresh", action="store_true", help="start a new journal instead of resuming")
     options = parser.parse_args(arguments)
 
+    target = options.write or options.sizing
     if options.trials < 1:
         raise SearchError(f"--trials must be at least 1, not {options.trials}")
     base = sizing.load(options.sizing)
@@ -720,16 +739,16 @@ def main(arguments=None):
         for key, (value, figure, best, number) in conflicts(trials).items():
             shown = "" if figure is None else f" {ROW_FIGURES[key.split(':')[0]]} {figure:.4g},"
             print(f"  {key:24s} {value:+.4f},{shown} best {best:+.4f} in trial {number}", file=sys.stderr)
-        print(f"{options.sizing} is left unchanged", file=sys.stderr)
+        print(f"{target} is left unchanged", file=sys.stderr)
         return 1
 
     design = candidate(base, chosen.params)
-    header = (f"written by python3 -m lofts search (seed {options.seed}, {len(trials)} trials, "
+    header = (f"written by python3 -m lofts search from {options.sizing} (seed {options.seed}, {len(trials)} trials, "
               f"trial {chosen.number} chosen)")
-    write_sizing(design, options.sizing, header)
+    write_sizing(design, target, header)
     table = margin_table(chosen, limits)
     (options.output / "margins.txt").write_text(f"{header}, guarded margins in percent of each bound\n\n{table}")
     print(report(chosen))
     print(table)
-    print(f"wrote {options.sizing}, {options.output / 'trials.csv'}")
+    print(f"wrote {target}, {options.output / 'trials.csv'}")
     return 0
