@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
@@ -15,9 +16,13 @@ all: netlist layout extracted tables analyse proof
 
 setup: $(SETUP_STAMP)
 
-$(SETUP_STAMP): requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
-	mkdir -p $(@D)
+# the first python3 on PATH makes the environment, and a failed attempt is removed so
+# that the next make tries again
+$(VENV)/pyvenv.cfg:
+	python3 -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+
+$(SETUP_STAMP): requirements.txt $(VENV)/pyvenv.cfg
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 netlist: setup

@@ -8,16 +8,16 @@ Four commands are used:
 
 | Command | What it does |
 | --- | --- |
-| `make setup` | installs the Python packages of `requirements.txt` with pip |
-| `make` | builds the netlists, layouts, extracted netlists and device tables, runs the sizing engine and proves its Gm against ngspice |
+| `make setup` | creates the virtual environment `build/venv` with the first `python3` on PATH and installs the packages of `requirements.txt` into it with its own pip |
+| `make` | runs `make setup` when `build/venv` is missing or `requirements.txt` has changed, then builds the netlists, layouts, extracted netlists and device tables, runs the sizing engine and proves its Gm against ngspice, every step with the interpreter of `build/venv` |
 | `make analyse` | runs the sizing engine on `design/sizing.toml` against the specification in `signoff/tunable_ota.limits.toml` and writes `build/engine/` |
 | `make test` | runs the tests and the sign-off |
 
-The first two set up a fresh machine. The Python packages are numpy, scipy, matplotlib, jinja2, sympy, pytest and klayout. The machine must also have the `signoff` command installed, together with ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT` (`/opt/pdk` when the variable is not set).
+The first two set up a fresh machine. The Python packages are numpy, scipy, matplotlib, jinja2, sympy, pytest, klayout and optuna. They are kept in `build/venv` because a distribution's own Python (Debian's `/usr/bin/python3`) is marked as externally managed and refuses a pip install. The tests and the sign-off's command benches run from the same environment, and the sign-off's fault builds use the copy of `build/venv` that it makes with the project. The machine must also have the `signoff` command installed, together with ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT` (`/opt/pdk` when the variable is not set). On Debian, `python3 -m venv` needs the python3-venv package.
 
-Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has unmet rows, and these are listed in `signoff/pending`. CI runs `.ci/run`, which calls `make` and `make test` and then prints the pending rows.
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has unmet rows, and these are listed in `signoff/pending`. CI runs `.ci/run`, which installs patch and python3-venv where they are missing, calls `make` and `make test` and then prints the pending rows.
 
-A single step can be run on its own:
+A single step can be run on its own. The Python commands below expect the environment to be active (`. build/venv/bin/activate`), or are given `build/venv/bin/python3` in place of `python3`.
 
 | Command | What it does |
 | --- | --- |
