@@ -59,7 +59,7 @@ Every bench joins outp to outn through one 0 V source and cmfb to vgload through
 Proof of the engine
 -------------------
 
-``python3 -m lofts proof design/sizing.toml`` (part of ``make``) compares the engine with ngspice operating points of this netlist at tt, ss and ff, 27 C and 3.3 V. At each corner twelve evenly spaced k run from where the higher of the two modes' predictions reaches 10 uS up to K_FS. Gm is twice the change of I(Vshort) over a 1 mV differential step. A point is compared in a mode when that mode predicts at least 10 uS there. The table mode must lie within 15 % of ngspice at every compared point, which tests/test_proof.py asserts in CI. Each square-law point outside 15 % is a row ``lofts:square_law:CORNER_kK`` of signoff/pending with its error, and the same test fails when a miss is not listed or a listed row no longer misses.
+``python3 -m lofts proof design/sizing.toml`` (part of ``make``) compares the engine with ngspice operating points of this netlist at tt, ss and ff, 27 C and 3.3 V. At each corner twelve evenly spaced k run from where the higher of the two modes' predictions reaches 10 uS up to K_FS. Gm is twice the change of I(Vshort) over a 1 mV differential step. A point is compared in a mode when that mode predicts at least 10 uS there, less one part in a million to allow for the settling of the engine's roots, because the first point lies on the crossing itself. The table mode must lie within 15 % of ngspice at every compared point, which tests/test_proof.py asserts in CI. Each square-law point outside 15 % is a row ``lofts:square_law:CORNER_kK`` of signoff/pending with its error, and the same test fails when a miss is not listed or a listed row no longer misses.
 
 .. list-table:: Worst error of the predicted Gm (python3 -m lofts proof, 2026-12-23)
    :header-rows: 1

@@ -32,6 +32,9 @@ LIMIT = 0.15
 STEP = 1e-3
 # fine sweep that finds the k of the lowest Gm in each mode
 SEARCH_POINTS = 57
+# a prediction short of the lowest Gm by less than this share still reaches it, because the
+# sweep starts on the interpolated crossing and the engine's roots settle only to about 1e-7
+REACHED = 1e-6
 
 ROW_PREFIX = "lofts:square_law:"
 ROW_WIDTH = 40
@@ -201,7 +204,7 @@ def compare(corner, simulated, predictions, gm_low):
     comparisons = []
     for mode, predicted in predictions.items():
         gm = predicted.columns["gm_us"]
-        compared = ~(gm < gm_low * 1e6)
+        compared = ~(gm < gm_low * 1e6 * (1.0 - REACHED))
         if compared.sum() < LEAST_POINTS:
             raise ProofError(f"{corner.name}, {mode}: {compared.sum()} points at or above "
                              f"{gm_low * 1e6:g} uS, at least {LEAST_POINTS} needed")

@@ -339,6 +339,15 @@ def test_comparison_needs_nine_points_at_or_above_the_lowest_gm():
         proof.compare(corner, simulated_points(10), {"table": Predicted(short)}, 10e-6)
 
 
+def test_a_point_on_the_crossing_within_the_solver_settling_is_compared():
+    corner = proof.CORNERS[0]
+    inside = [10.0 * (1 - 0.5 * proof.REACHED)] + [10.0] * 9
+    outside = [10.0 * (1 - 2 * proof.REACHED)] + [10.0] * 9
+    assert proof.compare(corner, simulated_points(10), {"table": Predicted(inside)}, 10e-6)[0].compared.all()
+    compared = proof.compare(corner, simulated_points(10), {"table": Predicted(outside)}, 10e-6)[0].compared
+    assert compared.tolist() == [False] + [True] * 9
+
+
 def test_second_simulation_refuses_unsolved_engine_points():
     with pytest.raises(proof.ProofError, match="not solved"):
         proof.second(proof.CORNERS[0], proof.VDD, simulated_points(2), Predicted([50.0, 60.0], ["ok", "no solution"]),
