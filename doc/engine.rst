@@ -31,7 +31,7 @@ Models
 Solution
 --------
 
-The cells are solved in the order below, each step as one unknown at a time with the others held, and the steps that feed back on each other are repeated. Every step is vectorised over the points of one corner. The roots are found by safeguarded Newton steps on the slopes gm, gds and gmb of the same table call, or by the Illinois method where no slope is at hand. A diode-connected device with its source at its bulk is inverted from a monotone cubic of VGS against log ID.
+The cells are solved in the order below, each step as one unknown at a time with the others held, and the steps that feed back on each other are repeated. Every step is vectorised over the points of one corner. The roots are found by safeguarded Newton steps on the slopes gm, gds and gmb of the same table call, or by the bracketing method of Chandrupatla (find_root of scipy.optimize.elementwise) where no slope is at hand. A diode-connected device with its source at its bulk is inverted from a monotone cubic of VGS against log ID.
 
 .. list-table::
    :header-rows: 1
@@ -275,4 +275,4 @@ In square-law mode the same sizing gives Iref about 25 % higher than in table mo
 Run time
 --------
 
-``python3 -m lofts.speed design/sizing.toml`` (the command of ``make bench-engine``) was run three times on 2026-12-23 on this 8-core machine with one thread, with no other job running. One analysis of five corners, two supplies and eleven control points in table mode took a median of 0.82 s, 0.65 s and 0.85 s of processor time over five runs that keep the table splines (least 0.56 s), against a target of 1 s. The first run of a process, which builds the splines, took 2.5 s to 4.4 s over the day. The same command on the engine's first commit, run in turn with these, gave medians of 1.02 s, 0.87 s and 0.57 s, so the spread between runs is the machine's and not the code's. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.
+``python3 -m lofts.speed design/sizing.toml`` (the command of ``make bench-engine``) was run three times on 2026-12-23 on this 8-core machine with one thread, with no other job running. One analysis of five corners, two supplies and eleven control points in table mode took a median of 0.82 s, 0.65 s and 0.85 s of processor time over five runs that keep the table splines (least 0.56 s), against a target of 1 s. The first run of a process, which builds the splines, took 2.5 s to 4.4 s over the day. The same command on the engine's first commit, run in turn with these, gave medians of 1.02 s, 0.87 s and 0.57 s, so the spread between runs is the machine's and not the code's. With the bracketing root taken from scipy's find_root, three runs of ``make bench-engine`` in turn with three of the Illinois version gave medians of 0.90 s, 1.00 s and 1.20 s against 0.97 s, 0.89 s and 0.90 s (Python 3.13, scipy 1.18.1, one core). find_root needs 244 function evaluations an analysis against 273, but its bookkeeping raises the processor time spent in the bracketing root from about 0.18 s to 0.30 s an analysis. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.

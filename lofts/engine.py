@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize.elementwise import find_root
 
 from lofts.devices import L_REF, OperatingPoint
 from lofts.tables import TableError
@@ -287,32 +288,29 @@ def model(mode, tables, corner):
 # solver
 
 def root(function, low, high, tolerance=None, iterations=None):
-    """Zero of a monotonic function of each element between low and high (Illinois).
+    """Zero of a monotonic function of each element between low and high (find_root of scipy).
 
-    Elements without a sign change, or not settled within the iteration
-    count, come back as NaN.
+    Elements without a sign change, with a value that is not finite, or not
+    settled within the iteration count, come back as NaN.
     """
     tolerance = TOLERANCE if tolerance is None else tolerance
     iterations = ITERATIONS if iterations is None else iterations
-    a, b = (np.array(np.broadcast_to(value, np.broadcast(low, high).shape), dtype=float) for value in (low, high))
-    fa, fb = function(a), function(b)
-    found = np.isfinite(fa) & np.isfinite(fb) & (np.sign(fa) * np.sign(fb) <= 0)
-    for _ in range(iterations):
-        active = found & (np.abs(b - a) > tolerance) & (fb != 0)
-        if not active.any():
-            break
-        slope = fb - fa
-        step = np.where(slope != 0, fb * (b - a) / np.where(slope != 0, slope, 1.0), 0.5 * (b - a))
-        x = np.where(active, b - step, b)
-        fx = function(x)
-        crossed = np.sign(fx) != np.sign(fb)
-        a = np.where(active & crossed, b, a)
-        fa = np.where(active, np.where(crossed, fb, 0.5 * fa), fa)
-        b = np.where(active, x, b)
-        fb = np.where(active, fx, fb)
-        found &= np.isfinite(fb)
-    settled = found & ((np.abs(b - a) <= tolerance) | (fb == 0))
-    return np.where(settled, b, np.nan)
+    shape = np.broadcast_shapes(np.shape(low), np.shape(high), np.shape(function(np.asarray(low, dtype=float))))
+    low, high = (np.broadcast_to(np.asarray(value, dtype=float), shape).ravel() for value in (low, high))
+    point = low.copy()
+    unusable = np.zeros(low.size, dtype=bool)
+
+    # evaluate on the whole point and pick the searched elements, because find_root passes only
+    # the elements still searching and the callers' functions close over whole arrays
+    def searched(x, index):
+        point[index] = x
+        value = np.broadcast_to(function(point.reshape(shape)), shape).ravel()[index]
+        unusable[index] |= ~np.isfinite(value)
+        return value
+
+    result = find_root(searched, (low, high), args=(np.arange(low.size),), maxiter=iterations,
+                       tolerances={"xatol": tolerance, "xrtol": 0.0})
+    return np.where(result.success & ~unusable, result.x, np.nan).reshape(shape)
 
 
 def newton(function, low, high, start=None, rising=True, tolerance=None, iterations=None):

@@ -514,6 +514,35 @@ def test_root_without_a_sign_change_is_nan():
     assert np.isnan(engine.root(lambda x: x ** 2 + 1.0, -1.0, 1.0)).all()
 
 
+def test_root_keeps_a_zero_at_either_end():
+    found = engine.root(lambda x: x - np.array([0.0, 3.0]), 0.0, 3.0)
+    assert found.tolist() == [0.0, 3.0]
+
+
+def test_root_with_a_value_that_is_not_finite_is_nan():
+    def logarithm(x):
+        with np.errstate(divide="ignore"):
+            return np.log(x) - np.log(CUBE_TARGETS)
+
+    found = engine.root(logarithm, np.array([0.0, 1e-3, 1e-3]), 10.0)
+    assert math.isnan(found[0])
+    assert found[1:] == pytest.approx(CUBE_TARGETS[1:], abs=1e-8)
+
+
+def test_root_not_settled_within_the_iteration_count_is_nan():
+    assert np.isnan(engine.root(lambda x: x ** 3 - CUBE_TARGETS, 0.0, 3.0, iterations=3)).all()
+    found = engine.root(lambda x: x ** 3 - CUBE_TARGETS, 0.0, 3.0, iterations=40)
+    assert found == pytest.approx(np.cbrt(CUBE_TARGETS), abs=1e-8)
+
+
+def test_root_keeps_the_shape_of_its_bracket():
+    targets = np.array([[0.5, 2.0], [7.0, 30.0]])
+    found = engine.root(lambda x: x ** 3 - targets, np.zeros((2, 2)), 3.0)
+    assert found.shape == (2, 2)
+    assert found[:, 0] == pytest.approx(np.cbrt(targets[:, 0]), abs=1e-8)
+    assert found[0, 1] == pytest.approx(np.cbrt(2.0), abs=1e-8) and math.isnan(found[1, 1])
+
+
 def test_newton_finds_a_rising_zero():
     found = engine.newton(lambda x: (x ** 3 - CUBE_TARGETS, 3.0 * x ** 2), np.zeros(3), 3.0)
     assert found == pytest.approx(np.cbrt(CUBE_TARGETS), abs=1e-8)
