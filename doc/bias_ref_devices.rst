@@ -19,7 +19,7 @@
      - na
      - na
      - vss
-     - 6
+     - 6.5
      - 6
      - 1
      - 1
@@ -29,7 +29,7 @@
      - nb
      - na
      - nr
-     - 6
+     - 6.5
      - 6
      - 1
      - 4
@@ -49,8 +49,8 @@
      - na
      - nb
      - vdd
-     - 8
-     - 8
+     - 8.5
+     - 6
      - 1
      - 2
      - mirror output into MA
@@ -59,8 +59,8 @@
      - nb
      - nb
      - vdd
-     - 8
-     - 8
+     - 8.5
+     - 6
      - 1
      - 2
      - mirror diode
@@ -99,8 +99,8 @@
      - ia
      - nb
      - vdd
-     - 8
-     - 8
+     - 8.5
+     - 6
      - 1
      - 2
      - Ia into the loop
@@ -109,8 +109,8 @@
      - ib
      - nb
      - vdd
-     - 8
-     - 8
+     - 8.5
+     - 6
      - 1
      - 2
      - Ib into the loop
@@ -119,7 +119,7 @@
      - iref
      - na
      - vss
-     - 6
+     - 6.5
      - 6
      - 1
      - 1

@@ -59,9 +59,9 @@
      - d
      - d
      - vdd
-     - 32
-     - 8
-     - 4
+     - 18
+     - 6
+     - 2
      - 1
      - mirror diode, I12
    * - M17
@@ -69,9 +69,9 @@
      - vg2
      - d
      - vdd
-     - 32
-     - 8
-     - 4
+     - 18
+     - 6
+     - 2
      - 1
      - mirror output, I12, at its own VSD
    * - M15

@@ -39,7 +39,7 @@
      - outn
      - inp
      - p1
-     - 11
+     - 12
      - 20
      - 1
      - 4
@@ -49,7 +49,7 @@
      - outp
      - inn
      - p1
-     - 11
+     - 12
      - 20
      - 1
      - 4
@@ -59,7 +59,7 @@
      - outp
      - inp
      - p2
-     - 11
+     - 12
      - 20
      - 1
      - 4
@@ -69,7 +69,7 @@
      - outn
      - inn
      - p2
-     - 11
+     - 12
      - 20
      - 1
      - 4
@@ -80,9 +80,9 @@
      - vrep
      - vdd
      - 8
-     - 12
+     - 15
      - 1
-     - 14
+     - 22
      - main load
    * - M8
      - pfet
@@ -90,9 +90,9 @@
      - vrep
      - vdd
      - 8
-     - 12
+     - 15
      - 1
-     - 14
+     - 22
      - main load
    * - M9
      - pfet
@@ -100,7 +100,7 @@
      - vgload
      - vdd
      - 4
-     - 2
+     - 6
      - 1
      - 2
      - CMFB trim
@@ -110,7 +110,7 @@
      - vgload
      - vdd
      - 4
-     - 2
+     - 6
      - 1
      - 2
      - CMFB trim
@@ -139,7 +139,7 @@
      - vrep
      - vcm
      - pr1
-     - 11
+     - 12
      - 20
      - 1
      - 1
@@ -149,7 +149,7 @@
      - vrep
      - vcm
      - pr2
-     - 11
+     - 12
      - 20
      - 1
      - 1
@@ -160,17 +160,17 @@
      - vrep
      - vdd
      - 8
-     - 12
+     - 15
      - 1
-     - 4
+     - 6
      - replica diode
    * - M21
      - nfet
      - vdd
      - outp
      - sx
+     - 4.5
      - 4
-     - 2
      - 1
      - 1
      - sense pair
@@ -179,8 +179,8 @@
      - vdd
      - outn
      - sx
+     - 4.5
      - 4
-     - 2
      - 1
      - 1
      - sense pair
@@ -189,8 +189,8 @@
      - cmfb
      - vcm
      - sy
+     - 4.5
      - 4
-     - 2
      - 1
      - 1
      - reference pair
@@ -199,8 +199,8 @@
      - cmfb
      - vcm
      - sy
+     - 4.5
      - 4
-     - 2
      - 1
      - 1
      - reference pair
@@ -230,9 +230,9 @@
      - cmfb
      - vdd
      - 4
+     - 6
+     - 1
      - 2
-     - 1
-     - 1
      - CMFB output diode
    * - M28
      - nfet
@@ -240,7 +240,7 @@
      - vdd
      - sy
      - 4
-     - 4
+     - 6
      - 1
      - 1
      - degeneration, triode
@@ -252,7 +252,7 @@
      - 4
      - 8
      - 1
-     - 2
+     - 1
      - CMFB tail bias diode
    * - M30
      - pfet
@@ -260,7 +260,7 @@
      - vrep
      - vdd
      - 8
-     - 12
+     - 15
      - 1
      - 1
      - CMFB tail current, copy of the load

@@ -101,12 +101,14 @@ LENGTHS_APART = (
     ("degeneration_l", _members("ota_core", "M28"), _lengths(1.0, 8.0)),
 )
 
+# matched pairs take even counts, so that their interleaved rows and the quad share one centroid
 COUNTS = (
-    Count("tail_units", _members("ota_core", "M1", "M2"), 6, 16),
+    Count("tail_units", _members("ota_core", "M1", "M2"), 6, 16, 2),
     Count("quad_units", _members("ota_core", "M3", "M4", "M5", "M6"), 2, 8, 2),
     Count("replica_units", _members("ota_core", "MR7"), 2, 6),
-    Count("trim_units", _members("ota_core", "M9", "M10"), 1, 8),
-    Count("cmfb_tail_units", _members("ota_core", "M25", "M26"), 1, 4),
+    Count("trim_units", _members("ota_core", "M9", "M10"), 2, 8, 2),
+    Count("trim_bias_units", _members("ota_core", "M27"), 1, 4),
+    Count("cmfb_tail_units", _members("ota_core", "M25", "M26"), 2, 4, 2),
     Count("cmfb_bias_units", _members("ota_core", "M29"), 1, 2),
     Count("reference_ratio", _members("bias_ref", "MB"), 2, 8),
     Count("mirror_units", _members("bias_ref", "MP1", "MP2"), 1, 4),
@@ -133,7 +135,8 @@ LOADS = _members("ota_core", "M7", "M8")
 
 
 def load_units(share, replica, tail):
-    return min(sizing.UNITS_MAX, max(1, round(share * replica * tail / 2)))
+    """Even units of M7 and M8 nearest to the share."""
+    return min(sizing.UNITS_MAX, max(2, 2 * round(share * replica * tail / 4)))
 
 
 def parameters(design):
@@ -154,8 +157,11 @@ def parameters(design):
         values[count.name] = design.cells[cell][name].units
     for table, key, *_ in SETTINGS:
         values[key] = getattr(design, table)[key]
+    # the share of rounded units lies off the grid or past its range; the nearest grid value gives the same units
     loads = design.cells["ota_core"]
-    values["load_share"] = 2 * loads["M7"].units / (loads["MR7"].units * loads["M1"].units)
+    share = 2 * loads["M7"].units / (loads["MR7"].units * loads["M1"].units)
+    low, high, step = LOAD_SHARE
+    values["load_share"] = round(low + round((min(max(share, low), high) - low) / step) * step, 9)
     return values
 
 
@@ -312,7 +318,38 @@ def _below(value, bound):
     return (bound - value) / abs(bound)
 
 
-def margins(results, limits, bounds, vcm):
+def _cm_bench():
+    """benches/cm.py as a module, so that its tail currents are stated once."""
+    import importlib.util
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "cm.py"
+    spec = importlib.util.spec_from_file_location("lofts_cm_bench", path)
+    if spec is None:
+        raise SearchError(f"{path} cannot be loaded")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def bench_cm_error(design, tables, model, corner, supplies):
+    """Output common-mode error in mV that the engine gives under the cm bench's ideal tails, worst over
+    its sweep, at each supply; NaN where the engine holds no operating point."""
+    bench = _cm_bench()
+    circuit = engine.Circuit(design, model)
+    imax = bench.quad_beta(tables, design, corner.process, corner.temperature) * bench.S ** 2
+    x = np.arange(bench.X_LOW, bench.X_HIGH + 0.5 * bench.X_STEP, bench.X_STEP)
+    first, second = bench.tail_currents(x, imax)
+    vdd = np.repeat(np.asarray(supplies, dtype=float), len(x))
+    vg1 = circuit.diode("M1", np.tile(first, len(supplies)))
+    vg2 = circuit.diode("M2", np.tile(second, len(supplies)))
+    with np.errstate(all="ignore"):
+        nodes = circuit.core(vdd, vg1, vg2)
+    error = np.abs(nodes["vout"] - circuit.vcm).reshape(len(supplies), len(x))
+    return {float(supply): float(np.max(row)) * 1e3 if np.all(np.isfinite(row)) else math.nan
+            for supply, row in zip(supplies, error)}
+
+
+def margins(results, limits, bounds, vcm, bench=None):
     """Guarded margin of every row and flag at every corner and supply, keyed (item, corner, vdd).
 
     A supply whose sweep or mid-range point did not converge gets FAILED on every item.
@@ -352,6 +389,8 @@ def margins(results, limits, bounds, vcm):
             items["sign"] = (columns["gm_us"][first] - engine.SIGMAS * spread) / gm_min.bound
             ends = [int(np.argmin(k)), int(np.argmax(k))]
             error = max(abs(float(columns["vout"][index]) - vcm) * 1e3 for index in ends)
+            if bench is not None:
+                error = max(error, bench.get((corner, float(vdd)), math.nan))
             items["cm_error"] = _below(error, bounds.cm_error_mv)
 
             for item, value in items.items():
@@ -387,13 +426,24 @@ def evaluate(design, tables, limits, bounds, models=None):
         results = engine.analyse(design, tables, limits, "table", models, first_failure=True)
     except (engine.EngineError, TableError, FloatingPointError, ValueError) as error:
         return {"score": FAILED, "binding": "", "reason": str(error).splitlines()[0], "margins": {}, "figures": {}}
-    found = margins(results, limits, bounds, design.operating["vcm"])
+    bench = {}
+    try:
+        for result in results:
+            key = ("table", result.corner)
+            model = models[key] if models is not None and key in models else engine.model("table", tables, result.corner)
+            for vdd, error in bench_cm_error(design, tables, model, result.corner, limits.supplies).items():
+                bench[(result.corner.name, vdd)] = error
+    except (engine.EngineError, TableError, FloatingPointError, ValueError) as error:
+        return {"score": FAILED, "binding": "", "reason": str(error).splitlines()[0], "margins": {}, "figures": {}}
+    found = margins(results, limits, bounds, design.operating["vcm"], bench)
     worst_margin, key = score(found)
     figures = {}
     for result in results:
         for vdd, estimate in result.estimates.items():
             for name in FIGURES:
                 figures[f"{name}:{result.corner.name}:{vdd:g}"] = estimate[name]
+    for (corner, vdd), error in bench.items():
+        figures[f"cm_bench_mv:{corner}:{vdd:g}"] = error
     reason = "" if worst_margin > FAILED else _failure(results)
     binding = "" if key is None else f"{key[0]}:{key[1]}:{key[2]:g}"
     return {"score": worst_margin, "binding": binding, "reason": reason,

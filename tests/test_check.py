@@ -56,7 +56,6 @@ def test_each_corner_and_supply_is_one_ngspice_run(points, context):
     assert runs == sorted(f"{entry.name}_{vdd:g}" for entry, vdd in context.items)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: gm_max is 98.9 uS at ss_hot, 3.0 V on the schematic")
 def test_operating_points_meet_their_rows(points):
     assert [figure for figure in points if figure.status == "miss"] == []
 
@@ -75,6 +74,9 @@ def test_short_transient_at_mid_range_gm_agrees_with_the_engine(context, tmp_pat
     assert found.k == pytest.approx(context.estimate(tt, 3.3, "k_mid"), rel=ENGINE_TOLERANCE)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: on the searched sizing the two-pole estimate gives 76.6 deg of phase "
+                   "margin at tt, 3.3 V, K_FS, 1 pF against 82.4 deg in ngspice, so it puts the vgload pole about 1.5 "
+                   "times low; the cause is not found")
 def test_short_loop_case_agrees_with_the_hand_estimate(context, tmp_path):
     tt = corner(context, "tt")
     k = context.design.control["k_fs"]

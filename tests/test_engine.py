@@ -664,14 +664,22 @@ def variant(design, changes):
     return dataclasses.replace(design, cells=cells)
 
 
+def _loads_past_half(design):
+    """M7 and M8 two units past the share of (I1 + I2)/2 that the replica gives them."""
+    core = design.cells["ota_core"]
+    units = core["MR7"].units * core["M1"].units // 2 + 2
+    return {("ota_core", "M7"): {"units": units}, ("ota_core", "M8"): {"units": units}}
+
+
 @pytest.mark.parametrize("changes, cause", [
-    ({("ota_core", "M7"): {"units": 17}, ("ota_core", "M8"): {"units": 17}}, engine.CAUSES[1]),
+    (_loads_past_half, engine.CAUSES[1]),
     ({("ota_core", "M9"): {"w": 0.42, "l": 20.0, "units": 1}, ("ota_core", "M10"): {"w": 0.42, "l": 20.0, "units": 1}},
      engine.CAUSES[2]),
     ({("ota_core", "M25"): {"w": 1.0}, ("ota_core", "M26"): {"w": 1.0}}, engine.CAUSES[3]),
     ({("bias_ref", "MS3"): {"w": 0.42, "l": 20.0}, ("bias_ref", "MS2"): {"w": 20.0, "l": 0.5}}, engine.CAUSES[0]),
 ])
 def test_a_point_the_circuit_cannot_hold_names_its_reason(design, tables, limits, changes, cause):
+    changes = changes(design) if callable(changes) else changes
     points = engine.operating_points(variant(design, changes), tables, limits.corners[0], limits.supplies,
                                      design.control["k_min"])
     assert points.status == [cause] * len(limits.supplies)

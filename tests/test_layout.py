@@ -147,9 +147,11 @@ def test_every_port_has_one_label(built):
     assert Counter(name for name, _ in drawing.labels) == Counter(OTA_CORE_PORTS)
 
 
-def test_committed_cmfb_pairs_build(built):
+def test_committed_cmfb_pairs_build(built, design):
     _, drawing, _ = built
-    assert {unit.kind.w for name in CMFB_PAIRS for unit in placed(drawing, name)} == {4.0}
+    widths = {design.cells["ota_core"][name].w for name in CMFB_PAIRS}
+    assert len(widths) == 1
+    assert {unit.kind.w for name in CMFB_PAIRS for unit in placed(drawing, name)} == widths
 
 
 # parametric redraw
@@ -169,7 +171,8 @@ def test_new_sizes_are_drawn(sizing_text, tmp_path):
     for name in QUAD:
         assert script.count(f"nfet_g5v0d10v5 x{name.lower()}_") == 2
         assert f"nfet_g5v0d10v5 x{name.lower()}_2 w 8 l 10 nf 2 " in script
-    assert "nfet_g5v0d10v5 xm1_8 w 12 l 3 nf 2 " in script
+    tail = design.cells["ota_core"]["M1"]
+    assert f"nfet_g5v0d10v5 xm1_{tail.units} w {tail.w:g} l 3 nf {tail.nf} " in script
 
 
 def test_fractional_width_builds(sizing_text, tmp_path):

@@ -5,8 +5,8 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
-from lofts import engine, kit, offset
+from conftest import ROOT, SIZING
+from lofts import engine, kit, offset, proof, sizing
 from lofts.devices import Mismatch, Tables
 from lofts.tables import TableError
 
@@ -15,8 +15,15 @@ LIMITS = ROOT / "signoff" / "tunable_ota.limits.toml"
 
 TT = engine.Corner("tt", "tt", 27)
 VDD = 3.0
-# near mid-range Gm at tt, 3.0 V
-K = 1.77
+
+
+def _mid_range_ratio():
+    design = sizing.load(SIZING)
+    return proof.ratio_at(design, Tables(ROOT / "build" / "tables", design.kit), TT, VDD, 55e-6)
+
+
+# mid-range Gm at tt, 3.0 V, as the engine finds it
+K = round(_mid_range_ratio(), 3)
 SEED = 7001
 
 
@@ -51,7 +58,7 @@ def test_deck_drives_the_block_as_the_proof_does(design):
     lines = text.splitlines()
     assert lines[0].startswith("* tunable_ota input offset at tt_mm, 27 C") and "lofts.offset" in lines[0]
     assert lines[1].startswith("* section tt_mm of ")
-    for line in ("vsupply vdd 0 3", "vcommon vcm 0 2.1", "einp inp vcm diff 0 0.5", "einn inn vcm diff 0 -0.5",
+    for line in ("vsupply vdd 0 3", f"vcommon vcm 0 {design.operating['vcm']:g}", "einp inp vcm diff 0 0.5", "einn inn vcm diff 0 -0.5",
                  "vshort outp outn 0", "vloop cmfb vgload 0", "viref vdd irefsink 0",
                  "bctrl vdd ictrl i = 1.5 * i(viref)", ".temp 27",
                  "xdut vdd vss inp inn outp outn vcm ictrl irefsink cmfb vgload tunable_ota",
@@ -260,9 +267,10 @@ def test_kit_without_the_figure_fails(tmp_path, monkeypatch):
 
 
 def test_shifted_netlist_moves_every_unit_of_one_device():
+    count = sizing.load(SIZING).cells["ota_core"]["M9"].units
     text, gate, units = offset.shifted_netlist(offset.NETLIST.read_text(), "M9", "shifted")
-    assert gate == "vgload" and units == ["xm9_1", "xm9_2"]
-    assert "XM9_1 outp shifted vdd vdd" in text and "XM9_2 outp shifted vdd vdd" in text
+    assert gate == "vgload" and units == [f"xm9_{unit}" for unit in range(1, count + 1)]
+    assert all(f"XM9_{unit} outp shifted vdd vdd" in text for unit in range(1, count + 1))
     assert "XM10_1 outn vgload vdd vdd" in text
     with pytest.raises(offset.OffsetError, match="M99"):
         offset.shifted_netlist(offset.NETLIST.read_text(), "M99", "shifted")
@@ -295,7 +303,7 @@ def test_spread_deck_repeats_every_unit(design):
     device = design.cells["ota_core"]["M7"]
     text, names = offset.spread_deck(device, 1.5, 1.0, 0.0, TT, 3, 17)
     assert len(names) == 3 * device.units and ".option seed=17" in text and "* section tt_mm of " in text
-    assert text.count(" d g s b sky130_fd_pr__pfet_g5v0d10v5 L=12 W=8 nf=1") == 3 * device.units
+    assert text.count(f" d g s b sky130_fd_pr__pfet_g5v0d10v5 L={device.l:g} W={device.w:g} nf=1") == 3 * device.units
     assert "vg g 0 -1.5" in text and "vd d 0 -1" in text
 
 
