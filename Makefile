@@ -6,7 +6,9 @@ export PDK_ROOT
 SIZING = design/sizing.toml
 SETUP_STAMP = build/setup.stamp
 TABLES = build/tables/index.json
+GDS = build/gds/ota_core.gds
 EXTRACTED = build/extracted/ota_core_rc.spice
+LAYOUT_SOURCES = lofts/layout.py lofts/sizing.py lofts/topology.py lofts/templates/layout.tcl.j2
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
@@ -29,15 +31,15 @@ $(SETUP_STAMP): requirements.txt $(VENV)/pyvenv.cfg
 netlist: setup
 	$(PYTHON) -m lofts netlist $(SIZING)
 
-layout: setup netlist
+# the GDS is a file target, so that a new sizing or layout writer redraws it and the extraction follows
+layout: $(GDS)
+
+$(GDS): $(SETUP_STAMP) $(SIZING) $(LAYOUT_SOURCES) | netlist
 	$(PYTHON) -m lofts layout $(SIZING) --run
 
 extracted: $(EXTRACTED)
 
 include flow/extract.mk
-
-# the layout target rewrites the GDS, so the extraction must wait for it
-$(EXTRACTED): | layout
 
 tables: $(TABLES)
 

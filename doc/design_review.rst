@@ -154,8 +154,8 @@ A separate check of the changed load bias started from the requirements and the 
    * - U2
      - At tt, 3.0 V and Gm = 41.9 uS the offset sigma is 5.1 mV, 4.5 mV of it from the trim devices M9 and M10 (4/2 um), which are unchanged from the first layout.
      - serious
-     - Not fixed here. The review's variant (M9, M10 and M27 two units of 8/8 um, M30 two units) gives 2.6 mV with 59 deg of CMFB phase margin at 1 pF and 3/32 of I1 + I2 more current. The offset budget of case R11 must count the trim devices.
-     - Row offset, held on ``tunable_ota:spec:offset`` until the mc bench exists.
+     - Fixed by the sizing search. M9, M10 and M27 are now two units of 4/6 um each, and the main loads carry 11/12 of (I1 + I2)/2, so the trim current is smaller. The engine gives 1.67 mV at tt, 3.0 V and 2.30 mV at ff, -40 C, 3.0 V, the worst corner. The offset budget of case R11 counts the trim devices.
+     - ``make check-sizing`` on the searched sizing, 200 samples: 2.00 mV at ss, -40 C and 2.13 mV at ff, -40 C, 3.0 V (case X1). Row offset is held on ``tunable_ota:spec:offset`` until the mc bench exists.
    * - U3
      - The static error reaches -41 mV at ss, 125 C, 3.0 V with 240 uA requested, and the loop gain falls to 23 dB.
      - minor
@@ -224,8 +224,8 @@ The engine (doc/engine.rst) was run on the committed sizing at the five corners 
    * - V2
      - At 3.3 V the top two or three control points put M1 and its replica MR1 below the saturation margin at every corner (least margin -58 mV at ss, -40 C). S grows from about 0.84 V at 3.0 V to 0.94 V at 3.3 V at tt, because the reference's overdrive follows vdd, and p1 falls with it.
      - minor
-     - Not fixed in the starting sizing. Wider tails or a lower S at 3.3 V are left to the search, which scores tail saturation at the hot corners (R10).
-     - Saturation flag in the engine results. Rows gm_max and idd_gm_max at 3.3 V once the gm bench exists.
+     - Fixed by the sizing search, which scores the flag at every point, corner and supply. vcm rose to 2.15 V and the input devices widened to 12 um, which gives the tails more VDS at 3.3 V.
+     - The engine on the searched sizing: no saturation flag, least margin 12 mV at ss, -40 C, 3.3 V (doc/sizing_search.rst). Rows gm_max and idd_gm_max at 3.3 V once the gm bench exists.
 
 Review of the Gm control and reference cells
 --------------------------------------------
@@ -244,8 +244,8 @@ The connections and sizes of gm_control and bias_ref that the engine solves (doc
    * - W1
      - At ss, 125 C, 3.0 V, K_FS gives Gm = 98.9 uS in the simulation, below the gm_max row, and 101.1 uS (tt, 125 C) and 103.4 uS (ff, 125 C) leave nothing for mismatch or extraction. The engine gives 101.2 uS at ss, 125 C with the CMFB and loads in place. Raising K_FS does not help, because the loop is open there and Gm grows only as the root of k while the tail current grows with k.
      - serious
-     - Not fixed in the starting sizing. More beta in M3 to M6 (about 25 % for about 12 % more Gm at the same current, calculated without simulation) is left to the search, which must then recheck HD3, offset and W2.
-     - Row gm_max, held on ``tunable_ota:spec:gm_max``. Gm high in the engine results. The assembled schematic netlist/tunable_ota.spice gives the same figure, 98.9 uS at ss, 125 C, 3.0 V and K_FS (101.1 uS at tt and 103.4 uS at ff, 125 C), in a run outside CI on 2026-12-23 with ``lofts.proof.simulate``. Raising beta of the input devices raises idd at K_FS in proportion, and at ff, -40 C, 3.3 V idd is already 387.6 uA of the 400 uA row, so the fix needs the search.
+     - Fixed by the sizing search (case X2). The searched sizing gives 103.8 uS at ss, 125 C, 3.0 V and K_FS on the schematic, with 381.0 uA at ff, -40 C, 3.3 V, HD3 at most -51.6 dBc and the offset within its bound.
+     - ``make check-sizing`` (Gm at K_MIN and K_FS and idd at K_FS at every corner and supply) and its operating points in tests/test_check.py, run in CI. On the starting sizing the same schematic gave 98.9 uS at ss, 125 C, 3.0 V (run outside CI on 2026-12-23 with ``lofts.proof.simulate``). Row gm_max is held on ``tunable_ota:spec:gm_max`` until the gm bench exists.
    * - W2
      - At K_FS, ff, -40 C, 3.3 V the control and the reference draw 67.5 uA and the tails 258 uA in the simulation, above the 220 uA that the budget allows the OTA. The engine gives 387.6 uA for the whole block there.
      - minor
@@ -286,3 +286,63 @@ The connections and sizes of gm_control and bias_ref that the engine solves (doc
      - none
      - None needed.
      - The start-up bench benches/startup.sp, met on the schematic at every corner and supply (row startup/schematic of the sign-off). Row startup on the drawn block is held on ``tunable_ota:spec:startup``.
+
+Review of the sizing search plan
+--------------------------------
+
+The engine, the proof and the starting sizing were run at the five corners and both supplies, and the tunable_ota schematic was simulated at K_FS and, for offset, with the kit's mismatch sections. The plan of the sizing search was then read by one reviewer given only the requirements, the plan and those findings. The table gives each case with the change made and the run or test that now covers it. The searched sizing is described in doc/sizing_search.rst and its schematic figures in design/sizing_check.txt (``make check-sizing``, 2026-12-23).
+
+.. list-table:: Review of the sizing search plan
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - X1
+     - The starting sizing missed the offset row on the schematic. 200 mismatch samples at tt, 3.0 V, mid-range Gm gave 3.33 mV, and the engine gave 4.11 mV there, so it read about 1.2 times high.
+     - serious
+     - The engine's model was corrected rather than scaled. Its pfet figure came from a 200-pair sample that drew high (18.0 and 19.3 mV um of pair sigma against the kit's 17.0), and a square-law threshold fit that reads the current mismatch 2 to 6 % high at the load and trim devices' gm/ID. Each pair now takes its current mismatch over gm at its own gm/ID from 1000 pairs a type and area (doc/engine.rst, section "Offset model"). At tt, 3.0 V the engine gives 3.64 mV against 3.67 mV from 200 samples of the starting sizing (seeds 5001 to 5200), and at ff, -40 C 5.02 against 5.10 mV.
+     - tests/test_offset.py (model against a hand calculation, a short Monte Carlo). On the searched sizing, ``make check-sizing`` runs 200 samples at ss, -40 C and ff, -40 C, 3.0 V: 2.00 and 2.13 mV against the engine's 2.19 and 2.30 mV. Row offset is held on ``tunable_ota:spec:offset`` until the mc bench exists.
+   * - X2
+     - gm_max and idd_gm_max could not both be met by scaling the starting sizing: 98.9 uS at ss, 125 C, 3.0 V and 382.6 uA at ff, -40 C, 3.3 V on the schematic.
+     - serious
+     - The search trades the replica, loop, reference and CMFB ratios against the pairs at every corner and supply. It held every guarded margin within the present topology, so the reference was not changed. The searched sizing draws the main loads 22 units long of 15 um with six replica units, so the trim carries less of (I1 + I2)/2, one CMFB bias unit instead of two, wider input devices and vcm = 2.15 V.
+     - ``make check-sizing`` on the searched sizing: Gm at K_FS 103.8 uS at ss, 125 C, 3.0 V and 381.0 uA at ff, -40 C, 3.3 V. Rows gm_max and idd_gm_max are held on their pending rows until the gm bench exists.
+   * - X3
+     - The engine's HD3 at 55 uS is a static estimate.
+     - none
+     - None needed.
+     - ``make check-sizing`` runs the 16-period transient at every corner and supply as its second simulation. On the searched sizing the engine lies -0.3 dB to +0.7 dB from it, and the worst transient figure is -51.6 dBc at ss, -40 C, 3.0 V.
+   * - X4
+     - With PATH cut down to the system's own directories and an empty HOME, ``make`` stopped at the pip install (externally managed environment).
+     - serious
+     - make setup builds build/venv with the first python3 on PATH, and every make step, the tests, the cm bench and the fault builds run its interpreter. .ci/run installs python3-venv where it is missing.
+     - tests/test_setup.py (every make target and bench command runs the environment's interpreter). .ci/run on fresh clones with both PATHs, in the closing note of the sizing search issue.
+   * - X5
+     - At 3.3 V M1 and MR1 fell below the saturation margin at the top of the range at every corner, worst by 58 mV at ss, -40 C.
+     - serious
+     - The saturation flag is an item of the search's score at every point of the range, corner and supply.
+     - The engine on the searched sizing: no point carries the flag, least margin 12 mV above the flag's bound at ss, -40 C, 3.3 V (doc/sizing_search.rst).
+   * - Y1
+     - The output common mode was scored nowhere in the search, so a candidate could buy supply current back from the replica and CMFB tails.
+     - serious
+     - The search holds the engine's output common mode within the cm_error row at K_MIN and K_FS, and also under the cm bench's own ideal tails, which the engine solves over the bench's sweep. At every corner and supply of the sizing of an earlier search run the engine gave the bench's figure within 1.2 mV (second simulation, 53.5 against 54.7 mV at ss, -40 C, 3.0 V).
+     - ``make check-sizing`` runs the cm bench and the common-mode loop study on the schematic: worst cm error 47.9 mV at ss, -40 C, 3.0 V, least phase margin 79.8 deg. Row cm_error in CI on the extracted view.
+   * - Y2
+     - The schematic check had no budget line.
+     - serious
+     - ``make check-sizing`` is a target of its own, run when design/sizing.toml changes. CI runs its operating points and one short case of each transient, AC and Monte Carlo measurement in tests/test_check.py.
+     - The full check took 214.8 core-seconds on the searched sizing. CI core-seconds are in each closing note.
+   * - Y3
+     - A true offset sigma of 2.5 mV reads above 3 mV in one 40-sample estimate with about 3.7 % probability, and the row is read at five corners.
+     - serious
+     - The search holds a true sigma of at most 2.37 mV at every corner, 3 mV over sqrt(chi2(0.99, 39)/39) = 1.265, derived from the row's own sample count. The check runs 200 samples at every corner whose engine figure lies within 10 % of the worst.
+     - tests/test_search.py (the bound and each guard just inside and just past it). The check's offset figures of case X1.
+   * - Y4
+     - The stretch area row looked out of reach when the offset was met by scaling the quad and loads.
+     - none
+     - The offset is met mainly by lengthening the trim devices (2 um to 6 um) and the loads (12 um to 15 um). The searched sizing holds 13,992 um^2 of gate against 10,942 um^2 before, about 62,300 um^2 drawn at the ratio of the landed ota_core, so the stretch row of 30,000 um^2 stays out of reach with the present floorplan.
+     - Row area (stretch), printed by the sign-off once the block is drawn.
