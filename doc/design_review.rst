@@ -315,7 +315,7 @@ The engine, the proof and the starting sizing were run at the five corners and b
      - The engine's HD3 at 55 uS is a static estimate.
      - none
      - None needed.
-     - ``make check-sizing`` runs the 16-period transient at every corner and supply as its second simulation. On the searched sizing the engine lies -0.3 dB to +0.7 dB from it, and the worst transient figure is -51.6 dBc at ss, -40 C, 3.0 V.
+     - ``make check-sizing`` runs the 16-period transient at every corner and supply as its second simulation. On the searched sizing the engine lies -0.4 dB to +0.9 dB from it, and the worst transient figure is -51.6 dBc at ss, -40 C, 3.0 V.
    * - X4
      - With PATH cut down to the system's own directories and an empty HOME, ``make`` stopped at the pip install (externally managed environment).
      - serious

@@ -166,3 +166,181 @@ Every bound is read from signoff/tunable_ota.limits.toml, and the output common-
      - output common mode of the engine from vcm at K_MIN and K_FS, against 50 mV
 
 The engine's loop_open and eq7 flags are reported but not scored.
+
+Searched sizing
+---------------
+
+design/sizing.toml was written by ``python3 -m lofts search design/search_start.toml --write design/sizing.toml --seed 1401 --trials 2048`` on 2026-12-23 with six workers (the command of ``make search``). Trial 1882 was chosen. Its worst guarded margin is +0.53 % (HD3 at ss, 125 C, 3.0 V), and its gate area is 13,992 um^2, about 62,300 um^2 drawn at the ratio of the landed ota_core. The sizing before the search held 10,942 um^2 of gate.
+
+The start, design/search_start.toml, is the architecture's starting point with the trim devices, loads, replica, input devices, CMFB bias, vcm and K_FS moved by hand in engine runs. It holds every margin except gm_max and idd_gm_max (-0.81 % at ff, -40 C, 3.3 V). From the architecture's starting point itself, the sampler alone reached a best worst margin of -5.5 % in 976 trials (an earlier run with the offset model before its correction, HD3 at 3.0 V and tail saturation at 3.3 V binding), so the search starts from the moved point.
+
+Against the starting sizing, the search lengthened the trim devices (M9, M10, M27 two units of 4/6 um each) and the loads (22 units of 8/15 um with six replica units, so the loads carry 11/12 of (I1 + I2)/2), widened the input devices to 12 um, made the CMFB sense pair 4.5/4 um, M28 6 um long and its bias one unit, shortened the reference and loop mirrors to 6 um, and set vcm = 2.15 V and K_FS = 5.65.
+
+.. list-table:: Guarded margins of the searched sizing in the engine, percent of each bound (build/search/margins.txt of the same run)
+   :header-rows: 1
+   :widths: 14 9 9 9 9 9 9 9 9 9 9
+
+   * - Item
+     - tt 3.0
+     - tt 3.3
+     - ss_cold 3.0
+     - ss_cold 3.3
+     - ss_hot 3.0
+     - ss_hot 3.3
+     - ff_cold 3.0
+     - ff_cold 3.3
+     - ff_hot 3.0
+     - ff_hot 3.3
+   * - gm_min
+     - +37.2
+     -
+     - +4.9
+     -
+     - +61.7
+     -
+     - +2.9
+     -
+     - +61.0
+     -
+   * - gm_max
+     - +60.5
+     -
+     - +131.2
+     -
+     - +2.7
+     -
+     - +141.3
+     -
+     - +6.4
+     -
+   * - idd_gm_max
+     - +41.0
+     - +29.4
+     - +23.0
+     - +6.4
+     - +57.7
+     - +50.3
+     - +18.1
+     - +0.5
+     - +55.4
+     - +47.8
+   * - hd3
+     - +1.4
+     - +5.9
+     - +1.8
+     - +6.4
+     - +0.5
+     - +4.0
+     - +2.8
+     - +7.2
+     - +1.2
+     - +4.7
+   * - offset
+     - +23.5
+     -
+     - +5.9
+     -
+     - +37.2
+     -
+     - +2.4
+     -
+     - +35.7
+     -
+   * - saturation
+     - +11.6
+     - +3.7
+     - +9.2
+     - +1.2
+     - +13.0
+     - +5.5
+     - +10.5
+     - +2.4
+     - +14.6
+     - +7.0
+   * - sign
+     - +1.5
+     - +2.6
+     - +1.9
+     - +4.2
+     - +1.4
+     - +1.7
+     - +1.2
+     - +3.6
+     - +0.9
+     - +1.2
+   * - cmfb
+     - +45.3
+     - +40.3
+     - +39.1
+     - +33.8
+     - +53.8
+     - +49.0
+     - +39.2
+     - +34.0
+     - +53.9
+     - +49.0
+   * - cm_error
+     - +29.5
+     - +55.0
+     - +6.5
+     - +42.2
+     - +37.0
+     - +66.2
+     - +17.2
+     - +48.2
+     - +44.6
+     - +73.8
+
+The rows gm_min, gm_max and offset hold at 3.0 V only, so their 3.3 V cells are empty. Saturation margins are in percent of one volt, so +1.2 means 12 mV above the flag's own bound.
+
+Schematic check
+---------------
+
+``make check-sizing`` (2026-12-23, 214.8 core-seconds) measured the searched sizing on the schematic with ngspice. Every one of its 82 figures meets its bound. design/sizing_check.txt holds the whole table, and doc/sizing_check.rst describes the benches.
+
+.. list-table:: Worst figure of each row on the schematic
+   :header-rows: 1
+   :widths: 16 22 30 14 18
+
+   * - Row
+     - Figure
+     - Where
+     - Bound
+     - Engine there
+   * - gm_min
+     - 4.81 uS
+     - ff, -40 C, 3.0 V, K_MIN
+     - at most 10
+     - 4.86 uS
+   * - gm_max
+     - 103.8 uS
+     - ss, 125 C, 3.0 V, K_FS
+     - at least 100
+     - 106.1 uS
+   * - idd_gm_max
+     - 381.0 uA
+     - ff, -40 C, 3.3 V, K_FS
+     - at most 400
+     - 386.2 uA
+   * - hd3
+     - -51.6 dBc
+     - ss, -40 C, 3.0 V, 55 uS
+     - at most -50
+     - -51.9 dBc
+   * - cmfb_pm
+     - 79.8 deg
+     - ss, -40 C, 3.3 V, K_MIN, 1 pF
+     - at least 55
+     - 75.2 deg (hand estimate)
+   * - cm_error
+     - 47.9 mV
+     - ss, -40 C, 3.0 V, cm bench
+     - at most 50
+     - 46.8 mV
+   * - offset
+     - 2.13 mV (200 samples)
+     - ff, -40 C, 3.0 V, 55 uS
+     - at most 2.37 true sigma
+     - 2.30 mV
+
+On the extracted ota_core the sign-off's cm bench gives 42.1 mV at ss, -40 C, 3.0 V (``signoff run signoff/tunable_ota.toml``, 2026-12-23), and drc, lvs, pex and the three faults pass. The gm, hd3, mc and cmfb benches of the specification do not exist yet, so those rows stay on the pending list.

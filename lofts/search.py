@@ -7,6 +7,7 @@ import math
 import multiprocessing
 import os
 import sys
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -466,13 +467,16 @@ def _failure(results):
 
 def _evaluate(job):
     base, values = job
+    start = time.process_time()
     try:
         design = candidate(base, values)
     except SearchError as error:
-        return {"score": FAILED, "binding": "", "reason": str(error), "margins": {}, "figures": {}}
+        return {"score": FAILED, "binding": "", "reason": str(error), "margins": {}, "figures": {},
+                "area_um2": math.inf, "core_seconds": time.process_time() - start}
     with np.errstate(all="ignore"):
         found = evaluate(design, _worker["tables"], _worker["limits"], _worker["bounds"], _worker["models"])
     found["area_um2"] = gate_area(design) * DRAWN_RATIO
+    found["core_seconds"] = time.process_time() - start
     return found
 
 
@@ -528,7 +532,7 @@ def run(base, trials, seed, workers, folder, tables_path=TABLES_DIR, limits_path
             asked = [study.ask() for _ in range(count)]
             jobs = [(base, suggest(trial)) for trial in asked]
             for trial, result in zip(asked, pool.map(_evaluate, jobs, chunksize=1)):
-                for name in ("score", "binding", "reason", "area_um2", "margins", "figures"):
+                for name in ("score", "binding", "reason", "area_um2", "margins", "figures", "core_seconds"):
                     trial.set_user_attr(name, result[name])
                 # optuna counts a trial feasible when its constraint is at most zero
                 trial.set_constraint("margin", -result["score"])

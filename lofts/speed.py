@@ -51,13 +51,16 @@ def _own():
 def _search(options, design, limits, tables, engine_seconds):
     with tempfile.TemporaryDirectory(prefix="lofts-bench-") as folder:
         folder = Path(folder)
-        own, children = _own(), _children()
-        search.run(design, SEARCH_TRIALS, SEARCH_SEED, options.workers, folder / "search", options.tables,
-                   options.limits, options.configuration, fresh=True)
-        spent = (_own() - own) + (_children() - children)
+        own = _own()
+        study = search.run(design, SEARCH_TRIALS, SEARCH_SEED, options.workers, folder / "search", options.tables,
+                           options.limits, options.configuration, fresh=True)
+        # the pool's workers are children of the forkserver, not of this process, so each candidate times itself
+        trials = search.completed(study)
+        workers = sum(trial.user_attrs["core_seconds"] for trial in trials)
+        spent = workers + (_own() - own)
         print(f"search of {SEARCH_TRIALS} trials (seed {SEARCH_SEED}, {options.workers} workers): "
-              f"{spent:.1f} core-seconds with the workers' spline builds, "
-              f"{SEARCH_TRIALS / spent:.2f} candidates per core-second")
+              f"{workers:.1f} core-seconds in the candidates, spline builds included, and "
+              f"{spent - workers:.1f} in the sampler; {len(trials) / spent:.2f} candidates per core-second")
 
         # the same candidate and points in ngspice
         netlist.write_netlists(design, folder / "netlist", folder / "doc")
