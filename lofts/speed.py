@@ -1,7 +1,6 @@
 """Processor time of the engine: one full analysis, and the sizing search against ngspice operating points."""
 
 import argparse
-import resource
 import statistics
 import sys
 import tempfile
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lofts import engine, netlist, proof, search, sizing
+from lofts import check, engine, netlist, proof, search, sizing
 from lofts.devices import Tables
 from lofts.tables import TABLES_DIR
 
@@ -38,26 +37,16 @@ def _analysis(options, design, limits, tables):
     return statistics.median(warm)
 
 
-def _children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def _own():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _search(options, design, limits, tables, engine_seconds):
     with tempfile.TemporaryDirectory(prefix="lofts-bench-") as folder:
         folder = Path(folder)
-        own = _own()
+        own = check.own_seconds()
         study = search.run(design, SEARCH_TRIALS, SEARCH_SEED, options.workers, folder / "search", options.tables,
                            options.limits, options.configuration, fresh=True)
         # the pool's workers are children of the forkserver, not of this process, so each candidate times itself
         trials = search.completed(study)
         workers = sum(trial.user_attrs["core_seconds"] for trial in trials)
-        spent = workers + (_own() - own)
+        spent = workers + (check.own_seconds() - own)
         print(f"search of {SEARCH_TRIALS} trials (seed {SEARCH_SEED}, {options.workers} workers): "
               f"{workers:.1f} core-seconds in the candidates, spline builds included, and "
               f"{spent - workers:.1f} in the sampler; {len(trials) / spent:.2f} candidates per core-second")
@@ -65,12 +54,12 @@ def _search(options, design, limits, tables, engine_seconds):
         # the same candidate and points in ngspice
         netlist.write_netlists(design, folder / "netlist", folder / "doc")
         k = np.linspace(design.control["k_min"], design.control["k_fs"], engine.K_POINTS)
-        children = _children()
+        children = check.children_seconds()
         for corner in limits.corners:
             for vdd in limits.supplies:
                 proof.simulate(design, corner, vdd, k, folder / "spice" / f"{corner.name}_{vdd:g}",
                                folder / "netlist" / "tunable_ota.spice")
-        spice_seconds = _children() - children
+        spice_seconds = check.children_seconds() - children
         runs = len(limits.corners) * len(limits.supplies)
         print(f"one candidate at {len(limits.corners)} corners, {len(limits.supplies)} supplies and "
               f"{engine.K_POINTS} control points: engine {engine_seconds:.2f} core-seconds with the mid-range "

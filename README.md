@@ -30,7 +30,7 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `python3 -m lofts analyse design/sizing.toml --mode table` | runs the engine in one mode; doc/engine.rst gives the options |
 | `make bench-engine` | processor time of one engine analysis in table mode |
 | `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and gm_proof.png; `--pending signoff/pending` rewrites the rows of the square-law misses |
-| `make search` | runs the optuna search of the sizing (seed 1401, 2048 trials, one worker process a core) with the engine at every corner and supply, writes build/search/ and rewrites design/sizing.toml when a candidate holds every guarded margin; doc/sizing_search.rst describes it |
+| `make search` | runs the optuna search of the sizing from design/search_start.toml (seed 1401, 2048 trials, one worker process a core) with the engine at every corner and supply, writes build/search/ and rewrites design/sizing.toml when a candidate holds every guarded margin; doc/sizing_search.rst describes it |
 | `make bench-search` | candidates per core-second of a 64-trial search, and one candidate in the engine against ngspice operating points of the same points |
 | `make check-sizing` | measures the sizing's figures with ngspice on the schematic at every corner and supply (Gm, supply current, HD3 at 55 uS, the common-mode loop, the cm bench and the offset Monte Carlo), writes build/check/ and records the table in design/sizing_check.txt; doc/sizing_check.rst describes it |
 | `python3 -m lofts offset design/sizing.toml --corner tt --vdd 3.0 --samples 200` | runs a mismatch Monte Carlo of the input offset of netlist/tunable_ota.spice at the engine's mid-range k and prints its sigma beside the engine's (doc/engine.rst, section "Offset model") |
