@@ -256,3 +256,11 @@ def test_search_without_a_holding_candidate_leaves_the_sizing(tmp_path):
     assert "left unchanged" in result.stderr
     assert path.read_bytes() == before
     assert (tmp_path / "search" / "trials.csv").is_file()
+
+
+def test_a_study_resumes_from_its_journal(searched, tmp_path):
+    design = sizing.load(SIZING)
+    search.run(design, 2, 11, 1, tmp_path, TABLES, LIMITS, CONFIGURATION)
+    resumed = search.completed(search.run(design, 4, 11, 1, tmp_path, TABLES, LIMITS, CONFIGURATION))
+    assert [trial.number for trial in resumed] == [0, 1, 2, 3]
+    assert [trial.params for trial in resumed[:2]] == [trial.params for trial in searched[0][:2]]
