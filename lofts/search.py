@@ -158,11 +158,10 @@ def parameters(design):
         values[count.name] = design.cells[cell][name].units
     for table, key, *_ in SETTINGS:
         values[key] = getattr(design, table)[key]
-    # the share of rounded units lies off the grid or past its range; the nearest grid value gives the same units
+    # the share of rounded units can lie off the grid or past its range; optuna warns and keeps the value
     loads = design.cells["ota_core"]
     share = 2 * loads["M7"].units / (loads["MR7"].units * loads["M1"].units)
-    low, high, step = LOAD_SHARE
-    values["load_share"] = round(low + round((min(max(share, low), high) - low) / step) * step, 9)
+    values["load_share"] = min(max(share, LOAD_SHARE[0]), LOAD_SHARE[1])
     return values
 
 
