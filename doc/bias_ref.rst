@@ -45,7 +45,7 @@ Schematic results
 
 The table gives the reference current and the overdrive sum at mid-range Gm (55 uS in table mode) at each corner of the specification and both supplies, from ``python3 -m lofts proof design/sizing.toml`` on 2026-12-23 (ngspice 45 operating points of netlist/tunable_ota.spice). Each pair of figures is the engine in table mode against ngspice. tests/test_proof.py holds the engine to ngspice within 8 % for Iref and 5 % for S at every one of these points.
 
-.. list-table:: Iref and S at mid-range Gm, engine / ngspice
+.. list-table:: Iref and S at mid-range Gm, engine / ngspice (python3 -m lofts proof design/sizing.toml, 2026-12-23)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -57,47 +57,47 @@ The table gives the reference current and the overdrive sum at mid-range Gm (55 
      - Iref (uA), 3.3 V
      - S (V), 3.3 V
    * - tt, 27 C
-     - 1.772
-     - 3.621 / 3.491
-     - 0.839 / 0.824
-     - 1.714
-     - 4.418 / 4.269
-     - 0.934 / 0.917
+     - 1.717
+     - 3.451 / 3.336
+     - 0.778 / 0.764
+     - 1.726
+     - 4.196 / 4.066
+     - 0.865 / 0.850
    * - ss, -40 C
-     - 1.250
-     - 4.828 / 4.606
-     - 0.796 / 0.774
-     - 1.141
-     - 6.010 / 5.749
-     - 0.898 / 0.874
+     - 1.217
+     - 4.563 / 4.361
+     - 0.735 / 0.715
+     - 1.111
+     - 5.662 / 5.427
+     - 0.828 / 0.807
    * - ss, 125 C
-     - 2.742
-     - 2.534 / 2.405
-     - 0.903 / 0.878
-     - 2.540
-     - 3.022 / 2.872
-     - 0.988 / 0.961
+     - 2.633
+     - 2.441 / 2.322
+     - 0.839 / 0.817
+     - 2.444
+     - 2.901 / 2.765
+     - 0.918 / 0.894
    * - ff, -40 C
-     - 1.205
-     - 5.125 / 5.026
-     - 0.814 / 0.807
-     - 1.101
-     - 6.357 / 6.255
-     - 0.917 / 0.910
+     - 1.174
+     - 4.843 / 4.761
+     - 0.752 / 0.746
+     - 1.072
+     - 5.989 / 5.909
+     - 0.846 / 0.840
    * - ff, 125 C
-     - 2.649
-     - 2.663 / 2.592
-     - 0.915 / 0.905
-     - 2.458
-     - 3.166 / 3.089
-     - 1.001 / 0.990
+     - 2.545
+     - 2.565 / 2.504
+     - 0.851 / 0.843
+     - 2.366
+     - 3.040 / 2.975
+     - 0.930 / 0.922
 
-At tt the S of 0.917 V comes from the grid point of the proof sweep nearest 55 uS (57.0 uS at k = 1.714) and not from the exact mid-range point. The engine gives Iref 1.6 % to 5.4 % high and S 0.8 % to 2.9 % high. Over the corners Iref spans 2.4 uA to 6.3 uA, a ratio of 2.6, while S at mid-range Gm stays between 0.77 V and 0.99 V. S grows with the supply, so the 3.0 V figures are the tighter ones for HD3 and the 3.3 V figures for the headroom of M1.
+At tt and 3.3 V the S of 0.850 V comes from the grid point of the proof sweep nearest 55 uS (59.4 uS at k = 1.726) and not from the exact mid-range point. The engine gives Iref 1.4 % to 5.1 % high and S 0.7 % to 2.8 % high, the most at ss. Over the corners Iref spans 2.32 uA to 5.91 uA, a ratio of 2.5, while S at mid-range Gm stays between 0.72 V and 0.92 V. S grows with the supply, so the 3.0 V figures are the tighter ones for HD3 and the 3.3 V figures for the headroom of M1.
 
 Start-up
 --------
 
-The start-up bench benches/startup.sp ramps the supply of one tunable_ota from 0 V to vdd over the ramp time and reads iref 20 ramp times after the ramp begins. It divides that by the iref of a second tunable_ota on a steady supply in the operating point before the transient, which is the started state. A bench whose operating point gives less than 1 uA prints ``iref_ratio = failed``, because two instances left in the zero-current state would give a ratio near 1 from their leakage. ictrl is 1.8 times the iref current, near mid-range Gm. The sign-off runs it as row startup on the schematic until the block is drawn.
+The start-up bench benches/startup.sp ramps the supply of one tunable_ota from 0 V to vdd over the ramp time and reads iref 20 ramp times after the ramp begins. It divides that by the iref of a second tunable_ota on a steady supply in the operating point before the transient, which is the started state. A bench whose operating point gives less than 1 uA prints ``iref_ratio = failed``, because two instances left in the zero-current state would give a ratio near 1 from their leakage. ictrl is 1.8 times the iref current, near mid-range Gm. The bench holds vcm and the inputs at 2.1 V, not at the 2.15 V of the sizing. The sign-off runs it as row startup on the schematic until the block is drawn.
 
 .. list-table:: iref ratio after the ramp (signoff sim signoff/tunable_ota.toml startup --schematic, 2026-12-23)
    :header-rows: 1
@@ -110,34 +110,38 @@ The start-up bench benches/startup.sp ramps the supply of one tunable_ota from 0
      - 100 us, 3.0 V
      - 100 us, 3.3 V
    * - tt, 27 C
-     - 3.491 / 4.269
+     - 3.336 / 4.066
      - 0.99984
-     - 1.00002
+     - 1.00027
      - 1.00000
      - 1.00000
    * - ss, -40 C
-     - 4.606 / 5.749
-     - 1.00008
-     - 1.00031
+     - 4.361 / 5.427
+     - 1.00045
+     - 1.00018
      - 1.00000
      - 1.00000
    * - ss, 125 C
-     - 2.405 / 2.872
-     - 1.00000
-     - 1.00000
-     - 1.00000
-     - 1.00000
-   * - ff, -40 C
-     - 5.026 / 6.255
-     - 0.99986
+     - 2.322 / 2.765
+     - 1.00001
      - 1.00002
      - 1.00000
      - 1.00000
+   * - ff, -40 C
+     - 4.761 / 5.909
+     - 0.99976
+     - 1.00032
+     - 1.00000
+     - 1.00000
    * - ff, 125 C
-     - 2.592 / 3.089
+     - 2.504 / 2.975
      - 1.00000
-     - 1.00000
+     - 0.99998
      - 1.00000
      - 1.00000
 
-With the 100 us ramp the reference starts when vdd passes 1.9 V to 2.2 V, and with the 1 us ramp it reaches its value within about two ramp times. In a copy of the netlist without MS1 the ramped instance stayed in the zero-current state (ratios of 2e-6 to 6e-3 at tt and ss, 27 C and -40 C, 3.0 V), so the start-up branch is what leaves that state and the bench fails without it. The sign-off plants that case as the fault startup_removed (tests/faults/startup_removed.patch), which must fail row startup on the schematic. The same deck was run once outside CI and outside the sign-off at the crossings sf and fs, -40 C and 125 C, both supplies and both ramps, with the models of each process section. Every ratio lay between 0.99980 and 1.00005.
+The run took 82.6 core-seconds (/usr/bin/time, held to two cores), and the sign-off run of the same day gave the same 20 ratios. Every ratio lies between 0.99976 and 1.00045, against the row's 0.95 to 1.05.
+
+The sign-off plants the fault startup_removed (tests/faults/startup_removed.patch), which leaves MS1 out and must fail row startup on the schematic. In the sign-off run of 2026-12-23 (``signoff run signoff/tunable_ota.toml``) the fault failed the row, but only 13 of its 20 runs stayed in the zero-current state, with ratios of 1.9e-6 to 2.9e-3. These are every run at -40 C, the 1 us ramp at tt and at ss, 125 C at both supplies, and the 1 us ramp at ff, 125 C and 3.0 V. The other seven reached the started current through leakage alone, with ratios of 0.9984 to 1.0002: the 100 us ramp at tt, ss, 125 C and ff, 125 C at both supplies, and the 1 us ramp at ff, 125 C and 3.3 V. Without MS1 the reference starts at some corners and not at others, and the fault is caught at the cold corners and with the fast ramp.
+
+The figures of this paragraph belong to the sizing before the search (commit e8bcd5e) and were not remade, because the bench prints only the ratio at 20 ramp times and the crossings have no corner in the sign-off configuration. With that sizing and the 100 us ramp the reference started when vdd passed 1.9 V to 2.2 V, and with the 1 us ramp it reached its value within about two ramp times. The same deck was run once outside CI and outside the sign-off at the crossings sf and fs, -40 C and 125 C, both supplies and both ramps, with the models of each process section, and every ratio lay between 0.99980 and 1.00005.

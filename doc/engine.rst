@@ -12,7 +12,7 @@ Every nfet has its bulk at vss and every pfet at vdd, so M12, M14, MB and the re
 
 The committed sizing makes the four loop devices and M15 one unit of the tails (12 um fingers, two fingers, L = 4 um), so m = 1/8 by width. MB is four units of MA, MPA and MPB are one MP1 each, so Ia = Ib = Iref.
 
-M17 runs at its own VSD. The architecture asks for M17 to be cascoded or held at the VSD of M16 (design review, case R3). A cascode M18 equal to M16, whose gate is one VSG of a replica of M16 and one of a replica of M18 below vdd (both pfet diodes 8/8 um with three fingers, fed with a copy of Iref), was tried in the engine on this sizing. Its gate came to 0.23 V at tt and 3.0 V, which leaves the nfet that feeds the stack in triode, and the stack had no operating point at ss, -40 C at either supply or at ff, -40 C and 3.0 V. An estimate without the body effect of the upper diode, calculated without simulation, leaves 0.35 V at ss, -40 C and 3.3 V, so the failure at 3.3 V depends on that body effect. The plain mirror with L = 8 um was kept. The engine solves it at its own VSD, so its error is part of every Gm the engine reports (case V1 of the design review).
+M17 runs at its own VSD. The architecture asks for M17 to be cascoded or held at the VSD of M16 (design review, case R3). A cascode M18 equal to M16, whose gate is one VSG of a replica of M16 and one of a replica of M18 below vdd (both pfet diodes 8/8 um with three fingers, fed with a copy of Iref), was tried in the engine on the sizing before the search (commit e8bcd5e). Its gate came to 0.23 V at tt and 3.0 V, which leaves the nfet that feeds the stack in triode, and the stack had no operating point at ss, -40 C at either supply or at ff, -40 C and 3.0 V. An estimate without the body effect of the upper diode, calculated without simulation, leaves 0.35 V at ss, -40 C and 3.3 V, so the failure at 3.3 V depends on that body effect. The plain mirror was kept, and the search sized it (two fingers of 9 um, L = 6 um in the committed sizing). The cascode was not tried again on the searched sizing, because the trial was a change of the engine's connection lists that is not in the tree. The engine solves it at its own VSD, so its error is part of every Gm the engine reports (case V1 of the design review).
 
 Models
 ------
@@ -71,7 +71,7 @@ A point is reported as converged only when Kirchhoff's current law holds at ever
 
 The engine solves M3 and M4, M5 and M6, M7 and M8, M9 and M10, M21 and M22, and M23 and M24 as the two halves of one pair, so a sizing in which the two differ is refused.
 
-A study outside CI varied the width of every device group of the committed sizing at random by a factor of 0.7 to 1.4 and its length by one step of the table lengths, with K_MIN, K_FS and vcm also drawn, for 40 candidates at all five corners (fixed seed 4101). No candidate raised an error. Two candidates converged at every point and 16 at some of their points. Of the 38 with failed points, the reason given was the start-up device in 4, the loads against the trim in 16, the CMFB tails in 15 and the trim devices in 1 (the first of these that applied, in this order). In the other 2 the current law was not met at a node or a device left the grid. The study was run once and is not part of CI.
+A study outside CI varied the width of every device group of the sizing before the search (commit e8bcd5e) at random by a factor of 0.7 to 1.4 and its length by one step of the table lengths, with K_MIN, K_FS and vcm also drawn, for 40 candidates at all five corners (fixed seed 4101). No candidate raised an error. Two candidates converged at every point and 16 at some of their points. Of the 38 with failed points, the reason given was the start-up device in 4, the loads against the trim in 16, the CMFB tails in 15 and the trim devices in 1 (the first of these that applied, in this order). In the other 2 the current law was not met at a node or a device left the grid. The study was run once, its script is not in the tree and it is not part of CI, so it was not repeated on the searched sizing. The search itself records the reason of every candidate that did not converge (Sizing search, section "Method").
 
 Flags
 -----
@@ -93,7 +93,7 @@ Flags
    * - cmfb
      - the common-mode unity-gain frequency with 1 pF on each output is above 0.4 times the pole at vgload. The loop is taken as the degenerated pair (gm and gmb of M21 to M24, gds of M28) into the diode M27 and the trim gm of M9 and M10 into the output capacitance, and the pole as gm of M27 over the gate capacitance of M9, M10 and M27. Junction capacitance is not in the tables and is left out.
 
-Note that with K_FS near P2^2 over the iref current, as the architecture sets it, square law puts I12 at about 0.07 % of I11 at K_FS, so loop_open is raised over the top of the range in both modes. It marks where square law no longer holds P1, which is where the architecture expects it, and is not a fault of the sizing.
+Note that with K_FS near P2^2 over the iref current, as the architecture sets it, square law puts I12 at about 0.024 % of I11 at K_FS on the committed sizing (python3 -m lofts analyse, 2026-12-23), and the table mode at 0.52 % to 1.5 %, so loop_open is raised over the top of the range in both modes. It marks where square law no longer holds P1, which is where the architecture expects it, and is not a fault of the sizing.
 
 Estimates
 ---------
@@ -133,9 +133,9 @@ Offset model
 
 The offset sigma at mid-range Gm is the root sum of four pair terms over Gm. Each term is gm of one device of the pair times sigma(dID)/gm of a pair of that size at the device's own gm/ID. The pairs are M3/M4 and M5/M6 of the quad, the loads M7/M8 and the trim devices M9/M10. sigma(dID)/gm is read from the mismatch table (doc/device_tables.rst, section "Mismatch"), which holds it against gm/ID for each device type, and it scales as 1/sqrt(W L) with W the total width of the device's units. The kit varies the threshold alone, so the current mismatch is taken whole and no beta term is added. The tails, the replica and the CMFB act on both outputs alike and move the offset only in second order, so they are left out.
 
-The model was checked against a Monte Carlo of the tunable_ota schematic in the kit's mismatch section (``lofts/offset.py``). Each sample is one mc_source of the deck after setseed, driven as in the proof (ictrl from vdd as k times the current sunk at iref, one 0 V source between the outputs, cmfb joined to vgload, inputs at vcm). The offset of a sample is the differential input at which the short current crosses zero, found by a secant through 0 V and 1 mV and corrected by a third operating point at that input. The correction never exceeded 4.1 uV in the runs below. Twenty-five samples share one ngspice process, which puts one sample at 0.24 core-seconds with model loading.
+The model was checked against a Monte Carlo of the tunable_ota schematic in the kit's mismatch section (``lofts/offset.py``). That study was made on the sizing before the search (commit e8bcd5e), where it found the fault of the engine's earlier model, and its figures below are kept as they were. The figures of the committed sizing follow it. Each sample is one mc_source of the deck after setseed, driven as in the proof (ictrl from vdd as k times the current sunk at iref, one 0 V source between the outputs, cmfb joined to vgload, inputs at vcm). The offset of a sample is the differential input at which the short current crosses zero, found by a secant through 0 V and 1 mV and corrected by a third operating point at that input. The correction never exceeded 4.1 uV in the runs of the earlier sizing. Twenty-five samples share one ngspice process, which put one sample at 0.24 core-seconds with model loading on that sizing.
 
-.. list-table:: Offset sigma at mid-range Gm, 200 samples, seeds 5001 to 5200, run on 2026-12-23
+.. list-table:: Offset sigma at mid-range Gm, sizing before the search (commit e8bcd5e), 200 samples, seeds 5001 to 5200, run on 2026-12-23
    :header-rows: 1
    :widths: 22 12 13 14 14 13 12
 
@@ -172,7 +172,7 @@ Each row was run by ``python3 -m lofts offset design/sizing.toml --corner CORNER
 
 The engine's earlier model took sigma(Vth) and sigma(beta) of a pair from a square-law line through two currents of each device, at 0.3 V and 0.6 V above the threshold, over 200 pairs at each of two areas, and added gm sigma(Vth) and ID sigma(beta) as independent terms. ``python3 -m lofts offset design/sizing.toml --terms`` compares each term with ngspice at tt and 3.0 V: the offset per volt of a DC source in series with every gate of the device (nominal section), the offset per volt added to the threshold of every unit (delvto of the kit's model), the kit's own threshold sigma and 200 copies of the whole device at its engine operating point in the mismatch section.
 
-.. list-table:: Terms at tt, 3.0 V, k = 1.772
+.. list-table:: Terms at tt, 3.0 V, k = 1.772, sizing before the search (commit e8bcd5e)
    :header-rows: 1
    :widths: 10 8 9 9 9 9 9 11 9 9 9
 
@@ -241,6 +241,99 @@ The gains gm/Gm of every device agree with the gate shifts within 1.3 %, so the 
 
 No factor is applied. The mismatch table now holds sigma(dID)/gm against gm/ID from 1000 pairs at each area, and the threshold and beta figures of the square-law fit are kept from the first 200 pairs, as before, for the saturation flag and the mirror spread of the sign flag, which still carry the higher pfet figure.
 
+On the committed sizing the engine lies 7 % to 10 % above the Monte Carlo at the three points run, which is within two standard errors of a 200-sample sigma at each point. The three runs share the seeds 5001 to 5200, so their errors are not independent, and all three lie on the same side. The ss_cold and ff_cold rows come from ``python3 -m lofts check design/sizing.toml``, the command of ``make check-sizing`` (Schematic check of the sizing), run on 2026-12-23 with the same figures as the record beside the sizing (176.8 core-seconds as the check counts them, 95 of them for the Monte Carlo). The check runs the Monte Carlo at the ngspice k of 55 uS at the corners whose engine figure lies within a tenth of the worst. The engine figures of those two rows are taken at its own mid-range k (1.217 and 1.174). The tt row was run by ``python3 -m lofts offset design/sizing.toml --terms`` at the engine's own mid-range k, in 39.2 core-seconds of ngspice for the samples and 164 core-seconds for the whole command with the term table (two cores, /usr/bin/time). Its largest secant correction was 0.19 uV and its mean offset -0.04 mV.
+
+.. list-table:: Offset sigma at mid-range Gm, committed sizing, 200 samples, seeds 5001 to 5200, 2026-12-23
+   :header-rows: 1
+   :widths: 22 12 13 17 17 19
+
+   * - Corner
+     - vdd (V)
+     - k
+     - Engine (mV)
+     - ngspice (mV)
+     - Engine error
+   * - tt
+     - 3.0
+     - 1.717
+     - 1.67
+     - 1.56
+     - +6.9 %
+   * - ss_cold (ss, -40 C)
+     - 3.0
+     - 1.240
+     - 2.19
+     - 2.00
+     - +9.5 %
+   * - ff_cold (ff, -40 C)
+     - 3.0
+     - 1.185
+     - 2.30
+     - 2.13
+     - +8.0 %
+
+The term table of the same tt run is below, in the columns of the earlier one. The four ngspice terms sum to 1.64 mV against 1.67 mV from the engine, so the model's terms hold on this sizing, and the Monte Carlo lies 5 % below the ngspice terms, one standard error of its 200 samples. The loads now give the largest term, and the trim devices (4 um by 6 um, two units) give about as much as pair 1.
+
+.. list-table:: Terms at tt, 3.0 V, k = 1.717, committed sizing (python3 -m lofts offset design/sizing.toml --terms, 2026-12-23)
+   :header-rows: 1
+   :widths: 10 8 9 9 9 9 9 11 9 9 9
+
+   * - Pair
+     - gm/ID
+     - Offset per gate shift, engine
+     - Same, ngspice
+     - Pair sigma, old fit (mV)
+     - Pair sigma, table (mV)
+     - Pair sigma, kit (mV)
+     - Kit times dID/dVth over gm (mV)
+     - 200 copies (mV)
+     - Term, engine (mV)
+     - Term, ngspice (mV)
+   * - M3/M4
+     - 3.67
+     - 2.187
+     - 2.183
+     - 0.400
+     - 0.383
+     - 0.374
+     - 0.385
+     - 0.391
+     - 0.837
+     - 0.840
+   * - M5/M6
+     - 6.90
+     - 1.187
+     - 1.183
+     - 0.400
+     - 0.379
+     - 0.374
+     - 0.379
+     - 0.375
+     - 0.449
+     - 0.449
+   * - M7/M8
+     - 4.26
+     - 2.974
+     - 2.993
+     - 0.401
+     - 0.360
+     - 0.330
+     - 0.353
+     - 0.365
+     - 1.069
+     - 1.056
+   * - M9/M10
+     - 4.65
+     - 0.322
+     - 0.316
+     - 2.972
+     - 2.652
+     - 2.449
+     - 2.603
+     - 2.607
+     - 0.855
+     - 0.823
+
 Command
 -------
 
@@ -266,7 +359,7 @@ Options ``--mode``, ``--tables``, ``--limits`` and ``--output`` choose one mode,
 Results for the committed sizing
 --------------------------------
 
-From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the tables in build/tables, with the offset model of section "Offset model". Every point of both modes converged.
+From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23 (7.6 core-seconds), on the tables in build/tables, with the offset model of section "Offset model". Every point of both modes converged.
 
 .. list-table:: Table mode
    :header-rows: 1
@@ -284,110 +377,229 @@ From ``python3 -m lofts analyse design/sizing.toml`` on 2026-12-23, on the table
      - misses
    * - tt
      - 3.0
-     - 2.97
-     - 159.1
-     - 233.6
-     - -53.0
-     - 3.64
-     - 0.839
-     - 0.89
-     - offset
+     - 3.18
+     - 166.0
+     - 229.2
+     - -51.7
+     - 1.67
+     - 0.778
+     - 1.01
+     -
    * - tt
      - 3.3
-     - 3.10
-     - 172.2
-     - 275.3
-     - -55.3
-     - 3.98
-     - 0.935
-     - 0.91
-     -
-   * - ss_cold
-     - 3.0
-     - 4.56
-     - 230.0
-     - 306.1
-     - -53.4
-     - 4.76
-     - 0.796
-     - 1.38
-     - offset
-   * - ss_cold
-     - 3.3
-     - 4.79
-     - 249.5
-     - 363.0
-     - -55.5
-     - 5.29
-     - 0.898
-     - 1.40
-     -
-   * - ss_hot
-     - 3.0
-     - 1.81
-     - 101.2
-     - 166.2
-     - -52.2
-     - 2.76
-     - 0.903
-     - 0.52
-     -
-   * - ss_hot
-     - 3.3
-     - 1.86
-     - 108.5
-     - 193.1
-     - -54.1
-     - 2.95
-     - 0.988
-     - 0.54
-     -
-   * - ff_cold
-     - 3.0
-     - 4.60
-     - 240.3
-     - 326.2
+     - 3.34
+     - 181.4
+     - 274.3
      - -53.9
-     - 5.02
-     - 0.814
-     - 1.42
-     - offset
+     - 1.81
+     - 0.866
+     - 1.03
+     -
+   * - ss_cold
+     - 3.0
+     - 4.80
+     - 239.3
+     - 299.1
+     - -51.9
+     - 2.19
+     - 0.735
+     - 1.54
+     -
+   * - ss_cold
+     - 3.3
+     - 5.08
+     - 263.6
+     - 363.5
+     - -54.2
+     - 2.44
+     - 0.828
+     - 1.55
+     -
+   * - ss_hot
+     - 3.0
+     - 1.97
+     - 106.1
+     - 164.3
+     - -51.3
+     - 1.25
+     - 0.839
+     - 0.61
+     -
+   * - ss_hot
+     - 3.3
+     - 2.03
+     - 114.6
+     - 192.9
+     - -53.0
+     - 1.33
+     - 0.918
+     - 0.62
+     -
+   * - ff_cold
+     - 3.0
+     - 4.86
+     - 249.7
+     - 318.2
+     - -52.4
+     - 2.30
+     - 0.752
+     - 1.58
+     -
    * - ff_cold
      - 3.3
-     - 4.84
-     - 261.1
-     - 387.6
-     - -55.9
-     - 5.57
-     - 0.917
-     - 1.43
+     - 5.15
+     - 275.0
+     - 386.2
+     - -54.6
+     - 2.54
+     - 0.846
+     - 1.60
      -
    * - ff_hot
      - 3.0
-     - 1.81
-     - 105.0
-     - 175.3
-     - -52.6
-     - 2.87
-     - 0.915
-     - 0.54
+     - 1.97
+     - 110.0
+     - 173.1
+     - -51.6
+     - 1.30
+     - 0.851
+     - 0.63
      -
    * - ff_hot
      - 3.3
-     - 1.86
-     - 112.6
-     - 203.7
-     - -54.5
-     - 3.07
-     - 1.001
-     - 0.55
+     - 2.04
+     - 118.8
+     - 202.8
+     - -53.4
+     - 1.38
+     - 0.930
+     - 0.64
      -
 
-The offset row is held at 3.0 V only, so the 3.3 V offsets are printed and not scored. At mid-range Gm and tt, 3.0 V the trim devices M9 and M10 give 3.25 mV of the 3.64 mV, the loads 1.33 mV and the quad 0.97 mV (case U2 of the design review). M1 and its replica MR1 fail the saturation flag over the top two or three points of the range at 3.3 V at every corner, where S grows with the supply and pulls p1 down. eq7 is raised over the upper half of the range (from 88 uS at tt and 3.0 V), where pair 2 runs at a small overdrive. No sign flag is raised, and the cmfb ratio lies between 0.09 and 0.15. The total current differs from equation 11 by at most 2.8 %, and m lies between 0.124 and 0.137 against 0.125 by width.
+.. list-table:: Square-law mode
+   :header-rows: 1
+   :widths: 12 7 10 10 10 9 10 9 9 14
 
-In square-law mode the same sizing gives Iref about 25 % higher than in table mode, because MB and MT lose their body effect. Gm high rises to 192 uS (tt) and 273 uS to 285 uS at the cold corners, idd at the greatest Gm reaches 449 uA (ss, -40 C) and 482 uA (ff, -40 C) at 3.3 V and 419 uA at ff, -40 C and 3.0 V, which miss idd_gm_max, and the sign flag is raised at both cold corners. The replica devices MR3 and MR5 fail the saturation flag at 3.0 V in square-law mode and not in table mode. These differences are what the table mode is for. Against ngspice operating points of the schematic at 27 C and 3.3 V, the table mode's Gm lies within 2.1 % at tt, ss and ff and the square law's misses 15 % at every point (doc/tunable_ota.rst, section "Proof of the engine").
+   * - Corner
+     - vdd
+     - Gm low uS
+     - Gm high uS
+     - idd uA
+     - HD3 dBc
+     - offset mV
+     - S V
+     - sigma Gm uS
+     - misses
+   * - tt
+     - 3.0
+     - 4.15
+     - 195.5
+     - 278.4
+     - -56.8
+     - 1.83
+     - 0.969
+     - 1.03
+     -
+   * - tt
+     - 3.3
+     - 4.71
+     - 220.5
+     - 355.1
+     - -59.1
+     - 2.07
+     - 1.100
+     - 1.03
+     -
+   * - ss_cold
+     - 3.0
+     - 5.95
+     - 280.1
+     - 377.6
+     - -56.2
+     - 2.43
+     - 0.919
+     - 1.53
+     -
+   * - ss_cold
+     - 3.3
+     - 6.79
+     - 312.3
+     - 473.8
+     - -58.6
+     - 2.79
+     - 1.049
+     - 1.53
+     - idd_gm_max
+   * - ss_hot
+     - 3.0
+     - 2.65
+     - 124.9
+     - 188.1
+     - -56.6
+     - 1.34
+     - 1.024
+     - 0.65
+     -
+   * - ss_hot
+     - 3.3
+     - 2.99
+     - 140.8
+     - 239.2
+     - -59.1
+     - 1.49
+     - 1.154
+     - 0.65
+     -
+   * - ff_cold
+     - 3.0
+     - 6.18
+     - 291.0
+     - 399.8
+     - -56.6
+     - 2.54
+     - 0.936
+     - 1.57
+     -
+   * - ff_cold
+     - 3.3
+     - 7.04
+     - 326.1
+     - 505.3
+     - -58.9
+     - 2.91
+     - 1.066
+     - 1.57
+     - idd_gm_max
+   * - ff_hot
+     - 3.0
+     - 2.76
+     - 129.9
+     - 199.1
+     - -57.1
+     - 1.39
+     - 1.041
+     - 0.67
+     -
+   * - ff_hot
+     - 3.3
+     - 3.10
+     - 146.2
+     - 252.3
+     - -59.5
+     - 1.55
+     - 1.171
+     - 0.67
+     -
+
+No row is missed in table mode at any corner or supply. The offset row is held at 3.0 V only, so the 3.3 V offsets are printed and not scored. The thinnest margins are HD3 at ss_hot and 3.0 V (-51.3 dBc against -50 dBc), gm_max at ss_hot and 3.0 V (106.1 uS against 100 uS) and idd_gm_max at ff_cold and 3.3 V (386.2 uA against 400 uA). At mid-range Gm and tt, 3.0 V the loads M7 and M8 give 1.07 mV of the 1.67 mV, the quad 0.95 mV and the trim devices M9 and M10 0.86 mV (section "Offset model").
+
+No saturation flag is raised in table mode. The least margin is 12 mV above the flag's 50 mV, at the replica tail MR1 at K_FS at ss_cold and 3.3 V, and MR1 holds the least margin over the whole range at 3.3 V at every corner, where S grows with the supply and pulls pr1 down. eq7 is raised over the upper half of the range (from 93 uS at tt and 3.0 V), where pair 2 runs at a small overdrive. loop_open is raised over the top four points of the sweep at every corner and supply. No sign flag is raised, and the cmfb ratio lies between 0.17 and 0.26. The total current differs from equation 11 by at most 3.4 %, and m lies between 0.124 and 0.130 against 0.125 by width.
+
+In square-law mode the same sizing gives Iref 16 % to 31 % higher than in table mode, because MB and MT lose their body effect. Gm high rises to 195 uS and 220 uS at tt and to 280 uS to 326 uS at the cold corners. idd at the greatest Gm reaches 474 uA (ss_cold) and 505 uA (ff_cold) at 3.3 V, which miss idd_gm_max, and 399.8 uA at ff_cold and 3.0 V, just inside it. The sign flag is raised at K_MIN at both cold corners and both supplies. The replica devices MR3 and MR5 fail the saturation flag over the upper part of the range at 3.0 V at every corner (from k = 1.78 at ss_cold), and MR1 over the top one to three points at 3.3 V. These differences are what the table mode is for. Against ngspice operating points of the schematic at 27 C and 3.3 V, the table mode's Gm lies within 2.0 % at tt, ss and ff, and the square law's misses 15 % at 21 of its 36 points (tunable_ota, section "Proof of the engine").
 
 Run time
 --------
 
-``python3 -m lofts.speed design/sizing.toml`` (the command of ``make bench-engine``) was run three times on 2026-12-23 on this 8-core machine with one thread, with no other job running. One analysis of five corners, two supplies and eleven control points in table mode took a median of 0.82 s, 0.65 s and 0.85 s of processor time over five runs that keep the table splines (least 0.56 s), against a target of 1 s. The first run of a process, which builds the splines, took 2.5 s to 4.4 s over the day. The same command on the engine's first commit, run in turn with these, gave medians of 1.02 s, 0.87 s and 0.57 s, so the spread between runs is the machine's and not the code's. With the bracketing root taken from scipy's find_root, three runs of ``make bench-engine`` in turn with three of the Illinois version gave medians of 0.90 s, 1.00 s and 1.20 s against 0.97 s, 0.89 s and 0.90 s (Python 3.13, scipy 1.18.1, one core). find_root needs 244 function evaluations an analysis against 273, but its bookkeeping raises the processor time spent in the bracketing root from about 0.18 s to 0.30 s an analysis. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.
+``python3 -m lofts.speed design/sizing.toml`` (the command of ``make bench-engine``) was run three times in turn on 2026-12-23 on the committed sizing, on this 8-core machine with one thread (Python 3.11, scipy 1.17.1), while other jobs ran on the machine at a load average of about 2. One analysis of five corners, two supplies and eleven control points in table mode took a median of 0.97 s, 1.07 s and 1.00 s of processor time over five runs that keep the table splines (least 0.66 s), against a target of 1 s, so the target is met only in part. The first run of a process, which builds the splines, took 3.1 s to 3.5 s.
+
+The comparisons below were made on the sizing before the search (commit e8bcd5e) and were not repeated on the searched sizing, because each needs a checkout of an older engine (its first commit, or the Illinois version) run in turn with the current one, and such checkouts were not made for this update. On that sizing, with no other job running, the same command gave medians of 0.82 s, 0.65 s and 0.85 s (least 0.56 s), and the first run of a process took 2.5 s to 4.4 s over the day. The same command on the engine's first commit, run in turn with these, gave medians of 1.02 s, 0.87 s and 0.57 s, so the spread between runs is the machine's and not the code's. With the bracketing root taken from scipy's find_root, three runs of ``make bench-engine`` in turn with three of the Illinois version gave medians of 0.90 s, 1.00 s and 1.20 s against 0.97 s, 0.89 s and 0.90 s (Python 3.13, scipy 1.18.1, one core). find_root needs 244 function evaluations an analysis against 273, but its bookkeeping raises the processor time spent in the bracketing root from about 0.18 s to 0.30 s an analysis. A search evaluates its candidates on kept splines, so hundreds of candidates take minutes.

@@ -46,7 +46,7 @@ NMOS bulks are at vss and PMOS bulks at vdd, so M12 and M14 carry body effect. M
 Schematic results
 -----------------
 
-The figures below come from ``python3 -m lofts proof design/sizing.toml`` on 2026-12-23 (ngspice 45 operating points of netlist/tunable_ota.spice at 27 C and 3.3 V) and from ``tests/test_proof.py`` in the same tree.
+Gm at k = 0 and at K_MIN comes from ngspice operating points of netlist/tunable_ota.spice at 27 C and 3.3 V, made by the proof's own simulation and the engine with ``beyond=True``, as tests/test_proof.py makes them, in one run outside CI on 2026-12-23. I12 and I11 at K_FS come from the last point of the sweeps of ``python3 -m lofts proof design/sizing.toml`` of the same day (drain currents of M12 and M11), against the engine in table mode at K_FS. Each pair of figures is ngspice against table mode.
 
 .. list-table:: Loop at the ends of the control range, ngspice against table mode
    :header-rows: 1
@@ -58,19 +58,19 @@ The figures below come from ``python3 -m lofts proof design/sizing.toml`` on 202
      - I12 at K_FS (uA)
      - I11 at K_FS (uA)
    * - tt
-     - -0.89 / -0.88
-     - 3.03 / 3.10
-     - 0.211 / 0.212
-     - 24.1 / 24.9
+     - -0.76 / -0.76
+     - 3.28 / 3.34
+     - 0.203 / 0.204
+     - 23.2 / 23.9
    * - ss
-     - -0.83 / -0.82
-     - 3.00 / 3.09
-     - 0.209 / 0.209
-     - 23.2 / 24.3
+     - -0.71 / -0.70
+     - 3.24 / 3.33
+     - 0.201 / 0.201
+     - 22.3 / 23.3
    * - ff
-     - -0.95 / -0.95
-     - 3.06 / 3.11
-     - 0.213 / 0.215
-     - 25.1 / 25.6
+     - -0.82 / -0.82
+     - 3.32 / 3.36
+     - 0.205 / 0.207
+     - 24.1 / 24.5
 
-I12 is below 5 % of I11 over the top of the range, so the engine raises loop_open there. That is the part of the range where square law no longer holds P1, as the architecture expects.
+I12 is below 5 % of I11 over the top of the range (from k = 3.99 in table mode at tt), and 0.87 % of it at K_FS at tt in ngspice, so the engine raises loop_open there. That is the part of the range where square law no longer holds P1, as the architecture expects. The engine gives I11 at K_FS 1.8 % to 4.6 % high, the most at ss.

@@ -3,20 +3,20 @@ ota_core
 
 ota_core is the double-pair transconductor of the tunable OTA block with its loads and its common-mode feedback amplifier. Pair 1 (M3, M4) sits on the tail M1 and pair 2 (M5, M6) on the tail M2. The tail gates vg1 and vg2 come from the Gm control, which sets the tail currents I1 and I2. The two pairs are cross-coupled at the outputs, so Iout = (I3 + I6) - (I4 + I5) and Gm follows the difference of sqrt(I1) and sqrt(I2). The four input devices are placed in one common-centroid array.
 
-The main loads M7 and M8 are PMOS devices whose gates are biased from the replica diode MR7 on the internal net vrep. The replica tails MR1 and MR2 are one unit each of the eight units of M1 and M2. Each drains through a one-unit copy of its pair device (MR3 for pair 1, MR5 for pair 2) whose gate is at vcm, so the replica source nodes pr1 and pr2 sit at the voltage of p1 and p2 and each replica tail runs at the VDS of its tail. MR7 therefore carries an eighth of I1 + I2 at every point of the tuning range, also when the tails approach triode at the top of the cold range. M7 and M8 have fourteen units each and MR7 has four, all of the same unit, so each main load carries 7/16 of I1 + I2 and follows the tuning without the CMFB. The CMFB trim devices M9 and M10 on vgload supply the remaining sixteenth of I1 + I2 on each side.
+The main loads M7 and M8 are PMOS devices whose gates are biased from the replica diode MR7 on the internal net vrep. The replica tails MR1 and MR2 are one unit each of the eight units of M1 and M2. Each drains through a one-unit copy of its pair device (MR3 for pair 1, MR5 for pair 2) whose gate is at vcm, so the replica source nodes pr1 and pr2 sit at the voltage of p1 and p2 and each replica tail runs at the VDS of its tail. MR7 therefore carries an eighth of I1 + I2 at every point of the tuning range, also when the tails approach triode at the top of the cold range. M7 and M8 have twenty-two units each and MR7 has six, all of the same unit, so each main load carries 11/24 of I1 + I2 and follows the tuning without the CMFB. The CMFB trim devices M9 and M10 on vgload supply the remaining twenty-fourth of I1 + I2 on each side.
 
-The CMFB amplifier is a source-degenerated differential difference pair. The sense pair M21, M22 has its gates on outp and outn, its common source on sx and its drains at vdd. The reference pair M23, M24 has both gates at vcm, its common source on sy and its drains into the PMOS diode M27, whose gate is the cmfb port. The triode nfet M28 (gate at vdd) joins sx and sy as degeneration. The tails M25 and M26 are mirrored from the diode M29, which is fed by M30, one more unit of the load array on vrep. The CMFB tail currents are therefore I1 + I2 over 32 each and scale with the load. At balance M27 carries the tail current of M26, and M9 and M10 are twice M27, so the trim gives exactly the sixteenth of I1 + I2 that the loads leave when the outputs sit at vcm. The loop only has to correct the differences in VDS between the copies and the devices they copy.
+The CMFB amplifier is a source-degenerated differential difference pair. The sense pair M21, M22 has its gates on outp and outn, its common source on sx and its drains at vdd. The reference pair M23, M24 has both gates at vcm, its common source on sy and its drains into the PMOS diode M27, whose gate is the cmfb port. The triode nfet M28 (gate at vdd) joins sx and sy as degeneration. The tails M25 and M26 are two units each of the one-unit diode M29, which is fed by M30, one more unit of the load array on vrep. M30 carries I1 + I2 over 48, so the CMFB tail currents are I1 + I2 over 24 each and scale with the load. At balance M27 carries the tail current of M26, and M9 and M10 are each the size of M27 (two units of 4 um by 6 um), so the trim gives exactly the twenty-fourth of I1 + I2 that the loads leave when the outputs sit at vcm. The loop only has to correct the differences in VDS between the copies and the devices they copy.
 
 When the output common mode rises, sx rises and M28 carries more current into sy, which takes current from M23, M24 and M27. The cmfb node then rises, and with cmfb joined to vgload outside the cell, M9 and M10 give less current and the output common mode falls back.
 
-The loads are 8 um wide and 12 um long per unit, so that at the top of the cold range (I1 near 240 uA) they keep about 0.35 V between their VSD of 0.9 V at a 3.0 V supply and their saturation voltage. The tail units are 24 um wide (two fingers) and 4 um long. The longer tail unit halves the mismatch between each replica tail and its tail, which is the largest random part of the common-mode error.
+The loads are 8 um wide and 15 um long per unit. At the top of the cold range at a 3.0 V supply (I1 of 202 uA at ss and 215 uA at ff) the engine in table mode puts them at a VSD of 0.89 V, 0.38 V to 0.39 V above their saturation voltage (lofts.engine.operating_points at K_FS, 2026-12-23). The tail units are 24 um wide (two fingers) and 4 um long. The longer tail unit halves the mismatch between each replica tail and its tail, which is the largest random part of the common-mode error.
 
 Common mode
 -----------
 
-The output common mode must stay within 50 mV of vcm over the control range at every corner and both supplies. The range at a corner runs from k = 0 (I1 = I2) to K_FS, where sqrt(I2) is 2.5 % of sqrt(I1) + sqrt(I2) and I1 approaches beta S^2, with S = Vov1 + Vov2 = 0.9 V the overdrive sum of the input pairs and beta that of one input device at the corner. The cm bench (benches/cm.py) drives the tails with ideal currents into one-unit diode copies of the tail along that range, joins cmfb to vgload and outp to outn, holds the inputs and vcm at 2.1 V, and prints the largest distance of the output from vcm in 20 steps. beta comes from the square-law fit of the device tables at the input devices' length. The project row cm_error holds the figure to 50 mV on the extracted netlist.
+The output common mode must stay within 50 mV of vcm over the control range at every corner and both supplies. The range at a corner runs from k = 0 (I1 = I2) to K_FS, where sqrt(I2) is 2.5 % of sqrt(I1) + sqrt(I2) and I1 approaches beta S^2, with S = Vov1 + Vov2 = 0.9 V the overdrive sum of the input pairs and beta that of one input device at the corner. The cm bench (benches/cm.py) drives the tails with ideal currents into one-unit diode copies of the tail along that range, joins cmfb to vgload and outp to outn, holds the inputs and vcm at the vcm of the sizing (2.15 V), and prints the largest distance of the output from vcm in 20 steps. beta comes from the square-law fit of the device tables at the input devices' length. The project row cm_error holds the figure to 50 mV on the extracted netlist.
 
-.. list-table:: cm_error in mV (sign-off run of CI, extracted netlist)
+.. list-table:: cm_error in mV (signoff run signoff/tunable_ota.toml, extracted netlist, 2026-12-23)
    :header-rows: 1
    :widths: 30 35 35
 
@@ -24,37 +24,44 @@ The output common mode must stay within 50 mV of vcm over the control range at e
      - 3.0 V
      - 3.3 V
    * - tt, 27 C
-     - 15.8
-     - 6.7
+     - 33.6
+     - 16.5
    * - ss, -40 C
-     - 22.1
-     - 11.3
+     - 42.1
+     - 22.3
    * - ss, 125 C
-     - 12.7
-     - 2.8
+     - 26.5
+     - 9.5
    * - ff, -40 C
-     - 17.3
-     - 7.9
+     - 37.2
+     - 19.0
    * - ff, 125 C
-     - 9.4
-     - 3.4
+     - 22.0
+     - 5.4
 
-The error is largest at the top of the cold range at 3.0 V, where the main loads run at a VSD of 0.9 V and their replica diode at about 1.8 V, so the loads give about 1 % less than their ratio and the trim makes up the difference. The figure is nominal. It does not hold the effects below, which were simulated outside CI and are listed in the design review (cases U1 to U5 and T3).
+The row passes with 7.9 mV to spare at ss, -40 C and 3.0 V. The output sits below vcm at every step of every run except the lower half of the range at ff, 125 C and 3.3 V, by 12 mV to 29 mV already at k = 0 at 3.0 V, and the error grows towards the top of the bench's range, where it is largest (I1 = 242 uA at ss, -40 C). At the engine's K_FS at ss, -40 C and 3.0 V (I1 = 202 uA) the main loads run at a VSD of 0.89 V and their replica diode at 1.79 V, and the engine in table mode gives the loads 0.9 % less current than 22/6 of the replica, which the trim makes up. The figure is nominal. The schematic gives more than the extracted netlist at the same corner (47.9 mV at ss, -40 C and 3.0 V from ``python3 -m lofts check design/sizing.toml``, the command of ``make check-sizing``, 2026-12-23, described in Schematic check of the sizing), so the margin on the schematic is 2.1 mV.
+
+The effects below lie outside the cm row and were simulated outside CI. The loop figures are of the committed sizing. The other three are of the sizing before the search (commit e8bcd5e) and are listed in the design review (cases U1, U5 and T3). They were not remade, because their decks are not kept in the repository.
 
 .. list-table:: Common-mode behaviour outside the cm row
    :header-rows: 1
-   :widths: 40 60
+   :widths: 34 46 20
 
    * - Effect
      - Figure
+     - Sizing and run
+   * - common-mode loop gain at 1 Hz, 1 pF and 10 pF on each output, at K_MIN and K_FS (schematic)
+     - 23.5 dB to 29.2 dB, unity gain between 1.14 MHz and 4.22 MHz at 1 pF, phase margin 79.8 deg to 89.0 deg at 1 pF and 90.9 deg to 93.3 deg at 10 pF
+     - committed, ``python3 -m lofts check design/sizing.toml``, 2026-12-23
    * - input common mode to output common mode, within each corner's range
      - at most 0.57 V/V in magnitude (ss, -40 C, 3.0 V, at K_FS), 0.25 V/V at tt
-   * - common-mode loop gain at DC, 1 pF on each output
-     - 30 dB to 34 dB, unity gain between 2.3 MHz and 9.5 MHz with about 90 deg of phase margin (schematic)
+     - e8bcd5e, not remade
    * - mismatch, 40 samples at ss, -40 C, 3.0 V (schematic)
      - largest error 54.5 mV, one sample of 40 above 50 mV
+     - e8bcd5e, not remade
    * - differential output swing of 179 mV (tt, 27 C, 3.0 V, schematic)
      - the common mode moves by about -35 mV
+     - e8bcd5e, not remade
 
 Ports
 -----
@@ -103,7 +110,7 @@ Ports
 Devices
 -------
 
-Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nfet) or sky130_fd_pr__pfet_g5v0d10v5 (pfet). NMOS bulks are at vss and PMOS bulks at vdd. The sizes are those of the starting sizing in design/sizing.toml. W is the total width of one unit, drawn as the listed number of fingers, and each device is built from the listed number of repeated units.
+Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nfet) or sky130_fd_pr__pfet_g5v0d10v5 (pfet). NMOS bulks are at vss and PMOS bulks at vdd. The sizes are those of the searched sizing in design/sizing.toml. W is the total width of one unit, drawn as the listed number of fingers, and each device is built from the listed number of repeated units.
 
 .. include:: ota_core_devices.rst
 
@@ -116,7 +123,7 @@ The input quad is one two-dimensional common-centroid array, point-symmetric abo
 
 Source and drain contacts reach horizontal metal-2 tracks over each row, and the gates reach tracks in the channel above it. Every track runs to a vertical metal-3 trunk on the left edge of the cell, one trunk for each net, and every port is labelled on its trunk in the top cell. make check-guard reads the GDS and fails when any transistor is not inside a closed ring of its own tap type.
 
-.. list-table:: Layout figures (sign-off run of CI)
+.. list-table:: Layout figures (signoff run signoff/tunable_ota.toml, 2026-12-23)
    :header-rows: 1
    :widths: 40 20 40
 
@@ -124,16 +131,18 @@ Source and drain contacts reach horizontal metal-2 tracks over each row, and the
      - Value
      - Note
    * - ota_core.area_um2
-     - 40658
+     - 54058
      - stretch row area of the block is 30000 um2, for the whole tunable_ota
    * - devices matched in LVS
-     - 85
+     - 103
      - after parallel devices are merged and shorted dummies dropped
    * - ota_core.wiring_fF
-     - 2955
-     - wiring capacitance of the project's extraction
+     - 4635
+     - wiring capacitance of the project's extraction, in 1945 capacitors
    * - resistors in the extracted netlist
-     - 2155
+     - 1571
      - on the signal nets only
 
-The sign-off simulates the project's own extraction (build/extracted/ota_core_rc.spice), which flow/extract_rc.tcl writes with Magic. The signal nets carry their wire resistance. vdd and vss carry none, because their guard rings and taps would add about 50,000 resistors and move Gm by about 1 %. Magic's extresist moves coupling capacitance to ground and counts some of it twice, so the script takes the capacitors of the plain extraction and spreads each one over the resistor pieces of its net in proportion to the capacitance extresist gave them. The total then equals that of the plain extraction, which the script checks. On this netlist an operating point of the cell takes 1.5 core-seconds and a 16-period 1 MHz transient at 5 ns steps 16.5 core-seconds, against 0.6 and 3.3 on the schematic (ngspice 45, tt, 27 C, outside CI).
+The cell alone is 80 % over the stretch row area of the whole block. The same run passed drc, lvs, pex and the three planted faults, and ended SIGNOFF OPEN, with only the pending rows of the spec group failing. It took 270 s user and 15 s system time on two cores (186 s wall, /usr/bin/time).
+
+The sign-off simulates the project's own extraction (build/extracted/ota_core_rc.spice), which flow/extract_rc.tcl writes with Magic. The signal nets carry their wire resistance. vdd and vss carry none, because on the sizing before the search (commit e8bcd5e) their guard rings and taps added about 50,000 resistors and moved Gm by about 1 %. Magic's extresist moves coupling capacitance to ground and counts some of it twice, so the script takes the capacitors of the plain extraction and spreads each one over the resistor pieces of its net in proportion to the capacitance extresist gave them. The total then equals that of the plain extraction, which the script checks. On the extraction of that sizing an operating point of the cell took 1.5 core-seconds and a 16-period 1 MHz transient at 5 ns steps 16.5 core-seconds, against 0.6 and 3.3 on the schematic (ngspice 45, tt, 27 C, outside CI). These three figures were not remade on the searched sizing, because their decks are not kept in the repository.

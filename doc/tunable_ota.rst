@@ -61,7 +61,7 @@ Proof of the engine
 
 ``python3 -m lofts proof design/sizing.toml`` (part of ``make``) compares the engine with ngspice operating points of this netlist at tt, ss and ff, 27 C and 3.3 V. At each corner twelve evenly spaced k run from where the higher of the two modes' predictions reaches 10 uS up to K_FS. Gm is twice the change of I(Vshort) over a 1 mV differential step. A point is compared in a mode when that mode predicts at least 10 uS there, less one part in a million to allow for the settling of the engine's roots, because the first point lies on the crossing itself. The table mode must lie within 15 % of ngspice at every compared point, which tests/test_proof.py asserts in CI. Each square-law point outside 15 % is a row ``lofts:square_law:CORNER_kK`` of signoff/pending with its error, and the same test fails when a miss is not listed or a listed row no longer misses.
 
-.. list-table:: Worst error of the predicted Gm (python3 -m lofts proof, 2026-12-23)
+.. list-table:: Worst error of the predicted Gm (python3 -m lofts proof design/sizing.toml, 2026-12-23)
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -72,25 +72,25 @@ Proof of the engine
      - Square law, worst
    * - tt
      - 11
-     - +1.6 % (k = 3.17)
+     - +1.52 % (k = 4.669)
      - 12
-     - +33.0 % (k = 0.26)
+     - +27.35 % (k = 0.255)
    * - ss
      - 11
-     - +2.1 % (k = 3.17)
+     - +1.99 % (k = 4.670)
      - 12
-     - +32.6 % (k = 0.26)
+     - +27.05 % (k = 0.260)
    * - ff
      - 11
-     - +1.2 % (k = 3.17)
+     - +1.07 % (k = 5.159)
      - 12
-     - +33.4 % (k = 0.25)
+     - +27.67 % (k = 0.250)
 
-The table mode lies 1.1 % to 2.1 % above ngspice at every point. The square law misses at all 36 of its points, by +15.5 % to +33.4 %. Its reference current is 36 % high at tt (5.81 uA against 4.27 uA), because it leaves out the body effect of MB and the triode law of MT, and at low k, where Gm is nearly proportional to Ictrl, the error follows Iref. Higher up the range the error falls to about +16 % and then rises again to +21 % at K_FS, where the square law also misses the weak inversion of M12.
+The table mode lies 0.96 % to 1.99 % above ngspice at every compared point. The square law misses at 21 of its 36 points, the three lowest and the four highest of each process, by +15.1 % to +27.7 %, and these are the 21 rows ``lofts:square_law:*`` of signoff/pending. Its reference current at tt and 3.3 V is 5.40 uA (python3 -m lofts analyse, square-law mode) against 4.07 uA from ngspice, 33 % high, because it leaves out the body effect of MB and the triode law of MT, and at low k, where Gm is nearly proportional to Ictrl, the error follows Iref. Higher up the range the error falls to about +13 % and then rises again to +23 % at K_FS, where the square law also misses the weak inversion of M12.
 
-The same run compares the engine's reference current and overdrive sum with the schematic at mid-range Gm at every corner of the specification and both supplies (doc/bias_ref.rst, section "Schematic results"), and its supply current at K_FS at tt, ss and ff, 27 C and 3.3 V. tests/test_proof.py holds the supply current at tt to 5 % of ngspice.
+The same run compares the engine's reference current and overdrive sum with the schematic at mid-range Gm at every corner of the specification and both supplies (bias_ref, section "Schematic results"), and its supply current at K_FS at tt, ss and ff, 27 C and 3.3 V. tests/test_proof.py holds the supply current at tt to 5 % of ngspice.
 
-.. list-table:: Supply current at K_FS, 3.3 V, engine (table mode) against ngspice (python3 -m lofts proof, 2026-12-23)
+.. list-table:: Supply current at K_FS, 3.3 V, engine (table mode) against ngspice (python3 -m lofts proof design/sizing.toml, 2026-12-23)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -99,16 +99,16 @@ The same run compares the engine's reference current and overdrive sum with the 
      - ngspice (uA)
      - Error
    * - tt, 27 C
-     - 275.3
-     - 267.9
-     - +2.8 %
+     - 274.3
+     - 266.4
+     - +3.0 %
    * - ss, 27 C
-     - 267.1
-     - 257.5
-     - +3.7 %
+     - 266.7
+     - 256.0
+     - +4.2 %
    * - ff, 27 C
-     - 283.6
-     - 278.6
-     - +1.8 %
+     - 282.0
+     - 277.2
+     - +1.7 %
 
-The proof command took 20.8 s user and 2.6 s system time (23.4 core-seconds, /usr/bin/time, 2026-12-23) for its 12 ngspice runs, the engine and the plot, and ``pytest tests/test_proof.py``, which runs the same proof and three more ngspice runs at the low end of the range, took 29.5 core-seconds. The plot build/proof/gm_proof.png shows Gm against k from ngspice and both modes at each process.
+The proof command took 16.9 s user and 1.8 s system time (18.8 core-seconds, /usr/bin/time, 2026-12-23) for its 12 ngspice runs, the engine and the plot, and ``pytest tests/test_proof.py``, which runs the same proof and three more ngspice runs at the low end of the range, took 28.1 core-seconds, with 56 tests passed and the three square-law tests failing as marked. Both runs were held to two cores. The plot build/proof/gm_proof.png shows Gm against k from ngspice and both modes at each process.
