@@ -8,9 +8,9 @@
 
 * shared inputs
 vground vss 0 0
-vcommon vcm 0 2.1
-vplus inp 0 2.1
-vminus inn 0 2.1
+vcommon vcm 0 2.15
+vplus inp 0 2.15
+vminus inn 0 2.15
 
 * block on the ramped supply
 vramp vdd_ramped 0 pwl(0 0 {ramp} {vdd})

@@ -68,7 +68,7 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - With 330 um^2 per input device the quad alone gives an offset sigma of 1.7 mV at tt, and the total reaches 4.3 mV at the fast hot corner. A 40-sample sigma can read up to 1.18 times high, so the true sigma must stay at or below 2.5 mV to meet 3 mV.
      - serious
      - Devices are sized at the worst corner, about 1000 um^2 for each input device and about 1500 um^2 for each main load, with about 8000 um^2 of active gate area in total (architecture, section "Budgets").
-     - The engine estimates the offset sigma at mid-range Gm at every corner, checked against a separately written sum in tests/test_engine_equations.py. On the committed sizing it misses the row at 3.0 V at every corner (3.1 mV to 5.7 mV), mostly from the trim devices (case U2). Row offset at the five corners is held on ``tunable_ota:spec:offset``, the comparison with a 40-sample Monte Carlo run at tt on ``lofts:bench:*`` and the 400-sample run on ``lofts:mc_full:*``.
+     - The engine estimates the offset sigma at mid-range Gm at every corner, checked against a separately written sum in tests/test_engine_equations.py. On the searched sizing the engine gives 1.25 mV to 2.30 mV at 3.0 V, within the search's bound of 2.37 mV, and 200-sample runs of the schematic give 2.00 mV and 2.13 mV at the two cold corners (case X1). The sizing before the search missed the row at every corner, mostly from the trim devices (case U2). Row offset at the five corners is held on ``tunable_ota:spec:offset``, the comparison with a 40-sample Monte Carlo run at tt on ``lofts:bench:*`` and the 400-sample run on ``lofts:mc_full:*``.
    * - R12
      - On a 2-core machine CI needs about 9300 core-seconds, 5700 of them in the mc bench at 25 s a sample. That is about 78 minutes against the 60-minute limit.
      - serious
@@ -115,11 +115,11 @@ The landed ota_core schematic was simulated with ngspice 45 at the five corners 
      - The output common mode leaves vcm over the tuning range: 2.31 V at I1 = 20 uA and 1.87 V at I1 = 150 uA (tt, 3.0 V, I2 = 12 uA), 1.27 V at I1 = 200 uA (ff, -40 C, 3.0 V). The replica tails drain straight into the vrep diode at a VDS near 1.5 V while the tails sit at 0.2 V to 0.8 V, the trim must supply an eighth of I1 + I2 from a fixed 5 uA CMFB tail, and at 3.0 V the loads run out of headroom at the top of the cold range.
      - serious
      - Each replica tail drains through a one-unit copy of its pair device (MR3, MR5) with its gate at vcm. The CMFB tail current comes from M30, a unit of the load array on vrep, and the trim devices are twice the CMFB output diode, so the trim is right at balance at every point of the range. The loads went from 6/15 um to 8/12 um per unit for headroom, and the tails from 6/2 um to 12/4 um per finger for replica matching. The same sweep on the extracted netlist now stays within 34 mV of vcm, the worst point being I1 = 200 uA at ss, 125 C, 3.0 V, which lies beyond the range of that corner.
-     - Project row cm_error (benches/cm.py) at the five corners and both supplies on the extracted netlist, 22.1 mV at worst. The bench's own figures are tested in tests/test_cm_bench.py, one of them against a fresh operating point.
+     - Project row cm_error (benches/cm.py) at the five corners and both supplies on the extracted netlist, 42.1 mV at worst on the searched sizing (ss, -40 C, 3.0 V, signoff run of 2026-12-23; 22.1 mV on the sizing before the search). The bench's own figures are tested in tests/test_cm_bench.py, one of them against a fresh operating point.
    * - T2
      - signoff's rc extraction of ota_core writes 52,177 resistors, most of them on vss. An operating point takes 17 s instead of 4 s and a 16-period HD3 transient over 1,000 s.
      - serious
-     - The project extracts with its own Magic script (flow/extract_rc.tcl), with resistance on the signal nets and none on vdd and vss, and hands the netlist to the sign-off through ``extracted``. The netlist has 2155 resistors. An operating point takes 1.5 core-seconds and the transient 16.5.
+     - The project extracts with its own Magic script (flow/extract_rc.tcl), with resistance on the signal nets and none on vdd and vss, and hands the netlist to the sign-off through ``extracted``. The netlist of the searched sizing has 1571 resistors. On the sizing before the search it had 2155, an operating point took 1.5 core-seconds and the transient 16.5; those timings were not remade.
      - Sign-off checks lvs and pex on that netlist, and every spec row simulates it.
    * - T3
      - The cm row is nominal. With mismatch (40 samples of section ss_mm, -40 C, 3.0 V, schematic) the largest error was 82 mV with tails of 6/2 um per finger, six samples above 50 mV.
@@ -150,7 +150,7 @@ A separate check of the changed load bias started from the requirements and the 
      - With I1 = 240 uA at ss, 125 C, the tail M1 sits 137 mV in triode and the output common mode follows the input common mode with a gain of -2.5 (-1.6 at 150 uA). Two such OTAs in a common-mode loop of the filter would latch.
      - serious as stated, none within the range
      - The control cannot reach those currents. With S held at 0.9 V, I1 reaches about 95 uA at 125 C and 154 uA at tt. Within each corner's range the gain is at most 0.57 in magnitude (ss, -40 C, 3.0 V, at K_FS), 0.25 at tt and 0.12 at 125 C, so a loop of two OTAs stays below 0.33. The review's proposal, replica gates on the sensed input common mode, is kept for the filter if its tails must reach triode.
-     - Sweep of the input common mode by 40 mV at three points of each corner's range, outside CI. The engine's saturation flag on the tails, which on the committed sizing is raised at the top of the range at 3.3 V only (case V2).
+     - Sweep of the input common mode by 40 mV at three points of each corner's range, outside CI. The engine's saturation flag on the tails, which the searched sizing no longer raises at any point (case V2).
    * - U2
      - At tt, 3.0 V and Gm = 41.9 uS the offset sigma is 5.1 mV, 4.5 mV of it from the trim devices M9 and M10 (4/2 um), which are unchanged from the first layout.
      - serious
@@ -159,7 +159,7 @@ A separate check of the changed load bias started from the requirements and the 
    * - U3
      - The static error reaches -41 mV at ss, 125 C, 3.0 V with 240 uA requested, and the loop gain falls to 23 dB.
      - minor
-     - Outside the range, as in U1. Within it the error is at most 22.1 mV and the loop gain 30 dB to 34 dB, as the cell description now states.
+     - Outside the range, as in U1. Within it the error was at most 22.1 mV and the loop gain 30 dB to 34 dB on the sizing before the search. On the searched sizing the cm bench gives at most 47.9 mV on the schematic and 42.1 mV on the extracted netlist, and the common-mode loop gain is 23.5 dB to 29.2 dB (``make check-sizing``, 2026-12-23).
      - Project row cm_error.
    * - U4
      - A full-range step of the control moves the output common mode to 0.81 V and 2.76 V and it settles to 10 mV in 0.6 us to 0.75 us, because vrep (6.8 pF, 16 kOhm) is slow.
