@@ -172,7 +172,7 @@ Searched sizing
 
 design/sizing.toml was written by ``python3 -m lofts search design/search_start.toml --write design/sizing.toml --seed 1401 --trials 2048`` on 2026-12-23 with six workers (the command of ``make search``). Trial 1882 was chosen. Its worst guarded margin is +0.53 % (HD3 at ss, 125 C, 3.0 V), and its gate area is 13,992 um^2, about 62,300 um^2 drawn at the ratio of the landed ota_core. The sizing before the search held 10,942 um^2 of gate. The same command with four workers wrote the same file (2048 trials, 2982 core-seconds in the candidates). Drawn, the searched ota_core is 54,058 um^2 for 12,568 um^2 of gate, a ratio of 4.30 against the 4.45 that the search assumes.
 
-The start, design/search_start.toml, is the architecture's starting point with the trim devices, loads, replica, input devices, CMFB bias, vcm and K_FS moved by hand in engine runs. It holds every margin except gm_max and idd_gm_max (-0.81 % at ff, -40 C, 3.3 V). From the architecture's starting point itself, the sampler alone reached a best worst margin of -5.5 % in 976 trials (an earlier run with the offset model before its correction, HD3 at 3.0 V and tail saturation at 3.3 V binding), so the search starts from the moved point.
+The start, design/search_start.toml, is the architecture's starting point with the trim devices, loads, replica, input devices, CMFB bias, vcm and K_FS moved in engine runs before the search. It holds every margin except gm_max and idd_gm_max (-0.81 % at ff, -40 C, 3.3 V). From the architecture's starting point itself, the sampler alone reached a best worst margin of -5.5 % in 976 trials (an earlier run with the offset model before its correction, HD3 at 3.0 V and tail saturation at 3.3 V binding), so the search starts from the moved point.
 
 Against the starting sizing, the search lengthened the trim devices (M9, M10, M27 two units of 4/6 um each) and the loads (22 units of 8/15 um with six replica units, so the loads carry 11/12 of (I1 + I2)/2), widened the input devices to 12 um, made the CMFB sense pair 4.5/4 um, M28 6 um long and its bias one unit, shortened the reference and loop mirrors to 6 um, and set vcm = 2.15 V and K_FS = 5.65.
 

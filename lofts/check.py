@@ -7,7 +7,6 @@ import re
 import resource
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,37 +58,11 @@ class CheckError(RuntimeError):
 
 # limits
 
-def signoff_row(path, name):
-    """One [[spec]] row of a TOML file as an engine row, its bound read from max or min."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CheckError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: not valid TOML ({error})") from None
-    found = [entry for entry in data.get("spec", []) if isinstance(entry, dict) and entry.get("name") == name]
-    if len(found) != 1:
-        raise CheckError(f"{path}: {len(found)} rows named {name!r}, one expected")
-    entry = found[0]
-    senses = [sense for sense in ("max", "min") if sense in entry]
-    if len(senses) != 1:
-        raise CheckError(f"{path}: row {name!r} needs exactly one of max and min")
-    bound = entry[senses[0]]
-    if isinstance(bound, bool) or not isinstance(bound, (int, float)):
-        raise CheckError(f"{path}: row {name!r} has {senses[0]} = {bound!r}, not a number")
-    supplies = entry.get("at", {}).get("vdd") if isinstance(entry.get("at"), dict) else None
-    supplies = supplies if isinstance(supplies, list) else [supplies]
-    if not all(isinstance(vdd, (int, float)) and not isinstance(vdd, bool) for vdd in supplies):
-        raise CheckError(f"{path}: row {name!r} gives no supply in at.vdd")
-    return engine.Row(name, float(bound), senses[0], tuple(float(vdd) for vdd in supplies))
-
-
 def read_rows(limits_path, signoff_path):
     limits = engine.read_limits(limits_path)
     rows = dict(limits.rows)
-    rows["cmfb_pm"] = signoff_row(limits_path, "cmfb_pm")
-    rows["cm_error"] = signoff_row(signoff_path, "cm_error")
+    rows["cmfb_pm"] = engine.read_row(limits_path, "cmfb_pm")
+    rows["cm_error"] = engine.read_row(signoff_path, "cm_error")
     return limits, rows
 
 
@@ -297,42 +270,10 @@ def loop_deck(design, corner, vdd, cases, netlist_path=proof.NETLIST):
 
 def read_ac(path):
     """Vectors of a binary raw file of one complex plot, by lower-case name."""
-    path = Path(path)
     try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise CheckError(f"raw file {path} cannot be read: {error.strerror}") from None
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise CheckError(f"raw file {path} has no binary section")
-    fields, names, listing = {}, [], False
-    for line in data[:marker].decode("ascii", errors="replace").splitlines():
-        if listing:
-            parts = line.split()
-            if len(parts) < 3 or not parts[0].isdigit():
-                raise CheckError(f"raw file {path}: unparsed variable line {line!r}")
-            names.append(parts[1].lower())
-        elif line.startswith("Variables:"):
-            listing = True
-        elif ":" in line:
-            key, value = line.split(":", 1)
-            fields[key.strip()] = value.strip()
-    if fields.get("Flags", "").split()[:1] != ["complex"]:
-        raise CheckError(f"raw file {path}: a complex plot is expected, flags are {fields.get('Flags')!r}")
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise CheckError(f"raw file {path}: header lacks variable or point count") from None
-    if len(names) != count:
-        raise CheckError(f"raw file {path}: {len(names)} variables listed, {count} announced")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 16 * count * points:
-        raise CheckError(f"raw file {path}: {len(body)} bytes of data, {16 * count * points} expected")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count, 2)
-    if not np.all(np.isfinite(values)):
-        raise CheckError(f"raw file {path}: data holds values that are not finite")
-    values = values[..., 0] + 1j * values[..., 1]
-    return {name: values[:, index].copy() for index, name in enumerate(names)}
+        return spice.read_raw(path, "complex")
+    except spice.SpiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def middlebrook(voltage_ratio, current_ratio):

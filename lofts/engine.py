@@ -149,6 +149,32 @@ def read_limits(path=LIMITS):
     return Limits(path, tuple(corners), rows)
 
 
+def read_row(path, name):
+    """One [[spec]] row of a TOML file as an engine row, its bound read from max or min."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise EngineError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise EngineError(f"{path}: not valid TOML ({error})") from None
+    found = [entry for entry in data.get("spec", []) if isinstance(entry, dict) and entry.get("name") == name]
+    if len(found) != 1:
+        raise EngineError(f"{path}: {len(found)} rows named {name!r}, one expected")
+    entry = found[0]
+    senses = [sense for sense in ("max", "min") if sense in entry]
+    if len(senses) != 1:
+        raise EngineError(f"{path}: row {name!r} needs exactly one of max and min")
+    bound = entry[senses[0]]
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)):
+        raise EngineError(f"{path}: row {name!r} has {senses[0]} = {bound!r}, not a number")
+    supplies = entry.get("at", {}).get("vdd") if isinstance(entry.get("at"), dict) else None
+    supplies = supplies if isinstance(supplies, list) else [supplies]
+    if not all(isinstance(vdd, (int, float)) and not isinstance(vdd, bool) for vdd in supplies):
+        raise EngineError(f"{path}: row {name!r} gives no supply in at.vdd")
+    return Row(name, float(bound), senses[0], tuple(float(vdd) for vdd in supplies))
+
+
 # device models
 
 class TableModel:

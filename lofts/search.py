@@ -3,6 +3,7 @@
 import argparse
 import csv
 import dataclasses
+import functools
 import math
 import multiprocessing
 import os
@@ -15,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy.stats import chi2
 
-from lofts import KIT, engine, sizing
+from lofts import engine, sizing
 from lofts.devices import Tables
 from lofts.netlist import write_atomic
 from lofts.tables import LENGTHS, TABLES_DIR, TableError
@@ -218,7 +219,7 @@ def _snap(variable, value):
 
 def neighbours(values, rng, scale, count):
     """Candidates near values: each variable moves with probability MOVED by a normal step of scale times
-    its range, snapped to its grid; a candidate equal to values is moved once more on one variable."""
+    its range, snapped to its grid, and at least one variable of each candidate is drawn to move."""
     found = []
     for _ in range(count):
         moved = dict(values)
@@ -292,16 +293,10 @@ def read_bounds(limits_path=engine.LIMITS, configuration=CONFIGURATION):
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise SearchError(f"{limits_path}: row 'offset' has samples = {samples!r}, not a count of at least 2")
 
-    try:
-        project = tomllib.loads(Path(configuration).read_text())
-    except OSError as error:
-        raise SearchError(f"{configuration}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SearchError(f"{configuration}: not valid TOML ({error})") from None
-    rows = [entry for entry in project.get("spec", []) if isinstance(entry, dict) and entry.get("name") == "cm_error"]
-    if not rows or not isinstance(rows[0].get("max"), (int, float)) or isinstance(rows[0].get("max"), bool):
-        raise SearchError(f"{configuration}: the row 'cm_error' with a max bound is missing")
-    return limits, Bounds(limits.rows, true_sigma_limit(limits.rows["offset"].bound, samples), float(rows[0]["max"]))
+    cm_error = engine.read_row(configuration, "cm_error")
+    if cm_error.sense != "max":
+        raise SearchError(f"{configuration}: row 'cm_error' needs a max bound")
+    return limits, Bounds(limits.rows, true_sigma_limit(limits.rows["offset"].bound, samples), cm_error.bound)
 
 
 def true_sigma_limit(bound, samples):
@@ -318,8 +313,9 @@ def _below(value, bound):
     return (bound - value) / abs(bound)
 
 
+@functools.cache
 def _cm_bench():
-    """benches/cm.py as a module, so that its tail currents are stated once."""
+    """benches/cm.py as a module, so that its tail currents are stated once; loaded once a process."""
     import importlib.util
 
     path = Path(__file__).resolve().parents[1] / "benches" / "cm.py"
@@ -720,16 +716,8 @@ def plot(trials, chosen_front, limits, folder):
 
 
 def report(chosen):
-    lines = [f"chosen trial {chosen.number}: worst margin {chosen.values[0]:+.4f} ({chosen.user_attrs['binding']}), "
-             f"estimated drawn area {chosen.values[1]:.0f} um^2"]
-    margins_by_item = {}
-    for key, value in chosen.user_attrs["margins"].items():
-        item, corner, vdd = key.split(":")
-        margins_by_item.setdefault(item, []).append((value, corner, vdd))
-    for item, entries in sorted(margins_by_item.items()):
-        value, corner, vdd = min(entries)
-        lines.append(f"  {item:12s} least margin {value:+.4f} at {corner} {vdd} V")
-    return "\n".join(lines)
+    return (f"chosen trial {chosen.number}: worst margin {chosen.values[0]:+.4f} ({chosen.user_attrs['binding']}), "
+            f"estimated drawn area {chosen.values[1]:.0f} um^2")
 
 
 ITEMS = ("gm_min", "gm_max", "idd_gm_max", "hd3", "offset", "saturation", "sign", "cmfb", "cm_error")
@@ -764,12 +752,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     target = options.write or options.sizing
-    if options.trials < 1:
-        raise SearchError(f"--trials must be at least 1, not {options.trials}")
     base = sizing.load(options.sizing)
-    if base.kit != KIT:
-        raise SearchError(f"{options.sizing}: kit {base.kit!r} is not {KIT!r}")
     limits, _ = read_bounds(options.limits, options.configuration)
+    # missing tables stop here rather than in every worker
     Tables(options.tables, base.kit)
 
     study = run(base, options.trials, options.seed, options.workers, options.output, options.tables,

@@ -18,7 +18,7 @@ SEARCH_TRIALS = 64
 SEARCH_SEED = 6401
 
 
-def _analysis(options, design, limits, tables):
+def _analysis(design, limits, tables):
     models = {}
 
     def run():
@@ -34,10 +34,9 @@ def _analysis(options, design, limits, tables):
     print(f"first run, splines built on the way: {cold:.2f} s of processor time")
     print(f"later runs, models kept: median {statistics.median(warm):.3f} s, least {min(warm):.3f} s "
           f"of processor time over {REPEATS} runs")
-    return statistics.median(warm)
 
 
-def _search(options, design, limits, tables, engine_seconds):
+def _search(options, design, limits):
     with tempfile.TemporaryDirectory(prefix="lofts-bench-") as folder:
         folder = Path(folder)
         own = check.own_seconds()
@@ -47,6 +46,7 @@ def _search(options, design, limits, tables, engine_seconds):
         trials = search.completed(study)
         workers = sum(trial.user_attrs["core_seconds"] for trial in trials)
         spent = workers + (check.own_seconds() - own)
+        candidate = statistics.median(trial.user_attrs["core_seconds"] for trial in trials)
         print(f"search of {SEARCH_TRIALS} trials (seed {SEARCH_SEED}, {options.workers} workers): "
               f"{workers:.1f} core-seconds in the candidates, spline builds included, and "
               f"{spent - workers:.1f} in the sampler; {len(trials) / spent:.2f} candidates per core-second")
@@ -62,9 +62,10 @@ def _search(options, design, limits, tables, engine_seconds):
         spice_seconds = check.children_seconds() - children
         runs = len(limits.corners) * len(limits.supplies)
         print(f"one candidate at {len(limits.corners)} corners, {len(limits.supplies)} supplies and "
-              f"{engine.K_POINTS} control points: engine {engine_seconds:.2f} core-seconds with the mid-range "
-              f"point, distortion and offset; ngspice {spice_seconds:.1f} core-seconds for the operating points "
-              f"alone ({runs} runs, each point at zero and 1 mV input)")
+              f"{engine.K_POINTS} control points: engine {candidate:.2f} core-seconds (median candidate of the "
+              f"search, with the mid-range point, distortion, offset and the cm bench's tails); ngspice "
+              f"{spice_seconds:.1f} core-seconds for the operating points alone ({runs} runs, each point at zero "
+              f"and 1 mV input)")
 
 
 def main(arguments=None):
@@ -80,9 +81,9 @@ def main(arguments=None):
     design = sizing.load(options.sizing)
     limits = engine.read_limits(options.limits)
     tables = Tables(options.tables, design.kit)
-    seconds = _analysis(options, design, limits, tables)
+    _analysis(design, limits, tables)
     if options.search:
-        _search(options, design, limits, tables, seconds)
+        _search(options, design, limits)
     return 0
 
 

@@ -47,8 +47,8 @@ def _plain(name):
     return name
 
 
-def read_raw(path):
-    """Vectors of a binary raw file of one real plot, by lower-case name."""
+def read_raw(path, kind="real"):
+    """Vectors of a binary raw file of one real or complex plot, by lower-case name."""
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -75,8 +75,10 @@ def read_raw(path):
             key, value = line.split(":", 1)
             fields[key.strip()] = value.strip()
 
-    if fields.get("Flags", "").split()[:1] != ["real"]:
-        raise SpiceError(f"raw file {path}: only real plots are read, flags are {fields.get('Flags')!r}")
+    if kind not in ("real", "complex"):
+        raise SpiceError(f"raw file {path}: {kind!r} is neither real nor complex")
+    if fields.get("Flags", "").split()[:1] != [kind]:
+        raise SpiceError(f"raw file {path}: a {kind} plot is expected, flags are {fields.get('Flags')!r}")
     try:
         count = int(fields["No. Variables"])
         points = int(fields["No. Points"])
@@ -86,9 +88,11 @@ def read_raw(path):
         raise SpiceError(f"raw file {path}: {len(names)} variables listed, {count} announced")
 
     body = data[marker + len(b"Binary:\n"):]
-    if len(body) != 8 * count * points:
-        raise SpiceError(f"raw file {path}: {len(body)} bytes of data, {8 * count * points} expected")
-    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    width = 8 if kind == "real" else 16
+    if len(body) != width * count * points:
+        raise SpiceError(f"raw file {path}: {len(body)} bytes of data, {width * count * points} expected")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count, width // 8)
     if not np.all(np.isfinite(values)):
         raise SpiceError(f"raw file {path}: data holds values that are not finite")
+    values = values[..., 0] if kind == "real" else values[..., 0] + 1j * values[..., 1]
     return {name: values[:, index].copy() for index, name in enumerate(names)}

@@ -178,7 +178,7 @@ def test_margins_of_a_two_pole_loop():
     frequency = np.logspace(0, 10, 201)
     gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 5e6))
     low, unity, margin = check.margins(frequency, gain)
-    # |T| = 1 solved by hand: f^2 (1 + f^2 / 25e12) = 1e12 gives f = 0.980e6
+    # |T| = 1 in closed form: f^2 (1 + f^2 / 25e12) = 1e12 gives f = 0.980e6
     expected = math.sqrt(12.5e12 * (math.sqrt(1 + 4 / 25) - 1))
     assert low == pytest.approx(60.0, abs=0.01)
     assert unity == pytest.approx(expected, rel=0.01)
@@ -330,9 +330,9 @@ def test_rows_come_from_the_limits_and_the_signoff_configuration(rows):
 def test_a_missing_row_fails(tmp_path):
     configuration = tmp_path / "signoff.toml"
     configuration.write_text(SIGNOFF.read_text().replace('name = "cm_error"', 'name = "cm_offset"'))
-    with pytest.raises(check.CheckError, match="0 rows named 'cm_error'"):
+    with pytest.raises(check.engine.EngineError, match="0 rows named 'cm_error'"):
         check.read_rows(LIMITS, configuration)
-    with pytest.raises(check.CheckError, match="cannot be read"):
+    with pytest.raises(check.engine.EngineError, match="cannot be read"):
         check.read_rows(LIMITS, tmp_path / "absent.toml")
 
 

@@ -101,6 +101,24 @@ def test_each_guard_just_inside_and_just_past(bounds, item):
     _edge(bounds, EDGES[item](EPSILON), item, inside=False)
 
 
+@pytest.mark.parametrize("inside", [True, False])
+def test_cm_bench_figure_just_inside_and_just_past(bounds, inside):
+    limits, guard = bounds
+    error = 50.0 - EPSILON if inside else 50.0 + EPSILON
+    found = search.margins([corner(supplies=(3.0,))], limits, guard, VCM, {("tt", 3.0): error})
+    assert (found[("cm_error", "tt", 3.0)] >= 0) == inside
+
+
+def test_cm_error_takes_the_greater_of_block_and_bench_in_both_orders(bounds):
+    limits, guard = bounds
+    # the block's error at K_MIN is 30 mV, below the bench's 40 mV in one case and above its 10 mV in the other
+    for block, bench in ((2.07, 40.0), (2.07, 10.0)):
+        changes = {"vout": [block, 2.1, 2.1]}
+        found = search.margins([corner(supplies=(3.0,), **changes)], limits, guard, VCM, {("tt", 3.0): bench})
+        worst = max(abs(block - VCM) * 1e3, bench)
+        assert found[("cm_error", "tt", 3.0)] == pytest.approx((50 - worst) / 50)
+
+
 def test_worst_margin_in_both_orders():
     first = {("gm_max", "tt", 3.0): 0.10, ("offset", "ss_hot", 3.0): -0.20}
     second = dict(reversed(list(first.items())))
@@ -202,7 +220,7 @@ def test_limits_of_another_kit_is_refused(tmp_path):
 def test_configuration_without_cm_error_is_refused(tmp_path):
     path = tmp_path / "tunable_ota.toml"
     path.write_text(CONFIGURATION.read_text().replace('name = "cm_error"', 'name = "cm_offset"'))
-    with pytest.raises(search.SearchError, match="cm_error"):
+    with pytest.raises(engine.EngineError, match="cm_error"):
         search.read_bounds(LIMITS, path)
 
 
@@ -264,3 +282,17 @@ def test_a_study_resumes_from_its_journal(searched, tmp_path):
     resumed = search.completed(search.run(design, 4, 11, 1, tmp_path, TABLES, LIMITS, CONFIGURATION))
     assert [trial.number for trial in resumed] == [0, 1, 2, 3]
     assert [trial.params for trial in resumed[:2]] == [trial.params for trial in searched[0][:2]]
+
+
+def test_engine_under_the_cm_bench_tails_agrees_with_the_bench(tmp_path):
+    # second simulation: benches/cm.py on the schematic of ota_core at tt, 3.0 V
+    design = sizing.load(SIZING)
+    tables = search.Tables(TABLES, design.kit)
+    tt = engine.Corner("tt", "tt", 27)
+    estimate = search.bench_cm_error(design, tables, engine.model("table", tables, tt), tt, (3.0,))[3.0]
+    command = [sys.executable, str(ROOT / "benches" / "cm.py"), "--process", "tt", "--temp", "27", "--vdd", "3.0",
+               "--netlist", str(ROOT / "netlist" / "ota_core.spice"), "--folder", str(tmp_path)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    simulated = float(re.search(r"error_mv = ([-+0-9.e]+)", result.stdout).group(1))
+    assert estimate == pytest.approx(simulated, abs=3.0)
