@@ -230,7 +230,9 @@ def neighbours(values, rng, scale, count):
             if not move:
                 continue
             if variable.kind == "choice":
-                index = variable.choices.index(values[variable.name])
+                # a start outside the swept choices moves from the nearest one
+                index = min(range(len(variable.choices)),
+                            key=lambda position: abs(variable.choices[position] - values[variable.name]))
                 shift = int(round(rng.normal(0.0, max(scale * len(variable.choices), 0.6))))
                 moved[variable.name] = variable.choices[min(max(index + shift, 0), len(variable.choices) - 1)]
             else:

@@ -296,3 +296,15 @@ def test_engine_under_the_cm_bench_tails_agrees_with_the_bench(tmp_path):
     assert result.returncode == 0, result.stderr
     simulated = float(re.search(r"error_mv = ([-+0-9.e]+)", result.stdout).group(1))
     assert estimate == pytest.approx(simulated, abs=3.0)
+
+
+def test_neighbours_stay_on_the_grid_from_a_start_off_it():
+    values = search.parameters(sizing.load(SIZING))
+    values["triode_l"] = 7.0
+    for moved in search.neighbours(values, np.random.default_rng(3), 0.2, 32):
+        for variable in search.SPACE:
+            value = moved[variable.name]
+            if variable.kind == "choice":
+                assert value in variable.choices or (variable.name == "triode_l" and value == 7.0)
+            elif variable.name != "load_share" or value != values["load_share"]:
+                assert variable.low - 1e-9 <= value <= variable.high + 1e-9
