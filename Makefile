@@ -6,9 +6,11 @@ export PDK_ROOT
 SIZING = design/sizing.toml
 SETUP_STAMP = build/setup.stamp
 TABLES = build/tables/index.json
-GDS = build/gds/ota_core.gds
-EXTRACTED = build/extracted/ota_core_rc.spice
-LAYOUT_SOURCES = lofts/layout.py lofts/sizing.py lofts/topology.py lofts/templates/layout.tcl.j2
+CELLS = ota_core gm_control bias_ref tunable_ota
+GDS = $(CELLS:%=build/gds/%.gds)
+EXTRACTED = $(CELLS:%=build/extracted/%_rc.spice)
+LAYOUT_SOURCES = lofts/layout.py lofts/draw.py lofts/floorplan.py lofts/floorplans.toml lofts/sizing.py \
+	lofts/topology.py lofts/templates/layout.tcl.j2
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
@@ -31,10 +33,11 @@ $(SETUP_STAMP): requirements.txt $(VENV)/pyvenv.cfg
 netlist: setup
 	$(PYTHON) -m lofts netlist $(SIZING)
 
-# the GDS is a file target, so that a new sizing or layout writer redraws it and the extraction follows
+# one Magic run draws every cell, so the GDS files are one grouped target; a new sizing,
+# floorplan or layout writer redraws them and the extractions follow
 layout: $(GDS)
 
-$(GDS): $(SETUP_STAMP) $(SIZING) $(LAYOUT_SOURCES) | netlist
+$(GDS) &: $(SETUP_STAMP) $(SIZING) $(LAYOUT_SOURCES) | netlist
 	$(PYTHON) -m lofts layout $(SIZING) --run
 
 extracted: $(EXTRACTED)
@@ -78,7 +81,7 @@ bench-tables: setup
 	/usr/bin/time -f "make tables: %U s user, %S s system, %e s wall" $(MAKE) --no-print-directory tables
 
 check-guard: setup
-	$(PYTHON) -m lofts.guard build/gds/ota_core.gds --cell ota_core
+	$(foreach cell,$(CELLS),$(PYTHON) -m lofts.guard build/gds/$(cell).gds --cell $(cell) &&) true
 
 test: setup
 	$(PYTHON) -m pytest -q tests

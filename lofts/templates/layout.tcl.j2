@@ -1,24 +1,30 @@
-# written by lofts.layout from design/sizing.toml; do not edit
+# written by lofts.layout from design/sizing.toml and lofts/floorplans.toml; do not edit
 drc off
-load {{ cell }} -force
-
-# devices
-{% for name, x, y, gencell in instances -%}
+{% for cell in cells %}
+# {{ cell.name }}
+load {{ cell.name }} -force
+{% for name, x, y, gencell in cell.instances -%}
 box {{ x }} {{ y }} {{ x }} {{ y }}
 {{ gencell }}
-{% endfor %}
-# rings and wiring
-{% for layer, rect in paint -%}
+{% endfor -%}
+{% for child, x, y in cell.children -%}
+getcell {{ child }} child 0 0 parent {{ x }} {{ y }}
+{% endfor -%}
+{% for layer, rect in cell.paint -%}
 box {{ rect }}
 paint {{ layer }}
-{% endfor %}
-# ports
-{% for name, rect in labels -%}
+{% endfor -%}
+{% for name, rect, layer in cell.labels -%}
 box {{ rect }}
-label {{ name }} c metal3
+label {{ name }} c {{ layer }}
 port make {{ loop.index }}
+{% endfor -%}
+save {{ cell.name }}
 {% endfor %}
+{% for name, path in gds -%}
+load {{ name }}
 select top cell
-gds write {{ gds }}
+gds write {{ path }}
+{% endfor -%}
 puts "LOFTS DONE"
 quit -noprompt
