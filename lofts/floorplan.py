@@ -33,7 +33,7 @@ class Entry:
 @dataclass(frozen=True)
 class Plan:
     cell: str
-    columns: tuple
+    shelves: tuple
     groups: dict
 
 
@@ -98,26 +98,26 @@ def parse(cell, table):
     devices = {connection.name for connection in connections}
     if not isinstance(table, dict):
         _refuse(cell, "must be a table")
-    unknown = sorted(set(table) - {"columns", "groups"})
+    unknown = sorted(set(table) - {"shelves", "groups"})
     if unknown:
         _refuse(cell, f"unknown key {unknown[0]}")
     groups_table = table.get("groups")
     if not isinstance(groups_table, dict) or not groups_table:
         _refuse(f"{cell}.groups", "is missing or empty")
-    columns = table.get("columns")
-    if not isinstance(columns, list) or not columns:
-        _refuse(f"{cell}.columns", f"must be a list of columns, not {columns!r}")
-    columns = tuple(_names(f"{cell}.columns[{index}]", column) for index, column in enumerate(columns))
+    shelves = table.get("shelves")
+    if not isinstance(shelves, list) or not shelves:
+        _refuse(f"{cell}.shelves", f"must be a list of shelves, not {shelves!r}")
+    shelves = tuple(_names(f"{cell}.shelves[{index}]", shelf) for index, shelf in enumerate(shelves))
 
-    placed = [name for column in columns for name in column]
+    placed = [name for shelf in shelves for name in shelf]
     for name in placed:
         if placed.count(name) > 1:
-            _refuse(f"{cell}.columns", f"group {name} is listed twice")
+            _refuse(f"{cell}.shelves", f"group {name} is listed twice")
         if name not in groups_table:
-            _refuse(f"{cell}.columns", f"group {name} is not defined")
+            _refuse(f"{cell}.shelves", f"group {name} is not defined")
     for name in groups_table:
         if name not in placed:
-            _refuse(f"{cell}.groups.{name}", "is in no column")
+            _refuse(f"{cell}.groups.{name}", "is in no shelf")
 
     groups = {}
     owner = {}
@@ -134,7 +134,7 @@ def parse(cell, table):
     missing = sorted(devices - set(owner))
     if missing:
         _refuse(cell, f"device {missing[0]} is in no group")
-    return Plan(cell, columns, groups)
+    return Plan(cell, shelves, groups)
 
 
 def load(path=FLOORPLANS):
@@ -221,15 +221,15 @@ def check_row(cell, group, units):
 
 
 def groups_of(plan, sized):
-    """Groups of one cell, in the floorplan's column order, with their rows of units."""
+    """Groups of one cell, in the floorplan's shelf order, with their rows of units."""
     connections = {connection.name: connection for connection in CELLS[plan.cell][0]}
     missing = sorted(set(connections) - set(sized))
     if missing:
         raise LayoutError(f"sizing has no {plan.cell}.{missing[0]}")
-    columns = []
-    for column in plan.columns:
+    shelves = []
+    for shelf in plan.shelves:
         groups = []
-        for name in column:
+        for name in shelf:
             rows = []
             for entry in plan.groups[name]:
                 rows += _rows(plan.cell, entry, sized, connections)
@@ -239,5 +239,5 @@ def groups_of(plan, sized):
             for row in rows:
                 check_row(plan.cell, name, row)
             groups.append(Group(name, types.pop(), rows))
-        columns.append(groups)
-    return columns
+        shelves.append(groups)
+    return shelves

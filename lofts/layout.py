@@ -20,9 +20,10 @@ __all__ = ["GRID", "RING_WIDTH", "Rect", "LayoutError", "common_centroid", "symm
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = tuple(floorplan.CELLS)
 TOP = "tunable_ota"
-COLUMN_GAP = 4000
-CELL_GAP = 6000
+COLUMN_GAP = 2000
+CELL_GAP = 3000
 RAIL_WIDTH = 2000
+SPACE = 400
 
 
 @dataclass
@@ -31,8 +32,8 @@ class Cell:
     groups: list
     drawing: Drawing
     ports: tuple
-    # metal4 lines of the cell run below this height
-    bus_top: int = 0
+    # heights (y0, y1) that the cell's own metal4 lines take
+    bands: list = field(default_factory=list)
 
 
 @dataclass
@@ -53,60 +54,72 @@ def nets_of(groups):
     return nets
 
 
+def ordered(nets, ports):
+    return [net for net in ports if net in nets] + sorted(set(nets) - set(ports))
+
+
 def build_cell(design, cell, folder, plans=None, shapes=None):
     plans = plans or floorplan.load()
     if cell not in plans:
         raise LayoutError(f"floorplan file has no {cell}")
     if cell not in design.cells:
         raise LayoutError(f"sizing has no cell {cell}")
-    columns = floorplan.groups_of(plans[cell], design.cells[cell])
-    kinds = {unit.kind for column in columns for group in column for row in group.rows for unit in row}
+    shelves = floorplan.groups_of(plans[cell], design.cells[cell])
+    groups = [group for shelf in shelves for group in shelf]
+    kinds = {unit.kind for group in groups for row in group.rows for unit in row}
     if shapes is None:
         shapes = probe(kinds, Path(folder) / "probe")
     else:
         shapes = {kind: shapes[kind] for kind in kinds}
     ports = floorplan.CELLS[cell][1]
+    missing = [port for port in ports if port not in nets_of(groups)]
+    if missing:
+        raise LayoutError(f"ports {', '.join(missing)} of {cell} reach no device")
     drawing = Drawing(shapes=shapes)
 
-    # columns left to right, each with its trunks on its left
-    x = 0
+    # one spine a net on the left, shelves of groups to its right, each group with its own trunks
+    spread_nets = [net for net in nets_of(groups) if sum(net in nets_of(shelf) for shelf in shelves) > 1]
+    spines = ordered(set(spread_nets) | set(ports), ports)
+    spine_right = len(spines) * TRUNK_PITCH
+    y = 0
     placed = []
-    for column in columns:
-        nets = [net for net in ports if net in nets_of(column)]
-        nets += sorted(nets_of(column) - set(nets))
-        trunk_right = x + len(nets) * TRUNK_PITCH
-        y = 0
-        for group in column:
+    for shelf in shelves:
+        x = spine_right + COLUMN_GAP
+        local = []
+        for group in shelf:
+            nets = ordered(nets_of([group]), ports)
+            trunk_right = x + len(nets) * TRUNK_PITCH
             box = place_group(group, shapes, drawing, trunk_right + BUS_GAP, y)
-            y = box.y1 + GROUP_GAP
-        placed.append((column, nets, trunk_right))
-        x = max(group.box.x1 for group in column) + COLUMN_GAP
-    groups = [group for column in columns for group in column]
-    bottom = min(group.box.y0 for group in groups)
-    top = max(group.box.y1 for group in groups)
+            local.append((group, nets, trunk_right))
+            x = box.x1 + COLUMN_GAP
+        lines = ordered(nets_of(shelf), ports)
+        top = max(max(group.box.y1 for group in shelf), y + (len(lines) + 1) * BUS_PITCH + BUS_PITCH)
+        placed.append((y, top, local, lines))
+        y = top + GROUP_GAP
+    bottom, top = 0, placed[-1][1]
 
     for group in groups:
         draw_ring(group, drawing)
-    trunk_x = {}
-    for column, nets, trunk_right in placed:
-        reach = {}
-        for group in column:
-            for net, ends in wire_rows(group, shapes, drawing).items():
-                reach.setdefault(net, []).extend(ends)
-        for net, x in draw_trunks(reach, nets, trunk_right, bottom, top, drawing).items():
-            trunk_x.setdefault(net, []).append(x)
+    spine_x = draw_trunks({}, spines, spine_right, bottom, top, drawing)
+    drawing.trunks = {net: [(spine_x[net], bottom, top)] for net in spines}
+    bands = []
+    for shelf_bottom, shelf_top, local, lines in placed:
+        trunk_x = {net: [spine_x[net]] if net in spine_x else [] for net in lines}
+        for group, nets, trunk_right in local:
+            reach = wire_rows(group, shapes, drawing)
+            scratch = Drawing()
+            for net, x in draw_trunks(reach, nets, trunk_right, shelf_bottom, shelf_top, scratch).items():
+                trunk_x[net].append(x)
+            drawing.paint += scratch.paint
 
-    # metal4 lines join a net's trunks across columns, low in the cell
-    shared = [net for net in sorted(trunk_x) if len(trunk_x[net]) > 1]
-    for index, net in enumerate(shared):
-        draw_bus(net, trunk_x[net], bottom + (index + 1) * BUS_PITCH, drawing)
-    bus_top = bottom + (len(shared) + 1) * BUS_PITCH
+        # metal4 lines join each net's trunks in the shelf to its spine, low in the shelf
+        joined = [net for net in lines if len(trunk_x[net]) > 1]
+        for index, net in enumerate(joined):
+            draw_bus(net, trunk_x[net], shelf_bottom + (index + 1) * BUS_PITCH, drawing)
+        bands.append((shelf_bottom, shelf_bottom + (len(joined) + 1) * BUS_PITCH))
 
-    missing = [port for port in ports if port not in trunk_x]
-    if missing:
-        raise LayoutError(f"ports {', '.join(missing)} of {cell} reach no device")
     for port in ports:
-        pin(drawing, port, trunk_x[port][0], top)
+        pin(drawing, port, spine_x[port], top)
 
     counter = {}
     for group in groups:
@@ -118,12 +131,21 @@ def build_cell(design, cell, folder, plans=None, shapes=None):
     drawing.box = bounding([rect for _, rect in drawing.paint]
                            + [Rect(unit.x, unit.y, unit.x + shapes[unit.kind].width, unit.y + shapes[unit.kind].height)
                               for unit in drawing.instances])
-    return Cell(cell, groups, drawing, ports, bus_top)
+    return Cell(cell, groups, drawing, ports, bands)
 
 
-def build(design, folder, cell="ota_core"):
-    """Groups and drawing of one cell, as the tests and the guard study read them."""
-    built = build_cell(design, cell, folder)
+def free(taken, y, height):
+    """Lowest y at or above the given one where height fits between the taken intervals."""
+    for y0, y1 in taken:
+        if y + height <= y0:
+            break
+        y = max(y, y1)
+    return y
+
+
+def build(design, folder, cell="ota_core", plans=None):
+    """Groups and drawing of one cell."""
+    built = build_cell(design, cell, folder, plans)
     return built.groups, built.drawing
 
 
@@ -157,22 +179,27 @@ def build_top(design, folder, plans=None):
             trunk = cells[instance.cell].drawing.trunks[port][0]
             members.setdefault(net, []).append((trunk[0] + dx, trunk[1] + dy, trunk[2] + dy))
 
-    # supply rails and the nets between cells as metal4 lines across the cells
-    band = max(cell.bus_top + offsets[cell.name][1] for cell in cells.values()) + BUS_PITCH
+    # supply rails and the nets between cells as metal4 lines across the cells, clear of the cells' own
+    taken = sorted((y0 + offsets[cell.name][1], y1 + offsets[cell.name][1])
+                   for cell in cells.values() for y0, y1 in cell.bands)
     shared = [net for net in ("vdd", "vss") if net in members]
     shared += sorted(net for net in members if len(members[net]) > 1 and net not in ("vdd", "vss"))
-    y = band
+    y = BUS_PITCH
     for net in shared:
         width = RAIL_WIDTH if net in ("vdd", "vss") else BUS_WIDTH
-        centre = y + width // 2
+        y = free(taken, y, width + 2 * SPACE)
+        centre = y + SPACE + width // 2
         for x_trunk, y0, y1 in members[net]:
             if not y0 + RING_WIDTH < centre < y1 - PIN_LENGTH:
-                raise LayoutError(f"net {net} of {TOP} has no room on a cell's trunk at y {centre / 1000:g} um")
+                raise LayoutError(f"net {net} of {TOP} has no room on a cell's spine at y {centre / 1000:g} um")
         xs = [x_trunk for x_trunk, _, _ in members[net]]
         draw_bus(net, xs, centre, drawing, width)
         if net in TUNABLE_OTA_PORTS:
-            drawing.labels.append((net, Rect(min(xs), y, min(xs) + PIN_LENGTH, y + width), "metal4"))
-        y += width + BUS_PITCH - BUS_WIDTH
+            drawing.labels.append((net, Rect(min(xs), centre - width // 2, min(xs) + PIN_LENGTH,
+                                             centre - width // 2 + width), "metal4"))
+        taken.append((y, y + width + 2 * SPACE))
+        taken.sort()
+        y += width + 2 * SPACE
 
     # block ports of one cell are pinned on their own trunk, in the top cell
     for net in TUNABLE_OTA_PORTS:
@@ -220,12 +247,12 @@ def write_tcl(cells, gds, top=None):
     return template.render(cells=data, gds=[(name, str(path)) for name, path in gds.items()])
 
 
-def write_layout(sizing, folder, run=False, cells=None):
+def write_layout(sizing, folder, run=False, plans=None):
     """Writes build/layout/tunable_ota.tcl, and with run the GDS of every cell and of the block."""
     folder = Path(folder)
     work = folder / "layout"
     work.mkdir(parents=True, exist_ok=True)
-    top = build_top(sizing, work)
+    top = build_top(sizing, work, plans)
     built = [top.cells[cell] for cell in CELLS]
     names = list(CELLS) + [TOP]
     finished = {name: (folder / "gds" / f"{name}.gds").resolve() for name in names}
@@ -257,10 +284,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lofts layout")
     parser.add_argument("sizing")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--floorplan", default=str(floorplan.FLOORPLANS))
     parser.add_argument("--run", action="store_true", help="run Magic and write build/gds/CELL.gds of every cell")
     args = parser.parse_args(argv)
     try:
-        script = write_layout(load(args.sizing), args.build, run=args.run)
+        script = write_layout(load(args.sizing), args.build, run=args.run, plans=floorplan.load(args.floorplan))
     except (SizingError, LayoutError) as error:
         print(f"lofts: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,3 @@
+not = valid = toml
+[ota_core
+shelves = [["loads"]
