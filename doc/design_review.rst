@@ -33,7 +33,7 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
      - serious
      - tail_shorted and m11_missized (M11 at 0.67 times its width) are declared to fail spec:gm_min, where Gm at K_MIN stays above 100 uS or rises by about 17 uS. A second m11 entry widens M11 (Gm_max near 80 uS) and is caught by gm_max (architecture, section "Faults").
-     - Neither entry exists yet, because the gm bench they need is not built. Both are held on ``lofts:fault:*``. The two faults that the ota_core layout can already show are entries of signoff/tunable_ota.toml and run on every sign-off: pair_source_open (caught by lvs) and guard_ring_removed (caught by make check-guard).
+     - Neither entry exists yet, because the gm bench they need is not built. Both are held on ``lofts:fault:*``. The faults that the drawn layouts can already show are entries of signoff/tunable_ota.toml and run on every sign-off. pair_source_open is caught by lvs, and guard_ring_removed (the ring of the ota_core quad) and guard_ring_removed_control (the ring of the gm_control loop group) are caught by make check-guard.
    * - R5
      - The gate map of M3 to M6 was missing from the plan. The output current printed in "A Study on Tuning Technique for Variable Bandwidth Gm-C Filter", section 2.1, sums I3 with I5 and I4 with I6, and under the paper's own gate map that adds the two pairs instead of subtracting them. A netlist built on it shows a Gm of about 173 uS for any k.
      - minor

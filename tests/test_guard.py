@@ -3,6 +3,7 @@ import random
 import klayout.db as db
 import pytest
 
+from conftest import ROOT
 from lofts import guard
 from lofts.guard import DIFF, NSDM, NWELL, POLY, PSDM, TAP
 
@@ -104,3 +105,62 @@ def test_cell_without_transistor_fails(tmp_path, capsys):
 
 def test_committed_layout_is_guarded(written):
     assert guard.check(written / "gds" / "ota_core.gds", "ota_core") == (0, 0)
+
+
+# built layouts
+
+NEW_CELLS = ["gm_control", "bias_ref", "tunable_ota"]
+
+
+def built(cell):
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing, run make layout")
+    return path
+
+
+def cut_ring(source, cell, target):
+    """Cuts the left side of the ring whose hole holds the most gates; returns the gates left open."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell(cell)
+    top.flatten(True)
+
+    def region(layer):
+        return db.Region(top.shapes(layout.layer(*layer))).merged()
+
+    tap = region(TAP)
+    gates = region(POLY) & region(DIFF)
+    holes = [(ring, db.Polygon(list(ring.each_point_hole(index))))
+             for ring in tap.each() for index in range(ring.holes())]
+    ring, hole = max(holes, key=lambda pair: gates.inside(db.Region(pair[1])).count())
+
+    # 0.35 um is just over the 0.34 um contact pitch of an mv tap row
+    half = round(0.175 / layout.dbu)
+    middle = hole.bbox().center().y
+    cut = db.Region(db.Box(ring.bbox().left, middle - half, hole.bbox().left, middle + half))
+    for layer in (TAP, DIFF):
+        shapes = top.shapes(layout.layer(*layer))
+        remaining = db.Region(shapes) - cut
+        shapes.clear()
+        shapes.insert(remaining)
+    layout.write(str(target))
+
+    count = gates.inside(db.Region(hole)).count()
+    ptap = not (db.Region(ring) & region(PSDM)).is_empty()
+    return (count, 0) if ptap else (0, count)
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_built_cell_is_guarded(capsys, cell):
+    code, message = run(capsys, built(cell), cell)
+    assert code == 0, message
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_gap_in_built_ring_is_found(tmp_path, capsys, cell):
+    lost_n, lost_p = cut_ring(built(cell), cell, tmp_path / "cut.gds")
+    assert lost_n + lost_p > 0
+    code, message = run(capsys, tmp_path / "cut.gds", cell)
+    assert code == 1, message
+    assert f"around {lost_n} NMOS and {lost_p} PMOS gates" in message
