@@ -80,8 +80,9 @@ bench-tables: setup
 	rm -rf $(dir $(TABLES))
 	/usr/bin/time -f "make tables: %U s user, %S s system, %e s wall" $(MAKE) --no-print-directory tables
 
+# every cell is checked, and any one without its rings fails the target
 check-guard: setup
-	$(foreach cell,$(CELLS),$(PYTHON) -m lofts.guard build/gds/$(cell).gds --cell $(cell) &&) true
+	$(PYTHON) -m lofts.guard $(CELLS:%=build/gds/%.gds)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

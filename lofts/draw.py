@@ -153,6 +153,8 @@ class Drawing:
     instances: list = field(default_factory=list)
     paint: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    # labels of inner nets, which are not ports
+    names: list = field(default_factory=list)
     shapes: dict = field(default_factory=dict)
     # metal3 trunk of every net: (x, y0, y1)
     trunks: dict = field(default_factory=dict)

@@ -63,19 +63,26 @@ def check(path, cell):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lofts guard")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", required=True)
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--cell", help="cell to check; by default the one named after each file")
     args = parser.parse_args(argv)
-    try:
-        lost_n, lost_p = check(args.gds, args.cell)
-    except GuardError as error:
-        print(f"check-guard: {error}", file=sys.stderr)
-        return 2
-    if lost_n or lost_p:
-        print(f"check-guard: {args.cell}: no closed guard ring around {lost_n} NMOS and {lost_p} PMOS gates")
-        return 1
-    print(f"check-guard: {args.cell}: every gate is inside a closed guard ring of its own tap")
-    return 0
+    if args.cell and len(args.gds) > 1:
+        parser.error("--cell takes one GDS file")
+    status = 0
+    for path in args.gds:
+        cell = args.cell or Path(path).stem
+        try:
+            lost_n, lost_p = check(path, cell)
+        except GuardError as error:
+            print(f"check-guard: {error}", file=sys.stderr)
+            status = max(status, 2)
+            continue
+        if lost_n or lost_p:
+            print(f"check-guard: {cell}: no closed guard ring around {lost_n} NMOS and {lost_p} PMOS gates")
+            status = max(status, 1)
+        else:
+            print(f"check-guard: {cell}: every gate is inside a closed guard ring of its own tap")
+    return status
 
 
 if __name__ == "__main__":

@@ -194,9 +194,9 @@ def build_top(design, folder, plans=None):
                 raise LayoutError(f"net {net} of {TOP} has no room on a cell's spine at y {centre / 1000:g} um")
         xs = [x_trunk for x_trunk, _, _ in members[net]]
         draw_bus(net, xs, centre, drawing, width)
-        if net in TUNABLE_OTA_PORTS:
-            drawing.labels.append((net, Rect(min(xs), centre - width // 2, min(xs) + PIN_LENGTH,
-                                             centre - width // 2 + width), "metal4"))
+        label = (net, Rect(min(xs), centre - width // 2, min(xs) + PIN_LENGTH, centre - width // 2 + width),
+                 "metal4")
+        (drawing.labels if net in TUNABLE_OTA_PORTS else drawing.names).append(label)
         taken.append((y, y + width + 2 * SPACE))
         taken.sort()
         y += width + 2 * SPACE
@@ -230,6 +230,7 @@ def _cell_data(name, drawing):
                       for unit in drawing.instances],
         "paint": [(layer, tcl_rect(rect)) for layer, rect in drawing.paint],
         "labels": [(label, tcl_rect(rect), layer) for label, rect, layer in drawing.labels],
+        "names": [(label, tcl_rect(rect), layer) for label, rect, layer in drawing.names],
         "children": [],
     }
 

@@ -164,3 +164,19 @@ def test_gap_in_built_ring_is_found(tmp_path, capsys, cell):
     code, message = run(capsys, tmp_path / "cut.gds", cell)
     assert code == 1, message
     assert f"around {lost_n} NMOS and {lost_p} PMOS gates" in message
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_one_bad_file_of_several_fails_the_run(tmp_path, capsys, bad_first):
+    good = draw(tmp_path / "good.gds", transistor(0) + ring(0, PSDM), cell="good")
+    bad = draw(tmp_path / "bad.gds", transistor(0) + ring(0, PSDM, gap=1), cell="bad")
+    files = [bad, good] if bad_first else [good, bad]
+    code = guard.main([str(path) for path in files])
+    output = capsys.readouterr().out
+    assert code == 1
+    assert "bad: no closed guard ring around 1 NMOS" in output and "good: every gate" in output
+
+
+def test_missing_file_of_several_is_an_error(tmp_path, capsys):
+    good = draw(tmp_path / "good.gds", transistor(0) + ring(0, PSDM), cell="good")
+    assert guard.main([str(good), str(tmp_path / "absent.gds")]) == 2

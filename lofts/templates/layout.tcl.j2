@@ -19,6 +19,10 @@ box {{ rect }}
 label {{ name }} c {{ layer }}
 port make {{ loop.index }}
 {% endfor -%}
+{% for name, rect, layer in cell.names -%}
+box {{ rect }}
+label {{ name }} c {{ layer }}
+{% endfor -%}
 save {{ cell.name }}
 {% endfor %}
 {% for name, path in gds -%}
