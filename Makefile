@@ -15,7 +15,7 @@ TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
 .PHONY: all setup netlist layout extracted tables analyse proof search check-sizing bench-tables bench-engine \
-	bench-search check-guard test
+	bench-search bench-extracted check-guard test
 
 all: netlist layout extracted tables analyse proof
 
@@ -74,6 +74,11 @@ bench-engine: $(TABLES)
 # candidates per core-second of a 64-trial search, and one candidate in the engine against ngspice
 bench-search: $(TABLES) netlist
 	$(PYTHON) -m lofts.speed $(SIZING) --search
+
+# element counts of the extracted views, and ngspice core-seconds of an operating point and
+# the hd3 transient on them against the schematic; runs on the extracted netlists as they are
+bench-extracted: setup netlist
+	$(PYTHON) -m lofts.extracted_cost $(SIZING)
 
 # core-seconds of a clean make tables
 bench-tables: setup

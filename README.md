@@ -32,6 +32,7 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and gm_proof.png; `--pending signoff/pending` rewrites the rows of the square-law misses |
 | `make search` | runs the optuna search of the sizing from design/search_start.toml (seed 1401, 2048 trials, one worker process a core) with the engine at every corner and supply, writes build/search/ and rewrites design/sizing.toml when a candidate holds every guarded margin; doc/sizing_search.rst describes it |
 | `make bench-search` | candidates per core-second of a 64-trial search, and one candidate in the engine against ngspice operating points of the same points |
+| `make bench-extracted` | counts the resistors, capacitors and devices of each extracted cell and the resistors on each control net, times an operating point and the HD3 transient in ngspice on the schematic, on the block with the extracted ota_core and on the extracted tunable_ota, and writes the table to build/bench/extracted_cost.txt |
 | `make check-sizing` | measures the sizing's figures with ngspice on the schematic at every corner and supply (Gm, supply current, HD3 at 55 uS, the common-mode loop, the cm bench and the offset Monte Carlo), writes build/check/ and records the table in design/sizing_check.txt; doc/sizing_check.rst describes it |
 | `python3 -m lofts offset design/sizing.toml --corner tt --vdd 3.0 --samples 200` | runs a mismatch Monte Carlo of the input offset of netlist/tunable_ota.spice at the engine's mid-range k and prints its sigma beside the engine's (doc/engine.rst, section "Offset model") |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
