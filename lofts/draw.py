@@ -26,6 +26,12 @@ BUS_WIDTH = 500
 BUS_PITCH = 1100
 JOG_WIDTH = 400
 STRIPE_MARGIN = 60
+TRACK_WIDEST = 2000
+CUT_PITCH = 600
+SUPPLIES = ("vdd", "vss")
+SUPPLY_TRUNK_WIDTH = 1500
+SUPPLY_BUS_WIDTH = 1000
+BUS_SPACE = 600
 
 # placement rules in nm
 UNIT_GAP = 700
@@ -136,6 +142,7 @@ class Row:
     channel: dict = field(default_factory=dict)
     # metal1 reach of the stripes below the diffusion, for tracks that do not fit over it
     drop: int = 0
+    widths: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -361,6 +368,7 @@ def place_group(group, shapes, drawing, x_left, y_bottom):
     ring_y0 = y_bottom + margin
     inner_x0 = ring_x0 + RING_WIDTH + RING_GAP
     y = ring_y0 + RING_WIDTH + RING_GAP
+    widest = max(row_width(units, shapes) for units in group.rows)
     for position, units in enumerate(group.rows):
         nets = row_nets(units, shapes)
         gates = []
@@ -374,19 +382,29 @@ def place_group(group, shapes, drawing, x_left, y_bottom):
         usable = min(shapes[unit.kind].diffusion.y1 - shapes[unit.kind].diffusion.y0 for unit in units) \
             - 2 * STRIPE_MARGIN
         drop = 0 if span <= usable else span + ROW_GAP
-        x = inner_x0
+        x = inner_x0 + (widest - row_width(units, shapes)) // 2
         for unit in units:
             unit.x, unit.y = x, y + drop
             x += shapes[unit.kind].width + UNIT_GAP
+        # the rail track takes the height over the diffusion that the other tracks leave
+        widths = {net: TRACK_WIDTH for net in nets}
         if drop:
             middle = y + span // 2
         else:
             middle = y + shapes[units[0].kind].diffusion.yc
-        row_tracks = {net: snap(middle + (index - (len(nets) - 1) / 2) * TRACK_PITCH)
-                      for index, net in enumerate(nets)}
+            rail = RAIL[group.type]
+            if rail in widths:
+                spare = usable - (len(nets) - 1) * TRACK_PITCH
+                widths[rail] = max(TRACK_WIDTH, min(TRACK_WIDEST, spare // (2 * GRID) * 2 * GRID))
+        total = sum(widths.values()) + (len(nets) - 1) * (TRACK_PITCH - TRACK_WIDTH)
+        row_tracks = {}
+        bottom = snap(middle - total / 2)
+        for net in nets:
+            row_tracks[net] = bottom + widths[net] // 2
+            bottom += widths[net] + TRACK_PITCH - TRACK_WIDTH
         gate_bottom = y + drop + max(max(pad.y1 for pad in shapes[unit.kind].gates) for unit in units) + ROW_GAP
         row_channel = {net: gate_bottom + TRACK_WIDTH // 2 + index * TRACK_PITCH for index, net in enumerate(gates)}
-        group.rows[position] = Row(units, row_tracks, row_channel, drop)
+        group.rows[position] = Row(units, row_tracks, row_channel, drop, widths)
         y = gate_bottom + TRACK_PITCH * len(gates) + TAP_GAP
 
     width = max(max(unit.x + shapes[unit.kind].width for unit in row.units) for row in group.rows)
@@ -428,22 +446,30 @@ def draw_ring(group, drawing):
 
 # wiring
 
-def via1(drawing, x, y):
-    drawing.paint.append(("metal1", around(x, y, VIA1_PAD)))
-    drawing.paint.append(("metal2", around(x, y, VIA1_PAD)))
-    drawing.paint.append(("via1", around(x, y, VIA1)))
+def cuts(height):
+    """Offsets of a column of cuts that fits a wire of the given height."""
+    count = max(1, (height - VIA3_PAD) // CUT_PITCH + 1)
+    return [(index - (count - 1) / 2) * CUT_PITCH for index in range(count)]
 
 
-def via2(drawing, x, y):
-    drawing.paint.append(("metal2", around(x, y, VIA2_PAD)))
-    drawing.paint.append(("metal3", around(x, y, VIA2_PAD)))
-    drawing.paint.append(("via2", around(x, y, VIA2)))
+def via(drawing, layers, size, pad, x, y, height=0):
+    below, cut, above = layers
+    for offset in cuts(height):
+        drawing.paint.append((below, around(x, y + offset, pad)))
+        drawing.paint.append((above, around(x, y + offset, pad)))
+        drawing.paint.append((cut, around(x, y + offset, size)))
 
 
-def via3(drawing, x, y):
-    drawing.paint.append(("metal3", around(x, y, VIA3_PAD)))
-    drawing.paint.append(("metal4", around(x, y, VIA3_PAD)))
-    drawing.paint.append(("via3", around(x, y, VIA3)))
+def via1(drawing, x, y, height=0):
+    via(drawing, ("metal1", "via1", "metal2"), VIA1, VIA1_PAD, x, y, height)
+
+
+def via2(drawing, x, y, height=0):
+    via(drawing, ("metal2", "via2", "metal3"), VIA2, VIA2_PAD, x, y, height)
+
+
+def via3(drawing, x, y, height=0):
+    via(drawing, ("metal3", "via3", "metal4"), VIA3, VIA3_PAD, x, y, height)
 
 
 def wire_rows(group, shapes, drawing):
@@ -459,7 +485,7 @@ def wire_rows(group, shapes, drawing):
                 if row.drop:
                     drawing.paint.append(("metal1", Rect(unit.x + stripe.x0, y - VIA1_PAD // 2,
                                                          unit.x + stripe.x1, unit.y + stripe.yc)))
-                via1(drawing, x, y)
+                via1(drawing, x, y, row.widths[net])
                 ends.setdefault(("track", net), []).append(x)
             pads = [pad.moved(unit.x, unit.y) for pad in shape.gates]
             bar = Rect(pads[0].x0, pads[0].y0, pads[-1].x1, pads[0].y1)
@@ -470,8 +496,10 @@ def wire_rows(group, shapes, drawing):
             via1(drawing, x, y_track)
             ends.setdefault(("channel", unit.gate), []).append(x)
         for (where, net), xs in ends.items():
-            y = row.tracks[net] if where == "track" else row.channel[net]
-            reach.setdefault(net, []).append((y, max(xs)))
+            if where == "track":
+                reach.setdefault(net, []).append((row.tracks[net], max(xs), row.widths[net]))
+            else:
+                reach.setdefault(net, []).append((row.channel[net], max(xs), TRACK_WIDTH))
 
     rail = RAIL[group.type]
     ring = group.ring
@@ -479,20 +507,47 @@ def wire_rows(group, shapes, drawing):
     x = ring.x0 + RING_WIDTH // 2
     drawing.paint.append(("via1", around(x + VIA1_PAD, y, VIA1)))
     drawing.paint.append(("metal2", around(x + VIA1_PAD, y, VIA1_PAD)))
-    reach.setdefault(rail, []).append((y, x + VIA1_PAD))
+    reach.setdefault(rail, []).append((y, x + VIA1_PAD, TRACK_WIDTH))
     return reach
+
+
+def ring_tap(group, y, drawing):
+    """Rail of a group taken from the right side of its ring up to a metal-4 line at y."""
+    x = group.ring.x1 - RING_WIDTH // 2
+    via1(drawing, x, y + 2 * CUT_PITCH)
+    drawing.paint.append(("metal2", Rect(x - VIA1_PAD // 2, y + CUT_PITCH, x + VIA1_PAD // 2, y + 2 * CUT_PITCH)))
+    via2(drawing, x, y + CUT_PITCH)
+    drawing.paint.append(("metal3", Rect(x - VIA3_PAD // 2, y, x + VIA3_PAD // 2, y + CUT_PITCH)))
+    return x
+
+
+def trunk_width(net):
+    return SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH
+
+
+def bundle_width(nets):
+    return sum(trunk_width(net) + TRUNK_PITCH - TRUNK_WIDTH for net in nets)
+
+
+def bus_width(net):
+    return SUPPLY_BUS_WIDTH if net in SUPPLIES else BUS_WIDTH
 
 
 def draw_trunks(reach, nets, x_right, bottom, top, drawing):
     """One metal3 trunk a net left of x_right, each track run to it in metal2; returns the trunk x of each net."""
-    trunk_x = {net: x_right - index * TRUNK_PITCH - TRUNK_WIDTH // 2 for index, net in enumerate(reversed(nets))}
+    trunk_x = {}
+    x = x_right
+    for net in reversed(nets):
+        trunk_x[net] = x - trunk_width(net) // 2
+        x -= trunk_width(net) + TRUNK_PITCH - TRUNK_WIDTH
     for net in nets:
         x = trunk_x[net]
-        drawing.paint.append(("metal3", Rect(x - TRUNK_WIDTH // 2, bottom, x + TRUNK_WIDTH // 2, top)))
+        half = trunk_width(net) // 2
+        drawing.paint.append(("metal3", Rect(x - half, bottom, x + half, top)))
         drawing.trunks.setdefault(net, []).append((x, bottom, top))
-        for y, x_end in reach.get(net, []):
-            drawing.paint.append(("metal2", Rect(x - VIA2_PAD // 2, y - TRACK_WIDTH // 2, x_end, y + TRACK_WIDTH // 2)))
-            via2(drawing, x, y)
+        for y, x_end, width in reach.get(net, []):
+            drawing.paint.append(("metal2", Rect(x - VIA2_PAD // 2, y - width // 2, x_end, y - width // 2 + width)))
+            via2(drawing, x, y, width)
     return trunk_x
 
 
@@ -502,10 +557,11 @@ def draw_bus(net, xs, y, drawing, width=BUS_WIDTH):
     drawing.paint.append(("metal4", Rect(xs[0] - VIA3_PAD // 2, y - width // 2, xs[-1] + VIA3_PAD // 2,
                                          y - width // 2 + width)))
     for x in xs:
-        via3(drawing, x, y)
+        via3(drawing, x, y, width)
 
 
 def pin(drawing, name, x, top, layer="metal3"):
-    rect = Rect(x - TRUNK_WIDTH // 2, top - PIN_LENGTH, x + TRUNK_WIDTH // 2, top)
+    half = trunk_width(name) // 2
+    rect = Rect(x - half, top - PIN_LENGTH, x + half, top)
     drawing.labels.append((name, rect, layer))
     return rect

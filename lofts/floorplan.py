@@ -35,6 +35,7 @@ class Plan:
     cell: str
     shelves: tuple
     groups: dict
+    spines: tuple = ()
 
 
 def _refuse(where, message):
@@ -98,7 +99,7 @@ def parse(cell, table):
     devices = {connection.name for connection in connections}
     if not isinstance(table, dict):
         _refuse(cell, "must be a table")
-    unknown = sorted(set(table) - {"shelves", "groups"})
+    unknown = sorted(set(table) - {"shelves", "groups", "spines"})
     if unknown:
         _refuse(cell, f"unknown key {unknown[0]}")
     groups_table = table.get("groups")
@@ -134,7 +135,12 @@ def parse(cell, table):
     missing = sorted(devices - set(owner))
     if missing:
         _refuse(cell, f"device {missing[0]} is in no group")
-    return Plan(cell, shelves, groups)
+    spines = _names(f"{cell}.spines", table["spines"]) if "spines" in table else ()
+    nets = {net for connection in connections for net in (connection.drain, connection.gate, connection.source)}
+    for net in spines:
+        if net not in nets and net not in CELLS[cell][1]:
+            _refuse(f"{cell}.spines", f"unknown net {net}")
+    return Plan(cell, shelves, groups, spines)
 
 
 def load(path=FLOORPLANS):

@@ -9,9 +9,10 @@ from pathlib import Path
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from lofts import floorplan
-from lofts.draw import (BUS_GAP, BUS_PITCH, BUS_WIDTH, GRID, GROUP_GAP, PIN_LENGTH, RAIL, RING_WIDTH, TRUNK_PITCH, TRUNK_WIDTH,
-                        Drawing, LayoutError, Rect, bounding, common_centroid, draw_bus, draw_ring, draw_trunks,
-                        magic_command, pin, place_group, probe, split_rows, symmetric, wire_rows)
+from lofts.draw import (BUS_GAP, BUS_PITCH, BUS_SPACE, BUS_WIDTH, GRID, GROUP_GAP, PIN_LENGTH, RAIL, RING_WIDTH,
+                        TRUNK_WIDTH, Drawing, LayoutError, Rect, bounding, bundle_width, bus_width, common_centroid,
+                        draw_bus, draw_ring, draw_trunks, magic_command, pin, place_group, probe, ring_tap,
+                        split_rows, symmetric, wire_rows)
 from lofts.sizing import SizingError, load
 from lofts.topology import TUNABLE_OTA, TUNABLE_OTA_PORTS
 
@@ -79,21 +80,23 @@ def build_cell(design, cell, folder, plans=None, shapes=None):
 
     # one spine a net on the left, shelves of groups to its right, each group with its own trunks
     spread_nets = [net for net in nets_of(groups) if sum(net in nets_of(shelf) for shelf in shelves) > 1]
-    spines = ordered(set(spread_nets) | set(ports), ports)
-    spine_right = len(spines) * TRUNK_PITCH
+    order = list(plans[cell].spines) + [port for port in ports if port not in plans[cell].spines]
+    spines = ordered(set(spread_nets) | set(ports), order)
+    spine_right = bundle_width(spines)
     y = 0
     placed = []
     for shelf in shelves:
         x = spine_right + COLUMN_GAP
         local = []
         for group in shelf:
-            nets = ordered(nets_of([group]), ports)
-            trunk_right = x + len(nets) * TRUNK_PITCH
+            nets = ordered(nets_of([group]), order)
+            trunk_right = x + bundle_width(nets)
             box = place_group(group, shapes, drawing, trunk_right + BUS_GAP, y)
             local.append((group, nets, trunk_right))
             x = box.x1 + COLUMN_GAP
-        lines = ordered(nets_of(shelf), ports)
-        top = max(max(group.box.y1 for group in shelf), y + (len(lines) + 1) * BUS_PITCH + BUS_PITCH)
+        lines = ordered(nets_of(shelf), order)
+        band = BUS_SPACE + sum(bus_width(net) + BUS_SPACE for net in lines)
+        top = max(max(group.box.y1 for group in shelf), y + band + BUS_PITCH)
         placed.append((y, top, local, lines))
         y = top + GROUP_GAP
     bottom, top = 0, placed[-1][1]
@@ -112,11 +115,17 @@ def build_cell(design, cell, folder, plans=None, shapes=None):
                 trunk_x[net].append(x)
             drawing.paint += scratch.paint
 
-        # metal4 lines join each net's trunks in the shelf to its spine, low in the shelf
+        # metal4 lines join each net's trunks in the shelf to its spine, low in the shelf, and the
+        # supply lines also take each ring from its right side
         joined = [net for net in lines if len(trunk_x[net]) > 1]
-        for index, net in enumerate(joined):
-            draw_bus(net, trunk_x[net], shelf_bottom + (index + 1) * BUS_PITCH, drawing)
-        bands.append((shelf_bottom, shelf_bottom + (len(joined) + 1) * BUS_PITCH))
+        y = shelf_bottom + BUS_SPACE
+        for net in joined:
+            centre = y + bus_width(net) // 2
+            xs = trunk_x[net] + [ring_tap(group, centre, drawing) for group, _, _ in local
+                                 if RAIL[group.type] == net]
+            draw_bus(net, xs, centre, drawing, bus_width(net))
+            y += bus_width(net) + BUS_SPACE
+        bands.append((shelf_bottom, y))
 
     for port in ports:
         pin(drawing, port, spine_x[port], top)

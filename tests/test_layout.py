@@ -100,6 +100,44 @@ def test_quad_replicas_take_opposite_corners(built):
     assert {name for row in rows for name in row[1:-1]} == set(QUAD)
 
 
+def test_quad_ends_and_spread_are_shared_by_both_outputs(built):
+    groups, drawing = built("ota_core")
+    rows = [[unit.device for unit in row][1:-1] for row in rows_of(groups["quad"])]
+    ends = Counter(row[0] for row in rows) + Counter(row[-1] for row in rows)
+    outputs = {"M3": "outn", "M6": "outn", "M4": "outp", "M5": "outp"}
+    assert Counter(outputs[name] for name in ends.elements()) == {"outn": 2, "outp": 2}
+    centre = centroid([unit for name in QUAD for unit in placed(drawing, name)])[0]
+    spread = {name: sum((unit.x - centre) ** 2 for unit in placed(drawing, name)) for name in QUAD}
+    assert spread["M3"] + spread["M6"] == pytest.approx(spread["M4"] + spread["M5"], rel=1e-6)
+
+
+@pytest.mark.parametrize("cell, names", [("gm_control", ["M11", "M15"]), ("ota_core", ["M9", "M10", "M27"])])
+def test_devices_share_the_array_centroid(built, cell, names):
+    _, drawing = built(cell)
+    assert_same_centroid(drawing, names)
+
+
+def test_iref_copy_sits_over_its_diode(built):
+    _, drawing = built("bias_ref")
+    assert centroid(placed(drawing, "MI"))[0] == pytest.approx(centroid(placed(drawing, "MA"))[0], abs=draw.GRID)
+
+
+def test_a_supply_spine_parts_inputs_from_outputs(built):
+    _, drawing = built("ota_core")
+    x = {net: drawing.trunks[net][0][0] for net in ("inp", "inn", "vss", "outp", "outn")}
+    assert max(x["inp"], x["inn"]) < x["vss"] < min(x["outp"], x["outn"])
+
+
+def test_rails_are_wide_and_every_ring_is_tapped_at_both_sides(built):
+    groups, drawing = built("ota_core")
+    tails = groups["tails"].rows[0]
+    assert tails.widths["vss"] >= 1500 and tails.widths["p1"] == draw.TRACK_WIDTH
+    cuts = [rect for layer, rect in drawing.paint if layer == "via2"]
+    for group in groups.values():
+        right = group.ring.x1 - draw.RING_WIDTH
+        assert any(right <= cut.x0 and cut.x1 <= group.ring.x1 for cut in cuts), group.name
+
+
 @pytest.mark.parametrize("cell, group", [("ota_core", "tails"), ("ota_core", "loads"), ("ota_core", "trim"),
                                          ("gm_control", "loop"), ("gm_control", "copy"),
                                          ("bias_ref", "multiplier"), ("bias_ref", "mirrors")])
@@ -248,7 +286,7 @@ def test_new_sizes_are_drawn(sizing_text, tmp_path):
 
 
 def test_loop_redraws_with_more_units(sizing_text, tmp_path):
-    design = changed(sizing_text, {name: {"units": "2"} for name in LOOP}, cell="gm_control")
+    design = changed(sizing_text, {name: {"units": "2"} for name in LOOP + ["M15"]}, cell="gm_control")
     cell = layout.build_cell(design, "gm_control", tmp_path)
     assert_sizes(cell.drawing, design, "gm_control")
     assert_same_centroid(cell.drawing, LOOP)
@@ -297,9 +335,9 @@ def test_common_centroid_keeps_units(rows):
 # bad sizing
 
 @pytest.mark.parametrize("changes, match", [
-    pytest.param({name: {"units": "3"} for name in QUAD}, r"M3 to M6 .*needs an even number", id="quad-units-odd"),
-    pytest.param({"M6": {"units": "2"}}, r"M3 to M6 of ota_core needs the same number", id="quad-units-unequal"),
-    pytest.param({"M6": {"w": "10.0"}}, r"M3 and M4 and M5 and M6 and MR3 and MR5", id="quad-w-unequal"),
+    pytest.param({name: {"units": "3"} for name in QUAD}, r"M3 to M4 .*needs an even number", id="quad-units-odd"),
+    pytest.param({"M6": {"units": "2"}}, r"M3 to M4 of ota_core needs the same number", id="quad-units-unequal"),
+    pytest.param({"M6": {"w": "10.0"}}, r"M3 and M5 and M6 and M4 and MR3 and MR5", id="quad-w-unequal"),
     pytest.param({"MR3": {"units": "2"}}, r"ota_core.MR3.units must be 1", id="replica-units"),
     pytest.param({"M1": {"l": "3.0"}, "M2": {"l": "3.0"}}, r"M1 and M2 and MR1 and MR2",
                  id="tails-apart-from-replicas"),
@@ -322,13 +360,13 @@ def plan_of(text):
                  r"^floorplan ota_core.groups.trim: is in no shelf$", id="group-not-placed"),
     pytest.param('[["loop"], ["copy"]]', '[["loop"], ["copy"], ["mirror"]]',
                  r"^floorplan gm_control.shelves: group mirror is not defined$", id="missing-group"),
-    pytest.param('devices = ["M9", "M10", "M27"]', 'devices = ["M9", "M10"]',
+    pytest.param('devices = ["M9", "M27", "M10"]', 'devices = ["M9", "M10"]',
                  r"^floorplan ota_core: device M27 is in no group$", id="device-in-no-group"),
     pytest.param('devices = ["M16", "M17"]', 'devices = ["M16", "M17", "M18"]',
                  r"^floorplan gm_control.groups.copy\[0\].devices: unknown device M18$", id="unknown-device"),
     pytest.param('[["multiplier"], ["startup"], ["mirrors"]]', '[["multiplier"], ["startup"], ["mirrors", "startup"]]',
                  r"^floorplan bias_ref.shelves: group startup is listed twice$", id="group-twice"),
-    pytest.param('devices = ["M9", "M10", "M27"]', 'devices = ["M9", "M10", "M27", "M30"]',
+    pytest.param('devices = ["M9", "M27", "M10"]', 'devices = ["M9", "M27", "M10", "M30"]',
                  r"^floorplan ota_core.groups.\w+: device M30 is listed twice$", id="device-twice"),
     pytest.param('per_row = 17', 'per_row = "seventeen"',
                  r"^floorplan ota_core.groups.loads\[0\].per_row: must be a whole number", id="garbled-count"),
@@ -336,6 +374,8 @@ def plan_of(text):
                  r"^floorplan gm_control.groups.loop\[0\].pattern: must be one of", id="garbled-pattern"),
     pytest.param('split = true}', 'split = "yes"}',
                  r"^floorplan gm_control.groups.\w+\[\d\].split: must be true or false", id="garbled-flag"),
+    pytest.param('spines = ["inp", "inn", "vss"', 'spines = ["inp", "inn", "vsss"',
+                 r"^floorplan ota_core.spines: unknown net vsss$", id="unknown-spine"),
 ])
 def test_bad_floorplan_is_named_in_one_line(old, new, match):
     assert old in FLOORPLAN
