@@ -346,3 +346,78 @@ The engine, the proof and the starting sizing were run at the five corners and b
      - none
      - The offset is met mainly by lengthening the trim devices (2 um to 6 um) and the loads (12 um to 15 um). The searched sizing holds 13,992 um^2 of gate against 10,942 um^2 before, about 62,300 um^2 drawn at the ratio of the landed ota_core, so the stretch row of 30,000 um^2 stays out of reach with the present floorplan.
      - Row area (stretch), printed by the sign-off once the block is drawn.
+
+Review of the drawn block
+-------------------------
+
+The floorplans of the matched groups in the three cells and the routing of ictrl, vg2, ia, ib and the supplies between the cells were read by one reviewer given only the requirements and the architecture's section on views and flow, with the built GDS, the floorplan file and the layout writer. It rendered the layouts, read the extracted netlists, and simulated operating points of tunable_ota with ngspice 45 at tt, 27 C and 3.3 V, with the outputs held at 2.15 V, cmfb joined to vgload and ictrl a fixed current. It ran a full extraction that keeps the supply resistance (flow/extract_rc.tcl with no net ignored, 73,730 resistors) outside the repository. It ran no other corner, no transient, AC, noise or Monte Carlo, and not the sign-off. After the changes below the full extraction and the same operating points were run again on the drawn block. Its Gm below is the differential output current over two, d((I(outp) - I(outn))/2)/dvid, as the reviewer defined it.
+
+.. list-table:: Review of the drawn block
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Z1
+     - Every row end of the input quad held a device of outn (M3 or M6), and the outn devices lay further from the centre than the outp devices (mean squared distance 2830 against 1925 um^2). At 10 uS a common threshold shift on the outn devices gives 10.1 mV of input offset a millivolt, so an edge or bowl gradient gives a systematic offset that Monte Carlo does not show.
+     - serious
+     - The quad takes its devices in the order M3, M5, M6, M4 in the same point-symmetric array of two rows. Each output now holds two of the four row ends, one in each row, and both outputs have the same spread about the centre.
+     - tests/test_layout.py (row ends and spread of both outputs, common centroid of the quad).
+   * - Z2
+     - The signed-off netlist carries no supply resistance, and the full extraction gave Gm 98.24 uS at ictrl 28 uA against 100.3 uS on the schematic (-2.1 %) and 4.6 % less supply current. vss rose by 8.2 mV on average at the sources of M1 against 0.8 mV at M11, because the rail track of the tails row was 0.4 um of metal 2 about 200 um long, fed from one end, and each ring reached its trunk through one via at a corner.
+     - serious
+     - The rail track of every row now takes the height of the diffusion that the other tracks leave, up to 2 um, with a column of vias at every contact stripe and at the trunk. Every ring is also tapped at its right side up to the shelf's supply line. Supply trunks and spines are 1.5 um wide, supply lines 1 um, and the block's rails reach each cell's spine through three cuts. The full extraction of the drawn block then gave Gm 99.38 uS against 100.30 uS on the schematic (-0.9 %) and 301.7 uA against 306.6 uA (-1.6 %) at ictrl 28 uA, and 10.13 against 10.10 uS at 2.5 uA. The signed-off extraction gives 99.92 uS and 10.12 uS. The supply nets stay out of the signed-off extraction, as the architecture sets, and M11 and M15 are not joined to the tails' own vss point.
+     - tests/test_layout.py (rail track width and ring taps). The two full-extraction operating points, 2026-12-23, outside CI.
+   * - Z3
+     - M15 stood in a third row of the loop group, 28 um above the loop's centroid, with the rest of the row empty. At 10 uS a millivolt between VGS of M11 and M15 moves Gm by about 2.9 %.
+     - minor
+     - M15 joins the common-centroid array of the loop, M11 M12 M15 M13 M14 over M14 M13 M15 M12 M11.
+     - tests/test_layout.py (M15 and M11 share the array's centroid).
+   * - Z4
+     - The load rows are unbalanced. M7 has 8, 6 and 8 units in the three rows and M8 7, 8 and 7, so their mean squared distances from the centre differ (6847 against 6192 um^2), and an outer-row shift gives about 0.78 times itself of input offset.
+     - minor
+     - None yet. Equal counts in each row need a pattern that the interdigitated rule does not give for 51 units in three rows, and dummy rows above and below would add about 8,000 um^2. The case stays open.
+     - None.
+   * - Z5
+     - Both M9 units of the trim row stood at its ends. In the tails row M1 holds both ends and the outermost places (3228 against 2312 um^2), so an end shift moves Gm at 10 uS by about 0.7 % a millivolt.
+     - minor
+     - The trim devices form a common centroid of two rows, M9 M27 M10 over M10 M27 M9. The tails row is unchanged, because a palindrome ends in the same device at both ends and a second row would add about 17 um of height to the cell. The tails case stays open.
+     - tests/test_layout.py (trim centroids).
+   * - Z6
+     - The spines of inn and outp were neighbours over the height of the cell, and inn coupled 21.4 fF to outp against about 10 fF for the other input to output pairs.
+     - minor
+     - The vss spine stands between the input spines and the output spines (floorplan key spines). The input spines still run the full height of the cell.
+     - tests/test_layout.py (the vss spine between inputs and outputs).
+   * - Z7
+     - The metal-4 lines of outp and outn run about 250 um over the first quad row and the tails row and couple 14 fF to 18 fF to p1 and p2.
+     - minor
+     - None yet. The lines join the output trunks of each shelf low in the shelf, and moving them to the gaps between groups would take a second routing band. p1 and p2 are low-impedance source nodes, and both outputs couple alike within about 20 %. The case stays open.
+     - None.
+   * - Z8
+     - ictrl, vg2, ia and ib run 76 um to 80 um in metal 4 across the cells. Their extracted resistance is 24 ohm to 94 ohm between devices, and their coupling to the inputs is below 0.2 fF.
+     - none
+     - None needed.
+     - None.
+   * - Z9
+     - The block's supply rails reached each cell through one via onto a 0.5 um spine.
+     - minor
+     - Three cuts onto 1.5 um spines (case Z2).
+     - The full extraction of case Z2.
+   * - Z10
+     - MI stood 14.6 um to the side of M_A, and the outer places of the PMOS mirror belong to MP1 and MPB while MP2 and MPA stand inside. The start-up pull-up MS2 shares the mirror's ring.
+     - minor
+     - Rows are centred in their ring, so MI now stands over M_A. The mirror order and MS2 are unchanged and stay open.
+     - tests/test_layout.py (MI over M_A).
+   * - Z11
+     - The loop devices M11 to M14, M16 with M17, the CMFB pairs, M25 with M26 and the replicas MR3 and MR5 were found correct.
+     - none
+     - None needed.
+     - tests/test_layout.py (centroids of each group).
+   * - Z12
+     - The block does not reach the stretch row area of 30,000 um^2.
+     - none
+     - The row is a stretch row. doc/tunable_ota.rst gives the area of each cell and the attempts.
+     - Row area (stretch), printed by the sign-off.

@@ -43,6 +43,31 @@ NMOS bulks are at vss and PMOS bulks at vdd, so M12 and M14 carry body effect. M
 
 .. include:: gm_control_devices.rst
 
+Layout
+------
+
+The cell is drawn by the layout writer (doc/layout.rst) on two shelves. Every finger of the loop devices and the mirrors is drawn as its own one-finger unit, so that devices of one unit can be interleaved. The loop devices and M15 form one common-centroid array with dummies at both row ends, M11 M12 M15 M13 M14 over M14 M13 M15 M12 M11, so that the devices of equations 12 and 13 and the diode M15, whose VGS sets vg2, share one centroid (design review, case Z3). The mirror M16 and M17 is drawn as M16 M17 M17 M16 between two dummies in its own n-well ring.
+
+.. list-table:: Layout figures (signoff run signoff/tunable_ota.toml, 2026-12-23)
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - gm_control.area_um2
+     - 4313
+     - 696 um2 of sized gate area and 300 um2 of dummy gate area
+   * - devices matched in LVS
+     - 7
+     - after the fingers are merged and shorted dummies dropped
+   * - gm_control.wiring_fF
+     - 340
+     -
+   * - resistors in the extracted netlist
+     - 149
+     - 69 of them on vg2 and 11 on vg1
+
 Schematic results
 -----------------
 

@@ -117,11 +117,40 @@ Every device is a thick-oxide sky130_fd_pr__nfet_g5v0d10v5 (nfet) or sky130_fd_p
 Layout
 ------
 
-The layout is drawn by lofts/layout.py from the same sizing file, so a changed W, L, finger count or unit count redraws the cell. The devices come from Magic's sky130 device generators, one instance for each unit. The groups are stacked in one column, from the top: main loads with their replica and M30, CMFB trim and output diode, input quad with its replicas, tails with their replicas, and the CMFB amplifier.
+The cell is drawn by the layout writer (doc/layout.rst) from the sizing file and the floorplan in lofts/floorplans.toml. Its groups sit on three shelves. The main loads with their replica MR7 and M30 fill the bottom shelf in three rows of 17 units. The input quad and the CMFB amplifier share the middle shelf, and the tails and the trim devices the top one.
 
-The input quad is one two-dimensional common-centroid array, point-symmetric about its centre, surrounded by a ring of dummy units. The replica pair devices MR3 and MR5 take two opposite places of that ring. The tails and the loads are interleaved arrays with a dummy at both ends of every row. Where the units do not divide into equal rows, dummies fill the centre of the array, so that it stays point-symmetric. Every dummy has its gate, source and drain on the rail of its group. Each NMOS group sits in a closed substrate guard ring and each PMOS group in a closed n-well guard ring inside its own n-well. Tap straps cross each group between its rows, so that every diffusion lies within the kit's latch-up distance of a tap.
+.. list-table:: Groups of ota_core
+   :header-rows: 1
+   :widths: 12 10 48 30
 
-Source and drain contacts reach horizontal metal-2 tracks over each row, and the gates reach tracks in the channel above it. Every track runs to a vertical metal-3 trunk on the left edge of the cell, one trunk for each net, and every port is labelled on its trunk in the top cell. make check-guard reads the GDS and fails when any transistor is not inside a closed ring of its own tap type.
+   * - Group
+     - Ring
+     - Rows (dummies at both ends of each)
+     - Pattern
+   * - loads
+     - n-well
+     - M7 22, M8 22, MR7 6 and M30 1 in three rows of 17
+     - interdigitated, point-symmetric
+   * - quad
+     - substrate
+     - MR3, M3 M5 M6 M4 M3 M5 M6 M4 / M4 M6 M5 M3 M4 M6 M5 M3, MR5
+     - common centroid, replicas in opposite corners
+   * - cmfb
+     - substrate
+     - M21 M23 M24 M22 / M25 M26 M29 M28 M26 M25
+     - each pair symmetric about the row centre
+   * - tails
+     - substrate
+     - M1 8, M2 8, MR1 and MR2 in one row of 18
+     - interdigitated palindrome
+   * - trim
+     - n-well
+     - M9 M27 M10 / M10 M27 M9
+     - common centroid
+
+The quad takes its devices in the order M3, M5, M6, M4, so that each row ends with one device of outn (M3) and one of outp (M4), and the spread of the devices about the centre is the same for both outputs (design review, case Z1). The replica pair devices MR3 and MR5 take the first and last places of the array in place of two dummies. A dummy of every group has its gate, source and drain on the group's rail.
+
+The supply spine of vss runs between the input spines and the output spines at the left edge of the cell, so that inp and inn do not lie beside outp or outn over the height of the cell (case Z6). The rail track of each row takes the height of the diffusion that the other tracks leave, up to 2 um, and every ring is tapped at its left side and at its right side. This keeps the drop on vss at the tail sources small, although the signed-off netlist carries no supply resistance (case Z2).
 
 .. list-table:: Layout figures (signoff run signoff/tunable_ota.toml, 2026-12-23)
    :header-rows: 1
@@ -131,18 +160,18 @@ Source and drain contacts reach horizontal metal-2 tracks over each row, and the
      - Value
      - Note
    * - ota_core.area_um2
-     - 54058
-     - stretch row area of the block is 30000 um2, for the whole tunable_ota
+     - 39469
+     - 12568 um2 of it is the sized gate area and 1588 um2 the gate area of 18 dummies
    * - devices matched in LVS
      - 103
      - after parallel devices are merged and shorted dummies dropped
    * - ota_core.wiring_fF
-     - 4635
-     - wiring capacitance of the project's extraction, in 1945 capacitors
-   * - resistors in the extracted netlist
-     - 1571
-     - on the signal nets only
+     - 4212
+     - wiring capacitance of the project's extraction
+   * - resistors and capacitors in the extracted netlist
+     - 1571, 1926
+     - on the signal nets only, 575 of the resistors on vg1 and 575 on vg2
 
-The cell alone is 80 % over the stretch row area of the whole block. The same run passed drc, lvs, pex and the three planted faults, and ended SIGNOFF OPEN, with only the pending rows of the spec group failing. It took 270 s user and 15 s system time on two cores (186 s wall, /usr/bin/time).
+The cell alone was 54058 um2 when its groups stood in one column with one trunk bus on its left. The same run passed drc, lvs and pex on every cell and the block, met cm_error (worst 34.0 mV at ss, -40 C, 3.0 V) and caught the four planted faults, and ended SIGNOFF OPEN, with only the pending rows of the spec group failing. It took 856 s user and 22 s system time (288 s wall, /usr/bin/time), 224 s of the wall time in the faults.
 
-The sign-off simulates the project's own extraction (build/extracted/ota_core_rc.spice), which flow/extract_rc.tcl writes with Magic. The signal nets carry their wire resistance. vdd and vss carry none, because on the sizing before the search (commit e8bcd5e) their guard rings and taps added about 50,000 resistors and moved Gm by about 1 %. Magic's extresist moves coupling capacitance to ground and counts some of it twice, so the script takes the capacitors of the plain extraction and spreads each one over the resistor pieces of its net in proportion to the capacitance extresist gave them. The total then equals that of the plain extraction, which the script checks. On the extraction of that sizing an operating point of the cell took 1.5 core-seconds and a 16-period 1 MHz transient at 5 ns steps 16.5 core-seconds, against 0.6 and 3.3 on the schematic (ngspice 45, tt, 27 C, outside CI). These three figures were not remade on the searched sizing, because their decks are not kept in the repository.
+The sign-off simulates the project's own extraction (build/extracted/ota_core_rc.spice), which flow/extract_rc.tcl writes with Magic. The signal nets carry their wire resistance. vdd and vss carry none, because on the sizing before the search (commit e8bcd5e) their guard rings and taps added about 50,000 resistors and moved Gm by about 1 %. Magic's extresist moves coupling capacitance to ground and counts some of it twice, so the script takes the capacitors of the plain extraction and spreads each one over the resistor pieces of its net in proportion to the capacitance extresist gave them. The total then equals that of the plain extraction, which the script checks. doc/tunable_ota.rst gives the cost of the extracted views in ngspice (``make bench-extracted``) and the Gm that a full extraction with supply resistance gives.

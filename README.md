@@ -22,9 +22,9 @@ A single step can be run on its own. The Python commands below expect the enviro
 | Command | What it does |
 | --- | --- |
 | `python3 -m lofts netlist design/sizing.toml` | writes the schematic netlists and the device lists of doc/ |
-| `python3 -m lofts layout design/sizing.toml --run` | writes the Magic script build/layout/ota_core.tcl and runs Magic to produce build/gds/ota_core.gds |
-| `make extracted` | runs flow/extract_rc.tcl in Magic on the GDS and writes build/extracted/ota_core_rc.spice, with wire resistance on the signal nets and none on vdd and vss; the sign-off simulates this netlist |
-| `make check-guard` | fails when a transistor of the GDS lies outside a closed guard ring of its own tap type |
+| `python3 -m lofts layout design/sizing.toml --run` | writes the Magic script build/layout/tunable_ota.tcl from the sizing and the floorplans of lofts/floorplans.toml, and runs Magic to produce build/gds/CELL.gds for ota_core, gm_control, bias_ref and tunable_ota; doc/layout.rst describes it |
+| `make extracted` | runs flow/extract_rc.tcl in Magic on each GDS and writes build/extracted/CELL_rc.spice, with wire resistance on the signal nets and none on vdd and vss; the sign-off simulates these netlists |
+| `make check-guard` | fails when a transistor of any cell's GDS lies outside a closed guard ring of its own tap type |
 | `make tables` | runs the ngspice sweeps and the mismatch Monte Carlo of doc/device_tables.rst into build/tables/ |
 | `make bench-tables` | times a clean build of the tables with /usr/bin/time |
 | `python3 -m lofts analyse design/sizing.toml --mode table` | runs the engine in one mode; doc/engine.rst gives the options |
@@ -36,7 +36,7 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `make check-sizing` | measures the sizing's figures with ngspice on the schematic at every corner and supply (Gm, supply current, HD3 at 55 uS, the common-mode loop, the cm bench and the offset Monte Carlo), writes build/check/ and records the table in design/sizing_check.txt; doc/sizing_check.rst describes it |
 | `python3 -m lofts offset design/sizing.toml --corner tt --vdd 3.0 --samples 200` | runs a mismatch Monte Carlo of the input offset of netlist/tunable_ota.spice at the engine's mid-range k and prints its sigma beside the engine's (doc/engine.rst, section "Offset model") |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
-| `signoff sim signoff/tunable_ota.toml startup --schematic` | runs the start-up bench of benches/startup.sp on the tunable_ota schematic at every corner |
+| `signoff sim signoff/tunable_ota.toml startup` | runs the start-up bench of benches/startup.sp on the extracted tunable_ota at every corner (`--schematic` on its schematic) |
 
 The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
 
