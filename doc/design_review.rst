@@ -52,8 +52,8 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
    * - R8
      - When the project first lands, ota_core is its only cell. A sign-off configuration of its own would carry no locked limits. A pending row of the faults check with no [[fault]] entry under it fails, because the sign-off tool rejects a row that nothing fails under. A further concern, that ROW/schematic items could not be covered, does not hold, because the lock comparison of the sign-off tool, as read, accepts ROW/schematic rows of every locked row.
      - serious
-     - ota_core is a cell of the tunable_ota configuration, and cells not yet drawn are listed there with layout = "". A pending row of the faults check is kept only while its [[fault]] entry exists and misses (architecture, section "Repository").
-     - The sign-off run of CI ends SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing for ota_core and every failing item on a row of the pending list.
+     - ota_core is a cell of the tunable_ota configuration, as are gm_control, bias_ref and the block itself, each with its own extraction. A cell not yet drawn would be listed there with layout = "". A pending row of the faults check is kept only while its [[fault]] entry exists and misses (architecture, section "Repository").
+     - The sign-off run of CI ends SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing for the three cells and the block and every failing item on a row of the pending list.
    * - R9
      - The current budget was drawn up at tt values. When each branch fed from the reference is scaled by its own corner law, the supply current at Gm_max comes to about 530 uA at ff, 125 C, against a limit of 400 uA.
      - serious
