@@ -9,14 +9,11 @@ from pathlib import Path
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from lofts import floorplan
-from lofts.draw import (BUS_GAP, BUS_PITCH, BUS_SPACE, BUS_WIDTH, GRID, GROUP_GAP, PIN_LENGTH, RAIL, RING_WIDTH,
-                        TRUNK_WIDTH, Drawing, LayoutError, Rect, bounding, bundle_width, bus_width, common_centroid,
-                        draw_bus, draw_ring, draw_trunks, magic_command, pin, place_group, probe, ring_tap,
-                        split_rows, symmetric, wire_rows)
+from lofts.draw import (BUS_GAP, BUS_PITCH, BUS_SPACE, BUS_WIDTH, GROUP_GAP, PIN_LENGTH, RAIL, RING_WIDTH,
+                        TRUNK_WIDTH, Drawing, LayoutError, Rect, bounding, bundle_width, bus_width, draw_bus,
+                        draw_ring, draw_trunks, magic_command, pin, place_group, probe, ring_tap, wire_rows)
 from lofts.sizing import SizingError, load
 from lofts.topology import TUNABLE_OTA, TUNABLE_OTA_PORTS
-
-__all__ = ["GRID", "RING_WIDTH", "Rect", "LayoutError", "common_centroid", "symmetric", "split_rows"]
 
 TEMPLATES = Path(__file__).parent / "templates"
 CELLS = tuple(floorplan.CELLS)
@@ -150,12 +147,6 @@ def free(taken, y, height):
             break
         y = max(y, y1)
     return y
-
-
-def build(design, folder, cell="ota_core", plans=None):
-    """Groups and drawing of one cell."""
-    built = build_cell(design, cell, folder, plans)
-    return built.groups, built.drawing
 
 
 def build_top(design, folder, plans=None):
