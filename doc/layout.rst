@@ -32,9 +32,6 @@ A cell's floorplan lists its shelves from the bottom up, each with its groups fr
    * - dummies
      - true
      - a dummy unit at both ends of every row
-   * - border
-     - false
-     - a row of dummies above and below the array
    * - ends
      - none
      - two one-unit devices that take the first and last dummy places of a common-centroid array

@@ -108,14 +108,18 @@ class Limits:
         return 0.5 * (self.rows["gm_min"].bound + self.rows["gm_max"].bound)
 
 
-def read_limits(path=LIMITS):
-    path = Path(path)
+def _read_toml(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise EngineError(f"{path}: cannot be read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise EngineError(f"{path}: not valid TOML ({error})") from None
+
+
+def read_limits(path=LIMITS):
+    path = Path(path)
+    data = _read_toml(path)
 
     corners = []
     for entry in data.get("corner", []):
@@ -152,12 +156,7 @@ def read_limits(path=LIMITS):
 def read_row(path, name):
     """One [[spec]] row of a TOML file as an engine row, its bound read from max or min."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise EngineError(f"{path}: cannot be read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EngineError(f"{path}: not valid TOML ({error})") from None
+    data = _read_toml(path)
     found = [entry for entry in data.get("spec", []) if isinstance(entry, dict) and entry.get("name") == name]
     if len(found) != 1:
         raise EngineError(f"{path}: {len(found)} rows named {name!r}, one expected")

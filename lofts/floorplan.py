@@ -14,7 +14,7 @@ CELLS = {
     "bias_ref": (BIAS_REF, BIAS_REF_PORTS),
 }
 PATTERNS = ("common_centroid", "interdigitated", "in_order")
-ENTRY_KEYS = {"pattern", "devices", "per_row", "rows", "dummies", "border", "ends", "split", "matched"}
+ENTRY_KEYS = {"pattern", "devices", "per_row", "rows", "dummies", "ends", "split", "matched"}
 
 
 @dataclass(frozen=True)
@@ -24,7 +24,6 @@ class Entry:
     per_row: int = 0
     rows: int = 0
     dummies: bool = True
-    border: bool = False
     ends: tuple = ()
     split: bool = False
     matched: bool = True
@@ -73,9 +72,10 @@ def _entry(where, table, devices):
         _refuse(where, "lists no devices")
     names = _names(f"{where}.devices", table["devices"])
     ends = _names(f"{where}.ends", table["ends"]) if "ends" in table else ()
-    for name in names + ends:
-        if name not in devices:
-            _refuse(f"{where}.devices", f"unknown device {name}")
+    for key, listed in (("devices", names), ("ends", ends)):
+        for name in listed:
+            if name not in devices:
+                _refuse(f"{where}.{key}", f"unknown device {name}")
     if ends and (pattern != "common_centroid" or len(ends) != 2):
         _refuse(f"{where}.ends", "takes two devices, and only in a common_centroid entry")
     return Entry(
@@ -84,7 +84,6 @@ def _entry(where, table, devices):
         per_row=_count(f"{where}.per_row", table["per_row"]) if "per_row" in table else 0,
         rows=_count(f"{where}.rows", table["rows"]) if "rows" in table else 0,
         dummies=_flag(f"{where}.dummies", table.get("dummies", True)),
-        border=_flag(f"{where}.border", table.get("border", False)),
         ends=ends,
         split=_flag(f"{where}.split", table.get("split", False)),
         matched=_flag(f"{where}.matched", table.get("matched", True)),
@@ -205,16 +204,13 @@ def _rows(cell, entry, sized, connections):
 
     if entry.dummies:
         rows = [[dummy(row[0].kind)] + row + [dummy(row[-1].kind)] for row in rows]
-    if entry.border:
-        rows = [[dummy(unit.kind) for unit in rows[0]]] + rows + [[dummy(unit.kind) for unit in rows[-1]]]
     if entry.ends:
         if not entry.dummies:
             raise LayoutError(f"{cell}: {entry.ends[0]} and {entry.ends[1]} take dummy places, "
                               f"so their entry needs dummies")
         first, last = entry.ends
-        edge = 1 if entry.border else 0
-        rows[edge][0] = make(first)
-        rows[-1 - edge][-1] = make(last)
+        rows[0][0] = make(first)
+        rows[-1][-1] = make(last)
     return rows
 
 

@@ -142,7 +142,7 @@ def build_cell(design, cell, folder, plans=None, shapes=None):
 
 def free(taken, y, height):
     """Lowest y at or above the given one where height fits between the taken intervals."""
-    for y0, y1 in taken:
+    for y0, y1 in sorted(taken):
         if y + height <= y0:
             break
         y = max(y, y1)
@@ -180,8 +180,8 @@ def build_top(design, folder, plans=None):
             members.setdefault(net, []).append((trunk[0] + dx, trunk[1] + dy, trunk[2] + dy))
 
     # supply rails and the nets between cells as metal4 lines across the cells, clear of the cells' own
-    taken = sorted((y0 + offsets[cell.name][1], y1 + offsets[cell.name][1])
-                   for cell in cells.values() for y0, y1 in cell.bands)
+    taken = [(y0 + offsets[cell.name][1], y1 + offsets[cell.name][1])
+             for cell in cells.values() for y0, y1 in cell.bands]
     shared = [net for net in ("vdd", "vss") if net in members]
     shared += sorted(net for net in members if len(members[net]) > 1 and net not in ("vdd", "vss"))
     y = BUS_PITCH
@@ -198,7 +198,6 @@ def build_top(design, folder, plans=None):
                  "metal4")
         (drawing.labels if net in TUNABLE_OTA_PORTS else drawing.names).append(label)
         taken.append((y, y + width + 2 * SPACE))
-        taken.sort()
         y += width + 2 * SPACE
 
     # block ports of one cell are pinned on their own trunk, in the top cell

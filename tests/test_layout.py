@@ -368,6 +368,9 @@ def plan_of(text):
                  r"^floorplan bias_ref.shelves: group startup is listed twice$", id="group-twice"),
     pytest.param('devices = ["M9", "M27", "M10"]', 'devices = ["M9", "M27", "M10", "M30"]',
                  r"^floorplan ota_core.groups.\w+: device M30 is listed twice$", id="device-twice"),
+    pytest.param('per_row = 17', 'per_row = 0',
+                 r"^floorplan ota_core.groups.loads\[0\].per_row: must be a whole number of at least 1, not 0$",
+                 id="count-past-limit"),
     pytest.param('per_row = 17', 'per_row = "seventeen"',
                  r"^floorplan ota_core.groups.loads\[0\].per_row: must be a whole number", id="garbled-count"),
     pytest.param('pattern = "common_centroid", devices = ["M11"', 'pattern = "centroid", devices = ["M11"',
@@ -382,6 +385,23 @@ def test_bad_floorplan_is_named_in_one_line(old, new, match):
     with pytest.raises(LayoutError, match=match) as error:
         plan_of(FLOORPLAN.replace(old, new, 1))
     assert "\n" not in str(error.value)
+
+
+def test_least_per_row_is_accepted():
+    plans = plan_of(FLOORPLAN.replace("per_row = 17", "per_row = 1", 1))
+    assert plans["ota_core"].groups["loads"][0].per_row == 1
+
+
+def test_unknown_corner_device_is_named():
+    with pytest.raises(LayoutError, match=r"^floorplan ota_core.groups.quad\[0\].ends: unknown device MR9$"):
+        plan_of(FLOORPLAN.replace('ends = ["MR3", "MR5"]', 'ends = ["MR3", "MR9"]', 1))
+
+
+@pytest.mark.parametrize("taken", [[(0, 1000), (3000, 5000)], [(3000, 5000), (0, 1000)]])
+def test_block_lines_take_the_lowest_free_height(taken):
+    assert layout.free(taken, 0, 2000) == 1000
+    assert layout.free(taken, 0, 2001) == 5000
+    assert layout.free(taken, 6000, 500) == 6000
 
 
 def test_floorplan_file_missing_or_not_toml(tmp_path):
