@@ -1,0 +1,94 @@
+* tunable_ota input-referred noise density at 100 kHz, Gm 55 uS
+
+* defaults only, since the corner's and the row's .param lines come later and win
+.param vdd=3.3
+
+* control range and common mode of design/sizing.toml (tests/test_benches.py holds them equal)
+.param kmin=0.12 kfs=5.65 vcm=2.15
+.csparam kmin={kmin}
+.csparam kfs={kfs}
+
+* shared inputs; vdiff is the noise input
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcommon vcm 0 {vcm}
+vdiff diff 0 dc 0 ac 1
+einp inp vcm diff 0 0.5
+einn inn vcm diff 0 -0.5
+
+* block, outputs joined through one source, loop closed, ictrl = k i(iref)
+xdut vdd vss inp inn outp outn vcm ictrl irefsink cmfb vgload tunable_ota
+vshort outp outn 0
+vloop cmfb vgload 0
+viref vdd irefsink 0
+vk k 0 {kmin}
+bctrl vdd ictrl i=v(k)*i(viref)
+
+* output noise voltage of 1 V per ampere of the joining source
+hsense nout 0 vshort 1
+
+.control
+* coarse sweep: 11 control points, each at 0 and 1 mV differential
+let points = 11
+let kstep = (kfs - kmin) / (points - 1)
+let kstop = kfs + 0.5 * kstep
+dc vk $&kmin $&kstop $&kstep vdiff 0 1m 1m
+let ishort = i(vshort)
+let kswept = v(k)
+let gm = vector(points)
+let j = 0
+while j < points
+  let gm[j] = 2 * (ishort[j + points] - ishort[j]) / 1e-3
+  let j = j + 1
+end
+
+* first crossing of 55 uS, by a straight line between its neighbours
+let above = 0
+let j = points - 1
+while j > 0
+  if gm[j] >= 55e-6
+    let above = j
+  end
+  let j = j - 1
+end
+if above = 0
+  echo "k_55 = failed"
+  quit 1
+end
+let slope = (gm[above] - gm[above - 1]) / (kswept[above] - kswept[above - 1])
+let knext = kswept[above - 1] + (55e-6 - gm[above - 1]) / slope
+set kfound = "$&knext"
+set slope = "$&slope"
+
+* Newton steps on the step Gm until within 0.5 %
+set found = 0
+repeat 4
+  alter @vk[dc] = $kfound
+  dc vdiff 0 1m 1m
+  let gm_now = 2 * (i(vshort)[1] - i(vshort)[0]) / 1e-3
+  let knext = $kfound + (55e-6 - gm_now) / $slope
+  if abs(gm_now / 55e-6 - 1) < 0.005
+    set found = 1
+    set gmfound = "$&gm_now"
+    break
+  end
+  set kfound = "$&knext"
+end
+if $found = 0
+  echo "k_55 = failed"
+  quit 1
+end
+echo "k_55 = $kfound"
+let gm_55_us = 1e6 * $gmfound
+print gm_55_us
+
+* densities from 10 kHz to 1 MHz; 100 kHz is the eleventh point
+noise v(nout) vdiff dec 10 10k 1meg
+setplot previous
+let f_read = frequency[10]
+let vn_100k_nv = 1e9 * inoise_spectrum[10]
+let in_100k_pa = 1e12 * onoise_spectrum[10]
+print f_read vn_100k_nv in_100k_pa
+.endc
+
+.end
