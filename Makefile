@@ -15,7 +15,7 @@ TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
 .PHONY: all setup netlist layout extracted tables analyse proof search check-sizing bench-tables bench-engine \
-	bench-search bench-extracted check-guard test
+	bench-search bench-extracted noise-by-device check-guard test
 
 all: netlist layout extracted tables analyse proof
 
@@ -79,6 +79,10 @@ bench-search: $(TABLES) netlist
 # the hd3 transient on them against the schematic; runs on the extracted netlists as they are
 bench-extracted: setup netlist
 	$(PYTHON) -m lofts.extracted_cost $(SIZING)
+
+# noise bench by device, schematic, tt, 3.0 V
+noise-by-device: setup netlist
+	$(PYTHON) -m lofts.noise_share
 
 # core-seconds of a clean make tables
 bench-tables: setup
