@@ -18,17 +18,17 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - With the loads sized for offset (about 330 um^2 each) on vgload, that node carries about 1.6 pF and its pole lies near 3.8 MHz. The common-mode loop crosses unity near 41 MHz, so the CMFB has about 17 deg of phase margin at mid-range Gm, tt, with 1 pF on each output.
      - serious
      - The main loads M7 and M8 take their gate from vrep, a replica of I1 + I2 outside the CMFB loop. Only the small trim devices M9 and M10 sit on vgload, and the CMFB amplifier is a source-degenerated differential difference pair. The engine raises flag cmfb when the crossover with 1 pF loads exceeds 0.4 times the vgload pole (architecture, sections "OTA core" and "Solver").
-     - The engine raises flag cmfb, tested just inside and just past its bound in tests/test_engine.py (``test_cmfb_flag_rises_above_its_share_of_the_vgload_pole``), with the ratio checked against a separate small-signal calculation in tests/test_engine_equations.py. On the committed sizing the ratio stays between 0.09 and 0.15. The cmfb bench, run at both ends of the control range with 1 pF and with 10 pF per output, does not exist yet and is held on pending row ``tunable_ota:spec:cmfb_pm``.
+     - The engine raises flag cmfb, tested just inside and just past its bound in tests/test_engine.py (``test_cmfb_flag_rises_above_its_share_of_the_vgload_pole``), with the ratio checked against a separate small-signal calculation in tests/test_engine_equations.py. On the committed sizing the ratio stays between 0.09 and 0.15. The cmfb bench of the sign-off probes the loop of the extracted block at K_MIN and K_FS with 1 pF and 10 pF per output at every corner and both supplies, and row cmfb_pm is met with at least 84.2 deg (ss, -40 C, 3.3 V, 1 pF; signoff run, 2026-12-23).
    * - R2
      - A bench that pins each output to vcm through a separate 0 V source feeds the pairs itself, about 40 uA at full scale. The measured idd is then too low, the loads never see the CMFB act, and the offset is taken at a load current the block never runs at.
      - serious
      - Every bench joins outp to outn through one 0 V source, which carries only differential current, and takes Iout as 2 I(Vshort). ictrl is sourced from vdd, so idd is the whole supply current (architecture, sections "Transconductance convention" and "Benches").
-     - The proof deck of lofts/proof.py is built this way. It joins outp to outn through one 0 V source, sources ictrl from vdd as k times the current into iref and feeds iref from vdd. On it the supply current at K_FS at tt, 27 C, 3.3 V is 267.9 uA in ngspice against 275.3 uA summed from the engine's branches (``test_supply_current_at_full_scale_matches_ngspice`` in tests/test_proof.py). The gm bench of the specification, built the same way, is held on ``lofts:bench:*``.
+     - The proof deck of lofts/proof.py is built this way. It joins outp to outn through one 0 V source, sources ictrl from vdd as k times the current into iref and feeds iref from vdd. On it the supply current at K_FS at tt, 27 C, 3.3 V is 267.9 uA in ngspice against 275.3 uA summed from the engine's branches (``test_supply_current_at_full_scale_matches_ngspice`` in tests/test_proof.py). The gm, hd3, cmfb and noise benches of the sign-off are built the same way (benches/*.sp).
    * - R3
      - With no control current the loop sets I11 equal to I12, and Gm becomes a small difference of two large, equal terms. Channel-length modulation alone puts M16 and M17 2 to 3 % apart, which is enough for a Gm near -1 uS. Row gm_min then reads a negative value and fails, and with mismatch its sign is a matter of chance.
      - serious
      - The control range starts at K_MIN instead of zero, chosen so that Gm stays within 0 to 10 uS at each corner under 3 sigma mismatch. M17 is either cascoded or run at the same VSD as M16. The engine solves the mirrors from the device tables and raises flag sign (architecture, section "Gm control").
-     - The engine raises flag sign, tested at both edges in tests/test_engine.py. With M17 made 2 % wider, the engine gives a negative Gm at k = 0 and a positive one at K_MIN at every corner at 3.0 V (``test_wide_m17_turns_gm_negative_at_zero_control_but_not_at_k_min``). M17 is not cascoded, for the reason of case V1. On the tunable_ota schematic ngspice gives Gm = -0.89 uS at k = 0 and +3.03 uS at K_MIN at tt, 27 C, 3.3 V (ss and ff alike), within 0.2 uS of the engine (``test_gm_changes_sign_below_k_min_in_ngspice_as_predicted`` in tests/test_proof.py). That test has no mismatch. Row gm_min at the five corners is held on ``tunable_ota:spec:gm_min``, and the same row in the Monte Carlo samples on ``tunable_ota:spec:yield``.
+     - The engine raises flag sign, tested at both edges in tests/test_engine.py. With M17 made 2 % wider, the engine gives a negative Gm at k = 0 and a positive one at K_MIN at every corner at 3.0 V (``test_wide_m17_turns_gm_negative_at_zero_control_but_not_at_k_min``). M17 is not cascoded, for the reason of case V1. On the tunable_ota schematic ngspice gives Gm = -0.89 uS at k = 0 and +3.03 uS at K_MIN at tt, 27 C, 3.3 V (ss and ff alike), within 0.2 uS of the engine (``test_gm_changes_sign_below_k_min_in_ngspice_as_predicted`` in tests/test_proof.py). That test has no mismatch. Row gm_min is met on the extracted block at the five corners, with 1.89 uS to 4.66 uS at K_MIN and 3.0 V (signoff run, 2026-12-23). The same row in the Monte Carlo samples is held on ``tunable_ota:spec:yield``.
    * - R4
      - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
      - serious
@@ -43,12 +43,12 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - Fed from a constant-gm reference, the overdrive sum S = Vov1 + Vov2 goes as 1/(beta R). With res_xhigh_po it spans about 0.5 V to 1.5 V from the cold to the hot ss corner, a ratio near 3. The cold end misses HD3 (about -42 dBc) and the hot end drives M1 into triode, and one sizing cannot satisfy both.
      - serious
      - bias_ref is built to hold the overdrive constant. In its beta-multiplier loop the resistor is replaced by an nfet_g5v0d10v5 biased in triode from vdd, which makes Iref track beta (vdd - Vth)^2. On the schematic, simulated over tt, ss and ff, -40 C to 125 C and both supplies, the overdrive stayed within 0.36 V to 0.44 V. Driving the loop from a divider voltage in place of the resistor drop was simulated first and left only the zero-current and full-current states, so that option was dropped. Because Gm_max now tracks beta, the margin needed for ss at 125 C is built into the tt design (architecture, section "Current reference").
-     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a sympy solution of the beta multiplier in tests/test_engine_equations.py. On the tunable_ota schematic the engine's Iref and S at mid-range Gm lie within 5.4 % and 2.9 % of ngspice at every corner and both supplies, and S stays between 0.77 V and 0.99 V (``test_reference_current_matches_ngspice`` and ``test_overdrive_sum_matches_ngspice`` in tests/test_proof.py, figures in doc/bias_ref.rst). The start-up bench benches/startup.sp ramps the supply from 0 V over 1 us and 100 us and gives an iref ratio of 0.9998 to 1.0003 at every corner and supply on the schematic (row startup/schematic of the sign-off). Row startup on the drawn block is held on ``tunable_ota:spec:startup``, and row hd3 at every corner on ``tunable_ota:spec:hd3``.
+     - The engine reports S at the five corners and both supplies (doc/engine.rst, 0.80 V to 1.00 V at mid-range Gm in table mode), and its square-law reference current is checked against a sympy solution of the beta multiplier in tests/test_engine_equations.py. On the tunable_ota schematic the engine's Iref and S at mid-range Gm lie within 5.4 % and 2.9 % of ngspice at every corner and both supplies, and S stays between 0.77 V and 0.99 V (``test_reference_current_matches_ngspice`` and ``test_overdrive_sum_matches_ngspice`` in tests/test_proof.py, figures in doc/bias_ref.rst). The start-up bench benches/startup.sp ramps the supply from 0 V over 1 us and 100 us and gives an iref ratio of 0.9998 to 1.0003 at every corner and supply on the schematic (row startup/schematic of the sign-off). Row startup is met on the drawn block, and row hd3 is met at every corner and both supplies, worst -51.52 dBc at ss, -40 C, 3.0 V (signoff run, 2026-12-23).
    * - R7
      - A fixed 40 uA full-scale control current does not fit a P2^2 that varies by a factor of 0.5 to 2.2 over the corners. At ss, -40 C the loop leaves its range half way up the sweep, and at ff, 125 C the top step only reaches 93 uS, below the gm_max limit. Raising the full-scale current instead breaks the supply current limit.
      - serious
      - The control current is set as a ratio. ictrl equals k times the current drawn at iref, which the benches produce with a current-controlled source and the filter later with a DAC referenced to iref. K_FS is limited to P2^2 divided by the iref current, which keeps the tail currents finite at the top of the range. A schematic simulation of the loop alone (ideal Ia and Ib, m = 0.1) showed Gm linear in Ictrl up to P2^2 with a slope near 10.5 uS/uA at tt. With Ictrl at zero it gave -2.2 uS (tt), -1.7 uS (ss, -40 C) and -3.8 uS (ff, 125 C), in line with R3 (architecture, section "Block").
-     - The engine raises loop_open at 1.05 K_FS at every corner and both supplies, in table and in square-law mode (``test_loop_opens_past_full_scale_at_every_corner`` in tests/test_engine.py). On the tunable_ota schematic at tt, ss and ff, 27 C, 3.3 V, ngspice gives I12 of 0.21 uA against I11 of 23 uA to 25 uA at K_FS, the engine's I12 lies within 1 % of it, and its loop_open flag agrees (``test_loop_leaves_square_law_at_full_scale_as_predicted`` in tests/test_proof.py). The same k reaches 166 uS to 174 uS at the three processes, so the ratio holds the top of the range over process. Rows gm_max and idd_gm_max at the two hot corners and 3.0 V are held on ``tunable_ota:spec:gm_max`` and ``tunable_ota:spec:idd_gm_max``.
+     - The engine raises loop_open at 1.05 K_FS at every corner and both supplies, in table and in square-law mode (``test_loop_opens_past_full_scale_at_every_corner`` in tests/test_engine.py). On the tunable_ota schematic at tt, ss and ff, 27 C, 3.3 V, ngspice gives I12 of 0.21 uA against I11 of 23 uA to 25 uA at K_FS, the engine's I12 lies within 1 % of it, and its loop_open flag agrees (``test_loop_leaves_square_law_at_full_scale_as_predicted`` in tests/test_proof.py). The same k reaches 166 uS to 174 uS at the three processes, so the ratio holds the top of the range over process. Rows gm_max and idd_gm_max are met on the extracted block, with 103.5 uS at ss, 125 C, 3.0 V and 376.0 uA at ff, -40 C, 3.3 V (signoff run, 2026-12-23).
    * - R8
      - When the project first lands, ota_core is its only cell. A sign-off configuration of its own would carry no locked limits. A pending row of the faults check with no [[fault]] entry under it fails, because the sign-off tool rejects a row that nothing fails under. A further concern, that ROW/schematic items could not be covered, does not hold, because the lock comparison of the sign-off tool, as read, accepts ROW/schematic rows of every locked row.
      - serious
@@ -58,12 +58,12 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - The current budget was drawn up at tt values. When each branch fed from the reference is scaled by its own corner law, the supply current at Gm_max comes to about 530 uA at ff, 125 C, against a limit of 400 uA.
      - serious
      - Ratiometric control and the constant-overdrive reference bound the tails. Every branch is budgeted by its own corner law, and m near 0.1 shrinks the control branches. At ff, -40 C the OTA takes about 220 uA and the other branches share about 150 uA (architecture, section "Budgets").
-     - The engine gives the supply current at the highest Gm per corner from every branch (doc/engine.rst, 166 uA to 388 uA in table mode), and its sum is checked against a separate list of the branches in tests/test_engine_equations.py. At K_FS on the tunable_ota schematic it lies 1.8 % to 3.7 % above ngspice at tt, ss and ff, 27 C, 3.3 V, and the tt point is tested (``test_supply_current_at_full_scale_matches_ngspice`` in tests/test_proof.py). Row idd_gm_max at the five corners and both supplies is held on ``tunable_ota:spec:idd_gm_max``.
+     - The engine gives the supply current at the highest Gm per corner from every branch (doc/engine.rst, 166 uA to 388 uA in table mode), and its sum is checked against a separate list of the branches in tests/test_engine_equations.py. At K_FS on the tunable_ota schematic it lies 1.8 % to 3.7 % above ngspice at tt, ss and ff, 27 C, 3.3 V, and the tt point is tested (``test_supply_current_at_full_scale_matches_ngspice`` in tests/test_proof.py). Row idd_gm_max is met at the five corners and both supplies on the extracted block, 156.2 uA to 376.0 uA (signoff run, 2026-12-23).
    * - R10
      - With the plan's first S of 0.75 V, HD3 at 55 uS fails at tt. Vov1 Vov2 is 0.117 V^2, which gives about -47.5 dBc after the 4 dB loss to mobility degradation found in the schematic simulation of the architecture's section "OTA core".
      - serious
      - The target for S is about 0.9 V at all corners, with vcm at about 2.1 V to leave the tails their headroom. Each candidate of the engine is scored for HD3 at the cold corners and for tail saturation at the hot corners together (architecture, section "Starting point").
-     - The engine estimates HD3 at mid-range Gm at every corner (-52.2 dBc to -55.9 dBc in table mode), checked against the closed form of the double pair in square-law mode in tests/test_engine_equations.py. Row hd3 is held on ``tunable_ota:spec:hd3``, and the comparison with the hd3 bench at tt on ``lofts:bench:*``.
+     - The engine estimates HD3 at mid-range Gm at every corner (-52.2 dBc to -55.9 dBc in table mode), checked against the closed form of the double pair in square-law mode in tests/test_engine_equations.py. Row hd3 is met on the extracted block, -54.51 dBc to -51.52 dBc (signoff run, 2026-12-23). At tt, 3.0 V the engine's static estimate is not compared with the bench directly. ``make check-sizing`` compares it with the same transient on the schematic (case X3).
    * - R11
      - With 330 um^2 per input device the quad alone gives an offset sigma of 1.7 mV at tt, and the total reaches 4.3 mV at the fast hot corner. A 40-sample sigma can read up to 1.18 times high, so the true sigma must stay at or below 2.5 mV to meet 3 mV.
      - serious
@@ -170,7 +170,7 @@ A separate check of the changed load bias started from the requirements and the 
      - A differential output swing moves the common mode through the sense pair M21, M22, which shares one tail: -7 mV to -9 mV at 89 mV and -35 mV at 179 mV (tt, 3.0 V, schematic).
      - minor
      - Not fixed yet. Separate degeneration of M21 and M22 or more sense current would reduce it. The cm row is measured with the outputs joined.
-     - Held on ``lofts:bench:*``, for a common-mode figure with output swing.
+     - Not gated. No bench of the sign-off measures the common mode with output swing, and the case stays open.
    * - U6
      - The statement that S is about 0.9 V does not fit the tails, whose overdrive is 0.25 V to 0.39 V at the top of the range.
      - minor
@@ -180,7 +180,7 @@ A separate check of the changed load bias started from the requirements and the 
      - Common-mode loop stability: no fault. At least 82 deg of phase margin with 1 pF on each output and 90 deg with 10 pF, at three corners, three temperatures, both supplies and three points of the range (schematic).
      - none
      - None needed. The row cmfb_pm will judge the extracted block.
-     - Held on ``tunable_ota:spec:cmfb_pm``.
+     - Row cmfb_pm is met on the extracted block, least margin 84.2 deg with 1 pF and 91.3 deg with 10 pF (signoff run, 2026-12-23).
    * - U8
      - Replica accuracy and headroom: no fault. MR7 carries 0.994 to 1.000 of (I1 + I2)/8, and the least saturation margin is 128 mV (MR5).
      - none
@@ -195,7 +195,7 @@ A separate check of the changed load bias started from the requirements and the 
      - Supply current: the change adds 7/32 of I1 + I2, 49.6 uA at -40 C at the top of the range, leaving 124 uA of the 400 uA budget for the control and the reference.
      - none
      - None needed now. Case R9 budgets it.
-     - Row idd_gm_max, held on ``tunable_ota:spec:idd_gm_max``.
+     - Row idd_gm_max is met, 376.0 uA at ff, -40 C, 3.3 V on the extracted block (signoff run, 2026-12-23).
    * - U11
      - Noise: the trim devices give 11 % of the output noise power at 100 kHz, most of it flicker. The replica and CMFB devices give under 0.1 %.
      - minor
@@ -245,12 +245,12 @@ The connections and sizes of gm_control and bias_ref that the engine solves (doc
      - At ss, 125 C, 3.0 V, K_FS gives Gm = 98.9 uS in the simulation, below the gm_max row, and 101.1 uS (tt, 125 C) and 103.4 uS (ff, 125 C) leave nothing for mismatch or extraction. The engine gives 101.2 uS at ss, 125 C with the CMFB and loads in place. Raising K_FS does not help, because the loop is open there and Gm grows only as the root of k while the tail current grows with k.
      - serious
      - Fixed by the sizing search (case X2). The searched sizing gives 103.8 uS at ss, 125 C, 3.0 V and K_FS on the schematic, with 381.0 uA at ff, -40 C, 3.3 V, HD3 at most -51.6 dBc and the offset within its bound.
-     - ``make check-sizing`` (Gm at K_MIN and K_FS and idd at K_FS at every corner and supply) and its operating points in tests/test_check.py, run in CI. On the starting sizing the same schematic gave 98.9 uS at ss, 125 C, 3.0 V (run outside CI on 2026-12-23 with ``lofts.proof.simulate``). Row gm_max is held on ``tunable_ota:spec:gm_max`` until the gm bench exists.
+     - ``make check-sizing`` (Gm at K_MIN and K_FS and idd at K_FS at every corner and supply) and its operating points in tests/test_check.py, run in CI. On the starting sizing the same schematic gave 98.9 uS at ss, 125 C, 3.0 V (run outside CI on 2026-12-23 with ``lofts.proof.simulate``). Row gm_max is met on the extracted block, 103.5 uS at ss, 125 C, 3.0 V (signoff run, 2026-12-23).
    * - W2
      - At K_FS, ff, -40 C, 3.3 V the control and the reference draw 67.5 uA and the tails 258 uA in the simulation, above the 220 uA that the budget allows the OTA. The engine gives 387.6 uA for the whole block there.
      - minor
      - The budget is taken from the engine's figures per corner. The start-up inverter's 1.3 uA can be cut with a longer MS2.
-     - Row idd_gm_max, held on ``tunable_ota:spec:idd_gm_max``.
+     - Row idd_gm_max is met, 376.0 uA at ff, -40 C, 3.3 V on the extracted block (signoff run, 2026-12-23).
    * - W3
      - At K_FS, ff, -40 C, 3.3 V, M1 has 11 mV of VDS - Vdsat and I1 is 8.8 % below 8 I11.
      - minor
@@ -310,7 +310,7 @@ The engine, the proof and the starting sizing were run at the five corners and b
      - gm_max and idd_gm_max could not both be met by scaling the starting sizing: 98.9 uS at ss, 125 C, 3.0 V and 382.6 uA at ff, -40 C, 3.3 V on the schematic.
      - serious
      - The search trades the replica, loop, reference and CMFB ratios against the pairs at every corner and supply. It held every guarded margin within the present topology, so the reference was not changed. The searched sizing draws the main loads 22 units long of 15 um with six replica units, so the trim carries less of (I1 + I2)/2, one CMFB bias unit instead of two, wider input devices and vcm = 2.15 V.
-     - ``make check-sizing`` on the searched sizing: Gm at K_FS 103.8 uS at ss, 125 C, 3.0 V and 381.0 uA at ff, -40 C, 3.3 V. Rows gm_max and idd_gm_max are held on their pending rows until the gm bench exists.
+     - ``make check-sizing`` on the searched sizing: Gm at K_FS 103.8 uS at ss, 125 C, 3.0 V and 381.0 uA at ff, -40 C, 3.3 V. On the extracted block the gm bench of the sign-off gives 103.5 uS and 376.0 uA at the same corners, and both rows are met (signoff run, 2026-12-23).
    * - X3
      - The engine's HD3 at 55 uS is a static estimate.
      - none

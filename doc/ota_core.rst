@@ -24,22 +24,22 @@ The output common mode must stay within 50 mV of vcm over the control range at e
      - 3.0 V
      - 3.3 V
    * - tt, 27 C
-     - 33.6
-     - 16.5
+     - 30.6
+     - 13.7
    * - ss, -40 C
-     - 42.1
-     - 22.3
+     - 34.0
+     - 18.4
    * - ss, 125 C
-     - 26.5
-     - 9.5
+     - 25.6
+     - 8.7
    * - ff, -40 C
-     - 37.2
-     - 19.0
+     - 30.6
+     - 15.3
    * - ff, 125 C
-     - 22.0
-     - 5.4
+     - 21.3
+     - 4.8
 
-The row passes with 7.9 mV to spare at ss, -40 C and 3.0 V. The output sits below vcm at every step of every run except the lower half of the range at ff, 125 C and 3.3 V, by 12 mV to 29 mV already at k = 0 at 3.0 V, and the error grows towards the top of the bench's range, where it is largest (I1 = 242 uA at ss, -40 C). At the engine's K_FS at ss, -40 C and 3.0 V (I1 = 202 uA) the main loads run at a VSD of 0.89 V and their replica diode at 1.79 V, and the engine in table mode gives the loads 0.9 % less current than 22/6 of the replica, which the trim makes up. The figure is nominal. The schematic gives more than the extracted netlist at the same corner (47.9 mV at ss, -40 C and 3.0 V from ``python3 -m lofts check design/sizing.toml``, the command of ``make check-sizing``, 2026-12-23, described in Schematic check of the sizing), so the margin on the schematic is 2.1 mV.
+The row passes with 16.0 mV to spare at ss, -40 C and 3.0 V. The output sits below vcm at every step of every run except the lower part of the range at ff, 125 C and 3.3 V, by 12.0 mV to 29.2 mV already at k = 0 at 3.0 V (cm.raw of the same run). At ss, -40 C and 3.0 V the largest error lies inside the range, at I1 = 195 uA and I2 = 4.0 uA, and the top step reads 31.1 mV. At the engine's K_FS at ss, -40 C and 3.0 V (I1 = 202 uA) the main loads run at a VSD of 0.89 V and their replica diode at 1.79 V, and the engine in table mode gives the loads 0.9 % less current than 22/6 of the replica, which the trim makes up. The figure is nominal. The schematic gives more than the extracted netlist at the same corner (47.9 mV at ss, -40 C and 3.0 V from ``python3 -m lofts check design/sizing.toml``, the command of ``make check-sizing``, 2026-12-23, described in Schematic check of the sizing), so the margin on the schematic is 2.1 mV.
 
 The effects below lie outside the cm row and were simulated outside CI. The loop figures are of the committed sizing. The other three are of the sizing before the search (commit e8bcd5e) and are listed in the design review (cases U1, U5 and T3). They were not remade, because their decks are not kept in the repository.
 
@@ -62,6 +62,95 @@ The effects below lie outside the cm row and were simulated outside CI. The loop
    * - differential output swing of 179 mV (tt, 27 C, 3.0 V, schematic)
      - the common mode moves by about -35 mV
      - e8bcd5e, not remade
+
+Common-mode loop on the drawn block
+-----------------------------------
+
+The cmfb bench of the specification (doc/tunable_ota.rst, section "Specification benches") probes the loop between cmfb and vgload on the extracted tunable_ota. The gain at 1 Hz does not depend on the load. The row cmfb_pm asks for at least 55 deg.
+
+.. list-table:: Common-mode loop, extracted block, values at K_MIN, K_FS (signoff run signoff/tunable_ota.toml, 2026-12-23)
+   :header-rows: 1
+   :widths: 14 8 16 16 16 15 15
+
+   * - Corner
+     - vdd (V)
+     - Gain at 1 Hz (dB)
+     - Unity gain, 1 pF (MHz)
+     - Margin, 1 pF (deg)
+     - Unity gain, 10 pF (MHz)
+     - Margin, 10 pF (deg)
+   * - tt, 27 C
+     - 3.0
+     - 27.5, 25.0
+     - 1.26, 1.68
+     - 90.7, 90.1
+     - 0.191, 0.250
+     - 92.0, 92.9
+   * - tt, 27 C
+     - 3.3
+     - 28.6, 27.1
+     - 1.49, 1.97
+     - 88.2, 86.7
+     - 0.224, 0.289
+     - 91.6, 92.1
+   * - ss, -40 C
+     - 3.0
+     - 28.2, 25.9
+     - 1.83, 2.40
+     - 87.5, 87.1
+     - 0.274, 0.354
+     - 91.7, 92.5
+   * - ss, -40 C
+     - 3.3
+     - 29.2, 27.7
+     - 2.16, 2.81
+     - 85.4, 84.2
+     - 0.322, 0.411
+     - 91.3, 91.8
+   * - ss, 125 C
+     - 3.0
+     - 26.4, 23.8
+     - 0.74, 1.03
+     - 94.8, 94.4
+     - 0.118, 0.158
+     - 92.4, 93.5
+   * - ss, 125 C
+     - 3.3
+     - 27.7, 26.3
+     - 0.89, 1.22
+     - 92.4, 90.6
+     - 0.138, 0.183
+     - 91.9, 92.4
+   * - ff, -40 C
+     - 3.0
+     - 28.1, 25.5
+     - 1.96, 2.54
+     - 87.8, 87.7
+     - 0.291, 0.374
+     - 91.8, 92.8
+   * - ff, -40 C
+     - 3.3
+     - 29.1, 27.5
+     - 2.31, 2.97
+     - 85.7, 84.6
+     - 0.341, 0.433
+     - 91.4, 91.9
+   * - ff, 125 C
+     - 3.0
+     - 26.3, 23.4
+     - 0.79, 1.08
+     - 95.2, 94.9
+     - 0.125, 0.166
+     - 92.5, 93.7
+   * - ff, 125 C
+     - 3.3
+     - 27.7, 26.1
+     - 0.95, 1.29
+     - 92.6, 90.9
+     - 0.146, 0.192
+     - 92.0, 92.5
+
+The least margin is 84.2 deg (ss, -40 C, 3.3 V, 1 pF, K_FS). The loop gain lies between 23.4 dB and 29.2 dB and falls by 1.5 dB to 2.9 dB from K_MIN to K_FS. With 10 pF the margin exceeds 90 deg at every corner, so the loop phase at the crossing lies above -90 deg there. Where that phase lead comes from was not traced. The extracted block crosses unity lower than the schematic with 1 pF (1.26 MHz against 1.86 MHz at tt, 3.0 V and K_MIN) because of the wiring capacitance on the outputs, and its margin is higher.
 
 Ports
 -----

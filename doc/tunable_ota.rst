@@ -56,6 +56,244 @@ Ports
 
 Every bench joins outp to outn through one 0 V source and cmfb to vgload through another, sources ictrl from vdd with a current-controlled source of gain k on the current into iref, and feeds iref from vdd. vdd then supplies every branch, and Iout = 2 I(Vshort).
 
+Specification benches
+---------------------
+
+The sign-off runs four benches of benches/ on the extracted tunable_ota (build/extracted/tunable_ota_rc.spice) at the five corners. Each deck instantiates tunable_ota by name with the connections above, and carries K_MIN = 0.12, K_FS = 5.65 and vcm = 2.15 V of design/sizing.toml as parameters, which tests/test_benches.py holds equal to the sizing. The input is one differential source vdiff split into inp and inn about vcm by two controlled sources.
+
+.. list-table:: Benches
+   :header-rows: 1
+   :widths: 10 22 46 22
+
+   * - Bench
+     - Deck, post script
+     - Method
+     - Figures
+   * - gm
+     - benches/gm.sp
+     - one DC sweep of 11 values of k from K_MIN to K_FS, each at 0 V and 1 mV differential. Gm is 2 dI(Vshort) / 1 mV, and idd is the supply current at zero input at the k of highest Gm.
+     - gm_min_us, gm_max_us, gm_kmin_us, gm_kfs_us, k_gm_max, idd_ua
+   * - hd3
+     - benches/hd3.sp, benches/hd3_fft.py
+     - the same sweep, a straight line between the two values of k that bracket 55 uS, then Newton steps on the 1 mV step until Gm is within 0.5 % of 55 uS. A 100 mV peak differential sine at 1 MHz runs 4 us to settle and 16 periods at a step of 1/128 period. ``linearize`` puts I(Vshort) on a uniform grid, and the post script takes bin 48 over bin 16 of its FFT.
+     - k_55, gm_55_us, iout_peak_ua, hd3_dbc
+   * - cmfb
+     - benches/cmfb.sp, benches/cmfb_loop.py
+     - a 0 V source between cmfb (driving side) and vgload and a current source into vgload, each given the AC excitation in turn, from 1 Hz to 1 GHz at 20 points a decade, at K_MIN and K_FS, with cload on each output. The post script forms T = (Tv Ti - 1) / (Tv + Ti + 2) and reads the gain at 1 Hz, the first unity crossing and the phase margin there.
+     - gain_kmin_db, gain_kfs_db, ugf_kmin_mhz, ugf_kfs_mhz, pm_kmin_deg, pm_kfs_deg, pm_deg (the lesser)
+   * - noise
+     - benches/noise.sp
+     - the search of the hd3 bench, then a noise analysis of I(Vshort) through a 1 V/A controlled source, referred to vdiff, from 10 kHz to 1 MHz at 10 points a decade, read at 100 kHz
+     - k_55, gm_55_us, vn_100k_nv, in_100k_pa
+
+The rows gm_min and gm_max are read at 3.0 V, idd_gm_max, hd3 and cmfb_pm at 3.0 V and 3.3 V, cmfb_pm also with 1 pF and 10 pF on each output. The stretch row noise has no supply of its own, so the sign-off runs it at the corners' 3.3 V.
+
+.. list-table:: Figures on the extracted block (signoff run signoff/tunable_ota.toml, 2026-12-23); Gm in brackets is printed but not judged at 3.3 V
+   :header-rows: 1
+   :widths: 14 8 13 13 13 13 12 14
+
+   * - Corner
+     - vdd (V)
+     - Gm at K_MIN (uS)
+     - Gm at K_FS (uS)
+     - idd at K_FS (uA)
+     - HD3 (dBc)
+     - k of 55 uS
+     - CMFB phase margin (deg)
+   * - limit
+     -
+     - at most 10
+     - at least 100
+     - at most 400
+     - at most -50
+     -
+     - at least 55
+   * - tt, 27 C
+     - 3.0
+     - 3.06
+     - 162.4
+     - 220.4
+     - -51.82
+     - 1.752
+     - 90.1
+   * - tt, 27 C
+     - 3.3
+     - (3.20)
+     - (177.8)
+     - 264.4
+     - -54.01
+     - 1.610
+     - 86.7
+   * - ss, -40 C
+     - 3.0
+     - 4.56
+     - 232.8
+     - 283.7
+     - -51.52
+     - 1.248
+     - 87.1
+   * - ss, -40 C
+     - 3.3
+     - (4.81)
+     - (256.9)
+     - 345.8
+     - -53.75
+     - 1.137
+     - 84.2
+   * - ss, 125 C
+     - 3.0
+     - 1.89
+     - 103.5
+     - 156.2
+     - -51.81
+     - 2.700
+     - 92.4
+   * - ss, 125 C
+     - 3.3
+     - (1.95)
+     - (111.9)
+     - 183.8
+     - -53.31
+     - 2.501
+     - 90.6
+   * - ff, -40 C
+     - 3.0
+     - 4.66
+     - 245.1
+     - 309.5
+     - -52.38
+     - 1.193
+     - 87.7
+   * - ff, -40 C
+     - 3.3
+     - (4.92)
+     - (270.0)
+     - 376.0
+     - -54.51
+     - 1.088
+     - 84.6
+   * - ff, 125 C
+     - 3.0
+     - 1.91
+     - 108.1
+     - 168.4
+     - -52.36
+     - 2.590
+     - 92.5
+   * - ff, 125 C
+     - 3.3
+     - (1.97)
+     - (116.9)
+     - 197.8
+     - -53.97
+     - 2.402
+     - 90.9
+
+Every binding row of these benches is met. The least margins are gm_max at ss, 125 C (103.5 uS), idd_gm_max at ff, -40 C and 3.3 V (376.0 uA) and hd3 at ss, -40 C and 3.0 V (-51.52 dBc). Gm is highest at K_FS at every corner, so idd is read there. The phase margin column gives the lesser of the two loads; doc/ota_core.rst, section "Common-mode loop on the drawn block", gives the loop gain, unity-gain frequency and margin of each case.
+
+Noise
+~~~~~
+
+.. list-table:: Input-referred noise at 100 kHz and 55 uS, extracted block (3.3 V: signoff run signoff/tunable_ota.toml; 3.0 V: signoff sim signoff/tunable_ota.toml noise --at vdd=3.0; 2026-12-23)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - 3.0 V (nV/rtHz)
+     - 3.3 V (nV/rtHz)
+   * - tt, 27 C
+     - 63.59
+     - 66.75
+   * - ss, -40 C
+     - 66.10
+     - 70.14
+   * - ss, 125 C
+     - 60.84
+     - 63.19
+   * - ff, -40 C
+     - 68.01
+     - 72.17
+   * - ff, 125 C
+     - 62.19
+     - 64.61
+
+``make noise-by-device`` (python3 -m lofts.noise_share) runs the noise bench on the schematic with every noise generator kept and lists each device's share of the output noise power at 100 kHz. The devices must add up to the total within 1 %. Device names survive only in the schematic, so the listing is not made on the extracted block.
+
+.. list-table:: Noise by device, schematic, tt, 27 C, 3.0 V, Gm 55 uS (make noise-by-device, 2026-12-23)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Device
+     - Share (%)
+     - Thermal (%)
+     - Flicker (%)
+     - At the input (nV/rtHz)
+   * - M3, M4 (pair 1), each
+     - 23.53
+     - 21.35
+     - 2.18
+     - 30.88
+   * - M7, M8 (main loads), each
+     - 12.71
+     - 12.43
+     - 0.27
+     - 22.70
+   * - M5, M6 (pair 2), each
+     - 12.30
+     - 11.85
+     - 0.46
+     - 22.33
+   * - M9, M10 (trim), each
+     - 1.46
+     - 1.30
+     - 0.17
+     - 7.70
+   * - M21, M22 (CMFB sense), each
+     - 4.6e-11
+     -
+     -
+     - 4.3e-5
+   * - MT (bias_ref)
+     - 8.7e-23
+     - 8.7e-23
+     - 8.1e-26
+     - 6.0e-11
+   * - all devices
+     - 100
+     -
+     -
+     - 63.66
+
+Only the input quad, the main loads and the trim devices reach the differential output. Every other device, MT among them, drives both outputs alike, and the joined outputs cancel it. The kit gives a fully-on nfet_g5v0d10v5 a thermal noise that can read negative, and MT (gate at vdd, in triode) is such a device. Its thermal generator read positive at all five corners at 3.0 V in the listing (shares of 6e-30 % to 2e-21 %), and in a separate run of MT alone at tt and 3.3 V (W = 3 um, L = 20 um, 1 Mohm in its drain) it gave 0.90 times 4kT gds. MT's share was therefore left in the bench's total without correction. A negative or undefined density of MT would change the total by less than one part in 10^20.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+Each bench figure that the sign-off takes from a post script or a formula of the deck was compared once with a figure found another way, on the schematic at tt, 27 C and 3.0 V. tests/test_benches.py runs each comparison in CI.
+
+.. list-table:: Bench figures against a second simulation or a hand calculation (pytest tests/test_benches.py, 2026-12-23)
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - Bench
+     - Second figure
+     - Test bound
+   * - HD3
+     - -51.855 dBc (FFT over 16 periods)
+     - -51.869 dBc, ngspice ``fourier`` of the same run over its last period
+     - 0.2 dB
+   * - CMFB loop at K_MIN, 1 pF
+     - 27.50 dB, 1.860 MHz, 84.3 deg
+     - 27.50 dB, 1.895 MHz, 91.4 deg, loop broken by 1 GH and driven through 1 kF
+     - 0.1 dB, 5 %, and the broken loop's margin 0 deg to 10 deg higher
+   * - input noise at 100 kHz
+     - 63.66 nV/rtHz
+     - 51.40 nV/rtHz from 4kT (2/3) gm of M3 to M10 over Gm
+     - ratio between 1.0 and 1.5
+
+The broken loop leaves cmfb without the gate load of M9 and M10, so the pole at cmfb moves up and its margin reads 7 deg higher than the probe's, which keeps that load. The gain at 1 Hz, where the gates draw nothing, agrees to 0.01 dB. The noise bench reads 1.24 times the long-channel figure. In the listing by device (section Noise) the thermal noise of the input devices is 2.0 times 4kT (2/3) gm and that of the loads and trim devices 0.85 times, under the kit's noise model (tnoimod = 1), and flicker noise is 6.2 % of the total at 100 kHz. The post scripts are also tested against synthetic records: a sine with a third harmonic at -52 dBc of either sign reads within 0.1 dB, a record of 15.5 periods is refused, and a loop of three known poles gives its gain, unity-gain frequency and margin within 0.05 dB, 1 % and 0.5 deg.
+
 Layout
 ------
 

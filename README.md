@@ -36,7 +36,8 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `make check-sizing` | measures the sizing's figures with ngspice on the schematic at every corner and supply (Gm, supply current, HD3 at 55 uS, the common-mode loop, the cm bench and the offset Monte Carlo), writes build/check/ and records the table in design/sizing_check.txt; doc/sizing_check.rst describes it |
 | `python3 -m lofts offset design/sizing.toml --corner tt --vdd 3.0 --samples 200` | runs a mismatch Monte Carlo of the input offset of netlist/tunable_ota.spice at the engine's mid-range k and prints its sigma beside the engine's (doc/engine.rst, section "Offset model") |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
-| `signoff sim signoff/tunable_ota.toml startup` | runs the start-up bench of benches/startup.sp on the extracted tunable_ota at every corner (`--schematic` on its schematic) |
+| `signoff sim signoff/tunable_ota.toml BENCH` | runs one bench of the sign-off on the extracted tunable_ota at every corner (`--corner tt` for one, `--schematic` on its schematic, `--at vdd=3.0` at one supply). BENCH is gm, hd3, cmfb, noise or startup; doc/tunable_ota.rst, section "Specification benches", describes them |
+| `make noise-by-device` | runs the noise bench on the schematic at tt and 3.0 V with every noise generator kept and writes each device's share of the noise at 100 kHz to build/bench/noise_by_device.txt |
 
 The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
 
@@ -49,7 +50,7 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 | `lofts/` | Python package: sizing file reader, topology, device tables, sizing engine, netlist and layout writers, command line |
 | `design/` | committed sizing (`sizing.toml`) and the table of its schematic check (`sizing_check.txt`) |
 | `netlist/` | schematic netlists of ota_core, gm_control, bias_ref and tunable_ota, written from the sizing and committed as written |
-| `benches/` | benches of the project's own rows, run by the sign-off |
+| `benches/` | bench decks and post scripts of the specification rows and of the project's own rows, run by the sign-off |
 | `flow/` | Magic extraction script and its Makefile rule |
 | `signoff/` | sign-off configuration, the locked limits and the list of pending rows |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
