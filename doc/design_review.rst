@@ -32,8 +32,8 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
    * - R4
      - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
      - serious
-     - tail_shorted and m11_missized (M11 at 0.67 times its width) are declared to fail spec:gm_min, where Gm at K_MIN stays above 100 uS or rises by about 17 uS. A second m11 entry widens M11 (Gm_max near 80 uS) and is caught by gm_max (architecture, section "Faults").
-     - Neither entry exists yet, because the gm bench they need is not built. Both are held on ``lofts:fault:*``. The faults that the drawn layouts can already show are entries of signoff/tunable_ota.toml and run on every sign-off. pair_source_open is caught by lvs, and guard_ring_removed (the ring of the ota_core quad) and guard_ring_removed_control (the ring of the gm_control loop group) are caught by make check-guard.
+     - tail_shorted and m11_missized (M11 at 0.67 times its width) are declared to fail spec:gm_min. A second entry, m11_widened, draws M11 at three times its width and is caught by gm_max (architecture, section "Faults"). The architecture expected Gm to stay above 100 uS with M1 shorted. On the extracted block it does not, but Gm at K_MIN still rises above 10 uS at three corners, so gm_min catches the fault.
+     - Entries m11_missized, m11_widened and tail_shorted of signoff/tunable_ota.toml, each patched into a copy and built with ``make netlist layout extracted``, all caught (signoff run --only faults, 2026-12-23). Gm at K_MIN and at K_FS at 3.0 V on the extracted block, in uS. Clean design: 1.89 to 4.66 and 103.5 to 245.1. m11_missized: 14.2 (ss, 125 C) to 31.9 (ff, -40 C) at K_MIN, failing gm_min at all five corners. m11_widened: 26.6 (ss, 125 C) to 64.0 (ff, -40 C) at K_FS, failing gm_max at all five corners. A factor of 2 left ss and ff at -40 C above 100 uS, and 2.5 left ff, -40 C at 90.9 uS. tail_shorted: 14.4 (tt), 20.6 (ss, -40 C) and 21.7 (ff, -40 C) at K_MIN fail gm_min, while 9.15 (ss, 125 C) and 9.52 (ff, 125 C) pass it. Gm at K_FS falls to 39.7 uS to 94.9 uS, so gm_max fails too, but that row is not the entry's. The layout faults run on every sign-off as well: pair_source_open is caught by lvs, and guard_ring_removed (the ring of the ota_core quad) and guard_ring_removed_control (the ring of the gm_control loop group) are caught by make check-guard.
    * - R5
      - The gate map of M3 to M6 was missing from the plan. The output current printed in "A Study on Tuning Technique for Variable Bandwidth Gm-C Filter", section 2.1, sums I3 with I5 and I4 with I6, and under the paper's own gate map that adds the two pairs instead of subtracting them. A netlist built on it shows a Gm of about 173 uS for any k.
      - minor
