@@ -266,6 +266,36 @@ Noise
 
 Only the input quad, the main loads and the trim devices reach the differential output. Every other device, MT among them, drives both outputs alike, and the joined outputs cancel it. The kit gives a fully-on nfet_g5v0d10v5 a thermal noise that can read negative, and MT (gate at vdd, in triode) is such a device. Its thermal generator read positive at all five corners at 3.0 V in the listing (shares of 6e-30 % to 2e-21 %), and in a separate run of MT alone at tt and 3.3 V (W = 3 um, L = 20 um, 1 Mohm in its drain) it gave 0.90 times 4kT gds. MT's share was therefore left in the bench's total without correction. A negative or undefined density of MT would change the total by less than one part in 10^20.
 
+Bench time
+~~~~~~~~~~
+
+.. list-table:: Processor time of the benches on the extracted block (/usr/bin/time, 2026-12-23, machine shared with other runs)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Bench
+     - signoff sim --corner tt (core-seconds, runs)
+     - all five corners (core-seconds, runs)
+     - one run, from all corners (core-seconds)
+   * - gm
+     - 24.3, 2
+     - 57.6, 10
+     - 5.8
+   * - hd3
+     - 79.4, 2
+     - 296.7, 10
+     - 29.7
+   * - cmfb
+     - 37.3, 4
+     - 97.3, 20
+     - 4.9
+   * - noise
+     - 18.1, 1
+     - 34.6, 5
+     - 6.9
+
+A single-corner command carries about 10 core-seconds of the sign-off's own preparation. The hd3 run is dominated by its transient (16.4 core-seconds on the extracted block, ``make bench-extracted``) and the 22 operating points of its search. A whole local ``signoff run signoff/tunable_ota.toml`` with these benches and the four faults of the layout took 1,638 core-seconds (8 min 21 s wall), of which the spec group took 171 s wall and the faults 329 s wall. With the three faults of the gm rows added, ``.ci/run`` on a fresh clone with an empty HOME (tables, tests and sign-off) took 2,121 core-seconds and 14 min 21 s wall, the faults 407 s wall of it.
+
 Second simulations
 ~~~~~~~~~~~~~~~~~~
 
