@@ -322,7 +322,7 @@ Each bench figure that the sign-off takes from a post script or a formula of the
      - 51.40 nV/rtHz from 4kT (2/3) gm of M3 to M10 over Gm
      - ratio between 1.0 and 1.5
 
-The broken loop leaves cmfb without the gate load of M9 and M10, so the pole at cmfb moves up and its margin reads 7 deg higher than the probe's, which keeps that load. The gain at 1 Hz, where the gates draw nothing, agrees to 0.01 dB. The noise bench reads 1.24 times the long-channel figure. In the listing by device (section Noise) the thermal noise of the input devices is 2.0 times 4kT (2/3) gm and that of the loads and trim devices 0.85 times, under the kit's noise model (tnoimod = 1), and flicker noise is 6.2 % of the total at 100 kHz. The post scripts are also tested against synthetic records: a sine with a third harmonic at -52 dBc of either sign reads within 0.1 dB, a record of 15.5 periods is refused, and a loop of three known poles gives its gain, unity-gain frequency and margin within 0.05 dB, 1 % and 0.5 deg.
+The broken loop leaves cmfb without the gate load of M9 and M10, so the pole at cmfb moves up and its margin reads 7 deg higher than the probe's, which keeps that load. The gain at 1 Hz, where the gates draw nothing, agrees to 0.01 dB. The noise bench reads 1.24 times the long-channel figure. In the listing by device (section Noise) the thermal noise of the input devices is 2.0 times 4kT (2/3) gm and that of the loads and trim devices 0.85 times, under the kit's noise model (tnoimod = 1), and flicker noise is 6.2 % of the total at 100 kHz. The post scripts are also tested against synthetic records: a sine with a third harmonic at -52 dBc of either sign reads within 0.1 dB, a record of 15.5 periods is refused, and a loop of three known poles gives its gain, unity-gain frequency and margin within 0.05 dB, 1 % and 0.5 deg. The gm and hd3 decks also run on a behavioural stand-in of the block. The gm deck reads the greatest Gm and the supply current at its k for a rising, a falling and a peaked Gm, and the hd3 deck finds 55 uS and reads the third harmonic of a known cubic within 0.1 dB, and fails when 55 uS lies outside the range.
 
 Layout
 ------

@@ -13,13 +13,17 @@ class DeckError(RuntimeError):
     pass
 
 
-def compose(name, params, replaced=None, process="tt", temperature=27, netlist=NETLIST):
-    """Deck text with the models and cells ahead of the bench and the row values behind it."""
+def _read(name):
     path = BENCHES / f"{name}.sp"
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError as error:
         raise DeckError(f"{path}: {error}") from None
+
+
+def compose(name, params, replaced=None, process="tt", temperature=27, netlist=NETLIST):
+    """Deck text with the models and cells ahead of the bench and the row values behind it."""
+    path, text = _read(name)
     for old, new in (replaced or {}).items():
         if old not in text:
             raise DeckError(f"{path} has no {old!r} to replace")
@@ -33,7 +37,7 @@ def compose(name, params, replaced=None, process="tt", temperature=27, netlist=N
 
 
 def control_block(name):
-    text = (BENCHES / f"{name}.sp").read_text()
+    path, text = _read(name)
     if ".control" not in text or ".endc" not in text:
-        raise DeckError(f"benches/{name}.sp has no control block")
+        raise DeckError(f"{path} has no control block")
     return text[text.index(".control"):text.index(".endc") + len(".endc")]

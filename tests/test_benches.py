@@ -366,3 +366,74 @@ def test_noise_listing_of_the_schematic(tmp_path):
     shares = dict(re.findall(r"^core\s+(M[3-6])\s+(\S+)", text, re.M))
     assert set(shares) == {"M3", "M4", "M5", "M6"} and sum(map(float, shares.values())) > 50.0
     assert re.search(r"^reference\s+MT\s", text, re.M)
+
+
+# decks on a behavioural stand-in of the block
+
+def stand_in(gm, supply, cubic="0"):
+    """tunable_ota with Gm and supply current set by k, read from the ictrl current over the iref current."""
+    return "\n".join([
+        ".subckt tunable_ota vdd vss inp inn outp outn vcm ictrl iref cmfb vgload",
+        "rref iref vss 1meg",
+        "vsense ictrl sink 0",
+        "rsink sink vss 1k",
+        "rcmfb cmfb vss 1meg",
+        "rvcm vcm vss 1meg",
+        "routp outp vss 1meg",
+        "routn outn vss 1meg",
+        "bratio kk 0 v = i(vsense) / i(rref)",
+        f"bout outn outp i = 0.5 * (({gm}) * (v(inp) - v(inn)) + ({cubic}) * (v(inp) - v(inn)) ^ 3)",
+        f"bsupply vdd vss i = {supply}",
+        ".ends",
+    ])
+
+
+def run_on_stand_in(name, folder, circuit, params=None):
+    text = (BENCHES / f"{name}.sp").read_text().rstrip()
+    assert text.endswith(".end")
+    values = [f".param {key}={value}" for key, value in (params or {}).items()]
+    spice.run("\n".join([text[:-len(".end")], circuit, *values, ".end"]) + "\n", folder, name=name)
+    return (folder / f"{name}.out").read_text()
+
+
+@pytest.mark.parametrize("shape, best", [
+    ("20u * v(kk)", 5.65),
+    ("130u - 20u * v(kk)", 0.12),
+    ("100u - 10u * (v(kk) - 2.886) ^ 2", 2.886),
+])
+def test_gm_deck_reads_the_greatest_gm_and_its_supply_current(tmp_path, shape, best):
+    output = run_on_stand_in("gm", tmp_path, stand_in(shape, "100u + 10u * v(kk)"), {"vdd": 3.3})
+    points = np.linspace(0.12, 5.65, 11)
+
+    def gm(k):
+        return eval(shape.replace("v(kk)", "k").replace("u", "e-6").replace("^", "**"))
+
+    values = [gm(k) for k in points]
+    top = points[int(np.argmax(values))]
+    assert top == pytest.approx(best, abs=0.3)
+    assert printed(output, "gm_max_us") == pytest.approx(1e6 * max(values), rel=1e-4)
+    assert printed(output, "gm_min_us") == pytest.approx(1e6 * min(values), rel=1e-4)
+    assert printed(output, "k_gm_max") == pytest.approx(top, rel=1e-6)
+    # stand-in current, iref and ictrl all come from vdd
+    idd = 100e-6 + 10e-6 * top + 3.3e-6 * (1 + top)
+    assert printed(output, "idd_ua") == pytest.approx(1e6 * idd, rel=1e-3)
+
+
+def test_hd3_deck_finds_55_us_and_reads_a_known_cubic(tmp_path, capsys):
+    cubic = 5.5e-5
+    output = run_on_stand_in("hd3", tmp_path, stand_in("20u * v(kk)", "100u", f"{cubic:g}"), {"vdd": 3.3})
+    gm = printed(output, "gm_55_us") * 1e-6
+    assert gm == pytest.approx(55e-6, rel=0.005)
+    assert printed(output, "k_55") == pytest.approx(gm / 20e-6, rel=1e-3)
+    assert fft.main(["--record", str(tmp_path / "hd3_record.txt")]) == 0
+    # v = A sin: third harmonic c A^3 / 4 over g A + 3 c A^3 / 4
+    amplitude = 0.1
+    expected = 20 * math.log10(cubic * amplitude ** 3 / 4 / (gm * amplitude + 0.75 * cubic * amplitude ** 3))
+    assert printed(capsys.readouterr().out, "hd3_dbc") == pytest.approx(expected, abs=0.1)
+
+
+def test_hd3_deck_fails_when_55_us_is_out_of_range(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_on_stand_in("hd3", tmp_path, stand_in("5u * v(kk)", "100u"), {"vdd": 3.3})
+    assert "k_55 = failed" in (tmp_path / "hd3.out").read_text()
+    assert not (tmp_path / "hd3_record.txt").exists()
