@@ -86,6 +86,10 @@ print gm_55_us
 noise v(nout) vdiff dec 10 10k 1meg
 setplot previous
 let f_read = frequency[10]
+if abs(f_read / 1e5 - 1) > 1e-6
+  echo "vn_100k_nv = failed"
+  quit 1
+end
 let vn_100k_nv = 1e9 * inoise_spectrum[10]
 let in_100k_pa = 1e12 * onoise_spectrum[10]
 print f_read vn_100k_nv in_100k_pa

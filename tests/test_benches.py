@@ -437,3 +437,11 @@ def test_hd3_deck_fails_when_55_us_is_out_of_range(tmp_path):
         run_on_stand_in("hd3", tmp_path, stand_in("5u * v(kk)", "100u"), {"vdd": 3.3})
     assert "k_55 = failed" in (tmp_path / "hd3.out").read_text()
     assert not (tmp_path / "hd3_record.txt").exists()
+
+
+def test_noise_deck_refuses_a_grid_without_100_khz(tmp_path):
+    text = (BENCHES / "noise.sp").read_text().replace("dec 10 10k 1meg", "dec 10 20k 1meg")
+    deck = text.rstrip()[:-len(".end")] + stand_in("20u * v(kk)", "100u") + "\n.param vdd=3.3\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(deck, tmp_path, name="noise")
+    assert "vn_100k_nv = failed" in (tmp_path / "noise.out").read_text()
