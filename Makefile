@@ -15,7 +15,7 @@ TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
 .PHONY: all setup netlist layout extracted tables analyse proof search check-sizing bench-tables bench-engine \
-	bench-search bench-extracted noise-by-device check-guard test
+	bench-search bench-extracted bench-mc mc-full noise-by-device check-guard test
 
 all: netlist layout extracted tables analyse proof
 
@@ -83,6 +83,23 @@ bench-extracted: setup netlist
 # noise bench by device, schematic, tt, 3.0 V
 noise-by-device: setup netlist
 	$(PYTHON) -m lofts.noise_share
+
+# one sample of the mc bench on the extracted block, deck and post script timed apart
+MC_SAMPLE = build/bench/mc/spec/mc/tt_vdd_3.0_sample_1
+bench-mc: setup extracted
+	signoff sim signoff/tunable_ota.toml mc --corner tt --samples 1 --at vdd=3.0 --out build/bench/mc -j 1
+	cd $(MC_SAMPLE) && /usr/bin/time -f "mc sample, ngspice: %U s user, %S s system, %e s wall" \
+		ngspice -b run.sp > bench.log
+	/usr/bin/time -f "mc sample, post script: %U s user, %S s system, %e s wall" \
+		$(PYTHON) benches/mc_sample.py --folder $(MC_SAMPLE) > /dev/null
+
+# 400 samples at each corner of the mc rows, outside CI; statistics and their bounds in build/mc/
+MC_FULL_SAMPLES = 400
+MC_JOBS = $(shell nproc)
+mc-full: setup extracted
+	signoff sim signoff/tunable_ota.toml mc --samples $(MC_FULL_SAMPLES) --at vdd=3.0 --out build/mc/signoff \
+		-j $(MC_JOBS)
+	$(PYTHON) -m lofts.mc_summary build/mc/signoff/spec/values.csv --output build/mc
 
 # core-seconds of a clean make tables
 bench-tables: setup

@@ -15,15 +15,11 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from lofts import spice  # noqa: E402
-from lofts.check import CheckError, loop_gain, margins  # noqa: E402
+from lofts.loop import LoopError, loop_gain, margins  # noqa: E402
 
 # ends of the control range, in the order the deck runs them
 ENDS = ("kmin", "kfs")
 NEEDED = ("frequency", "v(cmfb)", "v(vgload)", "i(vinject)")
-
-
-class LoopError(RuntimeError):
-    pass
 
 
 def read_run(folder, end, injection):
@@ -46,7 +42,7 @@ def end_margins(folder, end):
         raise LoopError(f"{end}: the two injections ran at different frequencies")
     try:
         return margins(voltage["frequency"].real, loop_gain(voltage, current))
-    except CheckError as error:
+    except LoopError as error:
         raise LoopError(f"{end}: {error}") from None
 
 

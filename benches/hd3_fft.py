@@ -50,7 +50,7 @@ def read_record(path, vector="i(vshort)"):
     return values[:, 0], values[:, 1]
 
 
-def whole_periods(time, frequency=FREQUENCY):
+def whole_periods(time, frequency=FREQUENCY, least_periods=LEAST_PERIODS):
     """Samples of a uniform record from its first point to its last, which repeats the first a whole
     number of periods later; the count of periods."""
     if len(time) < 3:
@@ -61,15 +61,15 @@ def whole_periods(time, frequency=FREQUENCY):
         raise RecordError("the samples are not on a uniform rising grid")
     span = (time[-1] - time[0]) * frequency
     periods = round(span)
-    if periods < LEAST_PERIODS or abs(span - periods) * (len(time) - 1) / span > GRID_TOLERANCE:
+    if periods < least_periods or abs(span - periods) * (len(time) - 1) / span > GRID_TOLERANCE:
         raise RecordError(f"the record spans {span:.4f} periods of {frequency:g} Hz, "
-                          f"not a whole number of at least {LEAST_PERIODS}")
+                          f"not a whole number of at least {least_periods}")
     return len(time) - 1, periods
 
 
-def hd3_dbc(time, values, frequency=FREQUENCY):
+def hd3_dbc(time, values, frequency=FREQUENCY, least_periods=LEAST_PERIODS):
     """Third harmonic over the fundamental in dB, from the bins of a coherent record."""
-    count, periods = whole_periods(np.asarray(time, dtype=float), frequency)
+    count, periods = whole_periods(np.asarray(time, dtype=float), frequency, least_periods)
     if 3 * periods >= count // 2:
         raise RecordError(f"{count} samples over {periods} periods cannot hold the third harmonic")
     spectrum = np.fft.rfft(np.asarray(values, dtype=float)[:count])

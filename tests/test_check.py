@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, SIZING, set_value
-from lofts import check, engine, sizing
+from lofts import check, engine, loop, sizing
 
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / "signoff" / "tunable_ota.limits.toml"
@@ -171,7 +171,7 @@ def test_middlebrook_gives_the_loaded_loop_gain():
     for gain, z1, z2 in ((100.0, 1e3, 1e6), (100.0, 1e6, 1e3), (40.0 - 30.0j, 2e3 + 5e3j, 8e3 - 1e3j)):
         voltage_ratio = gain + z1 / z2
         current_ratio = (1 + gain) * z2 / z1
-        assert check.middlebrook(voltage_ratio, current_ratio) == pytest.approx(gain * z2 / (z1 + z2))
+        assert loop.middlebrook(voltage_ratio, current_ratio) == pytest.approx(gain * z2 / (z1 + z2))
 
 
 def test_margins_of_a_two_pole_loop():
