@@ -13,7 +13,7 @@ from lofts.benchdeck import DeckError, compose, control_block
 
 BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist" / "tunable_ota.spice"
-DECKS = ("gm", "hd3", "cmfb", "noise")
+DECKS = ("gm", "hd3", "cmfb", "noise", "mc")
 PROBE = "vinject vgload cmfb dc 0 ac 1\niinject 0 vgload dc 0 ac 0\n"
 
 
