@@ -6,10 +6,12 @@ import pytest
 
 from conftest import ROOT
 from lofts import spice
+from lofts.benchdeck import compose
 from test_benches import (analytic_loop, module, printed, run_on_stand_in, run_synthetic, sine_record, stand_in,
                           write_record)
 
 mc = module("mc_sample")
+fft = module("hd3_fft")
 loop = module("cmfb_loop")
 
 LIMITS = ROOT / "signoff" / "tunable_ota.limits.toml"
@@ -181,3 +183,49 @@ def test_missing_or_garbled_sample_fails(tmp_path, loops, capsys, change, reason
     assert err.startswith("mc_sample: ")
     assert re.search(reason, err)
     assert "pass" not in out
+
+
+# the sample against the single benches, schematic, tt, 3.0 V
+
+def schematic_run(name, folder, params=None, replaced=None):
+    return spice.run(compose(name, {"vdd": 3.0, **(params or {})}, replaced), folder)
+
+
+def post(script, folder, capsys, arguments=()):
+    assert script.main(["--folder", str(folder), *arguments]) == 0
+    return capsys.readouterr().out
+
+
+def test_sample_against_the_gm_hd3_and_cmfb_benches(tmp_path, capsys):
+    sample = schematic_run("mc", tmp_path / "mc")
+    sample_post = post(mc, tmp_path / "mc", capsys, ["--limits", str(LIMITS)])
+    gm = schematic_run("gm", tmp_path / "gm")
+    schematic_run("hd3", tmp_path / "hd3")
+    assert fft.main(["--record", str(tmp_path / "hd3" / "hd3_record.txt")]) == 0
+    hd3 = printed(capsys.readouterr().out, "hd3_dbc")
+    schematic_run("cmfb", tmp_path / "cmfb", {"cload": "1p"})
+    margin = printed(post(loop, tmp_path / "cmfb", capsys), "pm_deg")
+
+    for name in ("gm_kmin_us", "gm_kfs_us", "idd_ua"):
+        assert printed(sample, name) == pytest.approx(printed(gm, name), rel=1e-4)
+
+    # one period read after one period against 16 after 4 us
+    assert printed(sample_post, "hd3_dbc") == pytest.approx(hd3, abs=0.5)
+    assert printed(sample_post, "pm_1p_deg") == pytest.approx(margin, abs=0.1)
+    assert printed(sample_post, "pass") == 1
+
+
+def test_servo_against_a_secant_step_of_one_mismatch_sample(tmp_path):
+    # the secant step from the last 1 mV step of each search is printed beside the servo's null
+    secant = ("  alter vservo dc = 1\n",
+              "  dc vdiff 0 1m 1m\n"
+              "  let estimate = -1e-3 * i(vshort)[0] / (i(vshort)[1] - i(vshort)[0])\n"
+              "  echo \"secant_$level = $&estimate\"\n"
+              "  alter vservo dc = 1\n")
+    output = schematic_run("mc", tmp_path, {"MC_MM_SWITCH": 1},
+                           {".option noinit": ".option noinit seed=7", secant[0]: secant[1]})
+    pairs = [("low", "offset_low_mv"), ("mid", "offset_mv"), ("high", "offset_high_mv")]
+    nulls = [printed(output, name) for _, name in pairs]
+    assert max(abs(value) for value in nulls) > 0.05, "the sample carries no mismatch"
+    for (level, name), null in zip(pairs, nulls):
+        assert 1e3 * printed(output, f"secant_{level}") == pytest.approx(null, abs=0.02)
