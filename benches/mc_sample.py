@@ -22,7 +22,7 @@ import hd3_fft  # noqa: E402
 
 FIGURES = "mc_figures.txt"
 RECORD = "mc_hd3_record.txt"
-LIMITS = Path("signoff/tunable_ota.limits.toml")
+LIMITS = ROOT / "signoff" / "tunable_ota.limits.toml"
 
 # figures the deck writes, in its order
 DECK_FIGURES = ("gm_kmin_us", "gm_kfs_us", "idd_ua", "k_low", "offset_low_mv", "k_mid", "offset_mv",

@@ -28,7 +28,7 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - With no control current the loop sets I11 equal to I12, and Gm becomes a small difference of two large, equal terms. Channel-length modulation alone puts M16 and M17 2 to 3 % apart, which is enough for a Gm near -1 uS. Row gm_min then reads a negative value and fails, and with mismatch its sign is a matter of chance.
      - serious
      - The control range starts at K_MIN instead of zero, chosen so that Gm stays within 0 to 10 uS at each corner under 3 sigma mismatch. M17 is either cascoded or run at the same VSD as M16. The engine solves the mirrors from the device tables and raises flag sign (architecture, section "Gm control").
-     - The engine raises flag sign, tested at both edges in tests/test_engine.py. With M17 made 2 % wider, the engine gives a negative Gm at k = 0 and a positive one at K_MIN at every corner at 3.0 V (``test_wide_m17_turns_gm_negative_at_zero_control_but_not_at_k_min``). M17 is not cascoded, for the reason of case V1. On the tunable_ota schematic ngspice gives Gm = -0.89 uS at k = 0 and +3.03 uS at K_MIN at tt, 27 C, 3.3 V (ss and ff alike), within 0.2 uS of the engine (``test_gm_changes_sign_below_k_min_in_ngspice_as_predicted`` in tests/test_proof.py). That test has no mismatch. Row gm_min is met on the extracted block at the five corners, with 1.89 uS to 4.66 uS at K_MIN and 3.0 V (signoff run, 2026-12-23). The same row in the Monte Carlo samples is held on ``tunable_ota:spec:yield``.
+     - The engine raises flag sign, tested at both edges in tests/test_engine.py. With M17 made 2 % wider, the engine gives a negative Gm at k = 0 and a positive one at K_MIN at every corner at 3.0 V (``test_wide_m17_turns_gm_negative_at_zero_control_but_not_at_k_min``). M17 is not cascoded, for the reason of case V1. On the tunable_ota schematic ngspice gives Gm = -0.89 uS at k = 0 and +3.03 uS at K_MIN at tt, 27 C, 3.3 V (ss and ff alike), within 0.2 uS of the engine (``test_gm_changes_sign_below_k_min_in_ngspice_as_predicted`` in tests/test_proof.py). That test has no mismatch. Row gm_min is met on the extracted block at the five corners, with 1.89 uS to 4.66 uS at K_MIN and 3.0 V (signoff run, 2026-12-23). Under mismatch Gm at K_MIN stayed positive in all 2,000 samples of ``make mc-full`` (least 0.27 uS, ff, 125 C), and the mc bench counts a negative one as a miss of gm_min in row yield.
    * - R4
      - Two of the planted faults slip past the rows first picked for them. A shorted M1 leaves pair 1 at about 200 uA whatever k is, which satisfies gm_max, and the hd3 bench then has no 55 uS point to run at, so it produces no figure and catches nothing. Narrowing M11 only lifts Gm_max, which gm_max also accepts.
      - serious
@@ -68,12 +68,12 @@ Some of the covering tests and benches do not exist yet. Each of those is held o
      - With 330 um^2 per input device the quad alone gives an offset sigma of 1.7 mV at tt, and the total reaches 4.3 mV at the fast hot corner. A 40-sample sigma can read up to 1.18 times high, so the true sigma must stay at or below 2.5 mV to meet 3 mV.
      - serious
      - Devices are sized at the worst corner, about 1000 um^2 for each input device and about 1500 um^2 for each main load, with about 8000 um^2 of active gate area in total (architecture, section "Budgets").
-     - The engine estimates the offset sigma at mid-range Gm at every corner, checked against a separately written sum in tests/test_engine_equations.py. On the searched sizing the engine gives 1.25 mV to 2.30 mV at 3.0 V, within the search's bound of 2.37 mV, and 200-sample runs of the schematic give 2.00 mV and 2.13 mV at the two cold corners (case X1). The sizing before the search missed the row at every corner, mostly from the trim devices (case U2). Row offset at the five corners is held on ``tunable_ota:spec:offset``, the comparison with a 40-sample Monte Carlo run at tt on ``lofts:bench:*`` and the 400-sample run on ``lofts:mc_full:*``.
+     - The engine estimates the offset sigma at mid-range Gm at every corner, checked against a separately written sum in tests/test_engine_equations.py. On the searched sizing the engine gives 1.25 mV to 2.30 mV at 3.0 V, within the search's bound of 2.37 mV, and 200-sample runs of the schematic give 2.00 mV and 2.13 mV at the two cold corners (case X1). The sizing before the search missed the row at every corner, mostly from the trim devices (case U2). Row offset is met on the extracted block at the five corners, 1.254 mV to 2.479 mV from the sign-off's 40 samples, and 1.260 mV to 2.334 mV from 400 (``make mc-full``, 2026-12-23). At tt the engine's 1.666 mV lies within the 95 % bounds of the 400-sample figure, 1.572 mV to 1.806 mV (doc/tunable_ota.rst, section "Monte Carlo bench").
    * - R12
      - On a 2-core machine CI needs about 9300 core-seconds, 5700 of them in the mc bench at 25 s a sample. That is about 78 minutes against the 60-minute limit.
      - serious
      - One mc sample is held to 10 s including model loading. All of its measurements run in one ngspice process, a servo nulls the offset within a single operating point, and HD3 is taken over 16 coherent periods. The CI budget is 6000 core-seconds, and the four mc rows share their 200 runs because the sign-off tool groups rows of the same bench and conditions (architecture, section "Budgets").
-     - None of this exists yet. The mc bench is held on ``lofts:bench:*``, and its rows on ``tunable_ota:spec:offset`` and ``tunable_ota:spec:yield``. The CPU time of one mc sample and of a complete sign-off run is to be recorded as a benchmark, not a timed test, when each bench is added. The device tables, budgeted at 300 core-seconds, took 193 core-seconds in ``make bench-tables`` (Device tables, section "Run time").
+     - The mc bench (benches/mc.sp) runs every measurement of a sample in one ngspice process, with the servo and one HD3 period after one period of settling. ``make bench-mc`` gives 6.6 core-seconds a sample at tt, 3.0 V (5.9 to 6.1 of ngspice and 0.6 of the post script, 2026-12-23), and the four mc rows share the sign-off's 200 runs. The core-seconds of each whole CI run are given in the closing note of the issue that changed it. The device tables, budgeted at 300 core-seconds, took 193 core-seconds in ``make bench-tables`` (Device tables, section "Run time").
 
 Second review
 -------------
@@ -125,12 +125,12 @@ The landed ota_core schematic was simulated with ngspice 45 at the five corners 
      - The cm row is nominal. With mismatch (40 samples of section ss_mm, -40 C, 3.0 V, schematic) the largest error was 82 mV with tails of 6/2 um per finger, six samples above 50 mV.
      - minor
      - Tails of 12/4 um per finger bring the largest error to 54.5 mV, one sample of 40 above 50 mV (tt and ss at 125 C, 3.0 V, 49.9 mV and 48.6 mV). No limit is set on this figure yet.
-     - Not gated. Runs outside CI. The Monte Carlo bench of the specification is held on ``lofts:bench:*``.
+     - Not gated. Runs outside CI. The mc bench of the specification judges cmfb_pm under mismatch but not the common-mode error, which has no row under mismatch.
    * - T4
      - The 16-period HD3 transient on the extracted netlist takes 16.5 core-seconds, above the 10 s that one mc sample may take with all its measurements (case R12).
      - serious
-     - Not fixed yet. The mc bench must take fewer time points or a shorter settling time, or the extraction must be lighter on the gate nets (vg1 and vg2 carry about a third of the resistors).
-     - Held on ``lofts:bench:*`` until the mc bench exists.
+     - Fixed by fewer periods. With the outputs joined the record repeats from its first period, so the mc bench settles one period and reads one, which takes 0.8 core-seconds of the sample's 6.6 on the extracted block. The extraction was left as it is.
+     - HD3 windows of 1 to 16 periods after 0.5 us to 4 us agree within 0.005 dB at the five corners (doc/tunable_ota.rst, section "Monte Carlo bench"). tests/test_mc_bench.py holds the one-period figure within 0.5 dB of the hd3 bench on the schematic at tt.
 
 Review of the load bias
 -----------------------
@@ -155,7 +155,7 @@ A separate check of the changed load bias started from the requirements and the 
      - At tt, 3.0 V and Gm = 41.9 uS the offset sigma is 5.1 mV, 4.5 mV of it from the trim devices M9 and M10 (4/2 um), which are unchanged from the first layout.
      - serious
      - Fixed by the sizing search. M9, M10 and M27 are now two units of 4/6 um each, and the main loads carry 11/12 of (I1 + I2)/2, so the trim current is smaller. The engine gives 1.67 mV at tt, 3.0 V and 2.30 mV at ff, -40 C, 3.0 V, the worst corner. The offset budget of case R11 counts the trim devices.
-     - ``make check-sizing`` on the searched sizing, 200 samples: 2.00 mV at ss, -40 C and 2.13 mV at ff, -40 C, 3.0 V (case X1). Row offset is held on ``tunable_ota:spec:offset`` until the mc bench exists.
+     - ``make check-sizing`` on the searched sizing, 200 samples: 2.00 mV at ss, -40 C and 2.13 mV at ff, -40 C, 3.0 V (case X1). Row offset is met on the extracted block, worst 2.479 mV of 40 samples at ff, -40 C, 3.0 V (sign-off seeds 1 to 40).
    * - U3
      - The static error reaches -41 mV at ss, 125 C, 3.0 V with 240 uA requested, and the loop gain falls to 23 dB.
      - minor
@@ -305,7 +305,7 @@ The engine, the proof and the starting sizing were run at the five corners and b
      - The starting sizing missed the offset row on the schematic. 200 mismatch samples at tt, 3.0 V, mid-range Gm gave 3.33 mV, and the engine gave 4.11 mV there, so it read about 1.2 times high.
      - serious
      - The engine's model was corrected rather than scaled. Its pfet figure came from a 200-pair sample that drew high (18.0 and 19.3 mV um of pair sigma against the kit's 17.0), and a square-law threshold fit that reads the current mismatch 2 to 6 % high at the load and trim devices' gm/ID. Each pair now takes its current mismatch over gm at its own gm/ID from 1000 pairs a type and area (doc/engine.rst, section "Offset model"). At tt, 3.0 V the engine gives 3.64 mV against 3.67 mV from 200 samples of the starting sizing (seeds 5001 to 5200), and at ff, -40 C 5.02 against 5.10 mV.
-     - tests/test_offset.py (model against a hand calculation, a short Monte Carlo). On the searched sizing, ``make check-sizing`` runs 200 samples at ss, -40 C and ff, -40 C, 3.0 V: 2.00 and 2.13 mV against the engine's 2.19 and 2.30 mV. Row offset is held on ``tunable_ota:spec:offset`` until the mc bench exists.
+     - tests/test_offset.py (model against a hand calculation, a short Monte Carlo). On the searched sizing, ``make check-sizing`` runs 200 samples at ss, -40 C and ff, -40 C, 3.0 V: 2.00 and 2.13 mV against the engine's 2.19 and 2.30 mV. Row offset on the extracted block, 40 and 400 samples at every corner, agrees with the engine within the sampling error (doc/tunable_ota.rst, section "Monte Carlo bench").
    * - X2
      - gm_max and idd_gm_max could not both be met by scaling the starting sizing: 98.9 uS at ss, 125 C, 3.0 V and 382.6 uA at ff, -40 C, 3.3 V on the schematic.
      - serious

@@ -59,7 +59,7 @@ Every bench joins outp to outn through one 0 V source and cmfb to vgload through
 Specification benches
 ---------------------
 
-The sign-off runs four benches of benches/ on the extracted tunable_ota (build/extracted/tunable_ota_rc.spice) at the five corners. Each deck instantiates tunable_ota by name with the connections above, and carries K_MIN = 0.12, K_FS = 5.65 and vcm = 2.15 V of design/sizing.toml as parameters, which tests/test_benches.py holds equal to the sizing. The input is one differential source vdiff split into inp and inn about vcm by two controlled sources.
+The sign-off runs five benches of benches/ on the extracted tunable_ota (build/extracted/tunable_ota_rc.spice) at the five corners. Each deck instantiates tunable_ota by name with the connections above, and carries K_MIN = 0.12, K_FS = 5.65 and vcm = 2.15 V of design/sizing.toml as parameters, which tests/test_benches.py holds equal to the sizing. The input is one differential source vdiff split into inp and inn about vcm by two controlled sources.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -85,6 +85,10 @@ The sign-off runs four benches of benches/ on the extracted tunable_ota (build/e
      - benches/noise.sp
      - the search of the hd3 bench, then a noise analysis of I(Vshort) through a 1 V/A controlled source, referred to vdiff, from 10 kHz to 1 MHz at 10 points a decade, read at 100 kHz
      - k_55, gm_55_us, vn_100k_nv, in_100k_pa
+   * - mc
+     - benches/mc.sp, benches/mc_sample.py
+     - one mismatch sample in one ngspice process, described in section "Monte Carlo bench"
+     - gm_kmin_us, gm_kfs_us, idd_ua, k_low, k_mid, k_high, offset_low_mv, offset_mv, offset_high_mv, hd3_dbc, pm_1p_deg, pm_10p_deg, pm_deg, pass
 
 The rows gm_min and gm_max are read at 3.0 V, idd_gm_max, hd3 and cmfb_pm at 3.0 V and 3.3 V, cmfb_pm also with 1 pF and 10 pF on each output. The stretch row noise has no supply of its own, so the sign-off runs it at the corners' 3.3 V.
 
@@ -323,6 +327,165 @@ Each bench figure that the sign-off takes from a post script or a formula of the
      - ratio between 1.0 and 1.5
 
 The broken loop leaves cmfb without the gate load of M9 and M10, so the pole at cmfb moves up and its margin reads 7 deg higher than the probe's, which keeps that load. The gain at 1 Hz, where the gates draw nothing, agrees to 0.01 dB. The noise bench reads 1.24 times the long-channel figure. In the listing by device (section Noise) the thermal noise of the input devices is 2.0 times 4kT (2/3) gm and that of the loads and trim devices 0.85 times, under the kit's noise model (tnoimod = 1), and flicker noise is 6.2 % of the total at 100 kHz. The post scripts are also tested against synthetic records: a sine with a third harmonic at -52 dBc of either sign reads within 0.1 dB, a record of 15.5 periods is refused, and a loop of three known poles gives its gain, unity-gain frequency and margin within 0.05 dB, 1 % and 0.5 deg. The gm and hd3 decks also run on a behavioural stand-in of the block. The gm deck reads the greatest Gm and the supply current at its k for a rising, a falling and a peaked Gm, and the hd3 deck finds 55 uS and reads the third harmonic of a known cubic within 0.1 dB, and fails when 55 uS lies outside the range.
+
+
+Monte Carlo bench
+~~~~~~~~~~~~~~~~~
+
+The mc bench measures one mismatch sample of the extracted block in one ngspice process, and the sign-off runs it 40 times at each of the five corners at 3.0 V (seeds 1 to 40, the kit's mismatch models switched on). The four rows offset, yield, offset_gm_low and offset_gm_high share these 200 runs. One sample proceeds as follows.
+
+1. Gm at K_MIN and at K_FS from a 1 mV differential step, as in the gm bench, and the supply current at K_FS with zero input.
+2. For Gm of 10 uS, 55 uS and 100 uS in turn, secant steps on k from the two ends until the step Gm lies within 0.5 % of the target (at most eight steps, k between 0 and 2 K_FS, or the run fails). A sample whose Gm at K_FS stays under 100 uS has its k for 100 uS found a little above K_FS.
+3. At each of these k a servo nulls the output current in one operating point. A behavioural source drives the differential input with -10^9 V/A times I(Vshort), which gives a loop gain of 5,000 at 10 uS. The residual current is referred back through the found Gm and added, and the run fails if that correction exceeds 10 uV. The offset is the differential input at the null, signed (offset_low_mv, offset_mv, offset_high_mv).
+4. HD3 at the k of 55 uS with a 100 mV peak differential sine at 1 MHz, one period to settle and one period recorded at 1/128 period.
+5. The common-mode loop as in the cmfb bench, at K_MIN and K_FS with 1 pF and then 10 pF on each output.
+
+The post script benches/mc_sample.py takes HD3 from the FFT of the one recorded period and the least phase margin of the four loop cases, and prints pass = 1 when the sample meets gm_min (Gm at K_MIN), gm_max (Gm at K_FS), idd_gm_max, hd3 and cmfb_pm at their locked limits, which it reads from signoff/tunable_ota.limits.toml. A negative Gm at K_MIN misses gm_min, because the sign-off does not count a positive maximum met only by a negative figure. No sample of the runs below had a negative Gm at K_MIN (least 0.27 uS of 2,000).
+
+.. list-table:: HD3 over fewer periods, one record of 4 us settling and 16 periods at 3.0 V, extracted block, seed 1, k of 55 uS (scratch run of the mc deck's HD3 part, 2026-12-23)
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Corner
+     - 16 periods after 4 us (dBc)
+     - Windows of 1, 2, 3, 4 and 16 periods after 0.5 us, 1 us, 2 us and 4 us
+   * - tt, 27 C
+     - -51.896
+     - every window within 0.005 dB
+   * - ss, -40 C
+     - -51.588
+     - every window within 0.005 dB
+   * - ss, 125 C
+     - -51.870
+     - every window within 0.005 dB
+   * - ff, -40 C
+     - -52.439
+     - every window within 0.005 dB
+   * - ff, 125 C
+     - -52.426
+     - every window within 0.005 dB
+
+The outputs are joined through Vshort, so no node of the signal path holds a slow state and the record repeats from its first period. One period after one period of settling is therefore the fewest that the FFT can read, and tests/test_mc_bench.py holds it within 0.5 dB of the 16-period hd3 bench on the schematic at tt in CI.
+
+Figures
+^^^^^^^
+
+.. list-table:: Monte Carlo figures on the extracted block, 3.0 V. 40 samples: signoff sim signoff/tunable_ota.toml mc --samples 400, seeds 1 to 40, which are the seeds and netlist of the sign-off's run. 400 samples: make mc-full, seeds 1 to 400, with two-sided 95 % bounds from build/mc/mc_summary.txt (2026-12-23)
+   :header-rows: 1
+   :widths: 12 16 22 16 18 16
+
+   * - Corner
+     - offset, 40 (mV)
+     - offset, 400 (mV)
+     - yield, 40
+     - yield, 400
+     - Gm at K_FS under 100 uS, 400
+   * - limit
+     - at most 3
+     -
+     - at least 0.9
+     -
+     -
+   * - tt, 27 C
+     - 1.744
+     - 1.681 (1.572 to 1.806)
+     - 1.000
+     - 1.000 (0.991 to 1)
+     - 0
+   * - ss, -40 C
+     - 2.337
+     - 2.200 (2.058 to 2.364)
+     - 1.000
+     - 1.000 (0.991 to 1)
+     - 0
+   * - ss, 125 C
+     - 1.254
+     - 1.260 (1.178 to 1.354)
+     - 0.900
+     - 0.9325 (0.903 to 0.955)
+     - 27
+   * - ff, -40 C
+     - 2.479
+     - 2.334 (2.183 to 2.508)
+     - 1.000
+     - 1.000 (0.991 to 1)
+     - 0
+   * - ff, 125 C
+     - 1.314
+     - 1.318 (1.233 to 1.417)
+     - 1.000
+     - 1.000 (0.991 to 1)
+     - 0
+
+.. list-table:: Stretch rows, offset sigma in mV, same runs
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Gm 10 uS, 40
+     - Gm 10 uS, 400
+     - Gm 100 uS, 40
+     - Gm 100 uS, 400
+   * - tt, 27 C
+     - 9.80
+     - 9.11
+     - 1.005
+     - 1.008
+   * - ss, -40 C
+     - 13.20
+     - 12.12
+     - 1.296
+     - 1.255
+   * - ss, 125 C
+     - 6.79
+     - 6.43
+     - 0.802
+     - 0.845
+   * - ff, -40 C
+     - 13.99
+     - 12.87
+     - 1.369
+     - 1.324
+   * - ff, 125 C
+     - 7.17
+     - 6.79
+     - 0.829
+     - 0.872
+
+Rows offset and yield are met at every corner. The yield at ss, 125 C is the one to watch. Every sample that fails there fails gm_max alone (Gm at K_FS under 100 uS, 4 of the 40 and 27 of the 400), and the 40 fixed seeds give exactly the 36 passes that the row needs. The 400-sample yield of 0.9325 gives a 40-sample draw a 13 % chance of five or more failures, so the margin is thin. The engine's Gm spread reads low at this corner (design review, case Q1). The offset at 10 uS misses its stretch row at every corner (6.4 mV to 12.9 mV), because the input offset of the quad is amplified by the ratio of the pair gm to Gm, which is largest at the low end (architecture, section "Budgets"). The mean offset of the 400 samples is 0.024 mV to 0.053 mV at 55 uS, within two standard errors of zero at every corner, so the drawn block adds no systematic offset that the samples can resolve.
+
+Offset against the engine and the schematic
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table:: Offset sigma at 55 uS, tt, 27 C, 3.0 V (2026-12-23)
+   :header-rows: 1
+   :widths: 44 16 40
+
+   * - Source
+     - Sigma (mV)
+     - Run
+   * - engine estimate
+     - 1.666
+     - python3 -m lofts offset design/sizing.toml --corner tt --vdd 3.0 --samples 200
+   * - schematic, 200 samples, k = 1.7174
+     - 1.559
+     - the same command, seeds 5001 to 5200
+   * - schematic, 40 samples, mc bench
+     - 1.882
+     - signoff sim signoff/tunable_ota.toml mc --schematic --corner tt --samples 40 --at vdd=3.0
+   * - extracted block, 40 samples (the sign-off's)
+     - 1.744
+     - signoff sim signoff/tunable_ota.toml mc --samples 400 --at vdd=3.0, seeds 1 to 40
+   * - extracted block, 400 samples
+     - 1.681 (1.572 to 1.806)
+     - make mc-full
+
+The 95 % bounds of a 40-sample sigma span about 0.82 to 1.28 times the figure, and those of 200 samples about 0.91 to 1.11 times, so every figure of the table agrees with every other. The engine lies 7 % above the 200-sample schematic run and 1 % below the 400-sample run of the extracted block. The extraction adds wire resistance in the sources of the quad and the loads and the supply rails, and within the 7 % resolution of the 400 samples it moves neither the sigma nor the mean. The same seed does not give the same draw on the schematic and the extracted block, because the extracted netlist holds its devices in another order (the 40 offsets of the two correlate with a coefficient of 0.08), so the comparison is one of statistics and not of samples.
+
+Cost of a sample
+^^^^^^^^^^^^^^^^
+
+``make bench-mc`` runs one sample at tt, 3.0 V, and times its ngspice run (with the sign-off's .spiceinit, one thread) and its post script apart. Three repeats on an idle machine gave 5.9 to 6.1 core-seconds of ngspice and 0.6 of the post script, about 6.6 core-seconds a sample against the 10 allowed (design review, cases R12 and T4). Markers in a copy of the deck split one run into about 0.6 s of reading the deck and models, 0.3 s for the two ends, 2.2 s for the three searches with their servo points, 0.8 s for the two-period transient and 2.0 s for the eight AC sweeps of the loop. The 20 us transient of the hd3 bench took about 8.5 s in the scratch run of the periods table above. ``make mc-full`` (2,000 samples, -j 6) took 13,409 s user and 1,036 s system, 40.5 minutes wall, which is 7.2 core-seconds a sample with the sign-off's own work.
 
 Layout
 ------
