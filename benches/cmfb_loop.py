@@ -51,13 +51,20 @@ def worst(found):
     return min(found, key=lambda end: found[end][2])
 
 
+def run_folder(folder, script):
+    """Folder given on the command line, else the sign-off's; None, with a line on stderr, when neither is."""
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if folder is None:
+        print(f"{script}: neither --folder nor SIGNOFF_DIR is given", file=sys.stderr)
+    return folder
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     options = parser.parse_args(arguments)
-    folder = options.folder or os.environ.get("SIGNOFF_DIR")
+    folder = run_folder(options.folder, "cmfb_loop")
     if folder is None:
-        print("cmfb_loop: neither --folder nor SIGNOFF_DIR is given", file=sys.stderr)
         return 2
     try:
         found = {end: end_margins(folder, end) for end in ENDS}

@@ -6,7 +6,6 @@ command line: python3 benches/mc_sample.py --folder build/.../tt_vdd_3.0_sample_
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -119,9 +118,8 @@ def main(arguments=None):
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--limits", type=Path, default=LIMITS)
     options = parser.parse_args(arguments)
-    folder = options.folder or os.environ.get("SIGNOFF_DIR")
+    folder = cmfb_loop.run_folder(options.folder, "mc_sample")
     if folder is None:
-        print("mc_sample: neither --folder nor SIGNOFF_DIR is given", file=sys.stderr)
         return 2
     try:
         rows = read_rows(options.limits)

@@ -229,3 +229,9 @@ def test_servo_against_a_secant_step_of_one_mismatch_sample(tmp_path):
     assert max(abs(value) for value in nulls) > 0.05, "the sample carries no mismatch"
     for (level, name), null in zip(pairs, nulls):
         assert 1e3 * printed(output, f"secant_{level}") == pytest.approx(null, abs=0.02)
+
+
+def test_post_script_without_a_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert mc.main([]) == 2
+    assert "neither --folder nor SIGNOFF_DIR" in capsys.readouterr().err
