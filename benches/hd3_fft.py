@@ -14,7 +14,7 @@ import numpy as np
 
 FREQUENCY = 1e6
 RECORD = "hd3_record.txt"
-# at least this many periods, so the third harmonic has its own bin
+# the hd3 bench records 16 periods, so fewer than this is a cut run; the mc bench asks for 1
 LEAST_PERIODS = 4
 # uniform grid and whole periods, in parts of one step
 GRID_TOLERANCE = 1e-3

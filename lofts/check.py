@@ -16,7 +16,6 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from lofts import engine, loop, netlist, offset, proof, search, sizing, spice
-from lofts.loop import loop_gain
 from lofts.devices import OperatingPoint, Tables
 from lofts.tables import TABLES_DIR, TableError
 
@@ -324,7 +323,7 @@ def loop_run(design, corner, vdd, cases, folder, netlist_path=proof.NETLIST):
                 raise CheckError(f"{folder / f'{name}{index}.raw'} lacks {', '.join(missing)}")
         if not np.allclose(voltage["frequency"], current["frequency"]):
             raise CheckError(f"case {index}: the two injections ran at different frequencies")
-        found.append(margins(voltage["frequency"].real, loop_gain(voltage, current)))
+        found.append(margins(voltage["frequency"].real, loop.loop_gain(voltage, current)))
     return found
 
 
