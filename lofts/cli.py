@@ -84,6 +84,17 @@ def _offset(arguments):
         return 2
 
 
+def _gm_spread(arguments):
+    from lofts import engine, gm_spread, kit, offset, spice
+
+    try:
+        return gm_spread.main(arguments)
+    except (engine.EngineError, gm_spread.SpreadError, offset.OffsetError, kit.KitError,
+            spice.SpiceError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 def _tables(arguments):
     from lofts import tables
 
@@ -99,6 +110,7 @@ COMMANDS = {
     "search": _search,
     "check": _check,
     "offset": _offset,
+    "gm-spread": _gm_spread,
 }
 
 

@@ -1,5 +1,6 @@
 """Operating points of tunable_ota over its control range and corners."""
 
+import copy
 import math
 import tomllib
 from dataclasses import dataclass
@@ -41,6 +42,11 @@ MID_TOLERANCE = 0.01
 # devices drawn to work in triode or to stay off
 TRIODE = ("MT", "M28", "MS3")
 OFF = ("MS1",)
+
+# devices whose threshold moves Gm at a given k, and the shift of their slopes
+SPREAD_DEVICES = ("MA", "MB", "MT", "MP1", "MP2", "MPA", "MPB", "MI",
+                  "M11", "M12", "M13", "M14", "M15", "M16", "M17", "M1", "M2")
+SPREAD_STEP = 1e-3
 
 FLAGS = ("eq7", "saturation", "loop_open", "sign", "cmfb")
 
@@ -299,6 +305,36 @@ class SquareLawModel:
         return self.laws[device.type]
 
 
+class Shifted:
+    """A device model with the threshold of named devices raised, by volts a point, as mismatch moves it."""
+
+    # the joined table call of Circuit.sources has no device names to shift
+    joins = False
+
+    def __init__(self, model, shifts):
+        self.model = model
+        self.mode = model.mode
+        self.shifts = shifts
+
+    def _shift(self, device):
+        return self.shifts.get(getattr(device, "name", None), 0.0)
+
+    def op(self, device, vgs, vds, vsb):
+        return self.model.op(device, np.asarray(vgs) - self._shift(device), vds, vsb)
+
+    def op_many(self, devices, vgs, vds, vsb):
+        return [self.op(device, *voltages) for device, voltages in zip(devices, zip(vgs, vds, vsb))]
+
+    def outside(self, device, vgs, vds, vsb):
+        return self.model.outside(device, np.asarray(vgs) - self._shift(device), vds, vsb)
+
+    def diode_vgs(self, device, current):
+        return self.model.diode_vgs(device, current) + self._shift(device)
+
+    def square_law(self, device):
+        return self.model.square_law(device)
+
+
 def model(mode, tables, corner):
     if mode not in MODES:
         raise EngineError(f"mode {mode!r} is not one of {', '.join(MODES)}")
@@ -388,6 +424,12 @@ class Circuit:
                 raise EngineError(f"ota_core.{first} and ota_core.{second} differ in size; the engine solves them "
                                   f"as the two halves of one pair")
         self._bias = {}
+
+    def with_model(self, model):
+        """The same circuit on another device model, with nothing solved kept."""
+        other = copy.copy(self)
+        other.model, other.causes, other._bias = model, {}, {}
+        return other
 
     def current(self, name, vgs, vds, vsb=0.0):
         return self.model.op(self.devices[name], vgs, vds, vsb).id
@@ -537,7 +579,8 @@ class Circuit:
         """Both pair source voltages at zero input, in one table call a step where the sizes allow it."""
         tails = [self.devices[name] for name in ("M1", "M2")]
         pairs = [self.devices[name] for name in ("M3", "M5")]
-        if len({(device.type, device.l) for device in tails}) > 1 or len({(device.type, device.l) for device in pairs}) > 1:
+        if (not getattr(self.model, "joins", True) or len({(device.type, device.l) for device in tails}) > 1
+                or len({(device.type, device.l) for device in pairs}) > 1):
             return (self.source("M1", vg1, ("M3", "M4"), vcm, vcm, vout, start1),
                     self.source("M2", vg2, ("M5", "M6"), vcm, vcm, vout, start2))
 
@@ -615,23 +658,28 @@ class Circuit:
         slope = np.where(forward, -point.gm - point.gds - point.gmb, -point.gds)
         return np.where(forward, point.id, -point.id), slope
 
+    def bias_nodes(self, vdd):
+        """bias_ref, the iref copy and the loop bias at every point of vdd."""
+        nodes = self.reference(vdd)
+        nodes["iref_current"] = self.current("MI", nodes["na"], vdd)
+        nodes.update(self.loop_bias(vdd, nodes["nb"]))
+        return nodes
+
     def bias(self, vdd):
-        """bias_ref, the iref copy and the loop bias, which depend on the supply only."""
+        """bias_nodes kept a supply, since they depend on the supply only."""
         supplies = np.unique(vdd)
         missing = [supply for supply in supplies if supply not in self._bias]
         if missing:
-            supply = np.array(missing)
-            nodes = self.reference(supply)
-            nodes["iref_current"] = self.current("MI", nodes["na"], supply)
-            nodes.update(self.loop_bias(supply, nodes["nb"]))
+            nodes = self.bias_nodes(np.array(missing))
             for index, value in enumerate(missing):
                 self._bias[value] = {name: column[index] for name, column in nodes.items()}
         return {name: np.array([self._bias[supply][name] for supply in vdd]) for name in self._bias[supplies[0]]}
 
-    def transconductance(self, vdd, k, vout):
-        """Gm at control ratios k with the outputs held at vout, the CMFB left out."""
+    def transconductance(self, vdd, k, vout, bias=None):
+        """Gm at control ratios k with the outputs held at vout, the CMFB left out; bias gives the nodes of
+        bias_nodes at every point, where the kept ones a supply do not hold."""
         vdd = np.asarray(vdd, dtype=float)
-        bias = self.bias(vdd)
+        bias = self.bias(vdd) if bias is None else bias
         nodes = self.loop(vdd, bias["ia"], k * bias["iref_current"])
         vcm = np.full_like(vdd, self.vcm)
         vp1, vp2 = self.sources(nodes["vg1"], nodes["vg2"], vcm, vout)
@@ -824,8 +872,8 @@ def evaluate(circuit, corner, vdd, k, mismatch):
                      eq7_margin(circuit.vcm, nodes["p2"], _op(points, "M5", "vth")))
     ratio = cmfb_ratio(points)
     idd, by_cell = supply_current(points, nodes, ictrl)
-    spread = gm_sigma(points, circuit, mismatch)
-    sign = (k == circuit.control["k_min"]) & sign_flag(gm, spread, circuit.gm_min_us)
+    sigma_gm = gm_sigma(points, circuit, mismatch, vdd, k, nodes["vout"])
+    sign = (k == circuit.control["k_min"]) & sign_flag(gm, sigma_gm, circuit.gm_min_us)
 
     status = _status(nodes, points, ictrl, circuit.causes)
     failed = np.array([state != "ok" for state in status])
@@ -844,7 +892,7 @@ def evaluate(circuit, corner, vdd, k, mismatch):
         "eq7_margin_mv": eq7 * 1e3, "saturation_margin_mv": worst_margin * 1e3,
         "saturation_device": np.array(names)[worst], "saturation_failing": failing, "cmfb_ratio": ratio,
         "eq7": eq7 < 0, "saturation": worst_margin < 0, "loop_open": loop_open(i11, i12),
-        "sigma_gm_us": spread * 1e6, "sign": sign, "cmfb": ratio > CMFB_POLE_RATIO,
+        "sigma_gm_us": sigma_gm * 1e6, "sign": sign, "cmfb": ratio > CMFB_POLE_RATIO,
     }
     for name, column in columns.items():
         if column.dtype == bool:
@@ -881,33 +929,62 @@ def _status(nodes, points, ictrl, causes):
 
 # mid-range Gm, distortion and mismatch
 
-def _single_sigma(mismatch, device):
-    """Threshold and relative beta sigma of one device against the mean."""
-    table = mismatch[device.type]
-    return (table.sigma_vt(device.total_w, device.l) / math.sqrt(2.0),
-            table.sigma_beta(device.total_w, device.l) / math.sqrt(2.0))
+def device_sigma(mismatch, device, efficiency):
+    """Threshold sigma in volts of one device against the mean, from the current mismatch of a pair of its
+    size at its gm/ID."""
+    if device.type not in mismatch:
+        raise EngineError(f"the mismatch tables hold no {device.type}, which {device.name} needs")
+    return mismatch[device.type].sigma_current(device.total_w, device.l, efficiency) / math.sqrt(2.0)
 
 
-def mirror_error(points, circuit, mismatch, reference, output):
-    """Sigma of the relative current error of a mirror from its two devices."""
-    vt_in, beta_in = _single_sigma(mismatch, circuit.devices[reference])
-    vt_out, beta_out = _single_sigma(mismatch, circuit.devices[output])
-    with np.errstate(divide="ignore", invalid="ignore"):
-        efficiency = _op(points, output, "gm") / _op(points, output, "id")
-    return np.sqrt(efficiency ** 2 * (vt_in ** 2 + vt_out ** 2) + beta_in ** 2 + beta_out ** 2)
+def gm_slopes(circuit, vdd, k, vout, names=SPREAD_DEVICES, step=SPREAD_STEP):
+    """d Gm / d Vth in S/V of each named device at each point, by a central difference of the threshold."""
+    vdd, k, vout = (np.asarray(value, dtype=float) for value in np.broadcast_arrays(vdd, k, vout))
+    count, copies = len(vdd), 2 * len(names)
+    supplies, supply_index = np.unique(vdd, return_inverse=True)
+
+    def shifted(width):
+        shifts = {}
+        for index, name in enumerate(names):
+            shift = np.zeros((copies, width))
+            shift[2 * index], shift[2 * index + 1] = step, -step
+            shifts[name] = shift.ravel()
+        return circuit.with_model(Shifted(circuit.model, shifts))
+
+    # the bias depends on the supply alone, so it is solved once a supply and copy
+    with np.errstate(all="ignore"):
+        bias = shifted(len(supplies)).bias_nodes(np.tile(supplies, copies))
+        spread = (np.arange(copies)[:, None] * len(supplies) + supply_index[None, :]).ravel()
+        bias = {name: value[spread] for name, value in bias.items()}
+        gm = shifted(count).transconductance(np.tile(vdd, copies), np.tile(k, copies), np.tile(vout, copies),
+                                             bias=bias)
+    gm = gm.reshape(copies, count)
+    return {name: (gm[2 * index] - gm[2 * index + 1]) / (2.0 * step) for index, name in enumerate(names)}
 
 
-def gm_sigma(points, circuit, mismatch):
-    """Sigma of Gm from the tail mirrors M11 to M1, M15 to M2 and M16 to M17.
+def gm_terms(points, circuit, mismatch, vdd, k, vout):
+    """Gm sigma in S that the threshold mismatch of each device of SPREAD_DEVICES gives alone."""
+    slopes = gm_slopes(circuit, vdd, k, vout)
+    terms = {}
+    for name, slope in slopes.items():
+        with np.errstate(divide="ignore", invalid="ignore"):
+            efficiency = _op(points, name, "gm") / _op(points, name, "id")
+        terms[name] = np.abs(slope) * device_sigma(mismatch, circuit.devices[name], efficiency)
+    return terms
 
-    The loop devices do not enter, because I11 - I12 = Ictrl holds at node vg1
-    whatever their mismatch. The quad and loads shift the offset, not Gm.
+
+def spread(terms):
+    """Root sum of squares of independent terms."""
+    return np.sqrt(sum(np.square(term) for term in terms.values()))
+
+
+def gm_sigma(points, circuit, mismatch, vdd, k, vout):
+    """Gm sigma in S from the reference, its copies, the loop and the tails.
+
+    The quad moves Gm only in second order, and the loads, the trim and the
+    CMFB act through the output voltage alone, so they are left out.
     """
-    first = mirror_error(points, circuit, mismatch, "M11", "M1")
-    second = np.hypot(mirror_error(points, circuit, mismatch, "M15", "M2"),
-                      mirror_error(points, circuit, mismatch, "M16", "M17"))
-    # d Gm / d ln I of a pair is gm / 2 in strong inversion
-    return np.hypot(0.5 * _op(points, "M3", "gm") * first, 0.5 * _op(points, "M5", "gm") * second)
+    return spread(gm_terms(points, circuit, mismatch, vdd, k, vout))
 
 
 # the pairs of the offset, each by its first device

@@ -14,7 +14,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.stats import chi2
+from scipy.optimize import brentq
+from scipy.stats import binom, chi2, norm
 
 from lofts import engine, sizing
 from lofts.devices import Tables
@@ -31,7 +32,8 @@ BATCH = 16
 # guard bands
 # worst table-mode Gm error of the proof (ss, 27 C, python3 -m lofts proof, 2026-12-23)
 PROOF_ERROR = 0.021
-GM_SIGMAS = 3.0
+# chance that more samples fail than the yield row allows, on a sizing that holds every guard
+YIELD_RISK = 0.01
 IDD_GUARD = 0.03
 HD3_GUARD_DB = 1.0
 # probability that one sample sigma reads above the offset row
@@ -282,23 +284,55 @@ class Bounds:
     rows: dict
     offset_limit_mv: float
     cm_error_mv: float
+    gm_sigmas: float
 
 
 def read_bounds(limits_path=engine.LIMITS, configuration=CONFIGURATION):
-    """Rows of the engine from the limits, the offset sample count and the project's cm_error row."""
+    """Rows of the engine from the limits, the offset and yield sample counts and the project's cm_error row."""
     limits = engine.read_limits(limits_path)
     data = tomllib.loads(Path(limits_path).read_text())
     if data.get("kit") != SPECIFICATION_KIT:
         raise SearchError(f"{limits_path}: kit = {data.get('kit')!r}, the engine's tables are of {SPECIFICATION_KIT!r}")
-    offset = next(entry for entry in data["spec"] if entry.get("name") == "offset")
-    samples = offset.get("samples")
-    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
-        raise SearchError(f"{limits_path}: row 'offset' has samples = {samples!r}, not a count of at least 2")
+    offset = _statistic_row(data, "offset", "max", limits_path)
+    passes = _statistic_row(data, "yield", "min", limits_path)
 
     cm_error = engine.read_row(configuration, "cm_error")
     if cm_error.sense != "max":
         raise SearchError(f"{configuration}: row 'cm_error' needs a max bound")
-    return limits, Bounds(limits.rows, true_sigma_limit(limits.rows["offset"].bound, samples), cm_error.bound)
+    budget = failure_budget(passes["min"], passes["samples"])
+    return limits, Bounds(limits.rows, true_sigma_limit(limits.rows["offset"].bound, offset["samples"]),
+                          cm_error.bound, gm_sigmas(budget))
+
+
+def _statistic_row(data, name, sense, path):
+    found = [entry for entry in data.get("spec", []) if isinstance(entry, dict) and entry.get("name") == name]
+    if len(found) != 1:
+        raise SearchError(f"{path}: {len(found)} rows named {name!r}, one expected")
+    entry = found[0]
+    samples, bound = entry.get("samples"), entry.get(sense)
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise SearchError(f"{path}: row {name!r} has samples = {samples!r}, not a count of at least 2")
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
+        raise SearchError(f"{path}: row {name!r} has {sense} = {bound!r}, not a number")
+    return entry
+
+
+def failure_budget(least_yield, samples, risk=YIELD_RISK):
+    """Failure probability of one sample at which more of samples fail than a least_yield allows, with
+    probability risk."""
+    if not 0.0 < least_yield <= 1.0:
+        raise SearchError(f"a yield of {least_yield!r} is not a share of samples")
+    allowed = math.floor(samples * (1.0 - least_yield) + 1e-9)
+    if allowed < 1:
+        raise SearchError(f"a yield of {least_yield:g} over {samples} samples allows no failure, and no spread "
+                          f"can be guarded against it")
+    return brentq(lambda chance: binom.sf(allowed, samples, chance) - risk, 1e-12, 1.0 - 1e-12, xtol=1e-12)
+
+
+def gm_sigmas(budget):
+    """Gm sigmas that each of gm_min and gm_max is held by, so that the two share the failure budget."""
+    # the engine has a spread for Gm only, and mc-full saw no sample fail on the other rows
+    return float(norm.isf(0.5 * budget))
 
 
 def true_sigma_limit(bound, samples):
@@ -367,11 +401,13 @@ def margins(results, limits, bounds, vcm, bench=None):
             items = {}
             if vdd in gm_min.supplies:
                 sigma = estimate["sigma_gm_kmin_us"]
-                items["gm_min"] = _below(estimate["gm_low_us"] * (1 + PROOF_ERROR) + GM_SIGMAS * sigma, gm_min.bound)
+                items["gm_min"] = _below(estimate["gm_low_us"] * (1 + PROOF_ERROR) + bounds.gm_sigmas * sigma,
+                                         gm_min.bound)
             if vdd in gm_max.supplies:
                 top = engine.worst(columns["gm_us"], "max")
                 sigma = columns["sigma_gm_us"][top] if top is not None else math.nan
-                items["gm_max"] = _above(estimate["gm_high_us"] * (1 - PROOF_ERROR) - GM_SIGMAS * sigma, gm_max.bound)
+                items["gm_max"] = _above(estimate["gm_high_us"] * (1 - PROOF_ERROR) - bounds.gm_sigmas * sigma,
+                                         gm_max.bound)
             if vdd in idd.supplies:
                 items["idd_gm_max"] = _below(estimate["idd_gm_high_ua"] * (1 + IDD_GUARD), idd.bound)
             if vdd in hd3.supplies:

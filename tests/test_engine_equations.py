@@ -278,12 +278,6 @@ def test_hd3_of_the_square_law_pairs_meets_the_closed_form(design, square, law):
 
 # mismatch, table mode
 
-def pair_sigmas(mismatch, device):
-    area = device.total_w * device.l
-    table = mismatch[device.type]
-    return table.a_vt_mv_um * 1e-3 / math.sqrt(area), table.a_beta_pct_um * 1e-2 / math.sqrt(area)
-
-
 def test_offset_sigma_sums_the_quad_loads_and_trim(design, table, mismatch):
     circuit, points = table
     devices = design.cells["ota_core"]
@@ -302,24 +296,63 @@ def test_offset_sigma_sums_the_quad_loads_and_trim(design, table, mismatch):
     assert 1e-4 < found < 1e-2
 
 
-def test_gm_spread_at_k_min_follows_the_tail_mirrors(design, table_low, mismatch):
+def reference_error_ratio(circuit, points):
+    """Relative Gm change over a relative change of every copy of Iref (MI, MPA and MPB), each raised by a
+    threshold step of -ID/gm so that its current grows by the same share."""
+    copies = ("MI", "MPA", "MPB")
+    slopes = engine.gm_slopes(circuit, points.vdd, points.k, points.nodes["vout"], names=copies)
+    change = sum(float(slopes[name][0]) * -quantity(points, name, "id") / quantity(points, name, "gm")
+                 for name in copies)
+    return change / (column(points, "gm_us") * 1e-6)
+
+
+def test_reference_current_error_moves_gm_by_half_by_square_law(square):
+    # Gm goes as k Iref / P2 and P2 as sqrt(Iref)
+    assert reference_error_ratio(*square) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_reference_current_error_moves_gm_by_about_half_in_the_tables(table):
+    assert reference_error_ratio(*table) == pytest.approx(0.5, abs=0.1)
+
+
+@pytest.mark.parametrize("tail, pair, sign", [("M1", "M3", -1.0), ("M2", "M5", 1.0)])
+def test_tail_threshold_moves_gm_by_half_the_pair_gm(square, tail, pair, sign):
+    circuit, points = square
+    slope = float(engine.gm_slopes(circuit, points.vdd, points.k, points.nodes["vout"], names=(tail,))[tail][0])
+    # d gm / d ln I = gm / 2, and a threshold step takes gm/ID of the tail's current
+    hand = sign * 0.5 * quantity(points, pair, "gm") * quantity(points, tail, "gm") / quantity(points, tail, "id")
+    assert slope == pytest.approx(hand, rel=1e-4)
+
+
+def test_gm_spread_is_the_root_sum_of_its_device_terms(design, table_low, mismatch):
     circuit, points = table_low
-    devices = dict(design.cells["ota_core"], **design.cells["gm_control"])
+    terms = engine.gm_terms(points.points, circuit, mismatch, points.vdd, points.k, points.nodes["vout"])
+    assert set(terms) == set(engine.SPREAD_DEVICES)
+    slopes = engine.gm_slopes(circuit, points.vdd, points.k, points.nodes["vout"])
+    squares = 0.0
+    for name in engine.SPREAD_DEVICES:
+        device = dict(design.cells["bias_ref"], **design.cells["gm_control"], **design.cells["ota_core"])[name]
+        table_of_type = mismatch[device.type]
+        efficiency = quantity(points, name, "gm") / quantity(points, name, "id")
+        figure = np.interp(efficiency, table_of_type.gm_id, table_of_type.current_a_mv_um)
+        # a pair's sigma over sqrt 2 for one device against the mean
+        squares += (float(slopes[name][0]) * figure * 1e-3 / math.sqrt(2 * device.total_w * device.l)) ** 2
+    assert column(points, "sigma_gm_us") * 1e-6 == pytest.approx(math.sqrt(squares), rel=1e-9)
+    assert 1e-8 < math.sqrt(squares) < 1e-5
 
-    def mirror(reference, output):
-        vt_in, beta_in = (value / math.sqrt(2) for value in pair_sigmas(mismatch, devices[reference]))
-        vt_out, beta_out = (value / math.sqrt(2) for value in pair_sigmas(mismatch, devices[output]))
-        efficiency = quantity(points, output, "gm") / quantity(points, output, "id")
-        return math.sqrt(efficiency ** 2 * (vt_in ** 2 + vt_out ** 2) + beta_in ** 2 + beta_out ** 2)
 
-    # Gm = gm3 - gm5 with d gm / d ln I = gm / 2 for each pair
-    first = 0.5 * quantity(points, "M3", "gm") * mirror("M11", "M1")
-    second = 0.5 * quantity(points, "M5", "gm") * math.hypot(mirror("M15", "M2"), mirror("M16", "M17"))
-    hand = math.hypot(first, second)
+def test_spread_sums_unequal_terms_in_both_orders():
+    first = {"MA": np.array([3.0]), "M11": np.array([4.0])}
+    second = dict(reversed(list(first.items())))
+    assert float(engine.spread(first)[0]) == pytest.approx(5.0)
+    assert float(engine.spread(second)[0]) == pytest.approx(5.0)
 
-    found = float(engine.gm_sigma(points.points, circuit, mismatch)[0])
-    assert found == pytest.approx(hand, rel=1e-9)
-    assert 1e-8 < found < 1e-5
+
+def test_gm_spread_without_a_device_type_in_the_mismatch_tables_fails(table_low, mismatch):
+    circuit, points = table_low
+    with pytest.raises(engine.EngineError, match="no pfet"):
+        engine.gm_terms(points.points, circuit, {"nfet": mismatch["nfet"]}, points.vdd, points.k,
+                        points.nodes["vout"])
 
 
 def test_cmfb_ratio_agrees_with_the_small_signal_loop(table):

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from scipy.stats import binom, norm
 
 from conftest import ROOT, SIZING
 from lofts import engine, search, sizing
@@ -47,13 +48,17 @@ def corner(name="tt", supplies=(3.0, 3.3), **changes):
                            estimates={float(vdd): dict(estimate) for vdd in supplies})
 
 
+# Gm sigmas of the yield row: 36 of 40 samples, 1 % risk, the budget shared by gm_min and gm_max
+GM_SIGMAS = 2.13053
+
+
 def test_margins_of_a_hand_made_corner(bounds):
     limits, guard = bounds
     found = search.margins([corner()], limits, guard, VCM)
     offset_limit = 3.0 / math.sqrt(62.428121 / 39)
     hand = {
-        "gm_min": (10 - (5 * 1.021 + 3 * 0.5)) / 10,
-        "gm_max": (110 * 0.979 - 3 * 1.0 - 100) / 100,
+        "gm_min": (10 - (5 * 1.021 + GM_SIGMAS * 0.5)) / 10,
+        "gm_max": (110 * 0.979 - GM_SIGMAS * 1.0 - 100) / 100,
         "idd_gm_max": (400 - 300 * 1.03) / 400,
         "hd3": (-50 - (-55 + 1)) / 50,
         "offset": (offset_limit - 2.0) / 3,
@@ -74,6 +79,40 @@ def test_offset_limit_is_the_99_percent_reading_of_40_samples(bounds):
     assert bounds[1].offset_limit_mv == pytest.approx(2.3712, abs=1e-4)
 
 
+def test_gm_guard_is_derived_from_the_yield_row(bounds):
+    budget = search.failure_budget(0.9, 40)
+    # five or more failures of 40 come with 1 % at the budget, and with more just past it
+    assert binom.sf(4, 40, budget) == pytest.approx(0.01, rel=1e-6)
+    assert binom.sf(4, 40, 1.01 * budget) > 0.01 > binom.sf(4, 40, 0.99 * budget)
+    assert budget == pytest.approx(0.03313, abs=1e-5)
+    assert bounds[1].gm_sigmas == pytest.approx(GM_SIGMAS, abs=1e-5)
+    assert search.gm_sigmas(budget) == pytest.approx(norm.isf(budget / 2))
+
+
+def test_failure_budget_grows_with_the_failures_allowed():
+    assert search.failure_budget(0.8, 40) > search.failure_budget(0.9, 40) > search.failure_budget(0.95, 40)
+
+
+@pytest.mark.parametrize("least_yield, samples", [(1.0, 40), (0.99, 40), (0.0, 40), (1.5, 40)])
+def test_failure_budget_refuses_a_yield_that_allows_no_failure_or_is_no_share(least_yield, samples):
+    with pytest.raises(search.SearchError):
+        search.failure_budget(least_yield, samples)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("samples = 40\n", "", "samples = None"),
+    ("min = 0.9\n", 'min = "high"\n', "min = 'high'"),
+])
+def test_garbled_yield_row_is_refused(tmp_path, old, new, message):
+    text = LIMITS.read_text()
+    start = text.index('name = "yield"')
+    row = text[start:text.index("[[spec]]", start)]
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(row, row.replace(old, new)))
+    with pytest.raises(search.SearchError, match=re.escape(message)):
+        search.read_bounds(path, CONFIGURATION)
+
+
 def _edge(bounds, changes, item, inside):
     limits, guard = bounds
     found = search.margins([corner(supplies=(3.0,), **changes)], limits, guard, VCM)
@@ -83,8 +122,8 @@ def _edge(bounds, changes, item, inside):
 
 EPSILON = 1e-3
 EDGES = {
-    "gm_min": lambda e: {"estimate": {"gm_low_us": (10 - 1.5) / 1.021 + e}},
-    "gm_max": lambda e: {"estimate": {"gm_high_us": (100 + 3.0) / 0.979 - e}},
+    "gm_min": lambda e: {"estimate": {"gm_low_us": (10 - GM_SIGMAS * 0.5) / 1.021 + e}},
+    "gm_max": lambda e: {"estimate": {"gm_high_us": (100 + GM_SIGMAS * 1.0) / 0.979 - e}},
     "idd_gm_max": lambda e: {"estimate": {"idd_gm_high_ua": 400 / 1.03 + e}},
     "hd3": lambda e: {"estimate": {"hd3_dbc": -51 + e}},
     "offset": lambda e: {"estimate": {"offset_mv": 3.0 / 1.265196 + e}},
