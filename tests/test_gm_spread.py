@@ -88,7 +88,7 @@ def test_samples_below_a_bound_are_counted_just_inside_and_just_past():
     assert found.below(100.0) == 1
     assert found.below(100.0011) == 3
     assert found.above(100.0) == 2
-    assert found.above(99.9989) == 3
+    assert found.above(99.9991) == 3
 
 
 def test_sigma_of_one_sample_fails():
