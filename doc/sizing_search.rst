@@ -67,7 +67,7 @@ Widths move in steps of 0.5 um and lengths take only the swept lengths of the de
      - MA, MB, MI
      - 2 to 10
      - 2 to 12
-     - 1
+     - 1 to 4
    * - triode
      - MT
      - 1 to 8
@@ -77,7 +77,7 @@ Widths move in steps of 0.5 um and lengths take only the swept lengths of the de
      - MP1, MP2, MPA, MPB
      - 4 to 12
      - 2 to 12
-     - 1
+     - 1 to 4
 
 .. list-table:: Unit counts and settings
    :header-rows: 1

@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
+from scipy.stats import norm
 
-from lofts import engine, loop, netlist, offset, proof, search, sizing, spice
+from lofts import engine, gm_spread, loop, netlist, offset, proof, search, sizing, spice
 from lofts.devices import OperatingPoint, Tables
 from lofts.tables import TABLES_DIR, TableError
 
@@ -50,6 +51,9 @@ AC_POINTS = 20
 # offset Monte Carlo
 OFFSET_SAMPLES = 200
 OFFSET_SHARE = 0.1
+
+# Gm Monte Carlo at K_FS
+SPREAD_SAMPLES = 200
 
 
 class CheckError(RuntimeError):
@@ -373,6 +377,8 @@ class Context:
     periods: int = PERIODS
     offset_limit_mv: float = math.nan
     offset_samples: int = OFFSET_SAMPLES
+    bounds: search.Bounds = None
+    spread_samples: int = SPREAD_SAMPLES
     corners: tuple = None
     supplies: tuple = None
     sweeps: dict = field(default_factory=dict)
@@ -574,6 +580,60 @@ def input_offset(context):
     return figures
 
 
+def least_margin(margins):
+    """Key of the least margin; a margin that is not a number is taken first."""
+    if not margins:
+        raise CheckError("no margins to choose from")
+    unknown = [key for key, value in margins.items() if not math.isfinite(value)]
+    if unknown:
+        return unknown[0]
+    return min(margins, key=lambda key: margins[key])
+
+
+def below_bound(samples, bounds):
+    """Samples of samples that may fall below gm_max at the share of the failure budget that the guard
+    gives gm_max, rounded up to whole samples."""
+    share = norm.sf(bounds.gm_sigmas)
+    return math.ceil(samples * share - 1e-9)
+
+
+def gm_spread_at_k_fs(context):
+    """Gm sigma and the samples below gm_max from SPREAD_SAMPLES mismatch samples at K_FS, at the corner and
+    supply of least guarded gm_max margin in the engine."""
+    if context.bounds is None:
+        raise CheckError("the Gm Monte Carlo needs the search's bounds")
+    row = context.rows["gm_max"]
+    margins = {}
+    for corner in context.corners:
+        found = search.margins([context.engine(corner)], context.limits, context.bounds,
+                               context.design.operating["vcm"])
+        for vdd in row.supplies:
+            if vdd in context.supplies:
+                margins[(corner, vdd)] = found.get(("gm_max", corner.name, vdd), math.nan)
+    if not margins:
+        return []
+    corner, vdd = least_margin(margins)
+    k = context.design.control["k_fs"]
+    count = below_bound(context.spread_samples, context.bounds)
+    below = engine.Row("gm_below", count, "max", row.supplies)
+    names = (("gm_sigma", "uS", None), ("gm_mean", "uS", None), ("gm_below", "", below))
+    case = f"{context.spread_samples} samples at K_FS, k {k:g}"
+    try:
+        run = gm_spread.simulate(context.design, corner, vdd, k, context.spread_samples, gm_spread.SEED,
+                                 context.folder / "gm_spread" / f"{corner.name}_{vdd:g}", context.netlist)
+    except Exception as error:
+        return failed("gm_spread", names, corner.name, vdd, case, error)
+    sweep = context.engine(corner).sweep
+    index = np.flatnonzero((sweep.vdd == vdd) & np.isclose(sweep.k, k, rtol=0, atol=1e-9))
+    sigma = float(sweep.columns["sigma_gm_us"][index[0]]) if len(index) == 1 else math.nan
+    gm = float(sweep.columns["gm_us"][index[0]]) if len(index) == 1 else math.nan
+    note = f"guarded margin {margins[(corner, vdd)] * 100:+.2f} %"
+    return [Figure("gm_spread", "gm_sigma", corner.name, vdd, case, run.sigma_us, "uS", None, sigma, note),
+            Figure("gm_spread", "gm_mean", corner.name, vdd, case, run.mean_us, "uS", None, gm, note),
+            Figure("gm_spread", "gm_below", corner.name, vdd, f"{case}, below {row.bound:g} uS",
+                   float(run.below(row.bound)), "", below, math.nan, note)]
+
+
 @dataclass(frozen=True)
 class Measurement:
     name: str
@@ -587,6 +647,7 @@ MEASUREMENTS = (
     Measurement("cmfb", ("cmfb_pm",), common_mode_loop),
     Measurement("cm", ("cm_error",), common_mode_error),
     Measurement("offset", ("offset",), input_offset),
+    Measurement("gm_spread", (), gm_spread_at_k_fs),
 )
 
 
@@ -729,6 +790,18 @@ def table(figures, context, title):
             lines.append(f"{corner.name:<8}  {vdd:3.1f}  {k:<4g}  {load * 1e12:2g} pF  {cells[0]:>7}  {cells[1]:>9}  "
                          f"{cells[2]:<11}  {estimates[0]:>7}  {estimates[1]:>9}  {estimates[2]:>10}")
 
+    chosen = {figure.name: figure for figure in figures if figure.measurement == "gm_spread"}
+    if chosen:
+        sigma, mean, below = chosen.get("gm_sigma"), chosen.get("gm_mean"), chosen.get("gm_below")
+        lines.append("")
+        lines.append(f"Gm under mismatch at K_FS, at the corner of least guarded gm_max margin in the engine "
+                     f"({below.note})")
+        lines.append(f"{below.corner:<8}  {below.vdd:3.1f}  {sigma.case}")
+        lines.append(f"  Gm mean {_cell(mean)} uS, engine {_against(mean, '{:.1f}', '%')}")
+        lines.append(f"  Gm sigma {_cell(sigma, '{:.3f}')} uS, engine {_against(sigma, '{:.3f}', '%')}")
+        lines.append(f"  samples below {context.rows['gm_max'].bound:g} uS: {_cell(below, '{:.0f}')} "
+                     f"(bound {below.bound})")
+
     chosen = [figure for figure in figures if figure.name == "offset"]
     if chosen:
         lines.append("")
@@ -770,9 +843,9 @@ def main(arguments):
     design = sizing.load(options.sizing)
     limits, rows = read_rows(options.limits, options.signoff)
     matches_netlist(design, proof.NETLIST, CORE_NETLIST)
-    offset_limit = search.read_bounds(options.limits, options.signoff)[1].offset_limit_mv
+    bounds = search.read_bounds(options.limits, options.signoff)[1]
     context = Context(design, options.sizing, limits, rows, options.tables, options.output,
-                      offset_limit_mv=offset_limit)
+                      offset_limit_mv=bounds.offset_limit_mv, bounds=bounds)
     context.engine(limits.corners[0])
     measurements = [measurement for measurement in MEASUREMENTS
                     if options.only is None or measurement.name in options.only]

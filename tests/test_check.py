@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, SIZING, set_value
-from lofts import check, engine, loop, sizing
+from lofts import check, engine, loop, search, sizing
 
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / "signoff" / "tunable_ota.limits.toml"
@@ -29,7 +29,7 @@ def context(design, rows, tmp_path_factory):
     assert (TABLES / "index.json").is_file(), "build/tables is missing; run make tables first"
     limits, found = rows
     return check.Context(design, SIZING, limits, found, TABLES, tmp_path_factory.mktemp("check"),
-                         settling=1, periods=4)
+                         settling=1, periods=4, bounds=search.read_bounds(LIMITS, SIGNOFF)[1])
 
 
 @pytest.fixture(scope="module")
@@ -96,6 +96,47 @@ def test_short_offset_case_at_the_worst_corners(context, tmp_path):
         assert figure.row.bound == 2.3712
         # four samples only: the sigma is held within a factor of 3 of the engine
         assert figure.estimate / 3 < figure.value < 3 * figure.estimate
+
+
+def test_short_gm_spread_case_at_the_corner_of_least_gm_max_margin(context, tmp_path):
+    short = dataclasses.replace(context, folder=tmp_path, spread_samples=4)
+    figures = {figure.name: figure for figure in check.gm_spread_at_k_fs(short)}
+    assert set(figures) == {"gm_sigma", "gm_mean", "gm_below"}
+    assert all(figure.status != "error" for figure in figures.values()), figures
+    margins = {}
+    for entry in context.corners:
+        found = search.margins([context.engine(entry)], context.limits, context.bounds,
+                               context.design.operating["vcm"])
+        margins[entry.name] = found[("gm_max", entry.name, 3.0)]
+    assert figures["gm_sigma"].corner == min(margins, key=margins.get)
+    assert figures["gm_mean"].value == pytest.approx(figures["gm_mean"].estimate, rel=0.05)
+    # four samples only: the sigma is held within a factor of 3 of the engine
+    sigma = figures["gm_sigma"]
+    assert sigma.estimate / 3 < sigma.value < 3 * sigma.estimate
+    assert figures["gm_below"].row.bound == 1 and figures["gm_below"].value in (0, 1, 2, 3, 4)
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({"tt": 0.05, "ss_hot": -0.01}, "ss_hot"),
+    ({"ss_hot": -0.01, "tt": 0.05}, "ss_hot"),
+    ({"tt": 0.05, "ff_hot": math.nan, "ss_hot": -0.01}, "ff_hot"),
+])
+def test_least_margin_in_both_orders_and_unknown_first(margins, expected):
+    assert check.least_margin(margins) == expected
+
+
+def test_least_margin_of_nothing_fails():
+    with pytest.raises(check.CheckError):
+        check.least_margin({})
+
+
+def test_samples_allowed_below_gm_max_follow_the_guard(context):
+    # 200 samples at half the 3.31 % budget give 3.31 samples, rounded up
+    assert check.below_bound(200, context.bounds) == 4
+    assert check.below_bound(4, context.bounds) == 1
+    share = search.failure_budget(0.9, 40) / 2
+    assert check.below_bound(round(3.0 / share) - 1, context.bounds) == 3
+    assert check.below_bound(round(3.0 / share) + 1, context.bounds) == 4
 
 
 def test_cm_bench_gives_its_error(context, tmp_path):
@@ -221,7 +262,8 @@ def test_broken_ngspice_gives_errors_never_a_pass(fake, design, rows, tmp_path, 
     monkeypatch.setenv("PATH", str(tools) if fake == "absent" else f"{tools}:/usr/bin:/bin")
     limits, found = rows
     context = check.Context(design, SIZING, limits, found, TABLES, tmp_path / "check",
-                            corners=limits.corners[:1], supplies=(3.0,), offset_limit_mv=2.37, offset_samples=2)
+                            corners=limits.corners[:1], supplies=(3.0,), offset_limit_mv=2.37, offset_samples=2,
+                            bounds=search.read_bounds(LIMITS, SIGNOFF)[1], spread_samples=2)
     figures, seconds = check.run(context)
     assert {figure.measurement for figure in figures} == {measurement.name for measurement in check.MEASUREMENTS}
     assert {figure.status for figure in figures} == {"error"}
