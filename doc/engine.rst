@@ -89,7 +89,7 @@ Flags
    * - loop_open
      - I12 is below 5 % of I11
    * - sign
-     - at K_MIN, Gm minus 3 sigma is at or below 0 or Gm plus 3 sigma is at or above the gm_min bound. sigma comes from the mirrors M11 to M1, M15 to M2 and M16 to M17. Mismatch inside the loop does not move Gm at a given k, because I11 - I12 = Ictrl holds at node vg1.
+     - at K_MIN, Gm minus 3 sigma is at or below 0 or Gm plus 3 sigma is at or above the gm_min bound, with sigma the Gm spread of section "Gm spread"
    * - cmfb
      - the common-mode unity-gain frequency with 1 pF on each output is above 0.4 times the pole at vgload. The loop is taken as the degenerated pair (gm and gmb of M21 to M24, gds of M28) into the diode M27 and the trim gm of M9 and M10 into the output capacitance, and the pole as gm of M27 over the gate capacitance of M9, M10 and M27. Junction capacitance is not in the tables and is left out.
 
@@ -334,6 +334,16 @@ The term table of the same tt run is below, in the columns of the earlier one. T
      - 0.855
      - 0.823
 
+Gm spread
+---------
+
+The Gm sigma at a point is the root sum of one term a device. Each term is the slope of Gm against the threshold of that device times the threshold sigma of one device against the mean, sigma(dID)/gm of a pair of its size at its own gm/ID from the mismatch table over sqrt(2), as the offset model reads it. The kit varies the threshold alone, so a threshold term takes the whole mismatch of a device. The slope is found by solving the bias, the loop and both pairs again with the threshold of that device raised and lowered by 1 mV (a central difference), with the outputs held at the solved vout. Every device is shifted in its own copy of the points within one vectorised solve, and the bias is solved once a supply and copy, so the spread costs about 0.5 s of the 0.9 s of an analysis of the committed sizing.
+
+The terms are taken for the reference (MA, MB, MT, MP1, MP2), its copies (MI into ictrl, MPA and MPB into the loop), the loop (M11 to M14), the copy of I12 (M16, M17, M15) and the tails M1 and M2. A reference current error moves ictrl, which is k times the iref copy, and P2^2, which follows Ia and Ib, so Gm goes as k sqrt(Iref) and takes half the relative error of the reference. The loop devices move P2 and the split of ictrl between I11 and I12. The quad moves Gm only in second order, and the loads, the trim, the replica and the CMFB act through the output voltage alone, so they are left out. The start-up devices do not conduct at the operating point.
+
+Which terms matter was found by ``python3 -m lofts gm-spread SIZING --terms``. It shifts the threshold (delvto of the kit's model, added to the model's own) of every unit of one device in ngspice at a time, by 1 mV up and down, on the nominal section, and takes the same slope from a 1 mV differential step at the operating point, for every device of the block except MS1. The ngspice term is that slope times the kit's threshold sigma of one device over sqrt(W L). The command also runs a Monte Carlo of the schematic in the kit's mismatch section (200 samples, setseed 1 to 200, 25 samples an ngspice process), driven as in the offset Monte Carlo, with Gm from the same 1 mV step.
+
+{tables}
 Command
 -------
 

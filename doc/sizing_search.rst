@@ -139,10 +139,10 @@ Every bound is read from signoff/tunable_ota.limits.toml, and the output common-
      - Guarded figure
    * - gm_min
      - 3.0 V
-     - lowest Gm of the range, raised by the proof's worst table-mode error (2.1 %) and 3 sigma of the Gm spread at K_MIN
+     - lowest Gm of the range, raised by the proof's worst table-mode error (2.1 %) and 2.13 sigma of the Gm spread at K_MIN
    * - gm_max
      - 3.0 V
-     - highest Gm of the range, lowered by 2.1 % and by 3 sigma of the Gm spread there
+     - highest Gm of the range, lowered by 2.1 % and by 2.13 sigma of the Gm spread there
    * - idd_gm_max
      - 3.0 V, 3.3 V
      - supply current at the highest Gm, raised by 3 %
@@ -166,6 +166,8 @@ Every bound is read from signoff/tunable_ota.limits.toml, and the output common-
      - output common mode of the engine from vcm at K_MIN and K_FS, against 50 mV
 
 The engine's loop_open and eq7 flags are reported but not scored.
+
+The Gm guard is derived from row yield, which needs 36 of 40 samples to pass at every corner. If one sample fails with probability p, five or more of 40 fail with probability 1 % at p = 3.31 %, so the summed failure probability of a sample over the rows it is judged on must stay below that. The engine has a spread for Gm alone (Sizing engine, section "Gm spread"), and ``make mc-full`` found no sample that failed idd_gm_max, hd3 or cmfb_pm in 2,000, so gm_min and gm_max share the budget at 1.66 % each, which is 2.13 sigma of a normal spread. The risk of 1 % and the derivation are in lofts/search.py (failure_budget and gm_sigmas), and the sample count and least yield are read from the yield row. Before this guard, gm_min and gm_max were held by 3 sigma of a spread that counted the tail mirrors alone and read about five times low where gm_max binds (design review, case Q1).
 
 Searched sizing
 ---------------

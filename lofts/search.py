@@ -4,6 +4,7 @@ import argparse
 import csv
 import dataclasses
 import functools
+import json
 import math
 import multiprocessing
 import os
@@ -547,7 +548,14 @@ def run(base, trials, seed, workers, folder, tables_path=TABLES_DIR, limits_path
     optuna = _optuna()
     study = open_study(folder, seed, fresh)
     done = [trial for trial in study.trials if trial.state == optuna.trial.TrialState.COMPLETE]
-    if not done:
+    # a journal resumes only the study of the same start and variables
+    signature = json.dumps({"start": parameters(base), "space": [dataclasses.astuple(variable) for variable in SPACE]},
+                           sort_keys=True)
+    if study.trials and study.user_attrs.get("signature") != signature:
+        raise SearchError(f"{folder / 'journal.log'} holds a study of another start or other variables; "
+                          f"run with --fresh to start a new one")
+    if not study.trials:
+        study.set_user_attr("signature", signature)
         study.enqueue_trial(parameters(base))
 
     rng = np.random.default_rng(seed)

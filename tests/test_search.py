@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 import subprocess
@@ -321,6 +322,18 @@ def test_a_study_resumes_from_its_journal(searched, tmp_path):
     resumed = search.completed(search.run(design, 4, 11, 1, tmp_path, TABLES, LIMITS, CONFIGURATION))
     assert [trial.number for trial in resumed] == [0, 1, 2, 3]
     assert [trial.params for trial in resumed[:2]] == [trial.params for trial in searched[0][:2]]
+
+
+def test_a_journal_of_another_start_is_refused_until_fresh(tmp_path):
+    design = sizing.load(SIZING)
+    search.run(design, 1, 11, 1, tmp_path, TABLES, LIMITS, CONFIGURATION)
+    cells = {cell: dict(devices) for cell, devices in design.cells.items()}
+    cells["bias_ref"]["MA"] = dataclasses.replace(cells["bias_ref"]["MA"], l=12.0)
+    other = dataclasses.replace(design, cells=cells)
+    with pytest.raises(search.SearchError, match="another start"):
+        search.run(other, 2, 11, 1, tmp_path, TABLES, LIMITS, CONFIGURATION)
+    fresh = search.completed(search.run(other, 1, 11, 1, tmp_path, TABLES, LIMITS, CONFIGURATION, fresh=True))
+    assert [trial.params["multiplier_l"] for trial in fresh] == [12.0]
 
 
 def test_engine_under_the_cm_bench_tails_agrees_with_the_bench(tmp_path):
