@@ -19,9 +19,9 @@
      - na
      - na
      - vss
-     - 6.5
-     - 6
-     - 1
+     - 11
+     - 8
+     - 2
      - 1
      - reference diode, Iref
    * - MB
@@ -29,9 +29,9 @@
      - nb
      - na
      - nr
-     - 6.5
-     - 6
-     - 1
+     - 11
+     - 8
+     - 2
      - 4
      - wide device
    * - MT
@@ -50,7 +50,7 @@
      - nb
      - vdd
      - 8.5
-     - 6
+     - 12
      - 1
      - 2
      - mirror output into MA
@@ -60,7 +60,7 @@
      - nb
      - vdd
      - 8.5
-     - 6
+     - 12
      - 1
      - 2
      - mirror diode
@@ -100,7 +100,7 @@
      - nb
      - vdd
      - 8.5
-     - 6
+     - 12
      - 1
      - 2
      - Ia into the loop
@@ -110,7 +110,7 @@
      - nb
      - vdd
      - 8.5
-     - 6
+     - 12
      - 1
      - 2
      - Ib into the loop
@@ -119,8 +119,8 @@
      - iref
      - na
      - vss
-     - 6.5
-     - 6
-     - 1
+     - 11
+     - 8
+     - 2
      - 1
      - copy of Iref for the control DAC

@@ -343,7 +343,78 @@ The terms are taken for the reference (MA, MB, MT, MP1, MP2), its copies (MI int
 
 Which terms matter was found by ``python3 -m lofts gm-spread SIZING --terms``. It shifts the threshold (delvto of the kit's model, added to the model's own) of every unit of one device in ngspice at a time, by 1 mV up and down, on the nominal section, and takes the same slope from a 1 mV differential step at the operating point, for every device of the block except MS1. The ngspice term is that slope times the kit's threshold sigma of one device over sqrt(W L). The command also runs a Monte Carlo of the schematic in the kit's mismatch section (200 samples, setseed 1 to 200, 25 samples an ngspice process), driven as in the offset Monte Carlo, with Gm from the same 1 mV step.
 
-{tables}
+The term run found the reference and its copies carrying most of the spread at K_FS, and the loop and the copy of I12 at K_MIN. Every other device of ota_core gave at most 0.010 uS at either point (MR1 the largest), the quad 0.002 uS and the loads 0.001 uS, so they are left out. The engine's slopes agree with the threshold shifts of ngspice within 5 % for every device that carries 0.1 uS or more, and the engine's term, built from the mismatch table, agrees with the ngspice term, built from the kit's own sigma, within 3 % for each of those. MT is the exception at K_FS (-27.5 against -38.2 uS/V), but its term is 0.04 uS.
+
+.. list-table:: Gm terms by cell, sizing of the first search before the change (commit 940f4a1), 3.0 V (python3 -m lofts gm-spread design/sizing.toml --terms, 2026-12-23)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Cell
+     - ss_hot, K_FS, engine (uS)
+     - Same, ngspice (uS)
+     - ff_cold, K_MIN, engine (uS)
+     - Same, ngspice (uS)
+     - Largest at K_FS
+     - Largest at K_MIN
+   * - bias_ref
+     - 2.252
+     - 2.240
+     - 0.167
+     - 0.165
+     - MP1 1.325, MA 1.251, MP2 1.093, MI 0.660
+     - MA 0.105
+   * - gm_control
+     - 0.523
+     - 0.527
+     - 1.373
+     - 1.359
+     - M11 0.428
+     - M11 0.839, M15 0.814, M16 and M17 0.509
+   * - ota_core
+     - 0.112
+     - 0.112
+     - 0.409
+     - 0.406
+     - M1 0.105
+     - M1 0.290, M2 0.288
+   * - root sum
+     - 2.315
+     - 2.304
+     - 1.443
+     - 1.428
+     -
+     -
+
+.. list-table:: Gm spread against the Monte Carlo of the schematic, 200 samples, setseed 1 to 200, 3.0 V (same command)
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 20
+
+   * - Sizing and point
+     - Engine Gm (uS)
+     - ngspice Gm, nominal (uS)
+     - Monte Carlo Gm mean (uS)
+     - Engine sigma (uS)
+     - Monte Carlo sigma (uS)
+     - Engine against Monte Carlo
+     - Samples past the bound
+   * - before, ss_hot, K_FS
+     - 106.14
+     - 103.77
+     - 103.57
+     - 2.315
+     - 2.498
+     - -7.3 %
+     - 15 below 100 uS
+   * - before, ff_cold, K_MIN
+     - 4.86
+     - 4.81
+     - 4.74
+     - 1.443
+     - 1.476
+     - -2.3 %
+     - none above 10 uS (greatest 9.09 uS)
+
+On the sizing before the change, the reference current of the Monte Carlo varied by 4.06 % (sigma) at ss_hot and 4.67 % at ff_cold, and the engine's earlier spread, from the tail mirrors alone, was 0.41 uS at ss_hot and K_FS (design review, case Q1). A 200-sample sigma has a standard error of 5 %. The same point with ``.option seed`` 1 to 200 in place of setseed gave 2.18 uS and 8 samples below 100 uS (case Q1), so the two draws of the same population differ by about two standard errors, and the engine lies between them.
 Command
 -------
 

@@ -19,7 +19,7 @@
      - vg1
      - vg1
      - vss
-     - 24
+     - 25
      - 4
      - 2
      - 1
@@ -29,7 +29,7 @@
      - d
      - ia
      - vg1
-     - 24
+     - 25
      - 4
      - 2
      - 1
@@ -39,7 +39,7 @@
      - ib
      - ib
      - vss
-     - 24
+     - 25
      - 4
      - 2
      - 1
@@ -49,7 +49,7 @@
      - ia
      - ia
      - ib
-     - 24
+     - 25
      - 4
      - 2
      - 1
@@ -59,7 +59,7 @@
      - d
      - d
      - vdd
-     - 18
+     - 17
      - 6
      - 2
      - 1
@@ -69,7 +69,7 @@
      - vg2
      - d
      - vdd
-     - 18
+     - 17
      - 6
      - 2
      - 1
@@ -79,7 +79,7 @@
      - vg2
      - vg2
      - vss
-     - 24
+     - 25
      - 4
      - 2
      - 1

@@ -19,27 +19,27 @@
      - p1
      - vg1
      - vss
-     - 24
+     - 25
      - 4
      - 2
-     - 8
+     - 10
      - tail of pair 1, I1
    * - M2
      - nfet
      - p2
      - vg2
      - vss
-     - 24
+     - 25
      - 4
      - 2
-     - 8
+     - 10
      - tail of pair 2, I2
    * - M3
      - nfet
      - outn
      - inp
      - p1
-     - 12
+     - 12.5
      - 20
      - 1
      - 4
@@ -49,7 +49,7 @@
      - outp
      - inn
      - p1
-     - 12
+     - 12.5
      - 20
      - 1
      - 4
@@ -59,7 +59,7 @@
      - outp
      - inp
      - p2
-     - 12
+     - 12.5
      - 20
      - 1
      - 4
@@ -69,7 +69,7 @@
      - outn
      - inn
      - p2
-     - 12
+     - 12.5
      - 20
      - 1
      - 4
@@ -79,20 +79,20 @@
      - outp
      - vrep
      - vdd
-     - 8
+     - 6.5
      - 15
      - 1
-     - 22
+     - 28
      - main load
    * - M8
      - pfet
      - outn
      - vrep
      - vdd
-     - 8
+     - 6.5
      - 15
      - 1
-     - 22
+     - 28
      - main load
    * - M9
      - pfet
@@ -119,7 +119,7 @@
      - pr1
      - vg1
      - vss
-     - 24
+     - 25
      - 4
      - 2
      - 1
@@ -129,7 +129,7 @@
      - pr2
      - vg2
      - vss
-     - 24
+     - 25
      - 4
      - 2
      - 1
@@ -139,7 +139,7 @@
      - vrep
      - vcm
      - pr1
-     - 12
+     - 12.5
      - 20
      - 1
      - 1
@@ -149,7 +149,7 @@
      - vrep
      - vcm
      - pr2
-     - 12
+     - 12.5
      - 20
      - 1
      - 1
@@ -159,7 +159,7 @@
      - vrep
      - vrep
      - vdd
-     - 8
+     - 6.5
      - 15
      - 1
      - 6
@@ -169,7 +169,7 @@
      - vdd
      - outp
      - sx
-     - 4.5
+     - 4
      - 4
      - 1
      - 1
@@ -179,7 +179,7 @@
      - vdd
      - outn
      - sx
-     - 4.5
+     - 4
      - 4
      - 1
      - 1
@@ -189,7 +189,7 @@
      - cmfb
      - vcm
      - sy
-     - 4.5
+     - 4
      - 4
      - 1
      - 1
@@ -199,7 +199,7 @@
      - cmfb
      - vcm
      - sy
-     - 4.5
+     - 4
      - 4
      - 1
      - 1
@@ -209,8 +209,8 @@
      - sx
      - vbias
      - vss
-     - 4
-     - 8
+     - 4.5
+     - 10
      - 1
      - 2
      - CMFB tail
@@ -219,8 +219,8 @@
      - sy
      - vbias
      - vss
-     - 4
-     - 8
+     - 4.5
+     - 10
      - 1
      - 2
      - CMFB tail
@@ -239,7 +239,7 @@
      - sx
      - vdd
      - sy
-     - 4
+     - 4.5
      - 6
      - 1
      - 1
@@ -249,8 +249,8 @@
      - vbias
      - vbias
      - vss
-     - 4
-     - 8
+     - 4.5
+     - 10
      - 1
      - 1
      - CMFB tail bias diode
@@ -259,7 +259,7 @@
      - vbias
      - vrep
      - vdd
-     - 8
+     - 6.5
      - 15
      - 1
      - 1

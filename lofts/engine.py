@@ -548,7 +548,9 @@ class Circuit:
             vgload = vdd - vsg
             i27 = self.current("M27", vsg, vsg)
 
-            vbias = self.diode("M29", self.current("M30", vdd - vrep, vdd - vbias))
+            # M30 moves with its own VDS alone, so a second pass settles vbias where one outer step leaves it
+            for _ in range(PASSES):
+                vbias = self.diode("M29", self.current("M30", vdd - vrep, vdd - vbias))
 
             def reference_pair(v):
                 current, slope = self.branch("M23", vcm - v, vgload - v, v, -1, -1, 1)

@@ -728,3 +728,16 @@ def test_current_law_is_held_just_inside_its_bound_only(design, tables, limits, 
     points = engine.operating_points(design, tables, corner, supply, design.control["k_min"])
     expected = "ok" if held else f"current law not met at node {node}"
     assert points.status == [expected]
+
+
+def test_a_point_alone_solves_as_in_a_sweep(design, tables, limits):
+    # ff, 125 C, 3.3 V near mid-range Gm: one point alone once stopped its outer steps with vbias unsettled
+    corner = next(entry for entry in limits.corners if entry.name == "ff_hot")
+    ratios = np.linspace(design.control["k_min"], design.control["k_fs"], 21)
+    swept = engine.operating_points(design, tables, corner, 3.3, ratios)
+    for index in (5, 8, 9, 10):
+        alone = engine.operating_points(design, tables, corner, 3.3, [ratios[index]])
+        assert alone.status == ["ok"], (ratios[index], alone.status)
+        for node in ("vbias", "vout", "vgload"):
+            assert alone.nodes[node][0] == pytest.approx(swept.nodes[node][index], abs=1e-4), node
+        assert alone.columns["gm_us"][0] == pytest.approx(swept.columns["gm_us"][index], rel=1e-5)

@@ -135,12 +135,15 @@ def test_terms_of_a_mirror_and_the_reference_follow_ngspice(design, tables, tmp_
         assert row["term_engine_us"] == pytest.approx(row["term_spice_us"], rel=0.1), row["device"]
 
 
-def test_short_monte_carlo_reads_every_sample(design, tmp_path):
-    found = gm_spread.simulate(design, TT, VDD, design.control["k_fs"], 3, SEED, tmp_path, batch=2)
+def test_short_monte_carlo_reads_every_sample(design, tables, tmp_path):
+    k = design.control["k_fs"]
+    found = gm_spread.simulate(design, TT, VDD, k, 3, SEED, tmp_path, batch=2)
     assert found.seeds == (SEED, SEED + 1, SEED + 2)
     assert len(set(np.round(found.gm_us, 6))) == 3
-    assert found.gm_us == pytest.approx(166.0, rel=0.1)
-    assert found.iref_ua == pytest.approx(3.45, rel=0.15)
+    points = engine.operating_points(design, tables, TT, VDD, [k])
+    # each sample within a few sigma of the engine's spread around its Gm
+    assert found.gm_us == pytest.approx(float(points.columns["gm_us"][0]), rel=0.1)
+    assert found.iref_ua == pytest.approx(float(points.columns["iref_ua"][0]), rel=0.15)
 
 
 def test_failed_batch_names_its_seeds(design, tmp_path):

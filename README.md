@@ -30,11 +30,12 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `python3 -m lofts analyse design/sizing.toml --mode table` | runs the engine in one mode; doc/engine.rst gives the options |
 | `make bench-engine` | processor time of one engine analysis in table mode |
 | `python3 -m lofts proof design/sizing.toml` | compares the engine's Gm, Iref, S and supply current with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and gm_proof.png; `--pending signoff/pending` rewrites the rows of the square-law misses |
-| `make search` | runs the optuna search of the sizing from design/search_start.toml (seed 1401, 2048 trials, one worker process a core) with the engine at every corner and supply, writes build/search/ and rewrites design/sizing.toml when a candidate holds every guarded margin; doc/sizing_search.rst describes it |
+| `make search` | runs the optuna search of the sizing from design/search_start.toml (seed 1401, 2048 trials, one worker process a core) with the engine at every corner and supply, writes build/search/ and rewrites design/sizing.toml when a candidate holds every guarded margin; doc/sizing_search.rst describes it. A journal in build/search resumes only a study of the same start and variables, and `--fresh` (in `python3 -m lofts search`) starts a new one |
 | `make bench-search` | candidates per core-second of a 64-trial search, and one candidate in the engine against ngspice operating points of the same points |
 | `make bench-extracted` | counts the resistors, capacitors and devices of each extracted cell and the resistors on each control net, times an operating point and the HD3 transient in ngspice on the schematic, on the block with the extracted ota_core and on the extracted tunable_ota, and writes the table to build/bench/extracted_cost.txt |
-| `make check-sizing` | measures the sizing's figures with ngspice on the schematic at every corner and supply (Gm, supply current, HD3 at 55 uS, the common-mode loop, the cm bench and the offset Monte Carlo), writes build/check/ and records the table in design/sizing_check.txt; doc/sizing_check.rst describes it |
+| `make check-sizing` | measures the sizing's figures with ngspice on the schematic at every corner and supply (Gm, supply current, HD3 at 55 uS, the common-mode loop, the cm bench, the offset Monte Carlo and the Gm Monte Carlo at K_FS), writes build/check/ and records the table in design/sizing_check.txt; doc/sizing_check.rst describes it |
 | `python3 -m lofts offset design/sizing.toml --corner tt --vdd 3.0 --samples 200` | runs a mismatch Monte Carlo of the input offset of netlist/tunable_ota.spice at the engine's mid-range k and prints its sigma beside the engine's (doc/engine.rst, section "Offset model") |
+| `python3 -m lofts gm-spread design/sizing.toml --corner ss_hot --vdd 3.0 --terms` | runs a mismatch Monte Carlo of Gm of netlist/tunable_ota.spice at K_FS (or `--k`), 200 samples, prints its sigma, mean and the samples past gm_min and gm_max beside the engine's spread, and with `--terms` each device's term in the engine beside a threshold shift in ngspice (doc/engine.rst, section "Gm spread") |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
 | `signoff sim signoff/tunable_ota.toml BENCH` | runs one bench of the sign-off on the extracted tunable_ota at every corner (`--corner tt` for one, `--schematic` on its schematic, `--at vdd=3.0` at one supply). BENCH is gm, hd3, cmfb, noise, mc or startup (`--samples N` sets the mismatch samples of mc); doc/tunable_ota.rst, section "Specification benches", describes them |
 | `make bench-mc` | core-seconds of one sample of the mc bench at tt and 3.0 V, its ngspice run and its post script timed apart |
