@@ -21,7 +21,7 @@
      - vss
      - 11
      - 8
-     - 2
+     - 1
      - 1
      - reference diode, Iref
    * - MB
@@ -31,7 +31,7 @@
      - nr
      - 11
      - 8
-     - 2
+     - 1
      - 4
      - wide device
    * - MT
@@ -121,6 +121,6 @@
      - vss
      - 11
      - 8
-     - 2
+     - 1
      - 1
      - copy of Iref for the control DAC

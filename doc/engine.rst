@@ -413,8 +413,64 @@ The term run found the reference and its copies carrying most of the spread at K
      - 1.476
      - -2.3 %
      - none above 10 uS (greatest 9.09 uS)
+   * - committed, ss_hot, K_FS
+     - 109.67
+     - 107.25
+     - 107.21
+     - 1.580
+     - 1.530
+     - +3.2 %
+     - none below 100 uS
+   * - committed, ff_cold, K_MIN
+     - 5.01
+     - 4.94
+     - 4.93
+     - 1.592
+     - 1.508
+     - +5.6 %
+     - none above 10 uS
 
-On the sizing before the change, the reference current of the Monte Carlo varied by 4.06 % (sigma) at ss_hot and 4.67 % at ff_cold, and the engine's earlier spread, from the tail mirrors alone, was 0.41 uS at ss_hot and K_FS (design review, case Q1). A 200-sample sigma has a standard error of 5 %. The same point with ``.option seed`` 1 to 200 in place of setseed gave 2.18 uS and 8 samples below 100 uS (case Q1), so the two draws of the same population differ by about two standard errors, and the engine lies between them.
+.. list-table:: Gm terms by cell, committed sizing, 3.0 V (same command, 2026-12-23)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Cell
+     - ss_hot, K_FS, engine (uS)
+     - Same, ngspice (uS)
+     - ff_cold, K_MIN, engine (uS)
+     - Same, ngspice (uS)
+     - Largest at K_FS
+     - Largest at K_MIN
+   * - bias_ref
+     - 1.454
+     - 1.455
+     - 0.117
+     - 0.116
+     - MA 0.963, MP1 0.715, MP2 0.571, MI 0.539
+     - MA 0.085
+   * - gm_control
+     - 0.608
+     - 0.611
+     - 1.535
+     - 1.519
+     - M11 0.488
+     - M11 0.931, M15 0.902, M16 and M17 0.582
+   * - ota_core
+     - 0.113
+     - 0.113
+     - 0.405
+     - 0.402
+     - M1 0.106
+     - M1 0.288, M2 0.285
+   * - root sum
+     - 1.580
+     - 1.582
+     - 1.592
+     - 1.575
+     -
+     -
+
+On the sizing before the change, the reference current of the Monte Carlo varied by 4.06 % (sigma) at ss_hot and 4.67 % at ff_cold, and the engine's earlier spread, from the tail mirrors alone, was 0.41 uS at ss_hot and K_FS (design review, case Q1). A 200-sample sigma has a standard error of 5 %. The same point with ``.option seed`` 1 to 200 in place of setseed gave 2.18 uS and 8 samples below 100 uS (case Q1), so the two draws of the same population differ by about two standard errors, and the engine lies between them. On the committed sizing the reference current varies by 2.33 % at ss_hot and 2.88 % at ff_cold. Its multiplier and mirror are longer (MA, MB and MI two fingers of 5.5/8 um, MP1, MP2, MPA and MPB 8.5/12 um), and the reference's share of the spread at K_FS fell from 2.25 uS to 1.45 uS. Each ngspice run above took 41 to 43 core-seconds for its 200 samples.
 Command
 -------
 

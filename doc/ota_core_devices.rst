@@ -99,7 +99,7 @@
      - outp
      - vgload
      - vdd
-     - 4
+     - 3.5
      - 6
      - 1
      - 2
@@ -109,7 +109,7 @@
      - outn
      - vgload
      - vdd
-     - 4
+     - 3.5
      - 6
      - 1
      - 2
@@ -209,7 +209,7 @@
      - sx
      - vbias
      - vss
-     - 4.5
+     - 4
      - 10
      - 1
      - 2
@@ -219,7 +219,7 @@
      - sy
      - vbias
      - vss
-     - 4.5
+     - 4
      - 10
      - 1
      - 2
@@ -229,7 +229,7 @@
      - cmfb
      - cmfb
      - vdd
-     - 4
+     - 3.5
      - 6
      - 1
      - 2
@@ -239,8 +239,8 @@
      - sx
      - vdd
      - sy
-     - 4.5
-     - 6
+     - 4
+     - 4
      - 1
      - 1
      - degeneration, triode
@@ -249,7 +249,7 @@
      - vbias
      - vbias
      - vss
-     - 4.5
+     - 4
      - 10
      - 1
      - 1

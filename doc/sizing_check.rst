@@ -36,10 +36,16 @@ Measurements
      - lofts/offset.py: the proof deck with the kit's mismatch section, 200 samples from seed 5001, at the k of 55 uS
      - offset sigma
      - offset
+   * - gm_spread
+     - lofts/gm_spread.py: the proof deck with the kit's mismatch section, 200 samples from setseed 1, at K_FS, at the corner and supply of least guarded gm_max margin in the engine
+     - Gm mean and sigma, samples below the gm_max bound
+     - none (the search's Gm guard)
 
 Every bench joins outp to outn through one 0 V source, sources ictrl from vdd as k times the current sunk at iref and holds the inputs at vcm, as the proof deck does. Iout is twice the current in the 0 V source.
 
 The offset runs at 3.0 V, the supply of its row, and only at the corners whose engine offset lies within 10 % of the worst corner's. Its figure is held to a true sigma of 2.37 mV, the figure whose 40-sample sigma reads above the row's 3 mV with 1 % probability (doc/sizing_search.rst), so one sample sigma of the sign-off is not left to chance.
+
+The Gm Monte Carlo checks the search's Gm guard where it binds. The corner and supply are those of the least gm_max margin as the search computes it (Gm at K_FS lowered by the proof's error and by 2.13 sigma of the engine's spread). Its count of samples below 100 uS is held to 4 of 200, which is 200 times half the failure budget of the yield row (1.66 %), rounded up (doc/sizing_search.rst, section "Guards"). The engine's Gm and sigma at K_FS are printed beside the Monte Carlo's.
 
 A new measurement is one more entry of ``MEASUREMENTS`` in lofts/check.py, with the rows that it covers.
 

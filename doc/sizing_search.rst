@@ -172,11 +172,15 @@ The Gm guard is derived from row yield, which needs 36 of 40 samples to pass at 
 Searched sizing
 ---------------
 
-design/sizing.toml was written by ``python3 -m lofts search design/search_start.toml --write design/sizing.toml --seed 1401 --trials 2048`` on 2026-12-23 with six workers (the command of ``make search``). Trial 1882 was chosen. Its worst guarded margin is +0.53 % (HD3 at ss, 125 C, 3.0 V), and its gate area is 13,992 um^2, about 62,300 um^2 drawn at the ratio of the landed ota_core. The sizing before the search held 10,942 um^2 of gate. The same command with four workers wrote the same file (2048 trials, 2982 core-seconds in the candidates). Drawn, the searched ota_core is 54,058 um^2 for 12,568 um^2 of gate, a ratio of 4.30 against the 4.45 that the search assumes.
+design/sizing.toml was written by ``python3 -m lofts search design/search_start.toml --write design/sizing.toml --seed 1401 --trials 2048 --fresh`` on 2026-12-23 with eight workers, in 15.5 minutes on the wall. Trial 1303 was chosen. Its worst guarded margin is +1.88 % (offset at ff, -40 C, 3.0 V), and its gate area is 15,437 um^2, about 68,700 um^2 drawn at the ratio of the landed ota_core. This is the second search. It was run when the engine's Gm spread was corrected and the Gm guard derived from the yield row (design review, case Q1).
 
-The start, design/search_start.toml, is the architecture's starting point with the trim devices, loads, replica, input devices, CMFB bias, vcm and K_FS moved in engine runs before the search. It holds every margin except gm_max and idd_gm_max (-0.81 % at ff, -40 C, 3.3 V). From the architecture's starting point itself, the sampler alone reached a best worst margin of -5.5 % in 976 trials (an earlier run with the offset model before its correction, HD3 at 3.0 V and tail saturation at 3.3 V binding), so the search starts from the moved point.
+The first search chose trial 1882 (worst margin +0.53 %, HD3 at ss, 125 C, 3.0 V, 13,992 um^2 of gate) from the architecture's starting point with the trim devices, loads, replica, input devices, CMFB bias, vcm and K_FS moved in engine runs before it. Under the corrected guard, trial 1882 misses gm_max at ss, 125 C, 3.0 V by 1.0 %, because its Gm spread there is 2.31 uS, of which the reference gives 2.25 uS.
 
-Against the starting sizing, the search lengthened the trim devices (M9, M10, M27 two units of 4/6 um each) and the loads (22 units of 8/15 um with six replica units, so the loads carry 11/12 of (I1 + I2)/2), widened the input devices to 12 um, made the CMFB sense pair 4.5/4 um, M28 6 um long and its bias one unit, shortened the reference and loop mirrors to 6 um, and set vcm = 2.15 V and K_FS = 5.65.
+Three attempts followed. A search of the same seed and count from the first search's start, with the multiplier and mirror groups allowed up to four fingers, found no candidate that holds every margin (best -0.25 %, with saturation at ss, -40 C, 3.3 V, the offset at ff, -40 C, 3.0 V and HD3 at ss, 125 C, 3.0 V in conflict). Enlarging the reference of trial 1882 by hand over 144 combinations of the multiplier (5.5 um to 7 um, two fingers, 10 um or 12 um long) and the mirror (6 um to 10 um, one or two fingers, 8 um to 12 um long) found 24 that hold every margin, the best at +0.58 % (multiplier two fingers of 5.5/10 um, mirror two fingers of 8.5/12 um). That study called the search's own scoring on each candidate, and its script is not in the tree. A longer reference changes Iref where its width over length changes, so scaling the area alone does not keep gm_max and idd_gm_max apart (design review, case X2). That enlarged sizing is now design/search_start.toml, and the second search from it chose trial 1303.
+
+Against its start, the search made the tails ten units of 12.5 um (so the loop ratio is 1/10), widened the quad and loop devices to 12.5 um, made the loads 28 units of 6.5/15 um, shortened the multiplier to 8 um and its mirror to one finger of 8.5/12 um, lengthened the CMFB tails to 10 um and set K_FS = 5.45.
+
+A journal in build/search resumes a study only when its start and variables are those of the command. Otherwise the command stops and asks for ``--fresh``, which is how the runs above were made.
 
 .. list-table:: Guarded margins of the searched sizing in the engine, percent of each bound (build/search/margins.txt of the same run)
    :header-rows: 1
@@ -194,104 +198,104 @@ Against the starting sizing, the search lengthened the trim devices (M9, M10, M2
      - ff_hot 3.0
      - ff_hot 3.3
    * - gm_min
-     - +37.2
+     - +44.6
      -
-     - +4.9
+     - +16.4
      -
-     - +61.7
+     - +65.9
      -
-     - +2.9
+     - +14.9
      -
-     - +61.0
+     - +65.5
      -
    * - gm_max
-     - +60.5
+     - +59.9
      -
-     - +131.2
+     - +127.1
      -
-     - +2.7
+     - +4.0
      -
-     - +141.3
+     - +136.7
      -
-     - +6.4
+     - +7.7
      -
    * - idd_gm_max
-     - +41.0
-     - +29.4
-     - +23.0
-     - +6.4
-     - +57.7
-     - +50.3
-     - +18.1
-     - +0.5
-     - +55.4
-     - +47.8
+     - +41.6
+     - +30.9
+     - +25.6
+     - +10.4
+     - +57.0
+     - +50.1
+     - +21.1
+     - +5.1
+     - +54.8
+     - +47.7
    * - hd3
-     - +1.4
-     - +5.9
-     - +1.8
-     - +6.4
-     - +0.5
-     - +4.0
-     - +2.8
-     - +7.2
-     - +1.2
-     - +4.7
-   * - offset
-     - +23.5
-     -
-     - +5.9
-     -
-     - +37.2
-     -
+     - +2.6
+     - +6.7
      - +2.4
+     - +6.5
+     - +2.3
+     - +5.6
+     - +3.2
+     - +7.2
+     - +3.0
+     - +6.3
+   * - offset
+     - +22.6
      -
-     - +35.7
+     - +5.3
+     -
+     - +36.4
+     -
+     - +1.9
+     -
+     - +34.9
      -
    * - saturation
-     - +11.6
-     - +3.7
-     - +9.2
-     - +1.2
-     - +13.0
-     - +5.5
-     - +10.5
-     - +2.4
-     - +14.6
-     - +7.0
-   * - sign
-     - +1.5
-     - +2.6
-     - +1.9
-     - +4.2
-     - +1.4
-     - +1.7
-     - +1.2
-     - +3.6
-     - +0.9
-     - +1.2
-   * - cmfb
-     - +45.3
-     - +40.3
-     - +39.1
-     - +33.8
-     - +53.8
-     - +49.0
-     - +39.2
-     - +34.0
-     - +53.9
-     - +49.0
-   * - cm_error
-     - +29.5
-     - +55.0
+     - +13.7
      - +6.5
-     - +42.2
-     - +37.0
-     - +66.2
-     - +17.2
+     - +12.2
+     - +4.8
+     - +14.1
+     - +7.2
+     - +13.6
+     - +6.2
+     - +15.8
+     - +8.8
+   * - sign
+     - +3.0
+     - +3.8
+     - +3.3
+     - +4.9
+     - +2.8
+     - +3.0
+     - +2.4
+     - +4.1
+     - +2.2
+     - +2.5
+   * - cmfb
+     - +44.3
+     - +37.6
+     - +37.7
+     - +30.0
+     - +53.4
+     - +47.9
+     - +38.1
+     - +30.8
+     - +53.6
      - +48.2
-     - +44.6
-     - +73.8
+   * - cm_error
+     - +53.5
+     - +32.1
+     - +39.9
+     - +36.5
+     - +61.8
+     - +18.7
+     - +46.7
+     - +40.8
+     - +69.4
+     - +25.8
 
 The rows gm_min, gm_max and offset hold at 3.0 V only, so their 3.3 V cells are empty. Saturation margins are in percent of one volt, so +1.2 means 12 mV above the flag's own bound.
 

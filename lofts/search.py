@@ -96,9 +96,9 @@ GROUPS = (
     Group("sense", _members("ota_core", "M21", "M22", "M23", "M24"), (4.0, 8.0), _lengths(1.0, 8.0)),
     Group("cmfb_tail", _members("ota_core", "M25", "M26", "M29", "M28"), (4.0, 8.0), _lengths(2.0, 12.0)),
     Group("copy", _members("gm_control", "M16", "M17"), (4.0, 12.0), _lengths(2.0, 12.0), (1, 6)),
-    Group("multiplier", _members("bias_ref", "MA", "MB", "MI"), (2.0, 10.0), _lengths(2.0, 12.0), (1, 4)),
+    Group("multiplier", _members("bias_ref", "MA", "MB", "MI"), (2.0, 12.0), _lengths(2.0, 12.0)),
     Group("triode", _members("bias_ref", "MT"), (1.0, 8.0), _lengths(8.0, 20.0)),
-    Group("mirror", _members("bias_ref", "MP1", "MP2", "MPA", "MPB"), (4.0, 12.0), _lengths(2.0, 12.0), (1, 4)),
+    Group("mirror", _members("bias_ref", "MP1", "MP2", "MPA", "MPB"), (4.0, 12.0), _lengths(2.0, 12.0)),
 )
 
 # devices that share a group's width, for their row of the layout, but take a length of their own

@@ -3,11 +3,11 @@
 .subckt bias_ref vdd vss ia ib iref
 
 * beta multiplier
-XMA_1 na na vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=2
-XMB_1 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=2
-XMB_2 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=2
-XMB_3 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=2
-XMB_4 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=2
+XMA_1 na na vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=1
+XMB_1 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=1
+XMB_2 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=1
+XMB_3 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=1
+XMB_4 nb na nr vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=1
 XMT_1 nr vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=3 nf=1
 XMP1_1 na nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=12 W=8.5 nf=1
 XMP1_2 na nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=12 W=8.5 nf=1
@@ -24,6 +24,6 @@ XMPA_1 ia nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=12 W=8.5 nf=1
 XMPA_2 ia nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=12 W=8.5 nf=1
 XMPB_1 ib nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=12 W=8.5 nf=1
 XMPB_2 ib nb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=12 W=8.5 nf=1
-XMI_1 iref na vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=2
+XMI_1 iref na vss vss sky130_fd_pr__nfet_g5v0d10v5 L=8 W=11 nf=1
 
 .ends bias_ref

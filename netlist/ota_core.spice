@@ -99,10 +99,10 @@ XM8_25 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6.5 nf=1
 XM8_26 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6.5 nf=1
 XM8_27 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6.5 nf=1
 XM8_28 outn vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6.5 nf=1
-XM9_1 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=4 nf=1
-XM9_2 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=4 nf=1
-XM10_1 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=4 nf=1
-XM10_2 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=4 nf=1
+XM9_1 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=3.5 nf=1
+XM9_2 outp vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=3.5 nf=1
+XM10_1 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=3.5 nf=1
+XM10_2 outn vgload vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=3.5 nf=1
 XMR1_1 pr1 vg1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=25 nf=2
 XMR2_1 pr2 vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=25 nf=2
 XMR3_1 vrep vcm pr1 vss sky130_fd_pr__nfet_g5v0d10v5 L=20 W=12.5 nf=1
@@ -119,14 +119,14 @@ XM21_1 vdd outp sx vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1
 XM22_1 vdd outn sx vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1
 XM23_1 cmfb vcm sy vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1
 XM24_1 cmfb vcm sy vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1
-XM25_1 sx vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4.5 nf=1
-XM25_2 sx vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4.5 nf=1
-XM26_1 sy vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4.5 nf=1
-XM26_2 sy vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4.5 nf=1
-XM27_1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=4 nf=1
-XM27_2 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=4 nf=1
-XM28_1 sx vdd sy vss sky130_fd_pr__nfet_g5v0d10v5 L=6 W=4.5 nf=1
-XM29_1 vbias vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4.5 nf=1
+XM25_1 sx vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4 nf=1
+XM25_2 sx vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4 nf=1
+XM26_1 sy vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4 nf=1
+XM26_2 sy vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4 nf=1
+XM27_1 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=3.5 nf=1
+XM27_2 cmfb cmfb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=6 W=3.5 nf=1
+XM28_1 sx vdd sy vss sky130_fd_pr__nfet_g5v0d10v5 L=4 W=4 nf=1
+XM29_1 vbias vbias vss vss sky130_fd_pr__nfet_g5v0d10v5 L=10 W=4 nf=1
 XM30_1 vbias vrep vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=15 W=6.5 nf=1
 
 .ends ota_core
