@@ -4,7 +4,7 @@
 .param vdd=3.3
 
 * control range and common mode of design/sizing.toml (tests/test_benches.py holds them equal)
-.param kmin=0.12 kfs=5.65 vcm=2.15
+.param kmin=0.12 kfs=5.45 vcm=2.15
 .csparam kmin={kmin}
 .csparam kfs={kfs}
 

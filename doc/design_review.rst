@@ -421,3 +421,8 @@ The floorplans of the matched groups in the three cells and the routing of ictrl
      - none
      - The row is a stretch row. doc/tunable_ota.rst gives the area of each cell and the attempts.
      - Row area (stretch), printed by the sign-off.
+   * - Q1
+     - The engine's Gm spread read about five times low where gm_max binds. On trial 1882 at ss, 125 C, 3.0 V, K_FS the engine gave 0.41 uS from the tail mirrors alone, against 2.50 uS from 200 schematic samples (setseed 1 to 200, 15 of them below 100 uS) and 2.18 uS with ``.option seed`` 1 to 200 (8 below). The reference current varied by 4.06 %, and Gm goes as k sqrt(Iref). The sign-off's yield at that corner was 0.900 (36 of 40), and 0.9325 over 400 samples.
+     - serious
+     - The engine's spread now sums one threshold term for each device of the reference, its copies, the loop, the copy of I12 and the tails, each slope from the solved block and each sigma from the mismatch table at the device's own gm/ID (Sizing engine, section "Gm spread"). The Gm guard holds gm_min and gm_max at 2.13 sigma each, half of the 3.31 % failure budget a sample that leaves a 1 % chance of five or more failures of 40 (Sizing search, section "Guards"). Trial 1882 missed the corrected guard by 1.0 %, and the sizing was searched again after the reference was enlarged (Sizing search, section "Searched sizing").
+     - ``python3 -m lofts gm-spread`` (2026-12-23): on the committed sizing at ss, 125 C, 3.0 V, K_FS the engine gives 1.580 uS against 1.530 uS from 200 samples (+3.2 %), none below 100 uS, and at ff, -40 C, 3.0 V, K_MIN 1.592 uS against 1.509 uS (+5.5 %). Each device term lies within 3 % of a threshold shift in ngspice wherever it exceeds 0.1 uS. ``make check-sizing`` records the Gm Monte Carlo at the corner of least gm_max margin. The sign-off's yield is 1.000 at every corner (40 samples each). tests/test_engine_equations.py holds a pure reference current error at half its share of Gm, tests/test_search.py the guard and its budget, tests/test_gm_spread.py and tests/test_check.py the Monte Carlo and the term runs.

@@ -10,7 +10,7 @@ The engine solves the three cells of the block from the connection lists of ``lo
 
 Every nfet has its bulk at vss and every pfet at vdd, so M12, M14, MB and the replica and input devices carry body effect. ictrl is sourced into vg1, and the benches source it from vdd as k times the current sunk at iref, with iref held at vdd.
 
-The committed sizing makes the four loop devices and M15 one unit of the tails (12 um fingers, two fingers, L = 4 um), so m = 1/8 by width. MB is four units of MA, MPA and MPB are one MP1 each, so Ia = Ib = Iref.
+The committed sizing makes the four loop devices and M15 one unit of the tails (two fingers of 12.5 um, L = 4 um), and the tails ten units, so m = 1/10 by width. MB is four units of MA, MPA and MPB are one MP1 each, so Ia = Ib = Iref.
 
 M17 runs at its own VSD. The architecture asks for M17 to be cascoded or held at the VSD of M16 (design review, case R3). A cascode M18 equal to M16, whose gate is one VSG of a replica of M16 and one of a replica of M18 below vdd (both pfet diodes 8/8 um with three fingers, fed with a copy of Iref), was tried in the engine on the sizing before the search (commit e8bcd5e). Its gate came to 0.23 V at tt and 3.0 V, which leaves the nfet that feeds the stack in triode, and the stack had no operating point at ss, -40 C at either supply or at ff, -40 C and 3.0 V. An estimate without the body effect of the upper diode, calculated without simulation, leaves 0.35 V at ss, -40 C and 3.3 V, so the failure at 3.3 V depends on that body effect. The plain mirror was kept, and the search sized it (two fingers of 9 um, L = 6 um in the committed sizing). The cascode was not tried again on the searched sizing, because the trial was a change of the engine's connection lists that is not in the tree. The engine solves it at its own VSD, so its error is part of every Gm the engine reports (case V1 of the design review).
 
@@ -415,22 +415,22 @@ The term run found the reference and its copies carrying most of the spread at K
      - none above 10 uS (greatest 9.09 uS)
    * - committed, ss_hot, K_FS
      - 109.67
-     - 107.25
-     - 107.21
+     - 107.42
+     - 107.38
      - 1.580
      - 1.530
      - +3.2 %
      - none below 100 uS
    * - committed, ff_cold, K_MIN
      - 5.01
-     - 4.94
-     - 4.93
+     - 4.97
+     - 4.96
      - 1.592
-     - 1.508
-     - +5.6 %
+     - 1.509
+     - +5.5 %
      - none above 10 uS
 
-.. list-table:: Gm terms by cell, committed sizing, 3.0 V (same command, 2026-12-23)
+.. list-table:: Gm terms by cell, committed sizing (trial 1067), 3.0 V (same command, 2026-12-23)
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -450,7 +450,7 @@ The term run found the reference and its copies carrying most of the spread at K
      - MA 0.085
    * - gm_control
      - 0.608
-     - 0.611
+     - 0.610
      - 1.535
      - 1.519
      - M11 0.488
@@ -466,11 +466,11 @@ The term run found the reference and its copies carrying most of the spread at K
      - 1.580
      - 1.582
      - 1.592
-     - 1.575
+     - 1.576
      -
      -
 
-On the sizing before the change, the reference current of the Monte Carlo varied by 4.06 % (sigma) at ss_hot and 4.67 % at ff_cold, and the engine's earlier spread, from the tail mirrors alone, was 0.41 uS at ss_hot and K_FS (design review, case Q1). A 200-sample sigma has a standard error of 5 %. The same point with ``.option seed`` 1 to 200 in place of setseed gave 2.18 uS and 8 samples below 100 uS (case Q1), so the two draws of the same population differ by about two standard errors, and the engine lies between them. On the committed sizing the reference current varies by 2.33 % at ss_hot and 2.88 % at ff_cold. Its multiplier and mirror are longer (MA, MB and MI two fingers of 5.5/8 um, MP1, MP2, MPA and MPB 8.5/12 um), and the reference's share of the spread at K_FS fell from 2.25 uS to 1.45 uS. Each ngspice run above took 41 to 43 core-seconds for its 200 samples.
+On the sizing before the change, the reference current of the Monte Carlo varied by 4.06 % (sigma) at ss_hot and 4.67 % at ff_cold, and the engine's earlier spread, from the tail mirrors alone, was 0.41 uS at ss_hot and K_FS (design review, case Q1). A 200-sample sigma has a standard error of 5 %. The same point with ``.option seed`` 1 to 200 in place of setseed gave 2.18 uS and 8 samples below 100 uS (case Q1), so the two draws of the same population differ by about two standard errors, and the engine lies between them. On the committed sizing the reference current varies by 2.33 % at ss_hot and 2.86 % at ff_cold. Its multiplier and mirror are longer (MA, MB and MI one finger of 11/8 um, MP1, MP2, MPA and MPB 8.5/12 um), and the reference's share of the spread at K_FS fell from 2.25 uS to 1.45 uS. Each Monte Carlo above took 36 to 43 core-seconds for its 200 samples.
 Command
 -------
 

@@ -96,7 +96,7 @@ The exit status is 0 when every figure is within its bound, 1 when one misses an
 Results for the committed sizing
 --------------------------------
 
-From ``make check-sizing`` on the committed sizing, recorded in design/sizing_check.txt. Every figure was measured, and one misses.
+From ``make check-sizing`` on the committed sizing (trial 1067), 2026-12-23, recorded in design/sizing_check.txt. All 83 figures were measured, and every one meets its bound.
 
 .. list-table::
    :header-rows: 1
@@ -108,37 +108,43 @@ From ``make check-sizing`` on the committed sizing, recorded in design/sizing_ch
      - Where
    * - gm_min
      - at most 10 uS at 3.0 V
-     - 4.54 uS
+     - 4.97 uS
      - ff, -40 C, 3.0 V
    * - gm_max
      - at least 100 uS at 3.0 V
-     - 98.9 uS (miss)
+     - 107.4 uS
      - ss, 125 C, 3.0 V
    * - idd_gm_max
      - at most 400 uA
-     - 382.3 uA
+     - 364.4 uA
      - ff, -40 C, 3.3 V
    * - hd3
      - at most -50 dBc
-     - -52.9 dBc
-     - ss, 125 C, 3.0 V
+     - -51.9 dBc
+     - ss, -40 C, 3.0 V
    * - cmfb_pm
      - at least 55 deg
-     - 82.1 deg
-     - ff, -40 C, 3.3 V, K_MIN, 1 pF
+     - 80.9 deg
+     - ss, -40 C, 3.3 V, K_FS, 1 pF
    * - cm_error
      - at most 50 mV
-     - 25.3 mV
+     - 29.4 mV
      - ss, -40 C, 3.0 V
+   * - offset
+     - at most 2.37 mV true sigma
+     - 2.16 mV
+     - ff, -40 C, 3.0 V, 200 samples
+   * - Gm samples below 100 uS
+     - at most 4 of 200
+     - 0
+     - ss, 125 C, 3.0 V, K_FS, 200 samples
 
-Gm at K_FS reaches 103.4 uS at ff, 125 C and 3.0 V, the other hot corner. The common-mode loop gain lies between 28.4 dB and 34.4 dB, its unity-gain frequency between 2.6 MHz and 10.8 MHz with 1 pF and between 0.29 MHz and 1.17 MHz with 10 pF, and the phase margin between 82.1 deg and 87.2 deg with 1 pF. With 10 pF the margin lies slightly above 90 deg (90.5 deg to 91.9 deg), which the two-pole estimate does not show.
-
-The engine in table mode lies above ngspice by 1.2 % to 3.5 % in Gm at K_MIN, 0.8 % to 2.3 % in Gm at K_FS and 1.4 % to 4.9 % in the supply current at K_FS, and its k of 55 uS lies 0.9 % to 2.3 % below. Its static HD3 lies within -0.4 dB to +0.8 dB of the transient. The hand estimate of the loop lies within -0.1 dB to +1.6 dB in gain, 3 % to 14 % above in unity-gain frequency and 0.3 deg to 2.8 deg below in phase margin.
+The Gm Monte Carlo ran at ss, 125 C, 3.0 V, where the engine's guarded gm_max margin is least (+4.00 %). Its 200 samples give Gm 107.38 uS mean and 1.530 uS sigma, against 109.7 uS and 1.580 uS from the engine. The engine in table mode lies above ngspice by 0.7 % to 2.7 % in Gm at K_MIN, 0.7 % to 2.1 % in Gm at K_FS and 1.1 % to 4.6 % in the supply current at K_FS, its k of 55 uS lies 0.5 % to 1.9 % below, and its static HD3 within -0.3 dB to +0.9 dB of the transient.
 
 Run time
 --------
 
-.. list-table::
+.. list-table:: make check-sizing, 2026-12-23, with a sign-off run on the same machine
    :header-rows: 1
    :widths: 40 20 40
 
@@ -146,25 +152,31 @@ Run time
      - Core-seconds
      - Runs
    * - operating_points
-     - 15.8
+     - 13.6
      - 10 ngspice runs
    * - hd3
-     - 39.0
+     - 31.8
      - 10 ngspice runs
    * - cmfb
-     - 11.9
+     - 8.9
      - 10 ngspice runs of 4 cases each
    * - cm
-     - 22.4
+     - 16.1
      - 10 runs of benches/cm.py
+   * - offset
+     - 70.5
+     - 2 corners of 200 samples, 25 samples a run
+   * - gm_spread
+     - 35.2
+     - 200 samples, 25 samples a run
    * - the check's own process, the engine included
-     - 4.2
+     - 3.0
      -
    * - total
-     - 93.3
-     - 52 s on the wall with two processes at once
+     - 179.1
+     - 1 min 57 s on the wall with two processes at once
 
 Tests
 -----
 
-tests/test_check.py runs in CI in about 30 core-seconds. It runs the operating points at every corner and supply and holds each figure within 15 % of the engine and within its row, one transient at tt and 3.3 V with 1 period of settling and 4 sampled periods (HD3 within 2 dB of the engine), one loop case at tt, 3.3 V, K_FS and 1 pF (within 2 dB, 25 % and 5 deg of the hand estimate), the cm bench at tt and 3.0 V and a 4-sample offset case at the corners the offset rule picks. The harmonics are checked on a sine with a known third harmonic, the loop gain formula on a driver and load of known impedances and the margins on a two-pole loop solved in closed form. A missing ngspice, one that writes nothing and one that writes garbled raw files give errors of every measurement and no pass. Each row is tested just past its bound and at it. The loop case is a listed miss (xfail): on the searched sizing the hand estimate gives 76.6 deg of phase margin against 82.4 deg in ngspice, outside its 5 deg.
+tests/test_check.py runs in CI in about 30 core-seconds. It runs the operating points at every corner and supply and holds each figure within 15 % of the engine and within its row, one transient at tt and 3.3 V with 1 period of settling and 4 sampled periods (HD3 within 2 dB of the engine), one loop case at tt, 3.3 V, K_FS and 1 pF (within 2 dB, 25 % and 5 deg of the hand estimate), the cm bench at tt and 3.0 V, a 4-sample offset case at the corners the offset rule picks and a 4-sample Gm case at the corner of least gm_max margin. The harmonics are checked on a sine with a known third harmonic, the loop gain formula on a driver and load of known impedances and the margins on a two-pole loop solved in closed form. A missing ngspice, one that writes nothing and one that writes garbled raw files give errors of every measurement and no pass. Each row is tested just past its bound and at it. The loop case is a listed miss (xfail): on the searched sizing the hand estimate gives 76.6 deg of phase margin against 82.4 deg in ngspice, outside its 5 deg.

@@ -65,9 +65,9 @@ Widths move in steps of 0.5 um and lengths take only the swept lengths of the de
      - 1 to 6
    * - multiplier
      - MA, MB, MI
-     - 2 to 10
      - 2 to 12
-     - 1 to 4
+     - 2 to 12
+     - 1
    * - triode
      - MT
      - 1 to 8
@@ -77,7 +77,7 @@ Widths move in steps of 0.5 um and lengths take only the swept lengths of the de
      - MP1, MP2, MPA, MPB
      - 4 to 12
      - 2 to 12
-     - 1 to 4
+     - 1
 
 .. list-table:: Unit counts and settings
    :header-rows: 1
@@ -172,13 +172,18 @@ The Gm guard is derived from row yield, which needs 36 of 40 samples to pass at 
 Searched sizing
 ---------------
 
-design/sizing.toml was written by ``python3 -m lofts search design/search_start.toml --write design/sizing.toml --seed 1401 --trials 2048 --fresh`` on 2026-12-23 with eight workers, in 15.5 minutes on the wall. Trial 1303 was chosen. Its worst guarded margin is +1.88 % (offset at ff, -40 C, 3.0 V), and its gate area is 15,437 um^2, about 68,700 um^2 drawn at the ratio of the landed ota_core. This is the second search. It was run when the engine's Gm spread was corrected and the Gm guard derived from the yield row (design review, case Q1).
+design/sizing.toml was written by ``python3 -m lofts search design/search_start.toml --write design/sizing.toml --seed 1401 --trials 2048 --fresh`` on 2026-12-23 with eight workers, in 17 minutes on the wall. Trial 1067 was chosen. Its worst guarded margin is +1.90 % (offset at ff, -40 C, 3.0 V), and its gate area is about 15,400 um^2, about 68,500 um^2 drawn at the ratio of the landed ota_core. This sizing comes from the third search since the engine's Gm spread was corrected and the Gm guard derived from the yield row (design review, case Q1).
 
 The first search chose trial 1882 (worst margin +0.53 %, HD3 at ss, 125 C, 3.0 V, 13,992 um^2 of gate) from the architecture's starting point with the trim devices, loads, replica, input devices, CMFB bias, vcm and K_FS moved in engine runs before it. Under the corrected guard, trial 1882 misses gm_max at ss, 125 C, 3.0 V by 1.0 %, because its Gm spread there is 2.31 uS, of which the reference gives 2.25 uS.
 
-Three attempts followed. A search of the same seed and count from the first search's start, with the multiplier and mirror groups allowed up to four fingers, found no candidate that holds every margin (best -0.25 %, with saturation at ss, -40 C, 3.3 V, the offset at ff, -40 C, 3.0 V and HD3 at ss, 125 C, 3.0 V in conflict). Enlarging the reference of trial 1882 by hand over 144 combinations of the multiplier (5.5 um to 7 um, two fingers, 10 um or 12 um long) and the mirror (6 um to 10 um, one or two fingers, 8 um to 12 um long) found 24 that hold every margin, the best at +0.58 % (multiplier two fingers of 5.5/10 um, mirror two fingers of 8.5/12 um). That study called the search's own scoring on each candidate, and its script is not in the tree. A longer reference changes Iref where its width over length changes, so scaling the area alone does not keep gm_max and idd_gm_max apart (design review, case X2). That enlarged sizing is now design/search_start.toml, and the second search from it chose trial 1303.
+The resize took four steps.
 
-Against its start, the search made the tails ten units of 12.5 um (so the loop ratio is 1/10), widened the quad and loop devices to 12.5 um, made the loads 28 units of 6.5/15 um, shortened the multiplier to 8 um and its mirror to one finger of 8.5/12 um, lengthened the CMFB tails to 10 um and set K_FS = 5.45.
+1. A search of the same seed and count from the first search's start, with the multiplier and mirror groups allowed up to four fingers, found no candidate that holds every margin (best -0.25 %, with saturation at ss, -40 C, 3.3 V, the offset at ff, -40 C, 3.0 V and HD3 at ss, 125 C, 3.0 V in conflict).
+2. The reference of trial 1882 was enlarged by hand over 144 combinations of the multiplier (5.5 um to 7 um, two fingers, 10 um or 12 um long) and the mirror (6 um to 10 um, one or two fingers, 8 um to 12 um long). 24 of them hold every margin, the best at +0.58 % (multiplier two fingers of 5.5/10 um, mirror two fingers of 8.5/12 um). A longer reference changes Iref where its width over length changes, so scaling the area alone does not keep gm_max and idd_gm_max apart (design review, case X2). That study called the search's own scoring on each candidate, and its script is not in the tree.
+3. A search from that enlarged sizing chose trial 1303 (+1.88 %). Its multiplier of two fingers of 5.5/8 um drew a gate network of 790 resistors on node na in the extraction, against 38 on the largest net of the earlier reference, and one mc sample on the extracted block took 22.7 core-seconds of ngspice against 6.0.
+4. The multiplier and mirror groups were held to one finger again, with the multiplier's width allowed up to 12 um, and trial 1303 with its multiplier drawn as one finger of 11/8 um (the same width and length, so the same engine figures) became design/search_start.toml. The search from it chose trial 1067.
+
+Against trial 1882, the searched sizing makes the tails ten units of 12.5 um (so the loop ratio is 1/10), widens the quad and loop devices to 12.5 um, makes the loads 28 units of 6.5/15 um, lengthens the multiplier to 11/8 um and the reference mirror to 8.5/12 um, narrows the trim devices to 3.5/6 um, lengthens the CMFB tails to 10 um and shortens M28 to 4 um, and sets K_FS = 5.45.
 
 A journal in build/search resumes a study only when its start and variables are those of the command. Otherwise the command stops and asks for ``--fresh``, which is how the runs above were made.
 
@@ -246,11 +251,11 @@ A journal in build/search resumes a study only when its start and variables are 
      -
      - +5.3
      -
-     - +36.4
+     - +36.5
      -
      - +1.9
      -
-     - +34.9
+     - +35.0
      -
    * - saturation
      - +13.7
@@ -275,27 +280,27 @@ A journal in build/search resumes a study only when its start and variables are 
      - +2.2
      - +2.5
    * - cmfb
-     - +44.3
-     - +37.6
-     - +37.7
+     - +43.3
+     - +36.9
+     - +37.4
      - +30.0
-     - +53.4
-     - +47.9
-     - +38.1
+     - +52.0
+     - +46.6
+     - +37.7
      - +30.8
-     - +53.6
-     - +48.2
+     - +52.0
+     - +46.9
    * - cm_error
-     - +53.5
-     - +32.1
-     - +39.9
-     - +36.5
-     - +61.8
-     - +18.7
-     - +46.7
-     - +40.8
-     - +69.4
-     - +25.8
+     - +55.4
+     - +36.6
+     - +42.4
+     - +40.3
+     - +63.3
+     - +24.3
+     - +48.9
+     - +44.5
+     - +70.6
+     - +31.2
 
 The rows gm_min, gm_max and offset hold at 3.0 V only, so their 3.3 V cells are empty. Saturation margins are in percent of one volt, so +1.2 means 12 mV above the flag's own bound.
 

@@ -59,7 +59,7 @@ Every bench joins outp to outn through one 0 V source and cmfb to vgload through
 Specification benches
 ---------------------
 
-The sign-off runs five benches of benches/ on the extracted tunable_ota (build/extracted/tunable_ota_rc.spice) at the five corners. Each deck instantiates tunable_ota by name with the connections above, and carries K_MIN = 0.12, K_FS = 5.65 and vcm = 2.15 V of design/sizing.toml as parameters, which tests/test_benches.py holds equal to the sizing. The input is one differential source vdiff split into inp and inn about vcm by two controlled sources.
+The sign-off runs five benches of benches/ on the extracted tunable_ota (build/extracted/tunable_ota_rc.spice) at the five corners. Each deck instantiates tunable_ota by name with the connections above, and carries K_MIN = 0.12, K_FS = 5.45 and vcm = 2.15 V of design/sizing.toml as parameters, which tests/test_benches.py holds equal to the sizing. The input is one differential source vdiff split into inp and inn about vcm by two controlled sources.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -370,7 +370,65 @@ The outputs are joined through Vshort, so no node of the signal path holds a slo
 Figures
 ^^^^^^^
 
-.. list-table:: Monte Carlo figures on the extracted block, 3.0 V. 40 samples: signoff sim signoff/tunable_ota.toml mc --samples 400, seeds 1 to 40, which are the seeds and netlist of the sign-off's run. 400 samples: make mc-full, seeds 1 to 400, with two-sided 95 % bounds from build/mc/mc_summary.txt (2026-12-23)
+.. list-table:: Monte Carlo figures of the committed sizing on the extracted block, 3.0 V, 40 samples (seeds 1 to 40), signoff run signoff/tunable_ota.toml (2026-12-23)
+   :header-rows: 1
+   :widths: 14 14 14 14 14 15 15
+
+   * - Corner
+     - offset (mV)
+     - yield
+     - least Gm at K_FS (uS)
+     - greatest Gm at K_MIN (uS)
+     - offset, Gm 10 uS (mV)
+     - offset, Gm 100 uS (mV)
+   * - limit
+     - at most 3
+     - at least 0.9
+     - at least 100 a sample
+     - at most 10 a sample
+     - stretch, at most 3
+     - stretch, at most 3
+   * - tt, 27 C
+     - 1.515
+     - 1.000
+     - 163.4
+     - 4.81
+     - 8.33
+     - 0.891
+   * - ss, -40 C
+     - 1.978
+     - 1.000
+     - 229.9
+     - 7.06
+     - 11.03
+     - 1.114
+   * - ss, 125 C
+     - 1.125
+     - 1.000
+     - 106.0
+     - 3.02
+     - 5.93
+     - 0.729
+   * - ff, -40 C
+     - 2.098
+     - 1.000
+     - 242.1
+     - 7.22
+     - 11.71
+     - 1.177
+   * - ff, 125 C
+     - 1.179
+     - 1.000
+     - 110.7
+     - 3.07
+     - 6.26
+     - 0.755
+
+Every one of the 200 samples passes. The least Gm at K_FS of the 40 samples at ss, 125 C is 106.0 uS, and the 200-sample Gm Monte Carlo of the schematic at that point puts none of its samples below 100 uS (Gm mean 107.4 uS, sigma 1.53 uS, Schematic check of the sizing). The offset at 10 uS still misses its stretch row at every corner (5.9 mV to 11.7 mV), because the input offset of the quad is amplified by the ratio of the pair gm to Gm, which is largest at the low end (architecture, section "Budgets").
+
+The tables below are of the sizing of the first search (trial 1882), before the Gm spread was corrected (design review, case Q1), and were not run again on the committed sizing. ``make mc-full`` was not run on the committed sizing.
+
+.. list-table:: Monte Carlo figures of trial 1882 on the extracted block, 3.0 V. 40 samples: signoff sim signoff/tunable_ota.toml mc --samples 400, seeds 1 to 40, which are the seeds and netlist of the sign-off's run. 400 samples: make mc-full, seeds 1 to 400, with two-sided 95 % bounds from build/mc/mc_summary.txt (2026-12-23)
    :header-rows: 1
    :widths: 12 16 22 16 18 16
 
@@ -417,7 +475,7 @@ Figures
      - 1.000 (0.991 to 1)
      - 0
 
-.. list-table:: Stretch rows, offset sigma in mV, same runs
+.. list-table:: Stretch rows of trial 1882, offset sigma in mV, same runs
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -452,12 +510,12 @@ Figures
      - 0.829
      - 0.872
 
-Rows offset and yield are met at every corner. The yield at ss, 125 C is the one to watch. Every sample that fails there fails gm_max alone (Gm at K_FS under 100 uS, 4 of the 40 and 27 of the 400), and the 40 fixed seeds give exactly the 36 passes that the row needs. The 400-sample yield of 0.9325 gives a 40-sample draw a 13 % chance of five or more failures, so the margin is thin. The engine's Gm spread reads low at this corner (design review, case Q1). The offset at 10 uS misses its stretch row at every corner (6.4 mV to 12.9 mV), because the input offset of the quad is amplified by the ratio of the pair gm to Gm, which is largest at the low end (architecture, section "Budgets"). The mean offset of the 400 samples is 0.024 mV to 0.053 mV at 55 uS, within two standard errors of zero at every corner, so the drawn block adds no systematic offset that the samples can resolve.
+On trial 1882, rows offset and yield were met at every corner. The yield at ss, 125 C was the one to watch. Every sample that failed there failed gm_max alone (Gm at K_FS under 100 uS, 4 of the 40 and 27 of the 400), and the 40 fixed seeds gave exactly the 36 passes that the row needs. The 400-sample yield of 0.9325 gave a 40-sample draw a 13 % chance of five or more failures. The engine's Gm spread read about five times low at this corner, which was case Q1. The mean offset of the 400 samples was 0.024 mV to 0.053 mV at 55 uS, within two standard errors of zero at every corner, so that drawn block added no systematic offset that the samples could resolve.
 
 Offset against the engine and the schematic
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-.. list-table:: Offset sigma at 55 uS, tt, 27 C, 3.0 V (2026-12-23)
+.. list-table:: Offset sigma of trial 1882 at 55 uS, tt, 27 C, 3.0 V (2026-12-23)
    :header-rows: 1
    :widths: 44 16 40
 
@@ -482,10 +540,15 @@ Offset against the engine and the schematic
 
 The 95 % bounds of a 40-sample sigma span about 0.82 to 1.28 times the figure, and those of 200 samples about 0.91 to 1.11 times, so every figure of the table agrees with every other. The engine lies 7 % above the 200-sample schematic run and 1 % below the 400-sample run of the extracted block. The extraction adds wire resistance in the sources of the quad and the loads and the supply rails, and within the 7 % resolution of the 400 samples it moves neither the sigma nor the mean. The same seed does not give the same draw on the schematic and the extracted block, because the extracted netlist holds its devices in another order (the 40 offsets of the two correlate with a coefficient of 0.08), so the comparison is one of statistics and not of samples.
 
+On the committed sizing, ``make check-sizing`` gave 2.04 mV at ss, -40 C and 2.16 mV at ff, -40 C (200 schematic samples at 55 uS, engine 2.21 mV and 2.31 mV), and the sign-off's 40 samples of the extracted block 1.98 mV and 2.10 mV at the same corners.
+
 Cost of a sample
 ^^^^^^^^^^^^^^^^
 
-``make bench-mc`` runs one sample at tt, 3.0 V, and times its ngspice run (with the sign-off's .spiceinit, one thread) and its post script apart. Three repeats on an idle machine gave 5.9 to 6.1 core-seconds of ngspice and 0.6 of the post script, about 6.6 core-seconds a sample against the 10 allowed (design review, cases R12 and T4). Markers in a copy of the deck split one run into about 0.6 s of reading the deck and models, 0.3 s for the two ends, 2.2 s for the three searches with their servo points, 0.8 s for the two-period transient and 2.0 s for the eight AC sweeps of the loop. The 20 us transient of the hd3 bench took about 8.5 s in the scratch run of the periods table above. ``make mc-full`` (2,000 samples, -j 6) took 13,409 s user and 1,036 s system, 40.5 minutes wall, which is 7.2 core-seconds a sample with the sign-off's own work.
+``make bench-mc`` runs one sample at tt, 3.0 V, and times its ngspice run (with the sign-off's .spiceinit, one thread) and its post script apart. Three repeats on an idle machine gave 5.9 to 6.1 core-seconds of ngspice and 0.6 of the post script, about 6.6 core-seconds a sample against the 10 allowed (design review, cases R12 and T4). Markers in a copy of the deck split one run into about 0.6 s of reading the deck and models, 0.3 s for the two ends, 2.2 s for the three searches with their servo points, 0.8 s for the two-period transient and 2.0 s for the eight AC sweeps of the loop. The 20 us transient of the hd3 bench took about 8.5 s in the scratch run of the periods table above. On trial 1882, ``make mc-full`` (2,000 samples, -j 6) took 13,409 s user and 1,036 s system, 40.5 minutes wall, which is 7.2 core-seconds a sample with the sign-off's own work.
+
+Those figures are of trial 1882. On the committed sizing one run of ``make bench-mc`` (tt, 3.0 V, 2026-12-23, with the machine otherwise idle) took 13.3 core-seconds of ngspice and 0.7 of the post script, about 14 core-seconds a sample, so the sample now exceeds the 10 allowed. The extracted block holds 3,440 resistors against 1,846, most of them in the gate networks of the tails (ictrl and vg2, 20 fingers each against 16) and in the outputs, whose loads are 28 units against 22. Several operating points of a sample also need ngspice's gmin stepping. Trial 1303, the sizing the second search chose, drew its multiplier as two fingers a device, which put 790 resistors on node na and raised a sample to 22.7 core-seconds, and that drawing was given up (Sizing search, section "Searched sizing"). On that extraction ngspice's KLU solver took 358 s for the sample, and an iteration limit of 500 for the operating point left the gmin stepping and the time as they were, so neither was kept.
+
 
 Layout
 ------

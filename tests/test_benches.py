@@ -14,6 +14,9 @@ from lofts.benchdeck import DeckError, compose, control_block
 BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist" / "tunable_ota.spice"
 DECKS = ("gm", "hd3", "cmfb", "noise", "mc")
+# control range of the decks, held equal to the sizing below
+K_MIN, K_FS = (sizing.load(SIZING).control[key] for key in ("k_min", "k_fs"))
+MIDDLE = round(0.5 * (K_MIN + K_FS), 3)
 PROBE = "vinject vgload cmfb dc 0 ac 1\niinject 0 vgload dc 0 ac 0\n"
 
 
@@ -397,13 +400,13 @@ def run_on_stand_in(name, folder, circuit, params=None):
 
 
 @pytest.mark.parametrize("shape, best", [
-    ("20u * v(kk)", 5.65),
-    ("130u - 20u * v(kk)", 0.12),
-    ("100u - 10u * (v(kk) - 2.886) ^ 2", 2.886),
+    ("20u * v(kk)", K_FS),
+    ("130u - 20u * v(kk)", K_MIN),
+    (f"100u - 10u * (v(kk) - {MIDDLE}) ^ 2", MIDDLE),
 ])
 def test_gm_deck_reads_the_greatest_gm_and_its_supply_current(tmp_path, shape, best):
     output = run_on_stand_in("gm", tmp_path, stand_in(shape, "100u + 10u * v(kk)"), {"vdd": 3.3})
-    points = np.linspace(0.12, 5.65, 11)
+    points = np.linspace(K_MIN, K_FS, 11)
 
     def gm(k):
         return eval(shape.replace("v(kk)", "k").replace("u", "e-6").replace("^", "**"))

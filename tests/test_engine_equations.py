@@ -202,7 +202,8 @@ def test_loop_holds_p2_by_equations_12_and_13(square):
 def test_tails_carry_the_loop_currents_over_m(design, square):
     _, points = square
     m = tail_ratio(design)
-    assert m == pytest.approx(1 / 8)
+    # each loop device is one unit of the tails
+    assert m == pytest.approx(1 / design.cells["ota_core"]["M1"].units)
     assert column(points, "i11_ua") / column(points, "i1_ua") == pytest.approx(m, rel=EXACT)
     assert column(points, "i12_ua") / column(points, "i2_ua") == pytest.approx(m, rel=EXACT)
     assert column(points, "m") == pytest.approx(m, rel=EXACT)

@@ -7,8 +7,8 @@ import pytest
 from conftest import ROOT
 from lofts import spice
 from lofts.benchdeck import compose
-from test_benches import (analytic_loop, module, printed, run_on_stand_in, run_synthetic, sine_record, stand_in,
-                          write_record)
+from test_benches import (K_FS, K_MIN, analytic_loop, module, printed, run_on_stand_in, run_synthetic, sine_record,
+                          stand_in, write_record)
 
 mc = module("mc_sample")
 fft = module("hd3_fft")
@@ -63,11 +63,11 @@ def test_servo_steps_to_the_hand_k_of_each_gm(tmp_path):
 
 def test_gm_ends_and_supply_current_at_full_scale(tmp_path):
     output, figures = run_mc(tmp_path, looped_stand_in("20u * v(kk)", "100u + 10u * v(kk)"))
-    assert figures["gm_kmin_us"] == pytest.approx(20 * 0.12, rel=1e-4)
-    assert figures["gm_kfs_us"] == pytest.approx(20 * 5.65, rel=1e-4)
+    assert figures["gm_kmin_us"] == pytest.approx(20 * K_MIN, rel=1e-4)
+    assert figures["gm_kfs_us"] == pytest.approx(20 * K_FS, rel=1e-4)
 
     # stand-in current, iref and ictrl all come from vdd
-    idd = 100e-6 + 10e-6 * 5.65 + 3.0e-6 * (1 + 5.65)
+    idd = 100e-6 + 10e-6 * K_FS + 3.0e-6 * (1 + K_FS)
     assert figures["idd_ua"] == pytest.approx(1e6 * idd, rel=1e-3)
     assert printed(output, "idd_ua") == figures["idd_ua"]
 
