@@ -5,28 +5,20 @@ import argparse
 import math
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
 from lofts import MODELS, engine, kit, offset, sizing, spice
 from lofts.devices import Tables
-from lofts.tables import TABLES_DIR, TableError
-from lofts.topology import TUNABLE_OTA, TUNABLE_OTA_PORTS
+from lofts.tables import TableError
+from lofts.topology import TUNABLE_OTA
 
-ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "netlist" / "tunable_ota.spice"
-TEMPLATES = Path(__file__).parent / "templates"
+# netlist, input step and batches of the offset Monte Carlo
+NETLIST, STEP, BATCH, JOBS = offset.NETLIST, offset.STEP, offset.BATCH, offset.JOBS
 SPREAD_DIR = Path("build/gm_spread")
-
-STEP = 1e-3
 SEED = 1
-SAMPLES = 200
-BATCH = 25
-JOBS = 2
 SHIFT = 1e-3
 
 # instance of each cell in tunable_ota
@@ -68,19 +60,10 @@ class SpreadRun:
 
 def deck(design, corner, vdd, k, seeds, netlist=NETLIST, step=STEP, library=None):
     """ngspice deck of the block at one control ratio, Gm of one mismatch sample a seed."""
-    seeds = [int(seed) for seed in seeds]
-    if not seeds:
-        raise SpreadError("a deck needs at least one seed")
-    if not (math.isfinite(k) and k >= 0):
-        raise SpreadError(f"k = {k!r} is not a control ratio")
-    library = offset.mismatch_section(corner.process) if library is None else library
-    ports = ["irefsink" if port == "iref" else port for port in TUNABLE_OTA_PORTS]
-    environment = Environment(loader=FileSystemLoader(TEMPLATES), undefined=StrictUndefined,
-                              keep_trailing_newline=True, trim_blocks=True)
-    return environment.get_template("gm_spread.sp.j2").render(
-        section=f"{corner.process}{kit.MISMATCH}", temp=corner.temperature, vdd=f"{vdd:g}", k=f"{k:.9g}",
-        seeds=seeds, library=library, netlist=Path(netlist).resolve(), vcm=f"{design.operating['vcm']:g}",
-        ports=ports, step=f"{step:g}")
+    try:
+        return offset.deck(design, corner, vdd, k, seeds, netlist, step, library, template="gm_spread.sp.j2")
+    except offset.OffsetError as error:
+        raise SpreadError(str(error)) from None
 
 
 def read_gm(path, step=STEP):
@@ -101,32 +84,12 @@ def read_gm(path, step=STEP):
     return float(gm), float(vectors["i(viref)"][0])
 
 
-def _batch(design, corner, vdd, k, seeds, folder, netlist):
-    if folder.exists():
-        shutil.rmtree(folder)
-    try:
-        spice.run(deck(design, corner, vdd, k, seeds, netlist), folder, name="gm")
-    except spice.SpiceError as error:
-        raise SpreadError(f"seeds {seeds[0]} to {seeds[-1]}: {error}") from None
-    return [read_gm(folder / f"gm_{seed}.raw") for seed in seeds]
-
-
 def simulate(design, corner, vdd, k, samples, seed, folder, netlist=NETLIST, batch=BATCH, jobs=JOBS):
     """Gm of samples seeds seed, seed + 1, ... at one corner, supply and control ratio."""
-    if samples < 2:
-        raise SpreadError(f"{samples} samples asked for, at least 2 are needed for a sigma")
-    folder = Path(folder)
-    seeds = tuple(range(seed, seed + samples))
-    groups = [seeds[start:start + batch] for start in range(0, samples, batch)]
-    start = offset._core_seconds()
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(_batch, design, corner, vdd, k, group, folder / f"seeds_{group[0]}", netlist)
-                   for group in groups]
-        found = np.array([sample for future in futures for sample in future.result()])
-    if found.shape != (samples, 2):
-        raise SpreadError(f"{len(found)} samples read, {samples} expected")
-    return SpreadRun(corner, float(vdd), float(k), seeds, found[:, 0] * 1e6, found[:, 1] * 1e6,
-                     offset._core_seconds() - start)
+    seeds, found, seconds = offset.run_batches(lambda group: deck(design, corner, vdd, k, group, netlist),
+                                               lambda where, seed: read_gm(where / f"gm_{seed}.raw"), "gm",
+                                               SpreadError, seed, samples, folder, batch, jobs)
+    return SpreadRun(corner, float(vdd), float(k), seeds, found[:, 0] * 1e6, found[:, 1] * 1e6, seconds)
 
 
 # threshold shifts of single devices
@@ -151,18 +114,13 @@ def shift_deck(design, corner, vdd, k, devices, netlist=NETLIST, shift=SHIFT, st
     """Nominal deck of the block: Gm at rest, then with the threshold magnitude of every unit of one device
     raised and lowered by shift volts, device after device; devices holds (cell, name)."""
     text = Path(netlist).read_text()
-    ports = ["irefsink" if port == "iref" else port for port in TUNABLE_OTA_PORTS]
     sweep = f"dc vdiff 0 {step:g} {step:g}"
     lines = [
         f"* tunable_ota Gm against the threshold of single devices, written by lofts.gm_spread",
         kit.section(corner.process),
         f".include {Path(netlist).resolve()}",
         f".temp {corner.temperature}",
-        f"vsupply vdd 0 {vdd:g}", "vground vss 0 0", f"vcommon vcm 0 {design.operating['vcm']:g}",
-        "vdiff diff 0 0", "einp inp vcm diff 0 0.5", "einn inn vcm diff 0 -0.5",
-        "vshort outp outn 0", "vloop cmfb vgload 0", "viref vdd irefsink 0",
-        f"bctrl vdd ictrl i = {k:.9g} * i(viref)",
-        "xdut " + " ".join(ports) + " tunable_ota",
+        *offset.harness(design, vdd, k),
         ".control", "set filetype=binary",
         sweep, "write rest.raw v(diff) i(vshort) i(viref)",
     ]
@@ -263,24 +221,13 @@ def print_terms(rows, gm_engine, gm_spice):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="lofts gm-spread",
                                      description="Monte Carlo of Gm at one control ratio, against the engine's spread")
-    parser.add_argument("sizing", type=Path, help="sizing file, for example design/sizing.toml")
-    parser.add_argument("--corner", default="ss_hot", help="corner of the limits file")
-    parser.add_argument("--vdd", type=float, default=3.0, help="supply in volts")
-    parser.add_argument("--k", type=float, help="control ratio; K_FS when not given")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples")
-    parser.add_argument("--seed", type=int, default=SEED, help="seed of the first sample")
-    parser.add_argument("--terms", action="store_true", help="also compare each device's term with ngspice")
-    parser.add_argument("--tables", type=Path, default=TABLES_DIR, help="device tables of make tables")
-    parser.add_argument("--limits", type=Path, default=engine.LIMITS, help="limits of the specification")
-    parser.add_argument("--output", type=Path, default=SPREAD_DIR, help="folder of the runs")
+    offset.add_arguments(parser, "ss_hot", SEED, "control ratio; K_FS when not given",
+                         "also compare each device's term with ngspice", SPREAD_DIR)
     options = parser.parse_args(arguments)
 
     design = sizing.load(options.sizing)
     limits = engine.read_limits(options.limits)
-    corners = {corner.name: corner for corner in limits.corners}
-    if options.corner not in corners:
-        raise SpreadError(f"corner {options.corner!r} is not in {options.limits} ({', '.join(corners)})")
-    corner = corners[options.corner]
+    corner = offset.chosen_corner(limits, options)
     k = design.control["k_fs"] if options.k is None else options.k
     engine.control_ratios(design, k)
     try:

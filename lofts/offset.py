@@ -84,7 +84,7 @@ def mismatch_section(process, kit_name=KIT):
     return kit.section(f"{process}{kit.MISMATCH}", kit_name)
 
 
-def deck(design, corner, vdd, k, seeds, netlist=NETLIST, step=STEP, library=None):
+def deck(design, corner, vdd, k, seeds, netlist=NETLIST, step=STEP, library=None, template="offset.sp.j2"):
     """ngspice deck of the block at one control ratio, one mismatch sample a seed."""
     seeds = [int(seed) for seed in seeds]
     if not seeds:
@@ -93,7 +93,7 @@ def deck(design, corner, vdd, k, seeds, netlist=NETLIST, step=STEP, library=None
         raise OffsetError(f"k = {k!r} is not a control ratio")
     library = mismatch_section(corner.process) if library is None else library
     ports = ["irefsink" if port == "iref" else port for port in TUNABLE_OTA_PORTS]
-    return _environment().get_template("offset.sp.j2").render(
+    return _environment().get_template(template).render(
         section=f"{corner.process}{kit.MISMATCH}", temp=corner.temperature, vdd=f"{vdd:g}", k=f"{k:.9g}",
         seeds=seeds, library=library, netlist=Path(netlist).resolve(), vcm=f"{design.operating['vcm']:g}",
         ports=ports, step=f"{step:g}")
@@ -132,39 +132,46 @@ def read_sample(folder, seed, step=STEP):
     return offset, 2.0 * slope, correction
 
 
-def _batch(design, corner, vdd, k, seeds, folder, netlist):
-    if folder.exists():
-        shutil.rmtree(folder)
-    try:
-        spice.run(deck(design, corner, vdd, k, seeds, netlist), folder, name="offset")
-    except spice.SpiceError as error:
-        raise OffsetError(f"seeds {seeds[0]} to {seeds[-1]}: {error}") from None
-    return [read_sample(folder, seed) for seed in seeds]
-
-
 def _core_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(design, corner, vdd, k, samples, seed, folder, netlist=NETLIST, batch=BATCH, jobs=JOBS):
-    """Offset of samples seeds seed, seed + 1, ... at one corner, supply and control ratio."""
+def run_batches(make_deck, read, name, error, seed, samples, folder, batch=BATCH, jobs=JOBS):
+    """Samples seed, seed + 1, ... in ngspice runs of batch seeds, jobs at once, each folder made afresh;
+    make_deck(seeds) writes a run and read(folder, seed) reads one sample. Gives the seeds, the samples
+    and the core-seconds of the runs."""
     if samples < 2:
-        raise OffsetError(f"{samples} samples asked for, at least 2 are needed for a sigma")
-    mismatch_section(corner.process)
-    folder = Path(folder)
+        raise error(f"{samples} samples asked for, at least 2 are needed for a sigma")
     seeds = tuple(range(seed, seed + samples))
     groups = [seeds[start:start + batch] for start in range(0, samples, batch)]
+
+    def one(group):
+        where = Path(folder) / f"seeds_{group[0]}"
+        if where.exists():
+            shutil.rmtree(where)
+        try:
+            spice.run(make_deck(group), where, name=name)
+        except spice.SpiceError as failure:
+            raise error(f"seeds {group[0]} to {group[-1]}: {failure}") from None
+        return [read(where, seed) for seed in group]
+
     start = _core_seconds()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(_batch, design, corner, vdd, k, group, folder / f"seeds_{group[0]}", netlist)
-                   for group in groups]
-        results = [future.result() for future in futures]
+        results = list(pool.map(one, groups))
     found = np.array([sample for group in results for sample in group])
-    if found.shape != (samples, 3):
-        raise OffsetError(f"{len(found)} samples read, {samples} expected")
+    if len(found) != samples:
+        raise error(f"{len(found)} samples read, {samples} expected")
+    return seeds, found, _core_seconds() - start
+
+
+def simulate(design, corner, vdd, k, samples, seed, folder, netlist=NETLIST, batch=BATCH, jobs=JOBS):
+    """Offset of samples seeds seed, seed + 1, ... at one corner, supply and control ratio."""
+    mismatch_section(corner.process)
+    seeds, found, seconds = run_batches(lambda group: deck(design, corner, vdd, k, group, netlist), read_sample,
+                                        "offset", OffsetError, seed, samples, folder, batch, jobs)
     return OffsetRun(corner, float(vdd), float(k), seeds, found[:, 0] * 1e3, found[:, 1] * 1e6,
-                     found[:, 2] * 1e3, _core_seconds() - start)
+                     found[:, 2] * 1e3, seconds)
 
 
 # terms of the engine's model against ngspice
@@ -209,24 +216,32 @@ def shifted_netlist(text, device, node):
     return "\n".join(lines) + "\n", gates.pop(), units
 
 
+def harness(design, vdd, k):
+    """Sources of the block as the proof drives it: outputs joined through vshort, cmfb to vgload, ictrl from
+    vdd as k times the current sunk at iref."""
+    ports = ["irefsink" if port == "iref" else port for port in TUNABLE_OTA_PORTS]
+    return [
+        f"vsupply vdd 0 {vdd:g}", "vground vss 0 0", f"vcommon vcm 0 {design.operating['vcm']:g}",
+        "vdiff diff 0 0", "einp inp vcm diff 0 0.5", "einn inn vcm diff 0 -0.5",
+        "vshort outp outn 0", "vloop cmfb vgload 0", "viref vdd irefsink 0",
+        f"bctrl vdd ictrl i = {k:.9g} * i(viref)",
+        "xdut " + " ".join(ports) + " tunable_ota",
+    ]
+
+
 def sensitivity_deck(design, corner, vdd, k, device, netlist=NETLIST, shift=SHIFT):
     """Nominal deck of the block: the null at rest, with shift volts in series with every gate of one device,
     and with shift volts added to the threshold (delvto) of every unit of it."""
     text, gate, units = shifted_netlist(Path(netlist).read_text(), device, "shifted")
     text = text.replace(".ends ota_core", f"vshift shifted {gate} 0\n.ends ota_core", 1)
     type = design.cells["ota_core"][device].type
-    ports = ["irefsink" if port == "iref" else port for port in TUNABLE_OTA_PORTS]
     sweep = f"dc vdiff 0 {STEP:g} {STEP:g}"
     lines = [
         f"* tunable_ota offset against a gate and a threshold shift of {device}, written by lofts.offset",
         kit.section(corner.process),
         text,
         f".temp {corner.temperature}",
-        f"vsupply vdd 0 {vdd:g}", "vground vss 0 0", f"vcommon vcm 0 {design.operating['vcm']:g}",
-        "vdiff diff 0 0", "einp inp vcm diff 0 0.5", "einn inn vcm diff 0 -0.5",
-        "vshort outp outn 0", "vloop cmfb vgload 0", "viref vdd irefsink 0",
-        f"bctrl vdd ictrl i = {k:.9g} * i(viref)",
-        "xdut " + " ".join(ports) + " tunable_ota",
+        *harness(design, vdd, k),
         ".control",
         "set filetype=binary",
         sweep, "write rest.raw v(diff) i(vshort)",
@@ -366,29 +381,40 @@ def print_terms(rows):
 
 # command line
 
+def add_arguments(parser, corner, seed, k_help, terms_help, output):
+    """Arguments shared by the Monte Carlo commands."""
+    parser.add_argument("sizing", type=Path, help="sizing file, for example design/sizing.toml")
+    parser.add_argument("--corner", default=corner, help="corner of the limits file")
+    parser.add_argument("--vdd", type=float, default=3.0, help="supply in volts")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples")
+    parser.add_argument("--seed", type=int, default=seed, help="seed of the first sample")
+    parser.add_argument("--k", type=float, help=k_help)
+    parser.add_argument("--terms", action="store_true", help=terms_help)
+    parser.add_argument("--tables", type=Path, default=TABLES_DIR, help="device tables of make tables")
+    parser.add_argument("--limits", type=Path, default=engine.LIMITS, help="limits of the specification")
+    parser.add_argument("--output", type=Path, default=output, help="folder of the runs")
+
+
+def chosen_corner(limits, options):
+    """The corner of the options, refused with the supply when the limits do not hold them."""
+    corners = {corner.name: corner for corner in limits.corners}
+    if options.corner not in corners:
+        raise OffsetError(f"corner {options.corner!r} is not in {options.limits} ({', '.join(corners)})")
+    if options.vdd not in limits.supplies:
+        raise OffsetError(f"vdd = {options.vdd:g} V is not a supply of {options.limits}")
+    return corners[options.corner]
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="lofts offset",
                                      description="Monte Carlo of the input offset at the engine's mid-range Gm")
-    parser.add_argument("sizing", type=Path, help="sizing file, for example design/sizing.toml")
-    parser.add_argument("--corner", default="tt", help="corner of the limits file")
-    parser.add_argument("--vdd", type=float, default=3.0, help="supply in volts")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples")
-    parser.add_argument("--seed", type=int, default=SEED, help="seed of the first sample")
-    parser.add_argument("--k", type=float, help="control ratio instead of the engine's mid-range k")
-    parser.add_argument("--terms", action="store_true", help="also compare each term of the engine with ngspice")
-    parser.add_argument("--tables", type=Path, default=TABLES_DIR, help="device tables of make tables")
-    parser.add_argument("--limits", type=Path, default=engine.LIMITS, help="limits of the specification")
-    parser.add_argument("--output", type=Path, default=OFFSET_DIR, help="folder of the runs")
+    add_arguments(parser, "tt", SEED, "control ratio instead of the engine's mid-range k",
+                  "also compare each term of the engine with ngspice", OFFSET_DIR)
     options = parser.parse_args(arguments)
 
     design = sizing.load(options.sizing)
     limits = engine.read_limits(options.limits)
-    corners = {corner.name: corner for corner in limits.corners}
-    if options.corner not in corners:
-        raise OffsetError(f"corner {options.corner!r} is not in {options.limits} ({', '.join(corners)})")
-    corner = corners[options.corner]
-    if options.vdd not in limits.supplies:
-        raise OffsetError(f"vdd = {options.vdd:g} V is not a supply of {options.limits}")
+    corner = chosen_corner(limits, options)
     try:
         tables = Tables(options.tables, design.kit)
         mismatch = {type: tables.mismatch(type) for type in ("nfet", "pfet")}

@@ -39,7 +39,7 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
 | `signoff sim signoff/tunable_ota.toml BENCH` | runs one bench of the sign-off on the extracted tunable_ota at every corner (`--corner tt` for one, `--schematic` on its schematic, `--at vdd=3.0` at one supply). BENCH is gm, hd3, cmfb, noise, mc or startup (`--samples N` sets the mismatch samples of mc); doc/tunable_ota.rst, section "Specification benches", describes them |
 | `make bench-mc` | core-seconds of one sample of the mc bench at tt and 3.0 V, its ngspice run and its post script timed apart |
-| `make mc-full` | runs the mc bench with 400 mismatch samples at each of the five corners through `signoff sim` and writes the offset sigma and the yield per corner with their 95 % confidence bounds to build/mc/mc_summary.txt and .csv (python3 -m lofts.mc_summary); it took 14,445 core-seconds (40.5 minutes on 6 cores, 2026-12-23) and is not part of CI |
+| `make mc-full` | runs the mc bench with 400 mismatch samples at each of the five corners through `signoff sim` and writes the offset sigma and the yield per corner with their 95 % confidence bounds to build/mc/mc_summary.txt and .csv (python3 -m lofts.mc_summary); it took 14,445 core-seconds (40.5 minutes on 6 cores, 2026-12-23) on the sizing of the first search, where a sample cost about 7 core-seconds against about 14 on the committed sizing, and is not part of CI |
 | `make noise-by-device` | runs the noise bench on the schematic at tt and 3.0 V with every noise generator kept and writes each device's share of the noise at 100 kHz to build/bench/noise_by_device.txt |
 
 The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
