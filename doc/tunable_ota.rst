@@ -92,7 +92,7 @@ The sign-off runs five benches of benches/ on the extracted tunable_ota (build/e
 
 The rows gm_min and gm_max are read at 3.0 V, idd_gm_max, hd3 and cmfb_pm at 3.0 V and 3.3 V, cmfb_pm also with 1 pF and 10 pF on each output. The stretch row noise has no supply of its own, so the sign-off runs it at the corners' 3.3 V.
 
-.. list-table:: Figures on the extracted block (signoff run signoff/tunable_ota.toml, 2026-12-23); Gm in brackets is printed but not judged at 3.3 V
+.. list-table:: Figures of the committed sizing on the extracted block (signoff run signoff/tunable_ota.toml, 2026-12-23); Gm in brackets is printed but not judged at 3.3 V
    :header-rows: 1
    :widths: 14 8 13 13 13 13 12 14
 
@@ -114,89 +114,91 @@ The rows gm_min and gm_max are read at 3.0 V, idd_gm_max, hd3 and cmfb_pm at 3.0
      - at least 55
    * - tt, 27 C
      - 3.0
-     - 3.06
-     - 162.4
-     - 220.4
-     - -51.82
-     - 1.752
-     - 90.1
+     - 3.18
+     - 165.0
+     - 218.6
+     - -52.51
+     - 1.669
+     - 91.0
    * - tt, 27 C
      - 3.3
-     - (3.20)
-     - (177.8)
-     - 264.4
-     - -54.01
-     - 1.610
-     - 86.7
+     - (3.29)
+     - (179.3)
+     - 258.9
+     - -54.52
+     - 1.545
+     - 87.0
    * - ss, -40 C
      - 3.0
-     - 4.56
-     - 232.8
-     - 283.7
-     - -51.52
-     - 1.248
-     - 87.1
-   * - ss, -40 C
-     - 3.3
-     - (4.81)
-     - (256.9)
-     - 345.8
-     - -53.75
-     - 1.137
-     - 84.2
-   * - ss, 125 C
-     - 3.0
-     - 1.89
-     - 103.5
-     - 156.2
-     - -51.81
-     - 2.700
-     - 92.4
-   * - ss, 125 C
-     - 3.3
-     - (1.95)
-     - (111.9)
-     - 183.8
-     - -53.31
-     - 2.501
-     - 90.6
-   * - ff, -40 C
-     - 3.0
-     - 4.66
-     - 245.1
-     - 309.5
-     - -52.38
-     - 1.193
+     - 4.68
+     - 233.1
+     - 274.0
+     - -51.86
+     - 1.204
      - 87.7
+   * - ss, -40 C
+     - 3.3
+     - (4.88)
+     - (255.8)
+     - 330.3
+     - -53.89
+     - 1.106
+     - 84.1
+   * - ss, 125 C
+     - 3.0
+     - 1.99
+     - 106.7
+     - 159.0
+     - -52.52
+     - 2.540
+     - 93.0
+   * - ss, 125 C
+     - 3.3
+     - (2.04)
+     - (114.6)
+     - 184.9
+     - -54.05
+     - 2.368
+     - 91.2
+   * - ff, -40 C
+     - 3.0
+     - 4.78
+     - 245.1
+     - 298.6
+     - -52.70
+     - 1.153
+     - 88.3
    * - ff, -40 C
      - 3.3
-     - (4.92)
-     - (270.0)
-     - 376.0
-     - -54.51
-     - 1.088
+     - (4.98)
+     - (268.7)
+     - 359.1
+     - -54.64
+     - 1.060
      - 84.6
    * - ff, 125 C
      - 3.0
-     - 1.91
-     - 108.1
-     - 168.4
-     - -52.36
-     - 2.590
-     - 92.5
+     - 2.01
+     - 111.3
+     - 171.2
+     - -53.15
+     - 2.440
+     - 93.1
    * - ff, 125 C
      - 3.3
-     - (1.97)
-     - (116.9)
-     - 197.8
-     - -53.97
-     - 2.402
-     - 90.9
+     - (2.06)
+     - (119.5)
+     - 198.7
+     - -54.75
+     - 2.276
+     - 91.5
 
-Every binding row of these benches is met. The least margins are gm_max at ss, 125 C (103.5 uS), idd_gm_max at ff, -40 C and 3.3 V (376.0 uA) and hd3 at ss, -40 C and 3.0 V (-51.52 dBc). Gm is highest at K_FS at every corner, so idd is read there. The phase margin column gives the lesser of the two loads; doc/ota_core.rst, section "Common-mode loop on the drawn block", gives the loop gain, unity-gain frequency and margin of each case.
+Every binding row of these benches is met. The least margins are gm_max at ss, 125 C (106.7 uS), idd_gm_max at ff, -40 C and 3.3 V (359.1 uA) and hd3 at ss, -40 C and 3.0 V (-51.86 dBc). The sizing of the first search (trial 1882) gave 103.5 uS, 376.0 uA and -51.52 dBc there. Gm is highest at K_FS at every corner, so idd is read there. The phase margin column gives the lesser of the two loads; doc/ota_core.rst, section "Common-mode loop on the drawn block", gives the loop gain, unity-gain frequency and margin of each case.
 
 Noise
 ~~~~~
+
+The noise tables, the bench times, the HD3 periods study, the extracted netlists, the supply-resistance study and the proof tables below are of the sizing of the first search (trial 1882), and they were not run again on the committed sizing, except where a caption says so.
 
 .. list-table:: Input-referred noise at 100 kHz and 55 uS, extracted block (3.3 V: signoff run signoff/tunable_ota.toml; 3.0 V: signoff sim signoff/tunable_ota.toml noise --at vdd=3.0; 2026-12-23)
    :header-rows: 1
@@ -391,40 +393,40 @@ Figures
    * - tt, 27 C
      - 1.515
      - 1.000
-     - 163.4
+     - 159.1
      - 4.81
-     - 8.33
+     - 8.35
      - 0.891
    * - ss, -40 C
      - 1.978
      - 1.000
-     - 229.9
+     - 223.9
      - 7.06
      - 11.03
      - 1.114
    * - ss, 125 C
      - 1.125
      - 1.000
-     - 106.0
+     - 103.3
      - 3.02
      - 5.93
      - 0.729
    * - ff, -40 C
      - 2.098
      - 1.000
-     - 242.1
+     - 235.7
      - 7.22
      - 11.71
      - 1.177
    * - ff, 125 C
      - 1.179
      - 1.000
-     - 110.7
+     - 107.8
      - 3.07
      - 6.26
      - 0.755
 
-Every one of the 200 samples passes. The least Gm at K_FS of the 40 samples at ss, 125 C is 106.0 uS, and the 200-sample Gm Monte Carlo of the schematic at that point puts none of its samples below 100 uS (Gm mean 107.4 uS, sigma 1.53 uS, Schematic check of the sizing). The offset at 10 uS still misses its stretch row at every corner (5.9 mV to 11.7 mV), because the input offset of the quad is amplified by the ratio of the pair gm to Gm, which is largest at the low end (architecture, section "Budgets").
+Every one of the 200 samples passes. The least Gm at K_FS of the 40 samples at ss, 125 C is 103.3 uS, and the 200-sample Gm Monte Carlo of the schematic at that point puts none of its samples below 100 uS (Gm mean 107.4 uS, sigma 1.53 uS, Schematic check of the sizing). The offset at 10 uS still misses its stretch row at every corner (5.9 mV to 11.7 mV), because the input offset of the quad is amplified by the ratio of the pair gm to Gm, which is largest at the low end (architecture, section "Budgets").
 
 The tables below are of the sizing of the first search (trial 1882), before the Gm spread was corrected (design review, case Q1), and were not run again on the committed sizing. ``make mc-full`` was not run on the committed sizing.
 
