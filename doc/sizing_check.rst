@@ -179,4 +179,4 @@ Run time
 Tests
 -----
 
-tests/test_check.py runs in CI in about 30 core-seconds. It runs the operating points at every corner and supply and holds each figure within 15 % of the engine and within its row, one transient at tt and 3.3 V with 1 period of settling and 4 sampled periods (HD3 within 2 dB of the engine), one loop case at tt, 3.3 V, K_FS and 1 pF (within 2 dB, 25 % and 5 deg of the hand estimate), the cm bench at tt and 3.0 V, a 4-sample offset case at the corners the offset rule picks and a 4-sample Gm case at the corner of least gm_max margin. The harmonics are checked on a sine with a known third harmonic, the loop gain formula on a driver and load of known impedances and the margins on a two-pole loop solved in closed form. A missing ngspice, one that writes nothing and one that writes garbled raw files give errors of every measurement and no pass. Each row is tested just past its bound and at it. The loop case is a listed miss (xfail): on the searched sizing the hand estimate gives 76.6 deg of phase margin against 82.4 deg in ngspice, outside its 5 deg.
+tests/test_check.py runs in CI in about 30 core-seconds. It runs the operating points at every corner and supply and holds each figure within 15 % of the engine and within its row, one transient at tt and 3.3 V with 1 period of settling and 4 sampled periods (HD3 within 2 dB of the engine), one loop case at tt, 3.3 V, K_FS and 1 pF (within 2 dB, 25 % and 5 deg of the hand estimate), the cm bench at tt and 3.0 V, a 4-sample offset case at the corners the offset rule picks and a 4-sample Gm case at the corner of least gm_max margin. The harmonics are checked on a sine with a known third harmonic, the loop gain formula on a driver and load of known impedances and the margins on a two-pole loop solved in closed form. A missing ngspice, one that writes nothing and one that writes garbled raw files give errors of every measurement and no pass. Each row is tested just past its bound and at it. The loop case is a listed miss (xfail): on the committed sizing the hand estimate gives 75.8 deg of phase margin against 83.0 deg in ngspice (design/sizing_check.txt), outside its 5 deg.

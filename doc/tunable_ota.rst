@@ -557,7 +557,7 @@ Layout
 
 The block is drawn whole by the layout writer (doc/layout.rst) in one Magic script with its three cells. bias_ref, gm_control and ota_core stand side by side on one baseline, in that order from the left, so that ia and ib run between the reference and the loop and ictrl and vg2 between the loop and the core. The supply rails and the four nets between the cells are metal-4 lines across the cells, and every port is a pin on metal in the top cell. The sign-off extracts the block flat, with resistance on its signal nets, and matches it against netlist/tunable_ota.spice with all three cells opened.
 
-.. list-table:: Area (signoff run signoff/tunable_ota.toml, 2026-12-23)
+.. list-table:: Area of the committed sizing (signoff run signoff/tunable_ota.toml, 2026-12-23; gate areas from design/sizing.toml and the extracted netlists)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -568,31 +568,31 @@ The block is drawn whole by the layout writer (doc/layout.rst) in one Magic scri
      - Gate share of drawn area
      - Devices in LVS
    * - ota_core
-     - 12568
-     - 1588
-     - 39469
-     - 31.8 %
-     - 103
+     - 13248
+     - 2066
+     - 47000
+     - 28.2 %
+     - 119
    * - gm_control
-     - 696
-     - 300
-     - 4313
-     - 16.1 %
+     - 704
+     - 302
+     - 4348
+     - 16.2 %
      - 7
    * - bias_ref
-     - 728
-     - 360
-     - 7168
-     - 10.2 %
+     - 1430
+     - 760
+     - 11291
+     - 12.7 %
      - 18
    * - tunable_ota
-     - 13992
-     - 2248
-     - 56692
-     - 24.7 %
-     - 128
+     - 15382
+     - 3128
+     - 71583
+     - 21.5 %
+     - 144
 
-The drawn area is the bounding box of each cell's layout, as the sign-off measures it. The block is 89 % over the stretch row area of 30,000 um2. Its height is that of ota_core (112 um), while gm_control and bias_ref are 62 um and 92 um tall, and the three cells alone cover 50,950 um2. The floorplans that were tried are listed below, each from a sign-off run of 2026-12-23 or, for the first, of the layout before this one.
+The drawn area is the bounding box of each cell's layout, as the sign-off measures it. The block is 139 % over the stretch row area of 30,000 um2, against 56,692 um2 for the sizing of the first search (trial 1882), because the tails, the loads and the reference grew with the Gm guard (design review, case Q1). The heights and the floorplans below are those of trial 1882, each from a sign-off run of 2026-12-23 or, for the first, of the layout before that one, and were not drawn again for the committed sizing.
 
 .. list-table:: Floorplans tried for the stretch area
    :header-rows: 1

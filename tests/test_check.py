@@ -74,8 +74,8 @@ def test_short_transient_at_mid_range_gm_agrees_with_the_engine(context, tmp_pat
     assert found.k == pytest.approx(context.estimate(tt, 3.3, "k_mid"), rel=ENGINE_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the searched sizing the two-pole estimate gives 76.6 deg of phase "
-                   "margin at tt, 3.3 V, K_FS, 1 pF against 82.4 deg in ngspice, so it puts the vgload pole about 1.5 "
+@pytest.mark.xfail(strict=True, reason="listed miss: on the searched sizing the two-pole estimate gives 75.8 deg of phase "
+                   "margin at tt, 3.3 V, K_FS, 1 pF against 83.0 deg in ngspice, so it puts the vgload pole about 1.5 "
                    "times low; the cause is not found")
 def test_short_loop_case_agrees_with_the_hand_estimate(context, tmp_path):
     tt = corner(context, "tt")
