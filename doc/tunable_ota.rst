@@ -300,7 +300,7 @@ Bench time
      - 34.6, 5
      - 6.9
 
-A single-corner command carries about 10 core-seconds of the sign-off's own preparation. The hd3 run is dominated by its transient (16.4 core-seconds on the extracted block, ``make bench-extracted``) and the 22 operating points of its search. A whole local ``signoff run signoff/tunable_ota.toml`` with these benches and the four faults of the layout took 1,638 core-seconds (8 min 21 s wall), of which the spec group took 171 s wall and the faults 329 s wall. With the three faults of the gm rows added, ``.ci/run`` on a fresh clone with an empty HOME (tables, tests and sign-off) took 2,121 core-seconds and 14 min 21 s wall, the faults 407 s wall of it. With the mc bench added (200 samples), ``.ci/run`` on a fresh clone with an empty HOME took 2,956 core-seconds by the machine's CPU counters and 12 min 29 s wall on 8 cores, the spec group 285 s wall and the faults 256 s wall of it (2026-12-23). The spec group run alone (``signoff run signoff/tunable_ota.toml --only spec``) took 1,762 core-seconds.
+A single-corner command carries about 10 core-seconds of the sign-off's own preparation. The hd3 run is dominated by its transient (16.4 core-seconds on the extracted block, ``make bench-extracted``) and the 22 operating points of its search. A whole local ``signoff run signoff/tunable_ota.toml`` with these benches and the four faults of the layout took 1,638 core-seconds (8 min 21 s wall), of which the spec group took 171 s wall and the faults 329 s wall. With the three faults of the gm rows added, ``.ci/run`` on a fresh clone with an empty HOME (tables, tests and sign-off) took 2,121 core-seconds and 14 min 21 s wall, the faults 407 s wall of it. With the mc bench added (200 samples), ``.ci/run`` on a fresh clone with an empty HOME took 2,956 core-seconds by the machine's CPU counters and 12 min 29 s wall on 8 cores, the spec group 285 s wall and the faults 256 s wall of it (2026-12-23). The spec group run alone (``signoff run signoff/tunable_ota.toml --only spec``) took 1,762 core-seconds. On the committed sizing (trial 1067), whose mc sample costs about 14 core-seconds against 6.6, ``.ci/run`` on a fresh clone with an empty HOME took 5,146 core-seconds by the machine's CPU counters and 19 min 41 s wall on 8 cores, the spec group 533 s wall and the faults 388 s wall of it (2026-12-23), within the 6,000 core-seconds of the CI budget.
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~
