@@ -86,9 +86,11 @@ noise-by-device: setup netlist
 
 # one sample of the mc bench on the extracted block, deck and post script timed apart; the
 # sign-off needs two samples at least, and its .spiceinit keeps ngspice on one thread. Two
-# samples can miss the offset row, so the run stands when its first sample wrote its figures.
+# samples can miss the offset row, so the run stands when its first sample wrote its figures
+# afresh.
 MC_SAMPLE = build/bench/mc/spec/mc/tt_vdd_3.0_sample_1
 bench-mc: setup extracted
+	rm -rf build/bench/mc
 	signoff sim signoff/tunable_ota.toml mc --corner tt --samples 2 --at vdd=3.0 --out build/bench/mc -j 1 \
 		|| test -s $(MC_SAMPLE)/mc_figures.txt
 	cd $(MC_SAMPLE) && SPICE_USERINIT_DIR=$(abspath build/bench/mc/spice) \
