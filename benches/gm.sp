@@ -63,9 +63,20 @@ let gm_min_us = 1e6 * vecmin(gm)
 let gm_max_us = 1e6 * vecmax(gm)
 let gm_kmin_us = 1e6 * gm[0]
 let gm_kfs_us = 1e6 * gm[points - 1]
+let gm_mid_us = 1e6 * gm[(points - 1) / 2]
+let k_mid = kswept[(points - 1) / 2]
 let k_gm_max = kswept[best]
 let idd_ua = 1e6 * idd[best]
-print gm_min_us gm_max_us gm_kmin_us gm_kfs_us k_gm_max idd_ua
+print gm_min_us gm_max_us gm_kmin_us gm_mid_us gm_kfs_us k_mid k_gm_max idd_ua
+
+* the curve, one line a control point, for the datasheet
+let j = 0
+while j < points
+  let kpoint = kswept[j]
+  let gmpoint = 1e6 * gm[j]
+  echo "curve k $&kpoint gm_us $&gmpoint"
+  let j = j + 1
+end
 .endc
 
 .end

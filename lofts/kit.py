@@ -6,7 +6,7 @@ from pathlib import Path
 
 from lofts import KIT
 
-SECTIONS = ("tt", "ss", "ff")
+SECTIONS = ("tt", "ss", "ff", "sf", "fs")
 MISMATCH = "_mm"
 
 
