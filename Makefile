@@ -14,10 +14,10 @@ LAYOUT_SOURCES = lofts/layout.py lofts/draw.py lofts/floorplan.py lofts/floorpla
 TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
-.PHONY: all setup netlist layout extracted tables analyse proof search check-sizing bench-tables bench-engine \
-	bench-search bench-extracted bench-mc mc-full noise-by-device check-guard test
+.PHONY: all setup netlist layout extracted lef tables analyse proof search check-sizing bench-tables bench-engine \
+	bench-search bench-extracted bench-mc mc-full noise-by-device check-guard crossings datasheet test
 
-all: netlist layout extracted tables analyse proof
+all: netlist layout extracted lef tables analyse proof
 
 setup: $(SETUP_STAMP)
 
@@ -43,6 +43,10 @@ $(GDS) &: $(SETUP_STAMP) $(SIZING) $(LAYOUT_SOURCES) | netlist
 extracted: $(EXTRACTED)
 
 include flow/extract.mk
+
+lef: build/lef/tunable_ota.lef
+
+include flow/lef.mk
 
 tables: $(TABLES)
 
@@ -105,6 +109,27 @@ mc-full: setup extracted
 	signoff sim signoff/tunable_ota.toml mc --samples $(MC_FULL_SAMPLES) --at vdd=3.0 --out build/mc/signoff \
 		-j $(MC_JOBS)
 	$(PYTHON) -m lofts.mc_summary build/mc/signoff/spec/values.csv --output build/mc
+
+# the shortest bench of each row that a crossing can move, on the extracted block at the corners of
+# signoff/crossings.toml, outside CI; the figures go to doc/crossings.rst. The sim exits 1 on a missed
+# row, so its status is kept and the writer holds it to the verdicts that the sim printed.
+CROSSINGS = tt_cold,tt_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
+CROSSING_BENCHES = gm cm cmfb startup hd3
+CROSSING_JOBS = $(shell nproc)
+crossings: setup extracted $(TABLES)
+	rm -rf build/crossings
+	$(PYTHON) -m lofts.run_values stamp build/crossings/stamp.txt
+	/usr/bin/time -f "%U %S %e" -o build/crossings/time.txt \
+		signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/signoff \
+		-j $(CROSSING_JOBS) > build/crossings/sim.txt; echo $$? > build/crossings/status.txt
+	$(PYTHON) -m lofts crossings build/crossings --output doc/crossings.rst
+
+# a whole sign-off run and the datasheet of tunable_ota from it, outside CI; the stamp names the
+# commit that the run is of
+datasheet: all
+	$(PYTHON) -m lofts.run_values stamp build/datasheet/stamp.txt
+	signoff run signoff/tunable_ota.toml
+	$(PYTHON) -m lofts datasheet build/signoff/tunable_ota --stamp build/datasheet/stamp.txt
 
 # core-seconds of a clean make tables
 bench-tables: setup

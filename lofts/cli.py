@@ -101,6 +101,18 @@ def _tables(arguments):
     return tables.main(arguments)
 
 
+def _crossings(arguments):
+    from lofts import crossings
+
+    return crossings.main(arguments)
+
+
+def _datasheet(arguments):
+    from lofts import datasheet
+
+    return datasheet.main(arguments)
+
+
 COMMANDS = {
     "netlist": _netlist,
     "layout": _layout,
@@ -111,6 +123,8 @@ COMMANDS = {
     "check": _check,
     "offset": _offset,
     "gm-spread": _gm_spread,
+    "crossings": _crossings,
+    "datasheet": _datasheet,
 }
 
 

@@ -250,7 +250,7 @@ def test_missing_corner_is_refused(copy):
 
 
 @pytest.mark.parametrize("process, temperature, message", [
-    ("sf", 27, "corner 'sf' is not one of the swept corners"),
+    ("hh", 27, "corner 'hh' is not one of the swept corners"),
     ("tt", 85, "temperature 85 C is not one of the swept temperatures"),
 ])
 def test_unswept_corner_is_refused(built, process, temperature, message):
