@@ -1,7 +1,7 @@
 Device tables
 =============
 
-The sizing engine reads every transistor from tables of the kit's own models. ``make tables`` runs ngspice 45 on ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5`` with sections tt, ss and ff of ``libs.tech/combined/sky130.lib.spice`` at -40 C, 27 C and 125 C, and writes the tables to ``build/tables/``. The tables are build output and are never committed.
+The sizing engine reads every transistor from tables of the kit's own models. ``make tables`` runs ngspice 45 on ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5`` with sections tt, ss, ff, sf and fs of ``libs.tech/combined/sky130.lib.spice`` at -40 C, 27 C and 125 C, and writes the tables to ``build/tables/``. The tables are build output and are never committed. The engine and the search read tt, ss and ff, and the cm bench reads sf and fs at the crossings (doc/crossings.rst). In the kit's parameters for the 5 V devices (libs.tech/combined/continuous/parameters_fet_*.spice), sf moves the threshold parameter (vth0) of the nfet 45 mV down and that of the pfet 80 mV further from zero, and fs does the reverse, against 20 mV and 40 mV at ss and ff. So sf pairs a fast nfet with a slow pfet and fs a slow nfet with a fast pfet, each further from tt than ss and ff.
 
 Sweeps
 ------
@@ -164,3 +164,7 @@ Run time
      - 181.9
      - 11.4
      - 106.2
+   * - 2026-12-24, ``make tables`` under time on 8 cores shared with other runs, with sf and fs added
+     - 149.3
+     - 11.2
+     - 31.4

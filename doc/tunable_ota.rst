@@ -706,6 +706,41 @@ The signed-off extraction leaves the supply nets without resistance. A full extr
 
 Before the wide rail tracks and ring taps of design review case Z2 the full extraction gave 98.24 uS at 28 uA, 2.1 % below the schematic.
 
+Crossings
+---------
+
+The sign-off corners pair slow transistors with high passives and fast ones with low passives. The other corners that the ranges allow are run outside CI by ``make crossings`` with the shortest bench of every row that a crossing can move, and doc/crossings.rst holds every figure. In the kit's parameters for the 5 V devices, sf pairs a fast nfet with a slow pfet and fs a slow nfet with a fast pfet (doc/device_tables.rst).
+
+cm_error misses at fs, -40 C, with 61.3 mV at 3.3 V and 46.1 mV at 3.0 V against 50 mV (make crossings at commit 0926d54, 2026-12-24). The output common mode runs from 10 mV below vcm at k = 0 to 61 mV above it at the top step, while cmfb moves by less than 90 mV over the range (the deck of that run, run again with v(cmfb) printed). The miss is listed in signoff/pending with its figure, and the load and trim stage is to be rebuilt with the cascoded output stage. Every other row holds at every crossing. The crossings with swapped passives (ss with low, ff with high resistance and capacitance) give the same 64 figures as the sign-off's ss and ff corners to every printed digit, because the block holds no resistor or capacitor of the kit and its extracted wiring is fixed in the netlist.
+
+Hand-over views
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - View
+     - File
+     - Made by
+     - Checked by
+   * - datasheet
+     - doc/tunable_ota_datasheet.rst, with doc/tunable_ota_gm.png and the run's values beside it
+     - ``make datasheet`` (``python3 -m lofts datasheet``) from a sign-off run
+     - tests/test_datasheet.py, which holds every figure to the values of the run that the datasheet names
+   * - symbol
+     - xschem/tunable_ota.sym and the testbench xschem/tunable_ota_gm_tb.sch
+     - drawn by hand
+     - tests/test_symbol.py
+   * - LEF
+     - build/lef/tunable_ota.lef
+     - ``make lef`` (flow/lef.tcl in Magic) from the GDS
+     - the sign-off's lef check
+
+The symbol carries the eleven ports in the order of the subcircuit and netlists as a plain subcircuit call, since the block's body is netlist/tunable_ota.spice. The testbench drives the block with the gm bench's connections and prints Gm at the mid-range k of 2.785. tests/test_symbol.py netlists it with ``xschem -n -s -q``, runs it in ngspice at tt, 3.0 V and 27 C with the tt models and the block's netlist, and holds its Gm within 1 % of the gm bench on the same schematic. On 2026-12-24 both gave 93.013 uS.
+
+The LEF is Magic's ``lef write -hide`` of the GDS. Every port is a pin on the metal of its label, with its direction and use, and all other metal of the cell lies under obstructions on nwell, li1 and metal 1 to metal 4. The supply rails and the control bus are labelled along their whole length, so their pins are the whole metal-4 lines. The macro is 547.05 um by 130.785 um.
+
 Proof of the engine
 -------------------
 

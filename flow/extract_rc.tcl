@@ -1,36 +1,4 @@
-proc setting {name {default ""}} {
-    if {[info exists ::env($name)] && [string trim $::env($name)] ne ""} {
-        return [string trim $::env($name)]
-    }
-    if {$default eq ""} {
-        error "$name is not set"
-    }
-    return $default
-}
-
-# magic reports its errors through puts on stderr without raising them, so
-# they are collected here and any that is not a warning fails the run
-set ::complaints {}
-rename ::puts ::extract_rc_puts
-proc ::puts {args} {
-    if {[llength $args] >= 2 && [lindex $args end-1] eq "stderr"} {
-        foreach line [split [lindex $args end] "\n"] {
-            set line [string trim $line]
-            if {$line eq "" || [regexp -nocase {^warning} $line]
-                    || [regexp {^Total of [0-9]+ warnings?\.?$} $line]} {
-                continue
-            }
-            lappend ::complaints $line
-        }
-    }
-    uplevel 1 [linsert $args 0 ::extract_rc_puts]
-}
-
-proc checkpoint {step} {
-    if {[llength $::complaints] > 0} {
-        error "magic reported during $step: [join $::complaints {; }]"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] magic_checks.tcl]
 
 proc femto {value} {
     if {![regexp {^([-+0-9.eE]+)([a-zA-Z]?)} $value -> number unit]} {
@@ -181,7 +149,7 @@ proc regroup_capacitance {lumped split resext output} {
     set handle [open $output w]
     puts $handle [join [concat [lrange $kept 0 [expr {$at - 1}]] $capacitors [lrange $kept $at end]] "\n"]
     close $handle
-    extract_rc_puts [format "extract_rc: %d capacitors, %.1f fF" $index $total]
+    ::magic_puts [format "extract_rc: %d capacitors, %.1f fF" $index $total]
 }
 
 # supplies carry no resistance, since their guard rings and taps would add

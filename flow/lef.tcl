@@ -1,33 +1,4 @@
-proc setting {name} {
-    if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-        error "$name is not set"
-    }
-    return [string trim $::env($name)]
-}
-
-# magic reports its errors through puts on stderr without raising them, so
-# any line there that is not a warning fails the run
-set ::complaints {}
-rename ::puts ::lef_puts
-proc ::puts {args} {
-    if {[llength $args] >= 2 && [lindex $args end-1] eq "stderr"} {
-        foreach line [split [lindex $args end] "\n"] {
-            set line [string trim $line]
-            if {$line eq "" || [regexp -nocase {^warning} $line]
-                    || [regexp {^Total of [0-9]+ warnings?\.?$} $line]} {
-                continue
-            }
-            lappend ::complaints $line
-        }
-    }
-    uplevel 1 [linsert $args 0 ::lef_puts]
-}
-
-proc checkpoint {step} {
-    if {[llength $::complaints] > 0} {
-        error "magic reported during $step: [join $::complaints {; }]"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] magic_checks.tcl]
 
 proc write_lef {} {
     set cell [setting CELL]
@@ -75,6 +46,25 @@ proc write_lef {} {
         port $name index [incr index]
     }
     checkpoint "port order"
+
+    # direction and use of each pin, from triples of port, direction and use
+    set pins [setting PINS]
+    if {[llength $pins] % 3 != 0} {
+        error "PINS is not port, direction and use triples"
+    }
+    set named {}
+    foreach {name direction use} $pins {
+        if {[lsearch -exact $ports $name] < 0} {
+            error "PINS names $name, which is no port of $cell"
+        }
+        lappend named $name
+        port $name class $direction
+        port $name use $use
+    }
+    if {[lsort $named] ne [lsort $ports]} {
+        error "PINS gives {$named}, not every port of {$ports}"
+    }
+    checkpoint "pin classes"
 
     # abstract: port metal as pins, the rest as obstructions
     lef write $::partial -hide

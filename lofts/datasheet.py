@@ -10,6 +10,7 @@ from pathlib import Path
 
 from lofts import run_values
 from lofts.run_values import RunError, figure_text, list_table
+from lofts.topology import TUNABLE_OTA_PORT_TABLE
 
 RUN = Path("build/signoff/tunable_ota")
 STAMP = Path("build/datasheet/stamp.txt")
@@ -21,26 +22,13 @@ VALUES = f"{NAME}_values.csv"
 CURVES = f"{NAME}_gm.csv"
 GENERATED = "written by python3 -m lofts datasheet from the sign-off run named in it; do not edit"
 NOT_MEASURED = "not measured"
+ROW_COLUMNS = ["Row", "Description", "Limit", "Worst", "Unit", "Where", "Margin", "Status"]
 # table.md rounds to five significant digits
 TABLE_TOLERANCE = 1e-4
 # the gm bench echoes six significant digits
 CURVE_TOLERANCE = 1e-5
 CURVE = re.compile(r"^curve k (\S+) gm_us (\S+)\s*$")
 RUN_FOLDER = re.compile(r"^(\w+?)_vdd_([0-9.]+)$")
-
-PORTS = (
-    ("vdd", "supply", "3.0 V to 3.3 V"),
-    ("vss", "supply", "ground"),
-    ("inp", "input", "positive input, common mode at vcm"),
-    ("inn", "input", "negative input, common mode at vcm"),
-    ("outp", "output", "positive output current"),
-    ("outn", "output", "negative output current"),
-    ("vcm", "input", "common-mode reference of the CMFB"),
-    ("ictrl", "input", "control current sourced into the block, k times the iref current"),
-    ("iref", "output", "copy of the reference current, sunk by the block"),
-    ("cmfb", "output", "CMFB amplifier output, joined to vgload outside the block"),
-    ("vgload", "input", "trim gates of the loads"),
-)
 
 
 def statuses(rows, table, found):
@@ -192,27 +180,27 @@ def render(run, stamp, config=CONFIG):
         f"the current sunk at iref, with k from {k_text(kmin)} to {k_text(kfs)}.",
         "",
         f"Every figure below is of the sign-off run (signoff run signoff/tunable_ota.toml) at commit {commit} on "
-        f"{date}, on the extracted block at the corners of the specification. The run's values are kept in "
-        f"{VALUES} and its Gm curves in {CURVES}.",
+        f"{date}, on the extracted block at the corners of the specification. The datasheet, its picture and "
+        f"the run's values ({VALUES}) and Gm curves ({CURVES}) are written by python3 -m lofts datasheet "
+        "(make datasheet).",
         "",
         "Ports",
         "-----",
         "",
-        list_table(["Port", "Direction", "Description"], [list(port) for port in PORTS], widths=[12, 12, 76]),
+        list_table(["Port", "Direction", "Description"], [list(port) for port in TUNABLE_OTA_PORT_TABLE],
+                   widths=[12, 12, 76]),
         "Specification",
         "-------------",
         "",
         "The margin is the distance of the worst figure to the nearer limit, in the row's unit.",
         "",
-        list_table(["Row", "Description", "Limit", "Worst", "Unit", "Where", "Margin", "Status"],
-                   row_lines(rows, found, states, stretch=False)),
+        list_table(ROW_COLUMNS, row_lines(rows, found, states, stretch=False)),
         "Stretch rows",
         "------------",
         "",
         "These rows are printed by the sign-off and gate nothing.",
         "",
-        list_table(["Row", "Description", "Limit", "Worst", "Unit", "Where", "Margin", "Status"],
-                   row_lines(rows, found, states, stretch=True)),
+        list_table(ROW_COLUMNS, row_lines(rows, found, states, stretch=True)),
         "Gm against control",
         "------------------",
         "",

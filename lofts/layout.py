@@ -194,8 +194,9 @@ def build_top(design, folder, plans=None):
                 raise LayoutError(f"net {net} of {TOP} has no room on a cell's spine at y {centre / 1000:g} um")
         xs = [x_trunk for x_trunk, _, _ in members[net]]
         draw_bus(net, xs, centre, drawing, width)
-        label = (net, Rect(min(xs), centre - width // 2, min(xs) + PIN_LENGTH, centre - width // 2 + width),
-                 "metal4")
+        # the label spans the line, so that the abstract's pin is the whole rail or bus
+        label = (net, Rect(min(xs), centre - width // 2, max(max(xs), min(xs) + PIN_LENGTH),
+                           centre - width // 2 + width), "metal4")
         (drawing.labels if net in TUNABLE_OTA_PORTS else drawing.names).append(label)
         taken.append((y, y + width + 2 * SPACE))
         y += width + 2 * SPACE

@@ -103,6 +103,33 @@ TUNABLE_OTA_PORTS = (
     "ictrl", "iref", "cmfb", "vgload",
 )
 
+# port, direction, description; the datasheet and the LEF read this
+TUNABLE_OTA_PORT_TABLE = (
+    ("vdd", "supply", "3.0 V to 3.3 V"),
+    ("vss", "ground", "0 V"),
+    ("inp", "input", "positive input, common mode at vcm"),
+    ("inn", "input", "negative input, common mode at vcm"),
+    ("outp", "output", "positive output current"),
+    ("outn", "output", "negative output current"),
+    ("vcm", "input", "common-mode reference of the CMFB"),
+    ("ictrl", "input", "control current sourced into the block, k times the iref current"),
+    ("iref", "output", "copy of the reference current, sunk by the block"),
+    ("cmfb", "output", "CMFB amplifier output, joined to vgload outside the block"),
+    ("vgload", "input", "trim gates of the loads"),
+)
+
+LEF_PIN = {"supply": ("inout", "power"), "ground": ("inout", "ground"), "input": ("input", "analog"),
+           "output": ("output", "analog")}
+
+
+def lef_pins():
+    """Port, LEF direction and use of every port of tunable_ota, as Magic's port command takes them."""
+    return " ".join(" ".join((name,) + LEF_PIN[direction]) for name, direction, _ in TUNABLE_OTA_PORT_TABLE)
+
+
+if __name__ == "__main__":
+    print(lef_pins())
+
 
 @dataclass(frozen=True)
 class Instance:

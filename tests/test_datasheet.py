@@ -207,7 +207,7 @@ def committed_rows():
 
 def test_every_figure_of_the_committed_datasheet_is_in_its_run():
     text, rows = committed_rows()
-    named = re.search(r"at commit (\S+) on (\d{4}-\d{2}-\d{2})", text)
+    named = re.search(r"at commit (\w+(?: with uncommitted changes)?) on (\d{4}-\d{2}-\d{2})", text)
     assert named, "the datasheet names no run"
     kept = (ROOT / "doc" / datasheet.VALUES).read_text().splitlines()[0]
     assert f"at commit {named.group(1)} on {named.group(2)}" in kept

@@ -9,7 +9,7 @@ Four commands are used:
 | Command | What it does |
 | --- | --- |
 | `make setup` | creates the virtual environment `build/venv` with the first `python3` on PATH and installs the packages of `requirements.txt` into it with its own pip |
-| `make` | runs `make setup` when `build/venv` is missing or `requirements.txt` has changed, then builds the netlists, layouts, extracted netlists and device tables, runs the sizing engine and proves its Gm against ngspice, every step with the interpreter of `build/venv` |
+| `make` | runs `make setup` when `build/venv` is missing or `requirements.txt` has changed, then builds the netlists, layouts, extracted netlists, the LEF and the device tables, runs the sizing engine and proves its Gm against ngspice, every step with the interpreter of `build/venv` |
 | `make analyse` | runs the sizing engine on `design/sizing.toml` against the specification in `signoff/tunable_ota.limits.toml` and writes `build/engine/` |
 | `make test` | runs the tests and the sign-off |
 
@@ -40,6 +40,9 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `signoff sim signoff/tunable_ota.toml BENCH` | runs one bench of the sign-off on the extracted tunable_ota at every corner (`--corner tt` for one, `--schematic` on its schematic, `--at vdd=3.0` at one supply). BENCH is gm, hd3, cmfb, noise, mc or startup (`--samples N` sets the mismatch samples of mc); doc/tunable_ota.rst, section "Specification benches", describes them |
 | `make bench-mc` | core-seconds of one sample of the mc bench at tt and 3.0 V, its ngspice run and its post script timed apart |
 | `make mc-full` | runs the mc bench with 400 mismatch samples at each of the five corners through `signoff sim` and writes the offset sigma and the yield per corner with their 95 % confidence bounds to build/mc/mc_summary.txt and .csv (python3 -m lofts.mc_summary); it took 14,445 core-seconds (40.5 minutes on 6 cores, 2026-12-23) on the sizing of the first search, where a sample cost about 7 core-seconds against about 14 on the committed sizing, and is not part of CI |
+| `make crossings` | runs the gm, cm, cmfb, startup and hd3 benches on the extracted block at the ten crossings of signoff/crossings.toml (tt, sf and fs at -40 C and 125 C, ss with low and ff with high passives) at 3.0 V and 3.3 V through `signoff sim`, outside CI, and writes doc/crossings.rst (`python3 -m lofts crossings`) |
+| `make datasheet` | runs the sign-off and writes doc/tunable_ota_datasheet.rst, its Gm picture and the run's values from it (`python3 -m lofts datasheet`), naming the commit that the run is of |
+| `make lef` | writes build/lef/tunable_ota.lef from the GDS with Magic (flow/lef.tcl), every port a pin and the rest of the metal under obstructions; the sign-off's lef check judges it |
 | `make noise-by-device` | runs the noise bench on the schematic at tt and 3.0 V with every noise generator kept and writes each device's share of the noise at 100 kHz to build/bench/noise_by_device.txt |
 
 The sign-off also plants the faults of tests/faults/ in a copy of the project and checks that each is caught.
@@ -54,8 +57,9 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 | `design/` | committed sizing (`sizing.toml`) and the table of its schematic check (`sizing_check.txt`) |
 | `netlist/` | schematic netlists of ota_core, gm_control, bias_ref and tunable_ota, written from the sizing and committed as written |
 | `benches/` | bench decks and post scripts of the specification rows and of the project's own rows, run by the sign-off |
-| `flow/` | Magic extraction script and its Makefile rule |
+| `flow/` | Magic scripts of the extraction and the LEF, with their Makefile rules |
 | `signoff/` | sign-off configuration, the locked limits and the list of pending rows |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
-| `doc/` | cell descriptions, device tables, the sizing engine and the design review |
+| `xschem/` | xschem symbol of tunable_ota and its gm testbench, netlisted and run by tests/test_symbol.py |
+| `doc/` | cell descriptions, the datasheet, the crossings, device tables, the sizing engine and the design review |
 | `tests/faults/` | deliberate test bugs that the sign-off plants |
