@@ -3,20 +3,20 @@ ota_core
 
 ota_core is the double-pair transconductor of the tunable OTA block with its loads and its common-mode feedback amplifier. Pair 1 (M3, M4) sits on the tail M1 and pair 2 (M5, M6) on the tail M2. The tail gates vg1 and vg2 come from the Gm control, which sets the tail currents I1 and I2. The two pairs are cross-coupled at the outputs, so Iout = (I3 + I6) - (I4 + I5) and Gm follows the difference of sqrt(I1) and sqrt(I2). The four input devices are placed in one common-centroid array.
 
-The main loads M7 and M8 are PMOS devices whose gates are biased from the replica diode MR7 on the internal net vrep. The replica tails MR1 and MR2 are one unit each of the eight units of M1 and M2. Each drains through a one-unit copy of its pair device (MR3 for pair 1, MR5 for pair 2) whose gate is at vcm, so the replica source nodes pr1 and pr2 sit at the voltage of p1 and p2 and each replica tail runs at the VDS of its tail. MR7 therefore carries an eighth of I1 + I2 at every point of the tuning range, also when the tails approach triode at the top of the cold range. M7 and M8 have twenty-two units each and MR7 has six, all of the same unit, so each main load carries 11/24 of I1 + I2 and follows the tuning without the CMFB. The CMFB trim devices M9 and M10 on vgload supply the remaining twenty-fourth of I1 + I2 on each side.
+The main loads M7 and M8 are PMOS devices whose gates are biased from the replica diode MR7 on the internal net vrep. The replica tails MR1 and MR2 are one unit each of the ten units of M1 and M2. Each drains through a one-unit copy of its pair device (MR3 for pair 1, MR5 for pair 2) whose gate is at vcm, so the replica source nodes pr1 and pr2 sit at the voltage of p1 and p2 and each replica tail runs at the VDS of its tail. MR7 therefore carries a tenth of I1 + I2 at every point of the tuning range, also when the tails approach triode at the top of the cold range. M7 and M8 have twenty-eight units each and MR7 has six, all of the same unit, so each main load carries 7/15 of I1 + I2 and follows the tuning without the CMFB. The CMFB trim devices M9 and M10 on vgload supply the remaining thirtieth of I1 + I2 on each side.
 
-The CMFB amplifier is a source-degenerated differential difference pair. The sense pair M21, M22 has its gates on outp and outn, its common source on sx and its drains at vdd. The reference pair M23, M24 has both gates at vcm, its common source on sy and its drains into the PMOS diode M27, whose gate is the cmfb port. The triode nfet M28 (gate at vdd) joins sx and sy as degeneration. The tails M25 and M26 are two units each of the one-unit diode M29, which is fed by M30, one more unit of the load array on vrep. M30 carries I1 + I2 over 48, so the CMFB tail currents are I1 + I2 over 24 each and scale with the load. At balance M27 carries the tail current of M26, and M9 and M10 are each the size of M27 (two units of 4 um by 6 um), so the trim gives exactly the twenty-fourth of I1 + I2 that the loads leave when the outputs sit at vcm. The loop only has to correct the differences in VDS between the copies and the devices they copy.
+The CMFB amplifier is a source-degenerated differential difference pair. The sense pair M21, M22 has its gates on outp and outn, its common source on sx and its drains at vdd. The reference pair M23, M24 has both gates at vcm, its common source on sy and its drains into the PMOS diode M27, whose gate is the cmfb port. The triode nfet M28 (gate at vdd) joins sx and sy as degeneration. The tails M25 and M26 are two units each of the one-unit diode M29, which is fed by M30, one more unit of the load array on vrep. M30 carries I1 + I2 over 60, so the CMFB tail currents are I1 + I2 over 30 each and scale with the load. At balance M27 carries the tail current of M26, and M9 and M10 are each the size of M27 (two units of 3.5 um by 6 um), so the trim gives exactly the thirtieth of I1 + I2 that the loads leave when the outputs sit at vcm. The loop only has to correct the differences in VDS between the copies and the devices they copy.
 
 When the output common mode rises, sx rises and M28 carries more current into sy, which takes current from M23, M24 and M27. The cmfb node then rises, and with cmfb joined to vgload outside the cell, M9 and M10 give less current and the output common mode falls back.
 
-The loads are 8 um wide and 15 um long per unit. At the top of the cold range at a 3.0 V supply (I1 of 202 uA at ss and 215 uA at ff) the engine in table mode puts them at a VSD of 0.89 V, 0.38 V to 0.39 V above their saturation voltage (lofts.engine.operating_points at K_FS, 2026-12-23). The tail units are 24 um wide (two fingers) and 4 um long. The longer tail unit halves the mismatch between each replica tail and its tail, which is the largest random part of the common-mode error.
+The loads are 6.5 um wide and 15 um long per unit, and the tail units are 25 um wide (two fingers of 12.5 um) and 4 um long (design/sizing.toml). The longer tail unit halves the mismatch between each replica tail and its tail, which is the largest random part of the common-mode error.
 
 Common mode
 -----------
 
 The output common mode must stay within 50 mV of vcm over the control range at every corner and both supplies. The range at a corner runs from k = 0 (I1 = I2) to K_FS, where sqrt(I2) is 2.5 % of sqrt(I1) + sqrt(I2) and I1 approaches beta S^2, with S = Vov1 + Vov2 = 0.9 V the overdrive sum of the input pairs and beta that of one input device at the corner. The cm bench (benches/cm.py) drives the tails with ideal currents into one-unit diode copies of the tail along that range, joins cmfb to vgload and outp to outn, holds the inputs and vcm at the vcm of the sizing (2.15 V), and prints the largest distance of the output from vcm in 20 steps. beta comes from the square-law fit of the device tables at the input devices' length. The project row cm_error holds the figure to 50 mV on the extracted netlist.
 
-.. list-table:: cm_error in mV (signoff run signoff/tunable_ota.toml, extracted netlist, 2026-12-23)
+.. list-table:: cm_error in mV (signoff run signoff/tunable_ota.toml at commit d0066e6, extracted netlist, 2026-12-24)
    :header-rows: 1
    :widths: 30 35 35
 
@@ -24,22 +24,22 @@ The output common mode must stay within 50 mV of vcm over the control range at e
      - 3.0 V
      - 3.3 V
    * - tt, 27 C
-     - 30.6
-     - 13.7
+     - 22.0
+     - 12.2
    * - ss, -40 C
-     - 34.0
-     - 18.4
+     - 28.7
+     - 42.9
    * - ss, 125 C
-     - 25.6
-     - 8.7
+     - 16.4
+     - 5.1
    * - ff, -40 C
-     - 30.6
-     - 15.3
+     - 25.2
+     - 33.0
    * - ff, 125 C
-     - 21.3
-     - 4.8
+     - 12.4
+     - 7.5
 
-The row passes with 16.0 mV to spare at ss, -40 C and 3.0 V. The output sits below vcm at every step of every run except the lower part of the range at ff, 125 C and 3.3 V, by 12.0 mV to 29.2 mV already at k = 0 at 3.0 V (cm.raw of the same run). At ss, -40 C and 3.0 V the largest error lies inside the range, at I1 = 195 uA and I2 = 4.0 uA, and the top step reads 31.1 mV. At the engine's K_FS at ss, -40 C and 3.0 V (I1 = 202 uA) the main loads run at a VSD of 0.89 V and their replica diode at 1.79 V, and the engine in table mode gives the loads 0.9 % less current than 22/6 of the replica, which the trim makes up. The figure is nominal. The schematic gives more than the extracted netlist at the same corner (47.9 mV at ss, -40 C and 3.0 V from ``python3 -m lofts check design/sizing.toml``, the command of ``make check-sizing``, 2026-12-23, described in Schematic check of the sizing), so the margin on the schematic is 2.1 mV.
+The row passes with 7.1 mV to spare at ss, -40 C and 3.3 V. At k = 0 the output sits below vcm at every corner but ff, 125 C and 3.3 V, by up to 28.7 mV, and at the cold corners it rises above vcm towards the top of the range, to 42.9 mV at the last step at ss, -40 C and 3.3 V (cm.raw of the same run). At the crossing fs, -40 C the same rise reaches 61.3 mV (doc/crossings.rst), which is listed in signoff/pending. The engine figures that follow are of the sizing of the first search (trial 1882): at its K_FS at ss, -40 C and 3.0 V (I1 = 202 uA) the main loads run at a VSD of 0.89 V and their replica diode at 1.79 V, and the engine in table mode gives the loads 0.9 % less current than their ratio to the replica, which the trim makes up. The figures are nominal. On the schematic the committed sizing gives 29.4 mV at ss, -40 C and 3.0 V and 23.3 mV at 3.3 V (design/sizing_check.txt, from ``make check-sizing``, 2026-12-23), so the extracted wiring adds 19.6 mV at the cold corner at 3.3 V.
 
 The effects below lie outside the cm row and were simulated outside CI. The loop figures are of the committed sizing. The other three are of the sizing before the search (commit e8bcd5e) and are listed in the design review (cases U1, U5 and T3). They were not remade, because their decks are not kept in the repository.
 

@@ -711,7 +711,7 @@ Crossings
 
 The sign-off corners pair slow transistors with high passives and fast ones with low passives. The other corners that the ranges allow are run outside CI by ``make crossings`` with the shortest bench of every row that a crossing can move, and doc/crossings.rst holds every figure. In the kit's parameters for the 5 V devices, sf pairs a fast nfet with a slow pfet and fs a slow nfet with a fast pfet (doc/device_tables.rst).
 
-cm_error misses at fs, -40 C, with 61.3 mV at 3.3 V and 46.1 mV at 3.0 V against 50 mV (make crossings at commit 0926d54, 2026-12-24). The output common mode runs from 10 mV below vcm at k = 0 to 61 mV above it at the top step, while cmfb moves by less than 90 mV over the range (the deck of that run, run again with v(cmfb) printed). The miss is listed in signoff/pending with its figure, and the load and trim stage is to be rebuilt with the cascoded output stage. Every other row holds at every crossing. The crossings with swapped passives (ss with low, ff with high resistance and capacitance) give the same 64 figures as the sign-off's ss and ff corners to every printed digit, because the block holds no resistor or capacitor of the kit and its extracted wiring is fixed in the netlist.
+cm_error misses at fs, -40 C, with 61.3 mV at 3.3 V and 46.1 mV at 3.0 V against 50 mV (make crossings at commit d0066e6, 2026-12-24, and the same figures in a first run at commit 0926d54). The output common mode runs from 10 mV below vcm at k = 0 to 61 mV above it at the top step, while cmfb moves by less than 90 mV over the range (the deck of the first run, run again with v(cmfb) printed). The miss is listed in signoff/pending with its figure, and the load and trim stage is to be rebuilt with the cascoded output stage. Every other row holds at every crossing. The crossings with swapped passives (ss with low, ff with high resistance and capacitance) give the same 64 figures as the ss and ff corners of the sign-off run at the same commit to every printed digit, because the block holds no resistor or capacitor of the kit and its extracted wiring is fixed in the netlist.
 
 Hand-over views
 ---------------

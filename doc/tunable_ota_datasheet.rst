@@ -5,7 +5,7 @@ tunable_ota datasheet
 
 tunable_ota is a tail-current-tuned double-MOS-pair transconductor on SKY130 5 V devices, with its translinear Gm control and its current reference. Gm is set by the control current at ictrl, k times the current sunk at iref, with k from 0.12 to 5.45.
 
-Every figure below is of the sign-off run (signoff run signoff/tunable_ota.toml) at commit d1b57fe with uncommitted changes on 2026-12-24, on the extracted block at the corners of the specification. The datasheet, its picture and the run's values (tunable_ota_datasheet_values.csv) and Gm curves (tunable_ota_datasheet_gm.csv) are written by python3 -m lofts datasheet (make datasheet).
+Every figure below is of the sign-off run (signoff run signoff/tunable_ota.toml) at commit d0066e6 on 2026-12-24, on the extracted block at the corners of the specification. The datasheet, its picture and the run's values (tunable_ota_datasheet_values.csv) and Gm curves (tunable_ota_datasheet_gm.csv) are written by python3 -m lofts datasheet (make datasheet).
 
 Ports
 -----
