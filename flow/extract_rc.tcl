@@ -264,12 +264,4 @@ proc extract_rc {} {
 }
 
 set ::work ""
-if {[catch extract_rc message]} {
-    puts stderr "extract_rc: $message"
-    if {$::work ne ""} {
-        file delete -force $::work
-    }
-    catch {file delete -force [file normalize $::env(OUTPUT)]}
-    exit 1
-}
-exit 0
+finish extract_rc extract_rc ::work

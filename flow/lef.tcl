@@ -83,12 +83,4 @@ proc write_lef {} {
 }
 
 set ::partial ""
-if {[catch write_lef message]} {
-    puts stderr "lef: $message"
-    if {$::partial ne ""} {
-        file delete -force $::partial
-    }
-    catch {file delete -force [file normalize $::env(OUTPUT)]}
-    exit 1
-}
-exit 0
+finish lef write_lef ::partial

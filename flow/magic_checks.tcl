@@ -31,3 +31,16 @@ proc checkpoint {step} {
         error "magic reported during $step: [join $::complaints {; }]"
     }
 }
+
+# a failed step leaves neither its scratch nor its output
+proc finish {label step scratch} {
+    if {[catch $step message]} {
+        puts stderr "$label: $message"
+        if {[set $scratch] ne ""} {
+            file delete -force [set $scratch]
+        }
+        catch {file delete -force [file normalize $::env(OUTPUT)]}
+        exit 1
+    }
+    exit 0
+}
