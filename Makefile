@@ -113,15 +113,16 @@ mc-full: setup extracted
 # the shortest bench of each row that a crossing can move, on the extracted block at the corners of
 # signoff/crossings.toml, outside CI; the figures go to doc/crossings.rst. The sim exits 1 on a missed
 # row, so its status is kept and the writer holds it to the verdicts that the sim printed.
-CROSSINGS = tt_cold,tt_hot,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 CROSSING_BENCHES = gm cm cmfb startup hd3
 CROSSING_JOBS = $(shell nproc)
 crossings: setup extracted $(TABLES)
 	rm -rf build/crossings
 	$(PYTHON) -m lofts.run_values stamp build/crossings/stamp.txt
+	$(PYTHON) -m lofts crossings --corners > build/crossings/corners.txt
 	/usr/bin/time -f "%U %S %e" -o build/crossings/time.txt \
-		signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings/signoff \
-		-j $(CROSSING_JOBS) > build/crossings/sim.txt; echo $$? > build/crossings/status.txt
+		signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$(cat build/crossings/corners.txt) \
+		--out build/crossings/signoff -j $(CROSSING_JOBS) > build/crossings/sim.txt; \
+		echo $$? > build/crossings/status.txt
 	$(PYTHON) -m lofts crossings build/crossings --output doc/crossings.rst
 
 # a whole sign-off run and the datasheet of tunable_ota from it, outside CI; the stamp names the

@@ -730,7 +730,7 @@ Hand-over views
      - tests/test_datasheet.py, which holds every figure to the values of the run that the datasheet names
    * - symbol
      - xschem/tunable_ota.sym and the testbench xschem/tunable_ota_gm_tb.sch
-     - drawn by hand
+     - written as xschem text in the repository, not generated
      - tests/test_symbol.py
    * - LEF
      - build/lef/tunable_ota.lef

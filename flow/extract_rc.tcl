@@ -175,14 +175,7 @@ proc extract_rc {} {
     set partial [file join $::work "${cell}.spice"]
 
     # read and flatten
-    drc off
-    gds read $gds
-    checkpoint "gds read"
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "$gds holds no cell $cell"
-    }
-    load $cell
-    select top cell
+    read_cell $gds $cell
     flatten ${cell}_rc_flat
     load ${cell}_rc_flat
     cellname delete $cell

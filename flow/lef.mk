@@ -6,7 +6,7 @@ build/lef/%.lef: build/gds/%.gds netlist/%.spice flow/lef.tcl flow/magic_checks.
 	@mkdir -p $(@D)
 	CELL=$* GDS=$< OUTPUT=$@ \
 	PORTS="$$(sed -n 's/^\.subckt $* //p' netlist/$*.spice)" \
-	PINS="$$($(PYTHON) -m lofts.topology)" \
+	PINS="$$($(PYTHON) -m lofts.topology $*)" \
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) flow/lef.tcl \
 		< /dev/null > $(@D)/$*.log 2>&1 \
 		|| { tail -n 20 $(@D)/$*.log; exit 1; }

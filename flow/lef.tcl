@@ -14,14 +14,7 @@ proc write_lef {} {
     set ::partial [file join [file dirname $output] ".${cell}.[pid].lef"]
 
     # read
-    drc off
-    gds read $gds
-    checkpoint "gds read"
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "$gds holds no cell $cell"
-    }
-    load $cell
-    select top cell
+    read_cell $gds $cell
     checkpoint "load"
 
     # ports in the schematic's order

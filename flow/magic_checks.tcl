@@ -32,6 +32,17 @@ proc checkpoint {step} {
     }
 }
 
+proc read_cell {gds cell} {
+    drc off
+    gds read $gds
+    checkpoint "gds read"
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        error "$gds holds no cell $cell"
+    }
+    load $cell
+    select top cell
+}
+
 # a failed step leaves neither its scratch nor its output
 proc finish {label step scratch} {
     if {[catch $step message]} {

@@ -10,10 +10,11 @@ from lofts.run_values import RunError, figure_text, list_table
 
 CONFIG = Path("signoff/crossings.toml")
 OUTPUT = Path("doc/crossings.rst")
-BENCHES = ("gm", "cm", "cmfb", "startup", "hd3")
-# row cm_error, missed: 61.34 mV (at most 50) at fs_cold vdd=3.3; ...
 EXITED = re.compile(r"^Command exited with non-zero status (\d+)$")
+# row cm_error, missed: 61.34 mV (at most 50) at fs_cold vdd=3.3; ...
 VERDICT = re.compile(r"^row (\w+), (met|missed): ")
+# gm tt_cold vdd=3.0: gm_min_us=4.9, ...
+PRINTED = re.compile(r"^(\w+) \w+( \S+=\S+)*: \w+=")
 
 
 def crossing_corners(config=CONFIG):
@@ -61,20 +62,26 @@ def read_verdicts(folder, rows, timed_status):
     if not lines or not lines[-1].startswith("Not a sign-off."):
         raise RunError(f"{folder / 'sim.txt'}: the sim did not finish")
     verdicts = {}
+    benches = set()
     for line in lines:
+        printed = PRINTED.match(line)
+        if printed:
+            benches.add(printed.group(1))
         if not line.startswith("row "):
             continue
         found = VERDICT.match(line)
         if not found:
             raise RunError(f"{folder / 'sim.txt'}: row line not understood: {line!r}")
         verdicts[found.group(1)] = found.group(2)
-    wanted = {name for name, row in rows.items() if row.figure.split(".")[0] in BENCHES}
+    if not benches:
+        raise RunError(f"{folder / 'sim.txt'}: no bench printed a figure")
+    wanted = {name for name, row in rows.items() if row.figure.split(".")[0] in benches}
     if wanted - set(verdicts):
         raise RunError(f"{folder / 'sim.txt'}: no verdict for {', '.join(sorted(wanted - set(verdicts)))}")
     missed = any(verdict == "missed" for verdict in verdicts.values())
     if status != timed_status or status != (1 if missed else 0):
         raise RunError(f"the sim exited with {status}, which does not fit its verdicts")
-    return verdicts
+    return verdicts, sorted(benches)
 
 
 def columns(rows, values):
@@ -139,12 +146,15 @@ def render(folder, config=CONFIG):
     user, system, wall, timed_status = read_time(folder / "time.txt")
     corners = crossing_corners(config)
     rows = run_values.limits(config)
-    verdicts = read_verdicts(folder, rows, timed_status)
+    verdicts, benches = read_verdicts(folder, rows, timed_status)
     found = run_values.by_row(run_values.read_values(spec / "values.csv"), rows, wanted=sorted(verdicts))
     names = {corner["name"] for corner in corners}
     for value in (value for group in found.values() for value in group):
         if value.corner not in names:
             raise RunError(f"value of row {value.row} at {value.where}, which is no crossing")
+    run = {value.corner for group in found.values() for value in group}
+    if names - run:
+        raise RunError(f"no value at the crossings {', '.join(sorted(names - run))}")
     measured = [name for name, row in rows.items() if name in found]
     if not measured:
         raise RunError(f"{spec / 'values.csv'}: no row was measured")
@@ -172,7 +182,7 @@ def render(folder, config=CONFIG):
         "Results",
         "-------",
         "",
-        f"From make crossings at commit {commit} on {date} (benches {', '.join(BENCHES)}). The run took "
+        f"From make crossings at commit {commit} on {date} (benches {', '.join(benches)}). The run took "
         f"{user + system:.0f} core-seconds, {wall:.0f} s of wall time. A figure past its row's limit is marked "
         "missed, and an empty cell is a supply at which the row is not specified.",
         "",
@@ -198,10 +208,21 @@ def render(folder, config=CONFIG):
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="lofts crossings", description="write the table of the crossings run")
-    parser.add_argument("folder", type=Path, help="folder of the make crossings run, for example build/crossings")
+    parser.add_argument("folder", type=Path, nargs="?",
+                        help="folder of the make crossings run, for example build/crossings")
     parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration of the crossings")
     parser.add_argument("--output", type=Path, default=OUTPUT, help="document to write")
+    parser.add_argument("--corners", action="store_true", help="print the crossing names for signoff sim and stop")
     options = parser.parse_args(arguments)
+    if options.corners:
+        try:
+            print(",".join(corner["name"] for corner in crossing_corners(options.config)))
+        except RunError as error:
+            print(f"lofts crossings: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if options.folder is None:
+        parser.error("the run folder is needed")
     try:
         text, misses = render(options.folder, options.config)
     except RunError as error:

@@ -101,9 +101,13 @@ def read_curves(spec):
         for line in lines:
             if line.startswith("curve"):
                 found = CURVE.match(line)
-                if not found:
-                    raise RunError(f"{log}: curve line not understood: {line!r}")
-                points.append((float(found.group(1)), float(found.group(2))))
+                try:
+                    point = (float(found.group(1)), float(found.group(2)))
+                except (AttributeError, ValueError):
+                    raise RunError(f"{log}: curve line not understood: {line!r}") from None
+                if not all(math.isfinite(number) for number in point):
+                    raise RunError(f"{log}: curve line not finite: {line!r}")
+                points.append(point)
         if len(points) < 2:
             raise RunError(f"{log}: no Gm curve")
         curves[(where.group(1), where.group(2))] = points
@@ -177,7 +181,7 @@ def render(run, stamp, config=CONFIG):
         "",
         "tunable_ota is a tail-current-tuned double-MOS-pair transconductor on SKY130 5 V devices, with its "
         "translinear Gm control and its current reference. Gm is set by the control current at ictrl, k times "
-        f"the current sunk at iref, with k from {k_text(kmin)} to {k_text(kfs)}.",
+        f"the current sunk at iref, with k from {kmin:g} to {kfs:g}.",
         "",
         f"Every figure below is of the sign-off run (signoff run signoff/tunable_ota.toml) at commit {commit} on "
         f"{date}, on the extracted block at the corners of the specification. The datasheet, its picture and "
@@ -210,11 +214,7 @@ def render(run, stamp, config=CONFIG):
         f".. image:: {PICTURE}",
         "",
     ]
-    return "\n".join(text), curves
-
-
-def k_text(value):
-    return f"{value:g}"
+    return "\n".join(text), curves, commit, date
 
 
 def headed(commit, date):
@@ -227,8 +227,7 @@ def values_text(path, commit, date):
 
 
 def write(run, stamp, doc=DOC, config=CONFIG):
-    text, curves = render(run, stamp, config)
-    commit, date = run_values.read_stamp(stamp, Path(run) / "spec" / "values.csv")
+    text, curves, commit, date = render(run, stamp, config)
     doc = Path(doc)
     draw(curves, doc / PICTURE)
     (doc / VALUES).write_text(values_text(Path(run) / "spec" / "values.csv", commit, date))

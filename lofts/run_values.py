@@ -93,6 +93,8 @@ def limits(config):
                     if not isinstance(entry[key], (int, float)) or isinstance(entry[key], bool):
                         raise RunError(f"{path}: {key} of row {name} is not a number")
                     bounds[key] = float(entry[key])
+            if name in rows:
+                raise RunError(f"{path}: row {name} is given twice")
             rows[name] = Row(name, figure, entry.get("about", name), entry.get("unit", ""),
                              stretch=bool(entry.get("stretch", False)), **bounds)
     if not rows:
@@ -168,6 +170,8 @@ def read_table(path):
     header = _cells(lines[0])
     if header != TABLE_HEADER:
         raise RunError(f"{path}: header {header} is not {TABLE_HEADER}")
+    if len(lines) < 2 or not all(set(cell) <= set("-:") and cell for cell in _cells(lines[1])):
+        raise RunError(f"{path}: no separator line under the header")
     table = {}
     for number, line in enumerate(lines[2:], start=3):
         cells = _cells(line)

@@ -98,11 +98,6 @@ BIAS_REF = (
     _nfet("MI", "iref", "na", "vss", "copy of Iref for the control DAC"),
 )
 
-TUNABLE_OTA_PORTS = (
-    "vdd", "vss", "inp", "inn", "outp", "outn", "vcm",
-    "ictrl", "iref", "cmfb", "vgload",
-)
-
 # port, direction, description; the datasheet and the LEF read this
 TUNABLE_OTA_PORT_TABLE = (
     ("vdd", "supply", "3.0 V to 3.3 V"),
@@ -118,17 +113,17 @@ TUNABLE_OTA_PORT_TABLE = (
     ("vgload", "input", "trim gates of the loads"),
 )
 
+TUNABLE_OTA_PORTS = tuple(name for name, _, _ in TUNABLE_OTA_PORT_TABLE)
+
 LEF_PIN = {"supply": ("inout", "power"), "ground": ("inout", "ground"), "input": ("input", "analog"),
            "output": ("output", "analog")}
 
 
-def lef_pins():
-    """Port, LEF direction and use of every port of tunable_ota, as Magic's port command takes them."""
+def lef_pins(cell="tunable_ota"):
+    """Port, LEF direction and use of every port of a cell, as Magic's port command takes them."""
+    if cell != "tunable_ota":
+        raise ValueError(f"no pin table for {cell}; only tunable_ota has a LEF")
     return " ".join(" ".join((name,) + LEF_PIN[direction]) for name, direction, _ in TUNABLE_OTA_PORT_TABLE)
-
-
-if __name__ == "__main__":
-    print(lef_pins())
 
 
 @dataclass(frozen=True)
@@ -145,3 +140,13 @@ TUNABLE_OTA = (
     Instance("xcontrol", "gm_control", ("vdd", "vss", "ictrl", "vg2", "ia", "ib")),
     Instance("xreference", "bias_ref", ("vdd", "vss", "ia", "ib", "iref")),
 )
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        print(lef_pins(*sys.argv[1:2]))
+    except ValueError as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        sys.exit(1)

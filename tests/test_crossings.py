@@ -29,7 +29,8 @@ def make_run(folder, values, time=None, verdicts=None, status=None):
         time = ("Command exited with non-zero status 1\n" if missed else "") + "1200.5 30.2 400.0\n"
     lines = [f"row {row}, {verdict}: 1 (at most 2) at x" for row, verdict in verdicts.items()]
     (folder / "sim.txt").parent.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.txt").write_text("\n".join(["gm tt_cold vdd=3.0: gm_min_us=4"] + lines +
+    printed = ["gm tt_cold vdd=3.0: gm_min_us=4", "startup tt_cold ramp=1u vdd=3.0: iref_ratio=1"]
+    (folder / "sim.txt").write_text("\n".join(printed + lines +
                                               ["Not a sign-off. Extracted netlists; runs in x"]) + "\n")
     (folder / "status.txt").write_text(f"{status}\n")
     spec = folder / "signoff" / "spec"
@@ -132,11 +133,36 @@ def test_a_damaged_sim_record_is_refused(tmp_path, broken):
     elif broken == "row line":
         sim.write_text("\n".join(lines[:1] + ["row gm_min, failed: bench crashed"] + lines[1:]) + "\n")
     elif broken == "no verdict":
-        sim.write_text("\n".join(line for line in lines if "startup" not in line) + "\n")
+        sim.write_text("\n".join(line for line in lines if not line.startswith("row startup")) + "\n")
     else:
         (run / "status.txt").write_text("one\n")
     with pytest.raises(RunError):
         crossings.render(run, CONFIG)
+
+
+def test_a_crossing_without_values_is_refused(tmp_path):
+    run = make_run(tmp_path, [value for value in VALUES if value[1].startswith("tt_cold")])
+    with pytest.raises(RunError, match="no value at the crossings sf_hot"):
+        crossings.render(run, CONFIG)
+
+
+def test_a_sim_record_without_a_bench_is_refused(tmp_path):
+    run = make_run(tmp_path, VALUES)
+    sim = run / "sim.txt"
+    sim.write_text("\n".join(line for line in sim.read_text().splitlines() if ": " not in line or
+                             line.startswith("row ")) + "\n")
+    with pytest.raises(RunError, match="no bench"):
+        crossings.render(run, CONFIG)
+
+
+def test_the_benches_named_are_those_that_printed(tmp_path):
+    text, _ = crossings.render(make_run(tmp_path, VALUES), CONFIG)
+    assert "(benches gm, startup)" in text
+
+
+def test_the_corner_list_of_the_project(capsys):
+    assert crossings.main(["--corners"]) == 0
+    assert capsys.readouterr().out.strip().split(",") == [corner["name"] for corner in crossings.crossing_corners()]
 
 
 def test_a_value_at_a_corner_that_is_no_crossing_is_refused(tmp_path):

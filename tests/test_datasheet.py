@@ -74,7 +74,7 @@ def test_worst_and_margin_in_both_orders(tmp_path, order):
     gm_max = [("tt", 160.0), ("ss", 104.0)][::order]
     startup = [("tt", 1.01), ("ss", 0.97)][::order]
     run, stamp = make_run(tmp_path, gm_min, gm_max, startup)
-    text, _ = datasheet.render(run, stamp, CONFIG)
+    text = datasheet.render(run, stamp, CONFIG)[0]
 
     # only a max: the greatest is worst
     assert spec_line(text, "gm_min")[2:7] == ["9.5", "uS", "ss vdd=3.0", "0.5", "met"]
@@ -90,14 +90,14 @@ def test_worst_and_margin_in_both_orders(tmp_path, order):
 
 def test_a_figure_just_past_its_limit_is_missed(tmp_path):
     run, stamp = make_run(tmp_path, [("tt", 10.001)], [("tt", 99.999)], [("tt", 1.0501)])
-    text, _ = datasheet.render(run, stamp, CONFIG)
+    text = datasheet.render(run, stamp, CONFIG)[0]
     for name in ("gm_min", "gm_max", "startup"):
         assert spec_line(text, name)[6] == "missed"
 
 
 def test_a_figure_just_inside_its_limit_is_met(tmp_path):
     run, stamp = make_run(tmp_path, [("tt", 9.999)], [("tt", 100.001)], [("tt", 0.9501)])
-    text, _ = datasheet.render(run, stamp, CONFIG)
+    text = datasheet.render(run, stamp, CONFIG)[0]
     for name in ("gm_min", "gm_max", "startup"):
         assert spec_line(text, name)[6] == "met"
 
@@ -130,6 +130,22 @@ def test_a_missing_or_empty_table_is_refused(tmp_path, broken):
         datasheet.render(run, stamp, CONFIG)
 
 
+def test_a_table_without_its_separator_is_refused(tmp_path):
+    table = "\n".join(line for line in TABLE.splitlines() if not line.startswith("|---"))
+    run, stamp = make_run(tmp_path, [("tt", 5.0)], [("tt", 150.0)], [("tt", 1.0)],
+                          table=table.format(gm_min=5.0, gm_max=150.0, startup=1.0))
+    with pytest.raises(RunError, match="separator"):
+        datasheet.render(run, stamp, CONFIG)
+
+
+def test_limits_that_give_a_row_twice_are_refused(tmp_path):
+    limits = tmp_path / "limits.toml"
+    row = '[[spec]]\nname = "gm_min"\nfigure = "gm.gm_min_us"\nmax = 10\n'
+    limits.write_text(row + "\n" + row)
+    with pytest.raises(RunError, match="twice"):
+        run_values.limits(limits)
+
+
 def test_a_table_without_a_row_of_the_limits_is_refused(tmp_path):
     table = "\n".join(line for line in TABLE.splitlines() if "block area" not in line)
     run, stamp = make_run(tmp_path, [("tt", 5.0)], [("tt", 150.0)], [("tt", 1.0)],
@@ -160,11 +176,11 @@ def test_values_older_than_the_stamp_are_refused(tmp_path):
         datasheet.render(run, stamp, CONFIG)
 
 
-@pytest.mark.parametrize("line", ["curve k 0.12 gm_us lots", "curve 0.12 3.0"])
+@pytest.mark.parametrize("line", ["curve k 0.12 gm_us lots", "curve 0.12 3.0", "curve k 0.12 gm_us nan"])
 def test_a_garbled_curve_is_refused(tmp_path, line):
     run, stamp = make_run(tmp_path, [("tt", 5.0)], [("tt", 150.0)], [("tt", 1.0)])
     (run / "spec" / "gm" / "tt_vdd_3.0" / "run.log").write_text(line + "\n")
-    with pytest.raises((RunError, ValueError)):
+    with pytest.raises(RunError, match="curve line"):
         datasheet.render(run, stamp, CONFIG)
 
 
