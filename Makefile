@@ -15,7 +15,7 @@ TABLE_SOURCES = lofts/tables.py lofts/kit.py lofts/spice.py lofts/pictures.py \
 	lofts/templates/sweep.sp.j2 lofts/templates/pairs.sp.j2
 
 .PHONY: all setup netlist layout extracted lef tables analyse proof search check-sizing bench-tables bench-engine \
-	bench-search bench-extracted bench-mc mc-full noise-by-device check-guard crossings datasheet test
+	bench-search bench-extracted bench-mc mc-full noise-by-device check-guard crossings datasheet stages test
 
 all: netlist layout extracted lef tables analyse proof
 
@@ -131,6 +131,10 @@ datasheet: all
 	$(PYTHON) -m lofts.run_values stamp build/datasheet/stamp.txt
 	signoff run signoff/tunable_ota.toml
 	$(PYTHON) -m lofts datasheet build/signoff/tunable_ota --stamp build/datasheet/stamp.txt
+
+# output stages of the gain study in the engine, and the chosen one against ngspice on its schematic
+stages: $(TABLES)
+	$(PYTHON) -m lofts stages $(SIZING) --check both
 
 # core-seconds of a clean make tables
 bench-tables: setup

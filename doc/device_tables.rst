@@ -6,7 +6,7 @@ The sizing engine reads every transistor from tables of the kit's own models. ``
 Sweeps
 ------
 
-One ngspice run covers one device type, process and temperature, so a build is 18 sweep runs and 4 mismatch runs. Each run has its own folder under ``build/tables/run/``, takes one thread, and the runs share the cores of the machine. The deck of a run holds one device of 6 um finger width (nf = 1) for each length, all on the same four nodes, so that one DC sweep gives every length at once. Each point records ID, gm, gds, gmb, Vth, Vdsat and Cgg from the BSIM4 operating point.
+One ngspice run covers one device type, process and temperature, so a build is 30 sweep runs and 4 mismatch runs. Each run has its own folder under ``build/tables/run/``, takes one thread, and the runs share the cores of the machine. The deck of a run holds one device of 6 um finger width (nf = 1) for each length, all on the same four nodes, so that one DC sweep gives every length at once. Each point records ID, gm, gds, gmb, Vth, Vdsat and Cgg from the BSIM4 operating point.
 
 .. list-table:: Swept grid (magnitudes, for both types)
    :header-rows: 1
@@ -19,7 +19,7 @@ One ngspice run covers one device type, process and temperature, so a build is 1
    * - VDS
      - 0 V to 0.2 V in 25 mV steps, 0.3 V to 1.5 V in 100 mV steps, 1.7 V to 3.3 V in 200 mV steps
    * - VSB
-     - 0 V to 0.5 V in 125 mV steps, 0.75 V to 1.5 V in 250 mV steps
+     - 0 V to 0.5 V in 125 mV steps, 0.75 V to 2.0 V in 250 mV steps (to 2.0 V for the sources of the NMOS cascodes of the output-stage study, doc/ota_core.rst)
    * - L
      - 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 8, 10, 12, 15 and 20 um
    * - W
@@ -168,3 +168,7 @@ Run time
      - 149.3
      - 11.2
      - 31.4
+   * - 2026-12-24, ``python3 -m lofts tables --jobs 4`` under time, shared with other runs, with VSB to 2.0 V
+     - 243.8
+     - 15.8
+     - 76.6

@@ -125,6 +125,9 @@ For every corner and both supplies the engine reports the figures below and hold
    * - S
      - none
      - Vov of M3 plus Vov of M5 at mid-range Gm
+   * - gain
+     - dc_gain
+     - at the k where Gm is 7.5 uS (within 1 %, found as the mid-range point is), Gm over the conductance that each output sees (section "Output conductance and gain")
 
 HD3 is the static distortion of the pairs. It leaves out the loads, the CMFB and every frequency effect, which the hd3 bench will measure. The same Fourier sum gives the fundamental of Iout over the amplitude, which carries the sign of Gm and is checked against it.
 
@@ -471,6 +474,15 @@ The term run found the reference and its copies carrying most of the spread at K
      -
 
 On the sizing before the change, the reference current of the Monte Carlo varied by 4.06 % (sigma) at ss_hot and 4.67 % at ff_cold, and the engine's earlier spread, from the tail mirrors alone, was 0.41 uS at ss_hot and K_FS (design review, case Q1). A 200-sample sigma has a standard error of 5 %. The same point with ``.option seed`` 1 to 200 in place of setseed gave 2.18 uS and 8 samples below 100 uS (case Q1), so the two draws of the same population differ by about two standard errors, and the engine lies between them. On the committed sizing the reference current varies by 2.33 % at ss_hot and 2.86 % at ff_cold. Its multiplier and mirror are longer (MA, MB and MI one finger of 11/8 um, MP1, MP2, MPA and MPB 8.5/12 um), and the reference's share of the spread at K_FS fell from 2.25 uS to 1.45 uS. Each Monte Carlo above took 36 to 43 core-seconds for its 200 samples.
+Output conductance and gain
+---------------------------
+
+The open-output gain is Gm over G_out, the conductance that each output sees in differential mode. p1, p2, vrep, vgload and the cascode gates carry no differential signal, so each device whose drain is on outp adds its own gds from the tables at its own operating point: the quad (M4 and M5), the main load M7 and the trim M9. Every point of the sweep carries G_out, its three parts and the gain in dB, which is not a number where Gm is not positive. The estimate of row dc_gain is the gain at Gm 7.5 uS (GAIN_GM_US), the Gm of the filter's lowest lock.
+
+The engine also solves the output stages of the gain study (doc/ota_core.rst, section "Output stage"). A stage adds NMOS cascodes on the quad's drains (nodes xp and xn), PMOS cascodes between the loads and trim (yp and yn) and the outputs, cascodes that hold MR7, M27 and M30 at the VSD of the devices they copy, and the bias branches of the cascode gates. The connection lists come from ``staged()`` of ``lofts/topology.py``, and the committed sizing is the plain stage, whose solution is unchanged. The cascode sources are solved by Newton steps inside the outer steps of the core, and vcn and vcp with the reference, or vcp inside the core where it copies the load current. Behind a cascode of gds, gm and gmb a node of conductance G reaches the output as gds G / (G + gm + gmb + gds), and the signal current of the quad reaches it in the ratio (gm + gmb + gds) / (G + gm + gmb + gds), which the gain takes in.
+
+The gain was compared with the gain bench. On the extracted committed block the engine reads 0.04 dB to 0.24 dB below the bench at every corner and supply, and on the schematic of the chosen stage 0.1 dB to 0.6 dB below ngspice at tt, ff, -40 C and ss, 125 C, 3.0 V (doc/ota_core.rst). tests/test_gain.py holds the committed schematic within 1.5 dB at tt and ff, -40 C, and each device's part against a lookup of its table at the solved node voltages.
+
 Command
 -------
 
@@ -488,10 +500,12 @@ Command
      - processor time of one analysis in table mode (``python3 -m lofts.speed``)
    * - ``python3 -m lofts offset design/sizing.toml``
      - Monte Carlo of the offset of netlist/tunable_ota.spice at the engine's mid-range k, with ``--corner``, ``--vdd``, ``--samples`` and ``--seed``, runs under build/offset/; ``--terms`` adds the term table of section "Offset model"
+   * - ``python3 -m lofts stages design/sizing.toml``
+     - solves the output stages of design/output_stages.toml at every corner and supply, prints the gain at 7.5 uS, the least saturation margin, the offset, the supply current, Gm at the ends, the output common mode and the gate area of each, and writes build/stages/stages.csv; ``--check STAGE`` runs the gain bench and an operating point at K_MIN and K_FS on a flat netlist of the stage at tt, ff, -40 C and ss, 125 C, 3.0 V
    * - ``python3 -m lofts proof design/sizing.toml``
      - compares both modes with ngspice operating points of netlist/tunable_ota.spice and writes build/proof/points.csv and build/proof/gm_proof.png, a plot of Gm against k from ngspice and both modes; part of ``make``, described in doc/tunable_ota.rst, section "Proof of the engine"
 
-Options ``--mode``, ``--tables``, ``--limits`` and ``--output`` choose one mode, another table folder, another limits file and another output folder. A garbled or incomplete sizing file, a limits file without one of the rows gm_min, gm_max, idd_gm_max, hd3 and offset or without its bound or supply, and a corner that the tables do not hold are refused with one line naming the entry, and nothing is written. A study can ask for k outside K_MIN to K_FS through ``operating_points(..., beyond=True)``, and a negative k is always refused.
+Options ``--mode``, ``--tables``, ``--limits`` and ``--output`` choose one mode, another table folder, another limits file and another output folder. A garbled or incomplete sizing file, a limits file without one of the rows gm_min, gm_max, idd_gm_max, hd3, offset and dc_gain or without its bound or supply, and a corner that the tables do not hold are refused with one line naming the entry, and nothing is written. A study can ask for k outside K_MIN to K_FS through ``operating_points(..., beyond=True)``, and a negative k is always refused.
 
 Results for the committed sizing
 --------------------------------

@@ -152,6 +152,349 @@ The cmfb bench of the specification (doc/tunable_ota.rst, section "Specification
 
 The least margin is 84.2 deg (ss, -40 C, 3.3 V, 1 pF, K_FS). The loop gain lies between 23.4 dB and 29.2 dB and falls by 1.5 dB to 2.9 dB from K_MIN to K_FS. With 10 pF the margin exceeds 90 deg at every corner, so the loop phase at the crossing lies above -90 deg there. Where that phase lead comes from was not traced. The extracted block crosses unity lower than the schematic with 1 pF (1.26 MHz against 1.86 MHz at tt, 3.0 V and K_MIN) because of the wiring capacitance on the outputs, and its margin is higher.
 
+Open-output gain
+----------------
+
+In the filter each OTA integrates on the capacitance of its outputs, so the loss of every integrator is set by the open-output gain A = Gm / G_out. G_out is the conductance that each output sees in differential mode, where p1, p2, vrep, vgload and any cascode gate stay put. Each device whose drain is on an output then adds its own gds: on outp these are M4 and M5 of the quad, the main load M7 and the trim device M9. Row dc_gain asks for at least 40 dB at Gm 7.5 uS, the Gm of the filter's lowest lock, at every corner and both supplies.
+
+The gain bench (benches/gain.sp) finds the k that gives 7.5 uS within 0.5 % as the hd3 bench finds 55 uS, with the outputs joined through a 0 V source and a 1 mohm resistor. It takes the input that nulls Iout at that k, so that a systematic offset of the extracted block cannot drive the open outputs apart, and then raises the resistor to 1e15 ohm with the CMFB loop still closed. The gain is the differential output over a 0.4 mV differential step centred on that input. When the output moves by more than 0.1 V the step is cut so that it moves by about 20 mV, because a cascoded stage would leave its linear range. The bench fails with a line that names the reason when 7.5 uS lies outside the control range, and when the gain has the wrong sign. On the schematic at tt, 3.0 V it agrees with an AC analysis at 1 Hz of the same open-output point to within 1e-5 dB (tests/test_gain_bench.py).
+
+The engine reports G_out, its three parts and the gain at every point of the sweep, and the gain at 7.5 uS at each corner and supply (``python3 -m lofts analyse``). Each gds is the table's value at the device's own operating point.
+
+.. list-table:: Open-output gain of the committed block at Gm 7.5 uS (gain bench: signoff sim signoff/tunable_ota.toml gain on the extracted block, 2026-12-24; engine: python3 -m lofts analyse, same day)
+   :header-rows: 1
+   :widths: 14 8 10 12 12 11 11 11 11
+
+   * - Corner
+     - vdd (V)
+     - k
+     - Bench (dB)
+     - Engine (dB)
+     - G_out (uS)
+     - Quad (uS)
+     - Load (uS)
+     - Trim (uS)
+   * - tt, 27 C
+     - 3.0
+     - 0.252
+     - 20.09
+     - 19.92
+     - 0.758
+     - 0.134
+     - 0.567
+     - 0.057
+   * - tt, 27 C
+     - 3.3
+     - 0.239
+     - 19.81
+     - 19.67
+     - 0.779
+     - 0.154
+     - 0.572
+     - 0.054
+   * - ss, -40 C
+     - 3.0
+     - 0.181
+     - 17.95
+     - 17.71
+     - 0.977
+     - 0.162
+     - 0.739
+     - 0.075
+   * - ss, -40 C
+     - 3.3
+     - 0.172
+     - 17.49
+     - 17.30
+     - 1.024
+     - 0.190
+     - 0.762
+     - 0.072
+   * - ss, 125 C
+     - 3.0
+     - 0.374
+     - 22.76
+     - 22.55
+     - 0.560
+     - 0.108
+     - 0.410
+     - 0.042
+   * - ss, 125 C
+     - 3.3
+     - 0.357
+     - 22.73
+     - 22.54
+     - 0.560
+     - 0.122
+     - 0.401
+     - 0.038
+   * - ff, -40 C
+     - 3.0
+     - 0.177
+     - 17.23
+     - 17.16
+     - 1.041
+     - 0.178
+     - 0.784
+     - 0.079
+   * - ff, -40 C
+     - 3.3
+     - 0.168
+     - 16.83
+     - 16.79
+     - 1.086
+     - 0.207
+     - 0.803
+     - 0.076
+   * - ff, 125 C
+     - 3.0
+     - 0.365
+     - 22.11
+     - 22.02
+     - 0.595
+     - 0.118
+     - 0.432
+     - 0.044
+   * - ff, 125 C
+     - 3.3
+     - 0.347
+     - 22.10
+     - 22.05
+     - 0.593
+     - 0.133
+     - 0.420
+     - 0.040
+
+The k column is the bench's. The engine reads 0.04 dB to 0.24 dB below the bench, well inside the 1.5 dB that tests/test_gain.py holds at tt and at ff, -40 C against the same bench on the schematic. The row misses by 17 dB to 23 dB. The quad, the loads and the trim carry about P1^2/2 of tail current at every Gm, so G_out stays near its full value while Gm falls with k, and three quarters of it comes from the main loads. In the kit's model of the 5 V pfet the early voltage does not grow from L = 15 um to L = 20 um (73 V against 72 V at the load's operating point, from the device tables), so longer loads give nothing. The row stays on the pending list with its figure until the output stage below is built.
+
+Output stage
+------------
+
+Five output stages were solved by the engine at every corner and both supplies (``python3 -m lofts stages design/sizing.toml``, which reads design/output_stages.toml). Each is the committed sizing with the devices of the stage added or resized. The engine places the cascodes in series with their devices, solves their source nodes and bias branches from the tables, and divides the conductance behind each cascode by its gain: a node of conductance G behind a cascode of gds, gm and gmb reaches the output as gds G / (G + gm + gmb + gds). Every device of the stage carries the saturation flag (VDS - Vdsat below 50 mV after a 3 sigma threshold shift).
+
+.. list-table:: Stages
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Stage
+     - Devices
+   * - plain
+     - the committed stage
+   * - long_loads
+     - M7, M8, MR7 and M30 at L = 20 um, the longest length of the kit's bounds, at their W/L
+   * - nmos
+     - NMOS cascodes M31 (outp) and M32 (outn), 4 x 25/2 um, on the joined drains of M4 and M5 (xp) and of M3 and M6 (xn); gate vcn from a bias branch of the reference
+   * - pmos
+     - PMOS cascodes M33 and M34, 10 x 20/1 um, between the joined drains of the load and trim (yp, yn) and the outputs; MR8 holds the replica MR7 at the VSD of M7, M41 holds M27 at the VSD of M9 and M42 holds M30 at the VSD of MR7; gate vcp from a copy of Iref; loads widened to 11 um and trim and M27 to 6 um; replica pair MR3 and MR5 narrowed to 10 um
+   * - both
+     - the devices of nmos and pmos together
+   * - both_replica_pair
+     - both, with MR3 and MR5 at the committed 12.5 um
+   * - both_load_gate
+     - both, with vcp from a copy of the load current (the sink M39 on vbias) in place of the copy of Iref
+
+The bias branches follow the corners through the reference. vcp is the drain of the PMOS diode M38, which carries half of Iref through M39, a copy of MI at half width. vcn is the drain of the NMOS diode M36 stacked on the source of M37, a follower from vcm. M35 feeds M36 with half of Iref from its own wide PMOS diode M43, and M40 sinks Iref from the follower's source. M36 and M37 sit at the same VSB, so vcn lies above vcm by the difference of their overdrives, which the reference holds over temperature. A first stack of two NMOS diodes moved vcn from 2.30 V at ff, 125 C to 2.75 V at ss, -40 C. That put the quad into triode at the hot corners and the PMOS source of the stack into triode at the cold ones, because the window for the quad's drains moves with vcm while the stack moves with twice the threshold.
+
+.. list-table:: Output stages at their worst corner and supply (python3 -m lofts stages design/sizing.toml, 2026-12-24)
+   :header-rows: 1
+   :widths: 16 10 14 14 10 9 9 9 9
+
+   * - Stage
+     - Gain at 7.5 uS (dB)
+     - Least saturation margin at 3.0 V (mV)
+     - Where
+     - Offset at 55 uS, 3.0 V (mV)
+     - idd at highest Gm (uA)
+     - Least Gm at K_FS (uS)
+     - Output common mode (mV)
+     - Gate area (um^2)
+   * - plain
+     - 16.8
+     - 122
+     - ss, -40 C, M1, K_FS
+     - 2.31
+     - 368.4
+     - 109.7
+     - 37.8
+     - 15382
+   * - long_loads
+     - 16.9
+     - 122
+     - ss, -40 C, M1, K_FS
+     - 2.09
+     - 368.4
+     - 109.7
+     - 38.2
+     - 20164
+   * - nmos
+     - 18.6
+     - 81
+     - ff, 125 C, M35, K_MIN
+     - 2.31
+     - 375.7
+     - 108.0
+     - 40.1
+     - 16056
+   * - pmos
+     - 30.7
+     - 47
+     - ss, 125 C, M7, K_FS
+     - 2.30
+     - 370.2
+     - 109.7
+     - 4.8
+     - 20151
+   * - both
+     - 49.9
+     - 47
+     - ss, 125 C, M7, K_FS
+     - 2.29
+     - 377.4
+     - 108.0
+     - 3.3
+     - 20825
+   * - both_replica_pair
+     - 49.8
+     - 46
+     - ss, 125 C, M7, K_FS
+     - 2.29
+     - 378.1
+     - 108.0
+     - 60.5
+     - 20925
+   * - both_load_gate
+     - 45.3
+     - 43
+     - ff, 125 C, M33, K_FS
+     - 2.28
+     - 379.4
+     - 108.0
+     - 2.9
+     - 20834
+
+The gain is the least over the five corners and both supplies, the offset and supply current the greatest, and the saturation margin the least over every point from K_MIN to K_FS at 3.0 V, net of the flag's 50 mV and 3 sigma. Every stage holds every device in saturation at 3.0 V and at 3.3 V. The output common mode is the engine's largest distance of vout from vcm over the sweep, with ideal matching. The offset counts the quad, the loads and the trim. A cascode's own threshold error moves its source node and so the current of the devices behind it by their gds only, about 0.1 mV at the input at 55 uS, and the offset model leaves it out.
+
+Only the stages with both cascodes meet dc_gain. An NMOS cascode alone leaves the loads' 0.4 uS to 0.8 uS on the outputs, and a PMOS cascode alone leaves the quad's 0.11 uS to 0.21 uS, which caps the gain at 35 dB at 7.5 uS even with ideal loads. Longer loads change nothing, as shown above.
+
+The chosen stage is both: NMOS cascodes on the quad's drains, PMOS cascodes on the main loads with the trim entering at the cascode node, and both gates biased from the reference. This is the stage of the architecture (section "Filter core"), except that the PMOS gate comes from a copy of Iref and not from a replica of the load current. With a wide cascode the source of M33 moves by only 30 mV to 40 mV from K_MIN to K_FS, so following the control current buys no headroom, and the copy of the load current gives M7 its least VSD at K_MIN, where the gain is read. At the same headroom margin it gives 45.3 dB against 49.9 dB.
+
+.. list-table:: The chosen stage at each corner and supply (engine, python3 -m lofts stages, 2026-12-24)
+   :header-rows: 1
+   :widths: 16 8 14 14 14 14 14
+
+   * - Corner
+     - vdd (V)
+     - Gain at 7.5 uS (dB)
+     - G_out (nS)
+     - Offset at 55 uS (mV)
+     - idd at highest Gm (uA)
+     - Gm at K_MIN (uS)
+   * - tt, 27 C
+     - 3.0
+     - 52.5
+     - 17.7
+     - 1.69
+     - 232.5
+     - 3.29
+   * - tt, 27 C
+     - 3.3
+     - 56.0
+     - 11.9
+     - 1.84
+     - 274.7
+     - 3.42
+   * - ss, -40 C
+     - 3.0
+     - 50.8
+     - 21.5
+     - 2.19
+     - 296.3
+     - 4.89
+   * - ss, -40 C
+     - 3.3
+     - 54.0
+     - 15.0
+     - 2.42
+     - 356.4
+     - 5.13
+   * - ss, 125 C
+     - 3.0
+     - 54.1
+     - 14.8
+     - 1.29
+     - 171.0
+     - 2.06
+   * - ss, 125 C
+     - 3.3
+     - 57.8
+     - 9.6
+     - 1.37
+     - 198.3
+     - 2.11
+   * - ff, -40 C
+     - 3.0
+     - 49.9
+     - 24.0
+     - 2.29
+     - 314.3
+     - 4.95
+   * - ff, -40 C
+     - 3.3
+     - 53.3
+     - 16.2
+     - 2.53
+     - 377.4
+     - 5.20
+   * - ff, 125 C
+     - 3.0
+     - 53.2
+     - 16.3
+     - 1.33
+     - 179.7
+     - 2.06
+   * - ff, 125 C
+     - 3.3
+     - 57.1
+     - 10.5
+     - 1.42
+     - 208.1
+     - 2.11
+
+Behind the cascodes the loads still give about 85 % of G_out, because M33 is 1 um long and its gm ro is near 40. The gain clears both the row and the search's own bound of 46 dB by 3.9 dB at ff, -40 C, 3.0 V. The cost is 5,443 um^2 of gate area (35 % more), 9 uA of supply current at ff, -40 C, 3.3 V (four bias branches of half an Iref each), and 1.7 uS of Gm at K_FS at ss, 125 C, 3.0 V. That last loss comes from the quad, whose drains now sit 0.7 V to 0.95 V above its sources at K_FS in place of about 1.8 V, so M3 and M4 run closer to the edge of saturation. The loads keep their offset term, because they are widened at their length: their gm rises as the square root of W and their threshold sigma falls by as much.
+
+The stage also removes most of the systematic common-mode error. With the loads at the VSD of their replica, what is left is the replica pair: MR3 and MR5 each carry a tenth of the tail current in one unit of the quad, while each quad device carries an eighth in the same unit, so the replica source sits 70 mV above p1 at K_FS and MR1 copies 0.7 % (3.0 V) to 1.4 % (3.3 V) too much. With MR3 and MR5 at 10 um the error falls from 60.5 mV to 3.3 mV. The same density error drives the rise of the output common mode towards the top of the cold range on the committed block (doc/crossings.rst), where the short-channel error of the loads partly cancels it.
+
+The engine's figures of the chosen stage were compared with ngspice on its schematic, a flat netlist of every device of the stage in the engine's node names (``python3 -m lofts stages design/sizing.toml --check both``, 2026-12-24). The same netlist of the plain stage reads the gain of the committed schematic to 0.01 dB.
+
+.. list-table:: The chosen stage against ngspice on its schematic, 3.0 V
+   :header-rows: 1
+   :widths: 16 14 14 28 28
+
+   * - Corner
+     - Gain, ngspice (dB)
+     - Gain, engine (dB)
+     - Least VDS - Vdsat at K_MIN, ngspice and engine (mV)
+     - Least VDS - Vdsat at K_FS, ngspice and engine (mV)
+   * - tt, 27 C
+     - 52.86
+     - 52.52
+     - 209 (M35), 185 (M33)
+     - 91 (M7), 111 (M7)
+   * - ff, -40 C
+     - 49.99
+     - 49.87
+     - 228 (M7), 197 (M33)
+     - 94 (M8), 122 (M7)
+   * - ss, 125 C
+     - 54.67
+     - 54.11
+     - 139 (M35), 156 (M35)
+     - 87 (M8), 98 (M7)
+
+The margins are VDS - Vdsat of the least device without the flag's guard. The engine reads the loads' margin at K_FS 11 mV to 28 mV higher than ngspice, which the flag's 50 mV covers. tests/test_stages.py holds the gain at tt within 1.5 dB of ngspice.
+
+The build of the stage (netlist, layout and the search of its sizes, with the 46 dB bound and the window of Gm at K_MIN) is the next issue. These figures are of the engine and of the stage's schematic, and no layout of the stage exists yet.
+
 Ports
 -----
 

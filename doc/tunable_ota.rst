@@ -59,7 +59,7 @@ Every bench joins outp to outn through one 0 V source and cmfb to vgload through
 Specification benches
 ---------------------
 
-The sign-off runs five benches of benches/ on the extracted tunable_ota (build/extracted/tunable_ota_rc.spice) at the five corners. Each deck instantiates tunable_ota by name with the connections above, and carries K_MIN = 0.12, K_FS = 5.45 and vcm = 2.15 V of design/sizing.toml as parameters, which tests/test_benches.py holds equal to the sizing. The input is one differential source vdiff split into inp and inn about vcm by two controlled sources.
+The sign-off runs six benches of benches/ on the extracted tunable_ota (build/extracted/tunable_ota_rc.spice) at the five corners. Each deck instantiates tunable_ota by name with the connections above, and carries K_MIN = 0.12, K_FS = 5.45 and vcm = 2.15 V of design/sizing.toml as parameters, which tests/test_benches.py holds equal to the sizing. The input is one differential source vdiff split into inp and inn about vcm by two controlled sources.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -77,6 +77,10 @@ The sign-off runs five benches of benches/ on the extracted tunable_ota (build/e
      - benches/hd3.sp, benches/hd3_fft.py
      - the same sweep, a straight line between the two values of k that bracket 55 uS, then Newton steps on the 1 mV step until Gm is within 0.5 % of 55 uS. A 100 mV peak differential sine at 1 MHz runs 4 us to settle and 16 periods at a step of 1/128 period. ``linearize`` puts I(Vshort) on a uniform grid, and the post script takes bin 48 over bin 16 of its FFT.
      - k_55, gm_55_us, iout_peak_ua, hd3_dbc
+   * - gain
+     - benches/gain.sp
+     - the search of the hd3 bench for 7.5 uS, then the input that nulls Iout at that k. The resistor in series with Vshort is raised from 1 mohm to 1e15 ohm, which opens the outputs with the CMFB loop closed, and a DC sweep of three points from 0.2 mV below to 0.2 mV above the null input gives the differential output over the differential input. A step that moves the output by more than 0.1 V is cut to move it by about 20 mV. doc/ota_core.rst, section "Open-output gain", gives the figures.
+     - k_gain, gm_gain_us, a_db, vod_null_mv, step_uv
    * - cmfb
      - benches/cmfb.sp, benches/cmfb_loop.py
      - a 0 V source between cmfb (driving side) and vgload and a current source into vgload, each given the AC excitation in turn, from 1 Hz to 1 GHz at 20 points a decade, at K_MIN and K_FS, with cload on each output. The post script forms T = (Tv Ti - 1) / (Tv + Ti + 2) and reads the gain at 1 Hz, the first unity crossing and the phase margin there.
@@ -90,7 +94,7 @@ The sign-off runs five benches of benches/ on the extracted tunable_ota (build/e
      - one mismatch sample in one ngspice process, described in section "Monte Carlo bench"
      - gm_kmin_us, gm_kfs_us, idd_ua, k_low, k_mid, k_high, offset_low_mv, offset_mv, offset_high_mv, hd3_dbc, pm_1p_deg, pm_10p_deg, pm_deg, pass
 
-The rows gm_min and gm_max are read at 3.0 V, idd_gm_max, hd3 and cmfb_pm at 3.0 V and 3.3 V, cmfb_pm also with 1 pF and 10 pF on each output. The stretch row noise has no supply of its own, so the sign-off runs it at the corners' 3.3 V.
+The rows gm_min and gm_max are read at 3.0 V, idd_gm_max, hd3, dc_gain and cmfb_pm at 3.0 V and 3.3 V, cmfb_pm also with 1 pF and 10 pF on each output. The stretch row noise has no supply of its own, so the sign-off runs it at the corners' 3.3 V.
 
 .. list-table:: Figures of the committed sizing on the extracted block (signoff run signoff/tunable_ota.toml, 2026-12-23); Gm in brackets is printed but not judged at 3.3 V
    :header-rows: 1

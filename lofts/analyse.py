@@ -19,11 +19,12 @@ POINT_COLUMNS = (
     "ictrl_ua", "iref_ua", "ia_ua", "ib_ua", "i11_ua", "i12_ua", "i1_ua", "i2_ua", "p1_sqrt_ua", "p2_sqrt_ua", "m",
     "vg1", "vg2", "vp1", "vp2", "vout", "vrep", "vgload", "gm_us", "gm_eq5_us", "gm_eq9_us", "gm_eq15_us", "s_v",
     "eq11_error_pct", "idd_ua", "idd_ota_core_ua", "idd_gm_control_ua", "idd_bias_ref_ua", "eq7_margin_mv",
-    "saturation_margin_mv", "saturation_device", "saturation_failing", "cmfb_ratio", "sigma_gm_us",
+    "saturation_margin_mv", "saturation_device", "saturation_failing", "cmfb_ratio", "sigma_gm_us", "gout_us",
+    "gout_quad_us", "gout_load_us", "gout_trim_us", "gain_db",
 ) + engine.FLAGS
 
 ESTIMATE_COLUMNS = ("gm_low_us", "gm_high_us", "idd_gm_high_ua", "k_mid", "hd3_dbc", "offset_mv", "s_v",
-                    "sigma_gm_kmin_us", "sign", "converged")
+                    "sigma_gm_kmin_us", "k_gain", "gain_db", "sign", "converged")
 
 # printed table of the points: heading, column, format
 PRINTED = (
@@ -41,6 +42,8 @@ PRINTED = (
     ("Gm uS", "gm_us", "{:7.2f}"),
     ("eq15 uS", "gm_eq15_us", "{:7.2f}"),
     ("idd uA", "idd_ua", "{:6.1f}"),
+    ("gout uS", "gout_us", "{:7.3f}"),
+    ("gain dB", "gain_db", "{:7.1f}"),
     ("sat mV", "saturation_margin_mv", "{:6.0f}"),
 )
 
@@ -70,10 +73,12 @@ def point_table(points):
 
 
 def estimate_table(result, limits):
-    headings = ("vdd", "Gm low uS", "Gm high uS", "idd uA", "k mid", "HD3 dBc", "offset mV", "S V", "sigma Gm uS")
-    forms = ("{:4.1f}", "{:9.2f}", "{:10.2f}", "{:6.1f}", "{:5.3f}", "{:7.1f}", "{:9.2f}", "{:5.3f}", "{:11.2f}")
+    headings = ("vdd", "Gm low uS", "Gm high uS", "idd uA", "k mid", "HD3 dBc", "offset mV", "S V", "sigma Gm uS",
+                "k gain", "gain dB")
+    forms = ("{:4.1f}", "{:9.2f}", "{:10.2f}", "{:6.1f}", "{:5.3f}", "{:7.1f}", "{:9.2f}", "{:5.3f}", "{:11.2f}",
+             "{:6.3f}", "{:7.1f}")
     figures = (None, "gm_low_us", "gm_high_us", "idd_gm_high_ua", "k_mid", "hd3_dbc", "offset_mv", "s_v",
-               "sigma_gm_kmin_us")
+               "sigma_gm_kmin_us", "k_gain", "gain_db")
     misses = engine.misses(result, limits)
     lines = ["  ".join(headings) + "  misses"]
     for supply, estimate in result.estimates.items():
@@ -84,6 +89,8 @@ def estimate_table(result, limits):
             missed.append("(points not converged)")
         if not math.isfinite(estimate["k_mid"]):
             missed.append("(no mid-range point)")
+        if not math.isfinite(estimate["k_gain"]):
+            missed.append(f"(no {engine.GAIN_GM_US:g} uS point)")
         lines.append("  ".join(values) + "  " + " ".join(missed))
     return lines
 

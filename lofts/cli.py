@@ -113,6 +113,16 @@ def _datasheet(arguments):
     return datasheet.main(arguments)
 
 
+def _stages(arguments):
+    from lofts import engine, stages
+
+    try:
+        return stages.main(arguments)
+    except (engine.EngineError, stages.StageError) as error:
+        print(f"lofts: {error}", file=sys.stderr)
+        return 2
+
+
 COMMANDS = {
     "netlist": _netlist,
     "layout": _layout,
@@ -125,6 +135,7 @@ COMMANDS = {
     "gm-spread": _gm_spread,
     "crossings": _crossings,
     "datasheet": _datasheet,
+    "stages": _stages,
 }
 
 

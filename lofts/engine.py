@@ -12,7 +12,7 @@ from scipy.optimize.elementwise import find_root
 
 from lofts.devices import L_REF, OperatingPoint
 from lofts.tables import TableError
-from lofts.topology import BIAS_REF, GM_CONTROL, OTA_CORE
+from lofts.topology import BIAS_REF, GM_CONTROL, OTA_CORE, PLAIN, staged
 
 LIMITS = Path("signoff/tunable_ota.limits.toml")
 
@@ -39,6 +39,9 @@ HARMONIC_SAMPLES = 32
 STARTUP_LEAK = 0.01
 MID_TOLERANCE = 0.01
 
+# Gm of the filter's lowest lock, where the row dc_gain reads the open-output gain
+GAIN_GM_US = 7.5
+
 # devices drawn to work in triode or to stay off
 TRIODE = ("MT", "M28", "MS3")
 OFF = ("MS1",)
@@ -52,10 +55,12 @@ FLAGS = ("eq7", "saturation", "loop_open", "sign", "cmfb")
 
 # devices solved as the two halves of one pair
 HALVES = (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M21", "M22"), ("M23", "M24"))
+CASCODE_HALVES = (("M31", "M32"), ("M33", "M34"))
 
 # nodes in the order they are solved, and the reasons the common mode cannot be held
 SOLVED = ("nr", "na", "nb", "ns", "ib", "ia", "vg1", "d", "vg2", "p1", "p2", "pr1", "pr2", "vrep", "vgload", "vbias",
           "sy", "sx", "vout")
+CASCODE_SOLVED = {"nmos": ("np", "nf", "vcn", "xp"), "pmos": ("vcp", "yr", "yp", "yc", "yb")}
 CAUSES = (
     "the start-up device MS1 conducts at the operating point",
     "the main loads carry more than (I1 + I2)/2, so the trim cannot balance the outputs",
@@ -70,6 +75,7 @@ ROWS = {
     "idd_gm_max": "max",
     "hd3": "max",
     "offset": "max",
+    "dc_gain": "min",
 }
 
 
@@ -409,16 +415,22 @@ def newton(function, low, high, start=None, rising=True, tolerance=None, iterati
 class Circuit:
     """tunable_ota at one corner, solved node by node from its device model."""
 
-    def __init__(self, design, model, gm_min_us=math.inf):
+    def __init__(self, design, model, gm_min_us=math.inf, stage=PLAIN):
         self.model = model
         self.vcm = design.operating["vcm"]
         self.control = design.control
         self.gm_min_us = gm_min_us
+        self.stage = stage
+        self.connections = staged(stage) + GM_CONTROL + BIAS_REF
+        self.drain_node = "xp" if stage.nmos else "vout"
         self.causes = {}
         self.devices = {}
         for cell in ("ota_core", "gm_control", "bias_ref"):
             self.devices.update(design.cells[cell])
-        for first, second in HALVES:
+        missing = [connection.name for connection in self.connections if connection.name not in self.devices]
+        if missing:
+            raise EngineError(f"the output stage {stage.name} needs ota_core.{missing[0]}, which the sizing lacks")
+        for first, second in HALVES + tuple(pair for pair in CASCODE_HALVES if pair[0] in self.devices):
             one, other = self.devices[first], self.devices[second]
             if (one.w, one.l, one.nf, one.units) != (other.w, other.l, other.nf, other.units):
                 raise EngineError(f"ota_core.{first} and ota_core.{second} differ in size; the engine solves them "
@@ -521,36 +533,71 @@ class Circuit:
         return {"vg1": vb, "d": vd, "vg2": vg2}
 
     # equations 6 and 8 at zero input, replica loads, CMFB
-    def core(self, vdd, vg1, vg2):
+    def core(self, vdd, vg1, vg2, bias=None):
+        """The core at zero input; bias holds the cascode gates that bias_nodes solves."""
+        stage = self.stage
         vcm = np.full_like(vg1, self.vcm)
         vout = vcm.copy()
         vrep = vdd - self.diode("MR7", np.full_like(vg1, 1e-5))
         vbias = np.full_like(vg1, 1.0)
+        drain, y, yr, vcp = vout, vout, None, None
+        if stage.pmos:
+            vcp = bias["vcp"] if stage.bias == "reference" else vdd - 1.5
         guess = {}
+        seen = {cause: np.zeros(np.shape(vg1), dtype=bool) for cause in CAUSES[1:]}
         for _ in range(SETTLING):
-            previous = vout
-            vp1, vp2 = self.sources(vg1, vg2, vcm, vout, guess.get("p1"), guess.get("p2"))
+            previous = np.stack([vout, drain, y, vbias])
+            vp1, vp2 = self.sources(vg1, vg2, vcm, drain, guess.get("p1"), guess.get("p2"))
             guess["p1"], guess["p2"] = vp1, vp2
             i1, i2 = self.current("M1", vg1, vp1), self.current("M2", vg2, vp2)
+            half = 0.5 * (i1 + i2)
+            if stage.nmos:
+                drain = guess["x"] = self.cascode_source_n(bias["vcn"], vout, half, guess.get("x"))
 
-            pr1, pr2, vrep = self.replica(vdd, vg1, vg2, vcm, guess.get("pr1"), guess.get("pr2"), vrep)
-            guess["pr1"], guess["pr2"] = pr1, pr2
+            # a replica-biased vcp hangs on vbias, which hangs on the replica behind MR8, so those three go
+            # round until vcp stands still; the other stages take one round
+            for _ in range(SETTLING if stage.pmos and stage.bias == "replica" else 1):
+                gate = vcp
+                pr1, pr2, vrep, yr = self.replica(vdd, vg1, vg2, vcm, guess.get("pr1"), guess.get("pr2"), vrep, vcp,
+                                                  guess.get("yr"))
+                guess["pr1"], guess["pr2"], guess["yr"] = pr1, pr2, yr
 
-            trim = 0.5 * (i1 + i2) - self.current("M7", vdd - vrep, vdd - vout)
-            self._note(CAUSES[1], np.isfinite(trim) & (trim <= 0))
+                # M30 moves with its own VDS alone, so a second pass settles vbias where one outer step leaves it;
+                # behind its cascode M42 it takes passes until vbias and yb stand still
+                if stage.pmos:
+                    top = guess.get("yb", vrep)
+                    for _ in range(SETTLING):
+                        before = np.stack([vbias, top])
+                        current = self.current("M30", vdd - vrep, vdd - top)
+                        top = guess["yb"] = self.cascode_source_p(vdd, vcp, vbias, current, top, "M42")
+                        vbias = self.diode("M29", self.current("M30", vdd - vrep, vdd - top))
+                        if np.all(~(np.abs(np.stack([vbias, top]) - before) > 0.01 * SETTLED)):
+                            break
+                else:
+                    for _ in range(PASSES):
+                        vbias = self.diode("M29", self.current("M30", vdd - vrep, vdd - vbias))
+                if stage.pmos and stage.bias == "replica":
+                    vcp = self.cascode_gate_p(vdd, vbias, vcp)
+                    if np.all(~(np.abs(vcp - gate) > 0.01 * SETTLED)):
+                        break
+            if stage.pmos:
+                y = guess["y"] = self.cascode_source_p(vdd, vcp, vout, half, guess.get("y"))
+
+            trim = half - self.current("M7", vdd - vrep, vdd - y)
+            found = {CAUSES[1]: np.isfinite(trim) & (trim <= 0)}
 
             def trim_gate(v):
-                current, slope = self.branch("M9", v, vdd - vout, 0.0, 1, 0, 0)
+                current, slope = self.branch("M9", v, vdd - y, 0.0, 1, 0, 0)
                 return current - trim, slope
 
             vsg = guess["vsg"] = newton(trim_gate, 0.0, vdd, guess.get("vsg"))
-            self._note(CAUSES[2], (trim > 0) & ~np.isfinite(vsg))
+            found[CAUSES[2]] = (trim > 0) & ~np.isfinite(vsg)
             vgload = vdd - vsg
             i27 = self.current("M27", vsg, vsg)
-
-            # M30 moves with its own VDS alone, so a second pass settles vbias where one outer step leaves it
-            for _ in range(PASSES):
-                vbias = self.diode("M29", self.current("M30", vdd - vrep, vdd - vbias))
+            if stage.pmos:
+                for _ in range(PASSES):
+                    yc = guess["yc"] = self.cascode_source_p(vdd, vcp, vgload, i27, guess.get("yc"), "M41")
+                    i27 = self.current("M27", vsg, vdd - yc)
 
             def reference_pair(v):
                 current, slope = self.branch("M23", vcm - v, vgload - v, v, -1, -1, 1)
@@ -565,17 +612,32 @@ class Circuit:
 
             sx = guess["sx"] = newton(degeneration, 0.0, vcm, guess.get("sx"), rising=False)
             i21 = 0.5 * (self.current("M25", vbias, sx) - i28)
-            self._note(CAUSES[3], np.isfinite(i21) & (i21 <= 0))
+            found[CAUSES[3]] = np.isfinite(i21) & (i21 <= 0)
+            for cause, flagged in found.items():
+                seen[cause] |= flagged
 
             def sense_pair(v):
                 current, slope = self.branch("M21", v - sx, vdd - sx, sx, 1, 0, 0)
                 return current - i21, slope
 
             vout = guess["vout"] = newton(sense_pair, sx, vdd, guess.get("vout"))
-            if np.all(~(np.abs(vout - previous) > SETTLED)):
+            if not stage.nmos:
+                drain = vout
+            if not stage.pmos:
+                y = vout
+            if np.all(~(np.abs(np.stack([vout, drain, y, vbias]) - previous) > SETTLED)):
                 break
-        return {"p1": vp1, "p2": vp2, "pr1": pr1, "pr2": pr2, "vrep": vrep, "vgload": vgload, "vbias": vbias,
-                "sx": sx, "sy": sy, "vout": vout}
+        # a cause stands when the last step shows it, or when an earlier step showed it and the point never
+        # found a solution; a first step from guesses may show one that the solution clears
+        for cause, flagged in found.items():
+            self._note(cause, flagged | (seen[cause] & ~np.isfinite(vout)))
+        nodes = {"p1": vp1, "p2": vp2, "pr1": pr1, "pr2": pr2, "vrep": vrep, "vgload": vgload, "vbias": vbias,
+                 "sx": sx, "sy": sy, "vout": vout}
+        if stage.nmos:
+            nodes.update({"xp": drain, "xn": drain})
+        if stage.pmos:
+            nodes.update({"yp": y, "yn": y, "yr": yr, "yc": yc, "yb": top, "vcp": vcp})
+        return nodes
 
     def sources(self, vg1, vg2, vcm, vout, start1=None, start2=None):
         """Both pair source voltages at zero input, in one table call a step where the sizes allow it."""
@@ -615,31 +677,51 @@ class Circuit:
 
         return newton(residual, 0.0, np.minimum(inp, inn), start)
 
-    def replica(self, vdd, vg1, vg2, vcm, pr1, pr2, vrep):
-        """pr1, pr2 and vrep together, because MR3 and MR5 reach triode near the ends of the range."""
+    def replica(self, vdd, vg1, vg2, vcm, pr1, pr2, vrep, vcp=None, yr=None):
+        """pr1, pr2 and vrep together, because MR3 and MR5 reach triode near the ends of the range; with vcp
+        given, MR7 drains through its cascode MR8 and yr, the node between them, is solved too."""
+        cascoded = vcp is not None
         pr1 = 0.5 * (vcm - 1.0) if pr1 is None else pr1
         pr2 = 0.5 * (vcm - 1.0) if pr2 is None else pr2
-        x = np.stack([pr1, pr2, vrep], axis=-1)
+        unknowns = [pr1, pr2, vrep]
+        if cascoded:
+            unknowns.append(np.where(np.isfinite(yr), yr, 0.5 * (vdd + vrep)) if yr is not None else
+                            0.5 * (vdd + vrep))
+        x = np.stack(unknowns, axis=-1)
+        size = x.shape[1]
         settled = np.zeros(len(vdd), dtype=bool)
         for _ in range(ITERATIONS):
             pr1, pr2, vrep = x[:, 0], x[:, 1], x[:, 2]
+            top = x[:, 3] if cascoded else vrep
             first = self.model.op(self.devices["MR1"], vg1, pr1, 0.0)
             second = self.model.op(self.devices["MR2"], vg2, pr2, 0.0)
             third = self.model.op(self.devices["MR3"], vcm - pr1, vrep - pr1, pr1)
             fifth = self.model.op(self.devices["MR5"], vcm - pr2, vrep - pr2, pr2)
-            diode = self.model.op(self.devices["MR7"], vdd - vrep, vdd - vrep, 0.0)
-            residual = np.stack([first.id - third.id, second.id - fifth.id, diode.id - third.id - fifth.id], axis=-1)
+            diode = self.model.op(self.devices["MR7"], vdd - vrep, vdd - top, 0.0)
 
             source3 = third.gm + third.gds + third.gmb
             source5 = fifth.gm + fifth.gds + fifth.gmb
             zero = np.zeros_like(pr1)
-            jacobian = np.stack([
-                np.stack([first.gds + source3, zero, -third.gds], axis=-1),
-                np.stack([zero, second.gds + source5, -fifth.gds], axis=-1),
-                np.stack([source3, source5, -diode.gm - diode.gds - third.gds - fifth.gds], axis=-1),
-            ], axis=-2)
+            rows = [
+                [first.gds + source3, zero, -third.gds],
+                [zero, second.gds + source5, -fifth.gds],
+            ]
+            if cascoded:
+                cascode = self.model.op(self.devices["MR8"], top - vcp, top - vrep, vdd - top)
+                through = cascode.gm + cascode.gds + cascode.gmb
+                residual = [first.id - third.id, second.id - fifth.id, cascode.id - third.id - fifth.id,
+                            diode.id - cascode.id]
+                rows[0].append(zero)
+                rows[1].append(zero)
+                rows.append([source3, source5, -cascode.gds - third.gds - fifth.gds, through])
+                rows.append([zero, zero, -diode.gm + cascode.gds, -diode.gds - through])
+            else:
+                residual = [first.id - third.id, second.id - fifth.id, diode.id - third.id - fifth.id]
+                rows.append([source3, source5, -diode.gm - diode.gds - third.gds - fifth.gds])
+            residual = np.stack(residual, axis=-1)
+            jacobian = np.stack([np.stack(row, axis=-1) for row in rows], axis=-2)
             usable = np.isfinite(jacobian).all(axis=(1, 2)) & np.isfinite(residual).all(axis=1)
-            jacobian[~usable] = np.eye(3)
+            jacobian[~usable] = np.eye(size)
             residual[~usable] = 0.0
             step = np.linalg.solve(jacobian, residual[..., None])[..., 0]
             step = np.clip(step, -0.2, 0.2)
@@ -647,10 +729,12 @@ class Circuit:
             x = np.where(settled[:, None], x, x - step)
             x[:, :2] = np.clip(x[:, :2], 0.0, vcm[:, None])
             x[:, 2] = np.clip(x[:, 2], 0.0, vdd)
+            if cascoded:
+                x[:, 3] = np.clip(x[:, 3], x[:, 2], vdd)
             if settled.all():
                 break
         x[~settled] = np.nan
-        return x[:, 0], x[:, 1], x[:, 2]
+        return x[:, 0], x[:, 1], x[:, 2], (x[:, 3] if cascoded else None)
 
     def degeneration(self, vdd, sx, sy):
         """Current of M28 from sy to sx, either way round, and its slope against sx."""
@@ -665,7 +749,65 @@ class Circuit:
         nodes = self.reference(vdd)
         nodes["iref_current"] = self.current("MI", nodes["na"], vdd)
         nodes.update(self.loop_bias(vdd, nodes["nb"]))
+        if self.stage.nmos:
+            nodes["np"] = self.cascode_gate_p(vdd, nodes["na"], names=("M43", "M44"))
+            nodes.update(self.cascode_gate_n(vdd, nodes["na"], nodes["np"]))
+        if self.stage.pmos and self.stage.bias == "reference":
+            nodes["vcp"] = self.cascode_gate_p(vdd, nodes["na"])
         return nodes
+
+    # cascode gates
+    def cascode_gate_n(self, vdd, vna, vnp):
+        """vcn: the diode M36 on the source of the vcm follower M37, so that vcn sits above vcm by the
+        difference of their overdrives, which the reference holds over temperature."""
+        vcm = np.full_like(vdd, self.vcm)
+        vcn = np.minimum(vcm + 0.5, vdd)
+        nf, previous = None, vcn
+        for _ in range(SETTLING):
+            supplied = self.current("M35", vdd - vnp, vdd - vcn)
+
+            def follower(v):
+                branch, slope = self.branch("M37", vcm - v, vdd - v, v, -1, -1, 1)
+                sink, sink_slope = self.branch("M40", vna, v, 0.0, 0, 1, 0)
+                return branch + supplied - sink, slope - sink_slope
+
+            nf = newton(follower, 0.0, vcm, nf, rising=False)
+
+            def diode(v):
+                branch, slope = self.branch("M36", v - nf, v - nf, nf, 1, 1, 0)
+                return branch - supplied, slope
+
+            vcn = newton(diode, nf, vdd, vcn)
+            if np.all(~(np.abs(vcn - previous) > SETTLED)):
+                break
+            previous = vcn
+        return {"nf": nf, "vcn": vcn}
+
+    def cascode_gate_p(self, vdd, vgate, vcp=None, names=("M38", "M39")):
+        """vcp: the diode M38 carrying the current of M39, whose gate is vgate; names gives another PMOS
+        diode and its NMOS sink."""
+        diode, sink = names
+        vcp = vdd - self.diode(diode, self.current(sink, vgate, np.asarray(vdd) - 1.0)) if vcp is None else vcp
+        for _ in range(PASSES):
+            vcp = vdd - self.diode(diode, self.current(sink, vgate, vcp))
+        return vcp
+
+    def cascode_source_n(self, vcn, vout, current, start=None):
+        """Source of the NMOS cascode M31 carrying current, with its gate at vcn and drain at vout."""
+        def residual(v):
+            branch, slope = self.branch("M31", vcn - v, vout - v, v, -1, -1, 1)
+            return branch - current, slope
+
+        return newton(residual, 0.0, vout, start, rising=False)
+
+    def cascode_source_p(self, vdd, vcp, vout, current, start=None, name="M33"):
+        """Source of a PMOS cascode (M33, or M41 of the CMFB diode) carrying current, with its gate at vcp
+        and drain at vout."""
+        def residual(v):
+            branch, slope = self.branch(name, v - vcp, v - vout, vdd - v, 1, 1, -1)
+            return branch - current, slope
+
+        return newton(residual, vout, vdd, start)
 
     def bias(self, vdd):
         """bias_nodes kept a supply, since they depend on the supply only."""
@@ -697,7 +839,7 @@ class Circuit:
         self.causes = {CAUSES[0]: nodes.pop("startup_share") > STARTUP_LEAK}
         ictrl = k * iref
         nodes.update(self.loop(vdd, nodes["ia"], ictrl))
-        nodes.update(self.core(vdd, nodes["vg1"], nodes["vg2"]))
+        nodes.update(self.core(vdd, nodes["vg1"], nodes["vg2"], nodes))
         nodes.update({"inp": nodes["vcm"], "inn": nodes["vcm"], "outp": nodes["vout"], "outn": nodes["vout"],
                       "cmfb": nodes["vgload"], "iref": vdd})
         return nodes, ictrl, iref
@@ -720,7 +862,7 @@ def terminals(connection, nodes):
 
 def device_points(circuit, nodes):
     groups = {}
-    for connection in CONNECTIONS:
+    for connection in circuit.connections:
         device = circuit.devices[connection.name]
         groups.setdefault((device.type, device.l), []).append(connection)
     points = {}
@@ -736,11 +878,11 @@ def device_points(circuit, nodes):
     return points
 
 
-def node_residuals(points, nodes, injections):
+def node_residuals(points, nodes, injections, connections=CONNECTIONS):
     """Kirchhoff's current law at every node not held by a source, relative to its largest branch."""
     held = {"vdd", "vss", "vcm", "inp", "inn", "iref"}
     total, largest = {}, {}
-    for connection in CONNECTIONS:
+    for connection in connections:
         entry = points[connection.name]
         # current out of the drain node into the device, the drain being the terminal named so
         current = entry["point"].id * np.where(entry["swapped"], -1.0, 1.0)
@@ -757,14 +899,14 @@ def node_residuals(points, nodes, injections):
 
 
 def _joined(node):
-    return {"outp": "out", "outn": "out", "cmfb": "vgload"}.get(node, node)
+    return {"outp": "out", "outn": "out", "cmfb": "vgload", "xp": "x", "xn": "x", "yp": "y", "yn": "y"}.get(node, node)
 
 
-def supply_current(points, nodes, ictrl):
+def supply_current(points, nodes, ictrl, core=OTA_CORE):
     """Current drawn from vdd, with ictrl and the iref copy, which the benches source from vdd."""
     total = np.asarray(ictrl, dtype=float).copy()
     by_cell = {"ota_core": 0.0, "gm_control": ictrl, "bias_ref": 0.0}
-    for cell, connections in (("ota_core", OTA_CORE), ("gm_control", GM_CONTROL), ("bias_ref", BIAS_REF)):
+    for cell, connections in (("ota_core", core), ("gm_control", GM_CONTROL), ("bias_ref", BIAS_REF)):
         for connection in connections:
             entry = points[connection.name]
             current = entry["point"].id
@@ -816,6 +958,41 @@ def cmfb_ratio(points, load=LOAD_CAPACITANCE):
     return unity / pole
 
 
+def output_conductance(circuit, points):
+    """Conductance in S that each output sees from the quad, the main load and the trim, each through its
+    cascode where the stage has one, and the share of the quad's signal current that reaches the output.
+
+    In differential mode p1, p2, vrep, vgload and the cascode gates stay
+    put, so each device on an output gives its own gds. Behind a cascode of
+    conductance gds, gm and gmb, a node of conductance G reaches the output
+    as gds G / (G + gm + gmb + gds), and the signal current of the quad
+    reaches it in the ratio (gm + gmb + gds) / (G + gm + gmb + gds).
+    """
+    def get(name, quantity):
+        return getattr(points[name]["point"], quantity)
+
+    def behind(cascode, node):
+        through = get(cascode, "gm") + get(cascode, "gmb") + get(cascode, "gds")
+        return get(cascode, "gds") / (node + through), through / (node + through)
+
+    quad = get("M4", "gds") + get("M5", "gds")
+    upper = get("M7", "gds") + get("M9", "gds")
+    quad_factor, transfer = behind("M31", quad) if circuit.stage.nmos else (1.0, 1.0)
+    upper_factor = behind("M33", upper)[0] if circuit.stage.pmos else 1.0
+    parts = {"quad": quad * quad_factor, "load": get("M7", "gds") * upper_factor,
+             "trim": get("M9", "gds") * upper_factor}
+    return parts, transfer
+
+
+def gain_db(gm, conductance, transfer=1.0):
+    """Open-output differential gain in dB; NaN where Gm is not positive, so a swapped sense never reads as
+    a gain."""
+    gm, conductance = np.asarray(gm, dtype=float), np.asarray(conductance, dtype=float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = gm * transfer / conductance
+        return np.where((gm > 0) & (conductance > 0), 20.0 * np.log10(ratio), np.nan)
+
+
 # figures of one set of points
 
 @dataclass
@@ -836,7 +1013,8 @@ def _op(points, name, quantity):
     return getattr(points[name]["point"], quantity)
 
 
-def evaluate(circuit, corner, vdd, k, mismatch):
+def evaluate(circuit, corner, vdd, k, mismatch, spread=True):
+    """Figures of the points at vdd and k; without spread the Gm sigma, the costliest figure, is left NaN."""
     nodes, ictrl, iref = circuit.solve(vdd, k)
     points = device_points(circuit, nodes)
     vdd, k = np.broadcast_arrays(np.asarray(vdd, dtype=float), np.asarray(k, dtype=float))
@@ -873,11 +1051,16 @@ def evaluate(circuit, corner, vdd, k, mismatch):
     eq7 = np.minimum(eq7_margin(circuit.vcm, nodes["p1"], _op(points, "M3", "vth")),
                      eq7_margin(circuit.vcm, nodes["p2"], _op(points, "M5", "vth")))
     ratio = cmfb_ratio(points)
-    idd, by_cell = supply_current(points, nodes, ictrl)
-    sigma_gm = gm_sigma(points, circuit, mismatch, vdd, k, nodes["vout"])
+    idd, by_cell = supply_current(points, nodes, ictrl, circuit.connections[:-len(GM_CONTROL + BIAS_REF)])
+    if spread:
+        sigma_gm = gm_sigma(points, circuit, mismatch, vdd, k, nodes[circuit.drain_node])
+    else:
+        sigma_gm = np.full_like(gm, np.nan)
     sign = (k == circuit.control["k_min"]) & sign_flag(gm, sigma_gm, circuit.gm_min_us)
+    conductance, transfer = output_conductance(circuit, points)
+    gout = sum(conductance.values())
 
-    status = _status(nodes, points, ictrl, circuit.causes)
+    status = _status(nodes, points, ictrl, circuit)
     failed = np.array([state != "ok" for state in status])
     columns = {
         "ictrl_ua": ictrl * 1e6, "iref_ua": iref * 1e6,
@@ -895,6 +1078,9 @@ def evaluate(circuit, corner, vdd, k, mismatch):
         "saturation_device": np.array(names)[worst], "saturation_failing": failing, "cmfb_ratio": ratio,
         "eq7": eq7 < 0, "saturation": worst_margin < 0, "loop_open": loop_open(i11, i12),
         "sigma_gm_us": sigma_gm * 1e6, "sign": sign, "cmfb": ratio > CMFB_POLE_RATIO,
+        "gout_us": gout * 1e6, "gout_quad_us": conductance["quad"] * 1e6,
+        "gout_load_us": conductance["load"] * 1e6, "gout_trim_us": conductance["trim"] * 1e6,
+        "gain_db": gain_db(gm, gout, transfer),
     }
     for name, column in columns.items():
         if column.dtype == bool:
@@ -906,14 +1092,16 @@ def evaluate(circuit, corner, vdd, k, mismatch):
     return Points(circuit.model.mode, corner, vdd, k, nodes, points, ictrl, iref, columns, status)
 
 
-def _status(nodes, points, ictrl, causes):
+def _status(nodes, points, ictrl, circuit):
     count = np.shape(ictrl)[0]
     status = ["ok"] * count
+    causes = circuit.causes
     for cause in CAUSES:
         for index in np.flatnonzero(causes.get(cause, np.zeros(count, dtype=bool))):
             if status[index] == "ok":
                 status[index] = cause
-    for name in SOLVED:
+    solved = SOLVED + sum((CASCODE_SOLVED[side] for side in ("nmos", "pmos") if getattr(circuit.stage, side)), ())
+    for name in solved:
         for index in np.flatnonzero(~np.isfinite(nodes[name])):
             if status[index] == "ok":
                 status[index] = f"no solution for node {name}"
@@ -921,7 +1109,7 @@ def _status(nodes, points, ictrl, causes):
         for index in np.flatnonzero(entry["outside"]):
             if status[index] == "ok":
                 status[index] = f"{name} outside the tables"
-    residuals = node_residuals(points, nodes, {"vg1": ictrl})
+    residuals = node_residuals(points, nodes, {"vg1": ictrl}, circuit.connections)
     for name, value in residuals.items():
         for index in np.flatnonzero(~(value <= RESIDUAL)):
             if status[index] == "ok":
@@ -1028,7 +1216,7 @@ def harmonic_distortion(circuit, nodes, amplitude=0.5 * AMPLITUDE_PP, samples=HA
     def repeat(value):
         return np.repeat(np.asarray(value, dtype=float), samples)
 
-    vcm, vout = repeat(nodes["vcm"]), repeat(nodes["vout"])
+    vcm, vout = repeat(nodes["vcm"]), repeat(nodes[circuit.drain_node])
     inp, inn = vcm + 0.5 * vin, vcm - 0.5 * vin
     output = 0.0
     for tail, gate, pair, sign in (("M1", "vg1", ("M3", "M4"), 1.0), ("M2", "vg2", ("M5", "M6"), -1.0)):
@@ -1043,7 +1231,7 @@ def harmonic_distortion(circuit, nodes, amplitude=0.5 * AMPLITUDE_PP, samples=HA
 
 
 def near_mid(gm, target):
-    """Points whose Gm lies within MID_TOLERANCE of the mid-range target, as the benches hold it."""
+    """Points whose Gm lies within MID_TOLERANCE of a target, as the benches hold it."""
     gm = np.asarray(gm, dtype=float)
     return np.isfinite(gm) & (np.abs(gm / target - 1.0) <= MID_TOLERANCE)
 
@@ -1082,6 +1270,7 @@ class CornerResult:
     sweep: Points
     mid: Points
     estimates: dict
+    low: Points = None
 
 
 def analyse_corner(design, tables, corner, limits, mode, mismatch, circuit=None):
@@ -1095,24 +1284,11 @@ def analyse_corner(design, tables, corner, limits, mode, mismatch, circuit=None)
     first = np.flatnonzero(k == k_min)
     sigma = sweep.columns["sigma_gm_us"][first]
 
-    # mid-range Gm by interpolation, then secant steps on the control ratio with the pairs alone
-    target = limits.gm_mid_us
-    k_mid = np.array([crossing(k_range, sweep.columns["gm_us"][vdd == supply], target) for supply in supplies])
-    vout = np.array([np.interp(value, k_range, sweep.nodes["vout"][vdd == supply]) if np.isfinite(value) else
-                     circuit.vcm for value, supply in zip(k_mid, supplies)])
-    slope = np.array([_mean_slope(k_range, sweep.columns["gm_us"][vdd == supply]) for supply in supplies])
-    for _ in range(3):
-        gm_mid = circuit.transconductance(supplies, np.where(np.isfinite(k_mid), k_mid, k_min), vout) * 1e6
-        if np.all(~(np.abs(gm_mid / target - 1.0) >= 0.1 * MID_TOLERANCE)):
-            break
-        k_mid = k_mid + (target - gm_mid) * slope
-    mid = evaluate(circuit, corner, supplies, np.where(np.isfinite(k_mid), k_mid, k_min), mismatch)
-    gm_mid = np.where(np.isfinite(k_mid), mid.columns["gm_us"], np.nan)
-    found = near_mid(gm_mid, target)
-    ok = found & np.array([state == "ok" for state in mid.status])
+    mid, k_mid, ok = targeted(circuit, corner, sweep, k_range, limits.gm_mid_us, mismatch)
     hd3 = np.where(ok, harmonic_distortion(circuit, {name: np.asarray(value) for name, value in mid.nodes.items()})[0],
                    np.nan)
     offset = np.where(ok, offset_sigma(mid.points, circuit, mismatch), np.nan)
+    low, k_gain, gain_ok = targeted(circuit, corner, sweep, k_range, GAIN_GM_US, mismatch, spread=False)
 
     estimates = {}
     for index, supply in enumerate(supplies):
@@ -1129,9 +1305,32 @@ def analyse_corner(design, tables, corner, limits, mode, mismatch, circuit=None)
             "s_v": float(mid.columns["s_v"][index]) if ok[index] else math.nan,
             "sigma_gm_kmin_us": float(sigma[index]),
             "sign": bool(sweep.columns["sign"][first][index]),
+            "k_gain": float(k_gain[index]) if gain_ok[index] else math.nan,
+            "gain_db": float(low.columns["gain_db"][index]) if gain_ok[index] else math.nan,
             "converged": all(state == "ok" for state in np.asarray(sweep.status)[rows]),
         }
-    return CornerResult(mode, corner, sweep, mid, estimates)
+    return CornerResult(mode, corner, sweep, mid, estimates, low)
+
+
+def targeted(circuit, corner, sweep, k_range, target, mismatch, spread=True):
+    """Points of each supply at the Gm target in uS: k by interpolation of the sweep, then secant steps on
+    the control ratio with the pairs alone. Returns the points, k and whether each lies within
+    MID_TOLERANCE of the target and converged."""
+    supplies = np.unique(sweep.vdd)
+    k_min = k_range[0]
+    k = np.array([crossing(k_range, sweep.columns["gm_us"][sweep.vdd == supply], target) for supply in supplies])
+    drain = np.array([np.interp(value, k_range, sweep.nodes[circuit.drain_node][sweep.vdd == supply])
+                      if np.isfinite(value) else circuit.vcm for value, supply in zip(k, supplies)])
+    slope = np.array([_mean_slope(k_range, sweep.columns["gm_us"][sweep.vdd == supply]) for supply in supplies])
+    for _ in range(3):
+        gm = circuit.transconductance(supplies, np.where(np.isfinite(k), k, k_min), drain) * 1e6
+        if np.all(~(np.abs(gm / target - 1.0) >= 0.1 * MID_TOLERANCE)):
+            break
+        k = k + (target - gm) * slope
+    points = evaluate(circuit, corner, supplies, np.where(np.isfinite(k), k, k_min), mismatch, spread)
+    gm = np.where(np.isfinite(k), points.columns["gm_us"], np.nan)
+    ok = near_mid(gm, target) & np.array([state == "ok" for state in points.status])
+    return points, k, ok
 
 
 # rows of the specification against the estimates
@@ -1141,6 +1340,7 @@ FIGURES = {
     "idd_gm_max": "idd_gm_high_ua",
     "hd3": "hd3_dbc",
     "offset": "offset_mv",
+    "dc_gain": "gain_db",
 }
 
 
@@ -1160,7 +1360,7 @@ def misses(result, limits):
     return found
 
 
-def analyse(design, tables, limits, mode="table", models=None, first_failure=False):
+def analyse(design, tables, limits, mode="table", models=None, first_failure=False, stage=PLAIN):
     """Every corner of the limits in one mode; models may hold device models kept from an earlier call.
 
     With first_failure set, corners after the first one that fails to converge are left out.
@@ -1169,11 +1369,13 @@ def analyse(design, tables, limits, mode="table", models=None, first_failure=Fal
     results = []
     for corner in limits.corners:
         circuit = None
-        if models is not None:
+        if models is not None or stage is not PLAIN:
             key = (mode, corner)
-            if key not in models:
-                models[key] = model(mode, tables, corner)
-            circuit = Circuit(design, models[key], limits.rows["gm_min"].bound)
+            if models is None:
+                found = model(mode, tables, corner)
+            else:
+                found = models[key] = models[key] if key in models else model(mode, tables, corner)
+            circuit = Circuit(design, found, limits.rows["gm_min"].bound, stage)
         results.append(analyse_corner(design, tables, corner, limits, mode, mismatch, circuit))
         if first_failure and not all(estimate["converged"] for estimate in results[-1].estimates.values()):
             break
@@ -1195,10 +1397,10 @@ def control_ratios(design, k, beyond=False):
     return k
 
 
-def operating_points(design, tables, corner, vdd, k, mode="table", beyond=False, gm_min_us=math.inf):
+def operating_points(design, tables, corner, vdd, k, mode="table", beyond=False, gm_min_us=math.inf, stage=PLAIN):
     """Points of one corner at chosen supplies and control ratios; gm_min_us bounds the sign flag."""
     k = control_ratios(design, k, beyond)
     mismatch = {type: tables.mismatch(type) for type in ("nfet", "pfet")}
-    circuit = Circuit(design, model(mode, tables, corner), gm_min_us)
+    circuit = Circuit(design, model(mode, tables, corner), gm_min_us, stage)
     vdd, k = np.broadcast_arrays(np.asarray(vdd, dtype=float), k)
     return evaluate(circuit, corner, vdd, k, mismatch)

@@ -34,7 +34,8 @@ VDS_RANGES = (("fine", _range(0.0, 0.2, 0.025)), ("mid", _range(0.3, 1.5, 0.1)),
               ("coarse", _range(1.7, 3.3, 0.2)))
 VGS = np.concatenate([grid for _, grid in VGS_RANGES])
 VDS = np.concatenate([grid for _, grid in VDS_RANGES])
-VSB = np.concatenate([_range(0.0, 0.5, 0.125), _range(0.75, 1.5, 0.25)])
+# up to 2 V, because the source of an NMOS cascode on the quad sits near vcm - 0.7 V
+VSB = np.concatenate([_range(0.0, 0.5, 0.125), _range(0.75, 2.0, 0.25)])
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg")
 BSIM_NAMES = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs",

@@ -1,6 +1,6 @@
 """Connections of every cell, as in the architecture's device tables."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 
 @dataclass(frozen=True)
@@ -97,6 +97,70 @@ BIAS_REF = (
     _pfet("MPB", "ib", "nb", "vdd", "Ib into the loop"),
     _nfet("MI", "iref", "na", "vss", "copy of Iref for the control DAC"),
 )
+
+# output stages of the gain study (doc/ota_core.rst, section "Output stage"); the netlist writer
+# draws the plain stage
+@dataclass(frozen=True)
+class OutputStage:
+    name: str
+    nmos: bool = False
+    pmos: bool = False
+    bias: str = "reference"
+
+    def __post_init__(self):
+        if self.bias not in ("reference", "replica"):
+            raise ValueError(f"stage {self.name}: bias {self.bias!r} is neither 'reference' nor 'replica'")
+
+
+PLAIN = OutputStage("plain")
+
+CASCODE_NMOS = (
+    _nfet("M31", "outp", "vcn", "xp", "NMOS cascode of M4 and M5"),
+    _nfet("M32", "outn", "vcn", "xn", "NMOS cascode of M3 and M6"),
+    _pfet("M35", "vcn", "np", "vdd", "copy of Iref into the vcn diode"),
+    _nfet("M36", "vcn", "vcn", "nf", "vcn diode, above the vcm follower"),
+    _nfet("M37", "vdd", "vcm", "nf", "vcm follower"),
+    _nfet("M40", "nf", "na", "vss", "sink of the follower and the vcn diode, copy of Iref"),
+    _pfet("M43", "np", "np", "vdd", "wide diode, so that M35 keeps saturated close to vdd"),
+    _nfet("M44", "np", "na", "vss", "copy of Iref through M43"),
+)
+
+CASCODE_PMOS = (
+    _pfet("M33", "outp", "vcp", "yp", "PMOS cascode of M7 and M9"),
+    _pfet("M34", "outn", "vcp", "yn", "PMOS cascode of M8 and M10"),
+    _pfet("MR8", "vrep", "vcp", "yr", "replica cascode, holds MR7 at the VSD of M7"),
+    _pfet("M41", "cmfb", "vcp", "yc", "cascode of M27, holds it at the VSD of the trim"),
+    _pfet("M42", "vbias", "vcp", "yb", "cascode of M30, holds it at the VSD of MR7"),
+    _pfet("M38", "vcp", "vcp", "vdd", "diode of vcp"),
+)
+
+# the sink of the vcp diode: a copy of Iref, or of the load current through the CMFB tail bias
+VCP_SINK = {
+    "reference": _nfet("M39", "vcp", "na", "vss", "copy of Iref through the vcp diode"),
+    "replica": _nfet("M39", "vcp", "vbias", "vss", "copy of the load current through the vcp diode"),
+}
+
+# drains that move behind a cascode
+NMOS_DRAINS = {"M3": "xn", "M4": "xp", "M5": "xp", "M6": "xn"}
+PMOS_DRAINS = {"M7": "yp", "M8": "yn", "M9": "yp", "M10": "yn", "MR7": "yr", "M27": "yc", "M30": "yb"}
+
+
+def staged(stage):
+    """Connections of ota_core with an output stage; the bias devices of the cascodes join ota_core."""
+    core = []
+    for connection in OTA_CORE:
+        drain = connection.drain
+        if stage.nmos:
+            drain = NMOS_DRAINS.get(connection.name, drain)
+        if stage.pmos:
+            drain = PMOS_DRAINS.get(connection.name, drain)
+        core.append(replace(connection, drain=drain))
+    if stage.nmos:
+        core.extend(CASCODE_NMOS)
+    if stage.pmos:
+        core.extend(CASCODE_PMOS + (VCP_SINK[stage.bias],))
+    return tuple(core)
+
 
 # port, direction, description; the datasheet and the LEF read this
 TUNABLE_OTA_PORT_TABLE = (

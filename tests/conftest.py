@@ -7,10 +7,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lofts import layout, sizing  # noqa: E402
+from lofts import engine, layout, sizing  # noqa: E402
+from lofts.devices import Tables  # noqa: E402
 
 SIZING = ROOT / "design" / "sizing.toml"
 CASES = ROOT / "tests" / "cases"
+TABLES = ROOT / "build" / "tables"
+LIMITS = ROOT / engine.LIMITS
 
 
 def _section(text, table):
@@ -56,3 +59,38 @@ def written(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("run")
     layout.write_layout(design, folder, run=True)
     return folder
+
+
+@pytest.fixture(scope="session")
+def tables():
+    assert (TABLES / "index.json").is_file(), "build/tables is missing; run make tables first"
+    return Tables(TABLES)
+
+
+@pytest.fixture(scope="session")
+def limits():
+    return engine.read_limits(LIMITS)
+
+
+@pytest.fixture
+def bench_outside_signoff(monkeypatch):
+    """A bench post script run by a test reads no folder of a sign-off run."""
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+
+def printed(output, name):
+    """The one value that a deck printed as 'name = value'."""
+    found = re.findall(rf"^{name} = (\S+)$", output, re.M)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+# control side of a behavioural stand-in of tunable_ota: v(kk) is the ictrl current over the iref current
+STAND_IN_CONTROL = (
+    ".subckt tunable_ota vdd vss inp inn outp outn vcm ictrl iref cmfb vgload",
+    "rref iref vss 1meg",
+    "vsense ictrl sink 0",
+    "rsink sink vss 1k",
+    "rcmfb cmfb vss 1meg",
+    "bratio kk 0 v = i(vsense) / i(rref)",
+)

@@ -6,14 +6,14 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import ROOT, SIZING
-from lofts import sizing, spice
+from conftest import ROOT, SIZING, STAND_IN_CONTROL, printed
+from lofts import engine, sizing, spice
 from lofts import noise_share
 from lofts.benchdeck import DeckError, compose, control_block
 
 BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist" / "tunable_ota.spice"
-DECKS = ("gm", "hd3", "cmfb", "noise", "mc")
+DECKS = ("gm", "hd3", "gain", "cmfb", "noise", "mc")
 # control range of the decks, held equal to the sizing below
 K_MIN, K_FS = (sizing.load(SIZING).control[key] for key in ("k_min", "k_fs"))
 MIDDLE = round(0.5 * (K_MIN + K_FS), 3)
@@ -32,14 +32,8 @@ loop = module("cmfb_loop")
 
 
 @pytest.fixture(autouse=True)
-def no_signoff_folder(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-
-
-def printed(output, name):
-    found = re.findall(rf"^{name} = (\S+)$", output, re.M)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
+def no_signoff_folder(bench_outside_signoff):
+    pass
 
 
 # deck values
@@ -53,6 +47,14 @@ def test_deck_values_follow_the_sizing(name):
     assert float(found.group(1)) == design.control["k_min"]
     assert float(found.group(2)) == design.control["k_fs"]
     assert float(found.group(3)) == design.operating["vcm"]
+
+
+def test_gain_deck_reads_at_the_engine_gain_point():
+    text = (BENCHES / "gain.sp").read_text()
+    found = re.findall(r"^\.param gmgain=(\S+)$", text, re.M)
+    assert len(found) == 1, "benches/gain.sp lacks its gain point"
+    assert float(found[0]) == pytest.approx(1e-6 * engine.GAIN_GM_US, rel=1e-12)
+    assert re.search(r"^\.csparam gmgain=\{gmgain\}$", text, re.M)
 
 
 # hd3 post script
@@ -376,15 +378,10 @@ def test_noise_listing_of_the_schematic(tmp_path):
 def stand_in(gm, supply, cubic="0"):
     """tunable_ota with Gm and supply current set by k, read from the ictrl current over the iref current."""
     return "\n".join([
-        ".subckt tunable_ota vdd vss inp inn outp outn vcm ictrl iref cmfb vgload",
-        "rref iref vss 1meg",
-        "vsense ictrl sink 0",
-        "rsink sink vss 1k",
-        "rcmfb cmfb vss 1meg",
+        *STAND_IN_CONTROL,
         "rvcm vcm vss 1meg",
         "routp outp vss 1meg",
         "routn outn vss 1meg",
-        "bratio kk 0 v = i(vsense) / i(rref)",
         f"bout outn outp i = 0.5 * (({gm}) * (v(inp) - v(inn)) + ({cubic}) * (v(inp) - v(inn)) ^ 3)",
         f"bsupply vdd vss i = {supply}",
         ".ends",

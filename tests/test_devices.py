@@ -290,7 +290,7 @@ def test_table_of_another_device_is_refused(copy):
 @pytest.mark.parametrize("point, name", [
     ((3.35, 1.0, 0.0), "VGS = 3.35 V"),
     ((1.0, -0.05, 0.0), "VDS = -0.05 V"),
-    ((1.0, 1.0, 1.6), "VSB = 1.6 V"),
+    ((1.0, 1.0, 2.1), "VSB = 2.1 V"),
 ])
 def test_query_outside_the_grid_is_refused(built, point, name):
     with pytest.raises(TableError, match=f"{name} is outside the swept grid"):

@@ -9,26 +9,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT, SIZING, drop_table, set_value
+from conftest import CASES, LIMITS, ROOT, SIZING, drop_table, set_value
 from lofts import analyse, engine, sizing
-from lofts.devices import OperatingPoint, Tables
+from lofts.devices import OperatingPoint
 from lofts.engine import EngineError
 from lofts.sizing import SizingError
-
-TABLES = ROOT / "build" / "tables"
-LIMITS = ROOT / engine.LIMITS
-
-
-@pytest.fixture(scope="session")
-def tables():
-    assert (TABLES / "index.json").is_file(), "build/tables is missing; run make tables first"
-    return Tables(TABLES)
-
-
-@pytest.fixture(scope="session")
-def limits():
-    return engine.read_limits(LIMITS)
-
 
 @pytest.fixture(scope="session")
 def mismatch(tables):
@@ -236,8 +221,8 @@ def test_estimates_take_the_gm_extremes_and_idd_at_the_highest_gm(design, tables
     real = engine.evaluate
     calls = []
 
-    def planted(circuit, corner, vdd, k, mismatch):
-        points = real(circuit, corner, vdd, k, mismatch)
+    def planted(circuit, corner, vdd, k, mismatch, spread=True):
+        points = real(circuit, corner, vdd, k, mismatch, spread)
         calls.append(len(k))
         if len(calls) == 1:
             for supply, plan in zip(supplies, planned):

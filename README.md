@@ -37,7 +37,8 @@ A single step can be run on its own. The Python commands below expect the enviro
 | `python3 -m lofts offset design/sizing.toml --corner tt --vdd 3.0 --samples 200` | runs a mismatch Monte Carlo of the input offset of netlist/tunable_ota.spice at the engine's mid-range k and prints its sigma beside the engine's (doc/engine.rst, section "Offset model") |
 | `python3 -m lofts gm-spread design/sizing.toml --corner ss_hot --vdd 3.0 --terms` | runs a mismatch Monte Carlo of Gm of netlist/tunable_ota.spice at K_FS (or `--k`), 200 samples, prints its sigma, mean and the samples past gm_min and gm_max beside the engine's spread, and with `--terms` each device's term in the engine beside a threshold shift in ngspice (doc/engine.rst, section "Gm spread") |
 | `python3 benches/cm.py --process ss --temp -40 --vdd 3.0 --netlist build/extracted/ota_core_rc.spice` | runs the common-mode bench at one corner |
-| `signoff sim signoff/tunable_ota.toml BENCH` | runs one bench of the sign-off on the extracted tunable_ota at every corner (`--corner tt` for one, `--schematic` on its schematic, `--at vdd=3.0` at one supply). BENCH is gm, hd3, cmfb, noise, mc or startup (`--samples N` sets the mismatch samples of mc); doc/tunable_ota.rst, section "Specification benches", describes them |
+| `signoff sim signoff/tunable_ota.toml BENCH` | runs one bench of the sign-off on the extracted tunable_ota at every corner (`--corner tt` for one, `--schematic` on its schematic, `--at vdd=3.0` at one supply). BENCH is gm, hd3, gain, cmfb, noise, mc or startup (`--samples N` sets the mismatch samples of mc); doc/tunable_ota.rst, section "Specification benches", describes them |
+| `make stages` | solves the output stages of design/output_stages.toml in the engine at every corner and supply (`python3 -m lofts stages`), writes build/stages/stages.csv, and runs the gain bench and an operating point at both ends of the range on the schematic of the chosen stage at tt, ff, -40 C and ss, 125 C; doc/ota_core.rst, section "Output stage", gives the study |
 | `make bench-mc` | core-seconds of one sample of the mc bench at tt and 3.0 V, its ngspice run and its post script timed apart |
 | `make mc-full` | runs the mc bench with 400 mismatch samples at each of the five corners through `signoff sim` and writes the offset sigma and the yield per corner with their 95 % confidence bounds to build/mc/mc_summary.txt and .csv (python3 -m lofts.mc_summary); it took 14,445 core-seconds (40.5 minutes on 6 cores, 2026-12-23) on the sizing of the first search, where a sample cost about 7 core-seconds against about 14 on the committed sizing, and is not part of CI |
 | `make crossings` | runs the gm, cm, cmfb, startup and hd3 benches on the extracted block at the ten crossings of signoff/crossings.toml (tt, sf and fs at -40 C and 125 C, ss with low and ff with high passives) at 3.0 V and 3.3 V through `signoff sim`, outside CI, and writes doc/crossings.rst (`python3 -m lofts crossings`) |
@@ -54,7 +55,7 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 | Folder | Contents |
 | --- | --- |
 | `lofts/` | Python package: sizing file reader, topology, device tables, sizing engine, netlist and layout writers, command line |
-| `design/` | committed sizing (`sizing.toml`) and the table of its schematic check (`sizing_check.txt`) |
+| `design/` | committed sizing (`sizing.toml`), the table of its schematic check (`sizing_check.txt`), the start of the search and the output stages of the gain study (`output_stages.toml`) |
 | `netlist/` | schematic netlists of ota_core, gm_control, bias_ref and tunable_ota, written from the sizing and committed as written |
 | `benches/` | bench decks and post scripts of the specification rows and of the project's own rows, run by the sign-off |
 | `flow/` | Magic scripts of the extraction and the LEF, with their Makefile rules |
