@@ -426,3 +426,43 @@ The floorplans of the matched groups in the three cells and the routing of ictrl
      - serious
      - The engine's spread now sums one threshold term for each device of the reference, its copies, the loop, the copy of I12 and the tails, each slope from the solved block and each sigma from the mismatch table at the device's own gm/ID (Sizing engine, section "Gm spread"). The Gm guard holds gm_min and gm_max at 2.13 sigma each, half of the 3.31 % failure budget a sample that leaves a 1 % chance of five or more failures of 40 (Sizing search, section "Guards"). Trial 1882 missed the corrected guard by 1.0 %, and the sizing was searched again after the reference was enlarged (Sizing search, section "Searched sizing").
      - ``python3 -m lofts gm-spread`` (2026-12-23): on the committed sizing at ss, 125 C, 3.0 V, K_FS the engine gives 1.580 uS against 1.530 uS from 200 samples (+3.2 %), none below 100 uS, and at ff, -40 C, 3.0 V, K_MIN 1.592 uS against 1.509 uS (+5.5 %). Each device term lies within 3 % of a threshold shift in ngspice wherever it exceeds 0.1 uS. ``make check-sizing`` records the Gm Monte Carlo at the corner of least gm_max margin. The sign-off's yield is 1.000 at every corner (40 samples each). tests/test_engine_equations.py holds a pure reference current error at half its share of Gm, tests/test_search.py the guard and its budget, tests/test_gm_spread.py and tests/test_check.py the Monte Carlo and the term runs.
+
+Review of the output stage
+--------------------------
+
+The choice of the cascoded output stage (doc/ota_core.rst, section "Output stage") was read by one reviewer who had no part in it and was given only the requirements, the architecture's sections "OTA core" and "Filter core", the study with its stages file, the flat schematic of the chosen stage and the gain bench. The reviewer simulated the schematic with ngspice 45 (the kit's sections tt, ss and ff, with the mismatch section and ``.options seed`` 1 to 40 for the Monte Carlo runs, so that one seed is the same die at every corner) and worked only the area and the fix estimates by hand. The stage is not built yet, so every case is covered by work of the next issue (the cascoded stage built and searched). The Monte Carlo of the output common mode was then repeated on the committed schematic at tt, 3.0 V with the same 40 seeds (ngspice 45, outputs joined, 2026-12-24; the deck is not kept in the repository): 30.0 mV sigma at K_MIN and 31.0 mV at K_FS, with 9 and 6 of the 40 dies more than 50 mV from vcm, so case G1 holds for the committed block as well.
+
+.. list-table:: Review of the output stage
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - G1
+     - The output common mode spreads with mismatch. Over 40 seeds at K_MIN and K_FS at tt, 3.0 V, ss, -40 C, 3.0 V, ff, -40 C, 3.3 V and ff, 125 C, 3.0 V its sigma is 29 mV to 34 mV, six to eight of the 40 dies lie more than 50 mV from vcm at each corner, and the worst is 83 mV (ff, 125 C, 3.0 V). The one-unit replica tails dominate (MR1 gives 28.5 mV of 31.0 mV at K_FS, tt), because the common-mode loop turns output voltage into correcting current at only 18 uS to 50 uS (±1 uA forced into the joined outputs), so a 1 % replica error moves the common mode by 20 mV to 50 mV. The study's 3.3 mV is with ideal matching. Headroom and gain held on the worst dies (M33 margin at least 79 mV, gain at least 46.5 dB at ±300 mV of output).
+     - serious
+     - Raise the correcting transconductance about threefold (a higher M9 to M27 ratio or more current in the CMFB amplifier, whose loop keeps at least 72 deg and 24 dB of gain margin at 1 pF), or enlarge MR1 and MR2 at their current density. The search is to hold the common-mode error under mismatch, not only the nominal cm_error row.
+     - Next issue: a 40-seed Monte Carlo of the output common mode at K_MIN and K_FS at every corner and both supplies, held to 50 mV, and the cmfb bench again. Not built yet.
+   * - G2
+     - At 3.3 V near K_FS the output common mode follows the input common mode, which in the filter is another OTA's output. With the outputs joined and the inputs 90 mV below vcm at K_FS, 3.3 V it rises by 106 mV (ff, -40 C), 102 mV (ss, -40 C), 91 mV (tt) and 78 mV (ss, 125 C), a slope of -0.82 at ff, -40 C, and the margin of M1 falls from 115 mV to 56 mV. At 3.0 V the slope is about -0.35 and the worst rise 43 mV. At 3.3 V Iref is 20 % higher, M1 sits near triode at K_FS and its current moves with p1, while the replica tail MR1 sits at a drain voltage set by vcm.
+     - serious
+     - Take the gates of the replica pair devices MR3 and MR5 from the sensed input common mode in place of vcm, or give the tails more drain voltage at 3.3 V (a reference whose current depends less on the supply), together with the fix of G1.
+     - Next issue: a common-mode transfer bench, input common mode at vcm ±90 mV, k from K_MIN to K_FS, every corner and both supplies, output held within 50 mV. Not built yet.
+   * - G3
+     - Gm at K_MIN leaves the filter's window (case V5). Over 40 seeds at ff, -40 C, 3.3 V the mean is 5.09 uS, the sigma 1.29 uS and the largest 7.58 uS (seed 2), and at ss, -40 C, 3.0 V 4.71 uS and 1.23 uS. The window of 0 to 7.5 uS at 3 sigma needs a sigma of at most 0.80 uS and 0.93 uS there, not the 1.2 uS that the architecture (section "Filter core") states. On seed 2 the gain bench stops at "Gm at K_MIN ... lies above the target of 7.5 uS", so dc_gain has no figure on that die. The terms are M11 0.93 uS, M15 0.90 uS, M16 and M17 0.53 uS each, M1 and M2 0.29 uS each. The NMOS cascodes leave Gm at K_MIN unchanged (5.16 uS against 5.22 uS with M31 and M32 shorted).
+     - serious
+     - The sigma target is 0.80 uS at ff, -40 C, 3.3 V, which the search's window bound gives by itself, because it takes the mean and sigma of the engine at every corner and supply. Larger loop and mirror devices (for example M11, M15, M16 and M17 as three by three series-parallel units at the same W/L, 0.64 uS by hand from the terms) are the lever.
+     - Next issue: the search's window bound, and the 200-sample Monte Carlo of Gm at K_MIN at ff and ss, -40 C in ``make check-sizing``. Not built yet.
+   * - G4
+     - At ss, 125 C, 3.0 V ngspice gives 105.8 uS at K_FS against the engine's 108.0 uS, and 97.9 uS at 0.9 K_FS. The filter's highest lock at about 99 uS then needs 91.4 % of K_FS, above the 90 % that the architecture keeps for it. Row gm_max still holds. The cascodes' own cost of 1.65 uS agrees with the study's 1.7 uS, so the difference is the engine's absolute level, within the proof's tolerance.
+     - minor
+     - The search carries the proof's worst table-mode error on Gm at K_FS. The filter sizes its capacitors from the Gm of ngspice or of the extracted block, not of the engine.
+     - Filter-core issue (capacitor sizing and the code headroom of the highest lock).
+   * - G5
+     - Found to hold, each simulated: the common-mode loop with the cascode nodes (at least 73.0 deg and 24 dB of gain margin at 1 pF, at least 87.2 deg at 10 pF, every corner and supply, K_MIN and K_FS), headroom at 3.0 V (least margin of M7 84 mV nominal, 73 mV under mismatch), start-up with vdd and vcm ramped in 1 us and 100 us and with vcm 30 us late, the gain under ±50 mV of differential output (within 0.1 dB), dc_gain under mismatch (least 46.9 dB, ff, -40 C, 3.0 V), supply current under mismatch (mean 375.6 uA, largest 392.8 uA at ff, -40 C, 3.3 V), offset sigma (2.67 mV at ff, -40 C, 3.3 V), HD3 (-52.1 dBc to -54.8 dBc) and the phase of Gm at 1 MHz (-0.44 deg). The block's common-mode input capacitance is 3.3 pF to 3.8 pF, which lies between the cmfb bench's 1 pF and 10 pF.
+     - none
+     - None needed.
+     - Rows cmfb_pm, idd_gm_max, offset, hd3, startup and dc_gain once the stage is built.

@@ -477,7 +477,7 @@ On the sizing before the change, the reference current of the Monte Carlo varied
 Output conductance and gain
 ---------------------------
 
-The open-output gain is Gm over G_out, the conductance that each output sees in differential mode. p1, p2, vrep, vgload and the cascode gates carry no differential signal, so each device whose drain is on outp adds its own gds from the tables at its own operating point: the quad (M4 and M5), the main load M7 and the trim M9. Every point of the sweep carries G_out, its three parts and the gain in dB, which is not a number where Gm is not positive. The estimate of row dc_gain is the gain at Gm 7.5 uS (GAIN_GM_US), the Gm of the filter's lowest lock.
+The open-output gain is Gm over G_out, the conductance that each output sees in differential mode. p1, p2, vrep, vgload and the cascode gates carry no differential signal, so each device whose drain is on outp adds its own gds from the tables at its own operating point: the quad (M4 and M5), the main load M7 and the trim M9. Every point of the sweep carries G_out, its three parts and the gain in dB, which is not a number where Gm is not positive. The estimate of row dc_gain is the gain at Gm 7.5 uS (GAIN_GM_US), the Gm of the filter's lowest lock. The square law has no channel-length modulation, so in square-law mode G_out is 0, the gain is not a number and the row reads as missed.
 
 The engine also solves the output stages of the gain study (doc/ota_core.rst, section "Output stage"). A stage adds NMOS cascodes on the quad's drains (nodes xp and xn), PMOS cascodes between the loads and trim (yp and yn) and the outputs, cascodes that hold MR7, M27 and M30 at the VSD of the devices they copy, and the bias branches of the cascode gates. The connection lists come from ``staged()`` of ``lofts/topology.py``, and the committed sizing is the plain stage, whose solution is unchanged. The cascode sources are solved by Newton steps inside the outer steps of the core, and vcn and vcp with the reference, or vcp inside the core where it copies the load current. Behind a cascode of gds, gm and gmb a node of conductance G reaches the output as gds G / (G + gm + gmb + gds), and the signal current of the quad reaches it in the ratio (gm + gmb + gds) / (G + gm + gmb + gds), which the gain takes in.
 

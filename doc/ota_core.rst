@@ -265,12 +265,12 @@ The engine reports G_out, its three parts and the gain at every point of the swe
      - 0.420
      - 0.040
 
-The k column is the bench's. The engine reads 0.04 dB to 0.24 dB below the bench, well inside the 1.5 dB that tests/test_gain.py holds at tt and at ff, -40 C against the same bench on the schematic. The row misses by 17 dB to 23 dB. The quad, the loads and the trim carry about P1^2/2 of tail current at every Gm, so G_out stays near its full value while Gm falls with k, and three quarters of it comes from the main loads. In the kit's model of the 5 V pfet the early voltage does not grow from L = 15 um to L = 20 um (73 V against 72 V at the load's operating point, from the device tables), so longer loads give nothing. The row stays on the pending list with its figure until the output stage below is built.
+The k column is the bench's. The engine reads 0.04 dB to 0.24 dB below the bench, well inside the 1.5 dB that tests/test_gain.py holds at tt and at ff, -40 C against the same bench on the schematic. The row misses by 17 dB to 23 dB. The quad, the loads and the trim carry about P1^2/2 of tail current at every Gm, so G_out stays near its full value while Gm falls with k, and three quarters of it comes from the main loads. In the kit's model of the 5 V pfet the early voltage does not grow from L = 15 um to L = 20 um (73 V against 72 V at the load's operating point, from the device tables), so longer loads give nothing. At the ten crossings of signoff/crossings.toml the bench reads 16.8 dB (ff, -40 C with high passives, 3.3 V) to 22.8 dB (ss, 125 C with low passives, 3.0 V), and sf, -40 C at 3.3 V gives 17.0 dB (signoff sim signoff/crossings.toml gain, extracted block, 2026-12-24, 111 core-seconds). The row stays on the pending list with its figure until the output stage below is built.
 
 Output stage
 ------------
 
-Five output stages were solved by the engine at every corner and both supplies (``python3 -m lofts stages design/sizing.toml``, which reads design/output_stages.toml). Each is the committed sizing with the devices of the stage added or resized. The engine places the cascodes in series with their devices, solves their source nodes and bias branches from the tables, and divides the conductance behind each cascode by its gain: a node of conductance G behind a cascode of gds, gm and gmb reaches the output as gds G / (G + gm + gmb + gds). Every device of the stage carries the saturation flag (VDS - Vdsat below 50 mV after a 3 sigma threshold shift).
+Eight output stages, the committed one among them, were solved by the engine at every corner and both supplies (``python3 -m lofts stages design/sizing.toml``, which reads design/output_stages.toml). Each is the committed sizing with the devices of the stage added or resized. The engine places the cascodes in series with their devices, solves their source nodes and bias branches from the tables, and divides the conductance behind each cascode by its gain: a node of conductance G behind a cascode of gds, gm and gmb reaches the output as gds G / (G + gm + gmb + gds). Every device of the stage carries the saturation flag (VDS - Vdsat below 50 mV after a 3 sigma threshold shift).
 
 .. list-table:: Stages
    :header-rows: 1
@@ -280,6 +280,8 @@ Five output stages were solved by the engine at every corner and both supplies (
      - Devices
    * - plain
      - the committed stage
+   * - plain_replica_pair
+     - plain, with the replica pair devices MR3 and MR5 at 10 um, the quad's current density
    * - long_loads
      - M7, M8, MR7 and M30 at L = 20 um, the longest length of the kit's bounds, at their W/L
    * - nmos
@@ -317,6 +319,15 @@ The bias branches follow the corners through the reference. vcp is the drain of 
      - 109.7
      - 37.8
      - 15382
+   * - plain_replica_pair
+     - 16.8
+     - 117
+     - ss, -40 C, MR1, K_FS
+     - 2.32
+     - 367.8
+     - 109.7
+     - 41.8
+     - 15282
    * - long_loads
      - 16.9
      - 122
@@ -462,7 +473,7 @@ The chosen stage is both: NMOS cascodes on the quad's drains, PMOS cascodes on t
 
 Behind the cascodes the loads still give about 85 % of G_out, because M33 is 1 um long and its gm ro is near 40. The gain clears both the row and the search's own bound of 46 dB by 3.9 dB at ff, -40 C, 3.0 V. The cost is 5,443 um^2 of gate area (35 % more), 9 uA of supply current at ff, -40 C, 3.3 V (four bias branches of half an Iref each), and 1.7 uS of Gm at K_FS at ss, 125 C, 3.0 V. That last loss comes from the quad, whose drains now sit 0.7 V to 0.95 V above its sources at K_FS in place of about 1.8 V, so M3 and M4 run closer to the edge of saturation. The loads keep their offset term, because they are widened at their length: their gm rises as the square root of W and their threshold sigma falls by as much.
 
-The stage also removes most of the systematic common-mode error. With the loads at the VSD of their replica, what is left is the replica pair: MR3 and MR5 each carry a tenth of the tail current in one unit of the quad, while each quad device carries an eighth in the same unit, so the replica source sits 70 mV above p1 at K_FS and MR1 copies 0.7 % (3.0 V) to 1.4 % (3.3 V) too much. With MR3 and MR5 at 10 um the error falls from 60.5 mV to 3.3 mV. The same density error drives the rise of the output common mode towards the top of the cold range on the committed block (doc/crossings.rst), where the short-channel error of the loads partly cancels it.
+The stage also removes most of the systematic common-mode error. With the loads at the VSD of their replica, what is left is the replica pair: MR3 and MR5 each carry a tenth of the tail current in one unit of the quad, while each quad device carries an eighth in the same unit, so the replica source sits 70 mV above p1 at K_FS and MR1 copies 0.7 % (3.0 V) to 1.4 % (3.3 V) too much. With MR3 and MR5 at 10 um the error falls from 60.5 mV to 3.3 mV. The same density error drives the rise of the output common mode towards the top of the range on the committed block (doc/crossings.rst). There the loads copy short, because they run at a lower VSD than their replica diode, and the two errors partly cancel. In the engine at tt, 3.3 V the committed block runs from -10.4 mV at K_MIN to +31.7 mV at K_FS. With MR3 and MR5 at 10 um alone (stage plain_replica_pair) the rise is gone and the loads' error is left, from -12.9 mV to -23.7 mV, and the worst error over the corners grows from 37.8 mV to 41.8 mV. The change of MR3 and MR5 therefore pays only together with the cascoded loads.
 
 The engine's figures of the chosen stage were compared with ngspice on its schematic, a flat netlist of every device of the stage in the engine's node names (``python3 -m lofts stages design/sizing.toml --check both``, 2026-12-24). The same netlist of the plain stage reads the gain of the committed schematic to 0.01 dB.
 
@@ -493,7 +504,9 @@ The engine's figures of the chosen stage were compared with ngspice on its schem
 
 The margins are VDS - Vdsat of the least device without the flag's guard. The engine reads the loads' margin at K_FS 11 mV to 28 mV higher than ngspice, which the flag's 50 mV covers. tests/test_stages.py holds the gain at tt within 1.5 dB of ngspice.
 
-The build of the stage (netlist, layout and the search of its sizes, with the 46 dB bound and the window of Gm at K_MIN) is the next issue. These figures are of the engine and of the stage's schematic, and no layout of the stage exists yet.
+The change was reviewed on its schematic (doc/design_review.rst, section "Review of the output stage"). The review found the stage's gain, headroom, common-mode loop and start-up sound, and left three serious cases open for the build: the output common mode spreads by about 30 mV sigma with mismatch (case G1, which the committed block shares), it follows the input common mode at 3.3 V near K_FS (G2), and Gm at K_MIN needs a sigma of 0.80 uS, not 1.2 uS, to stay below 7.5 uS at 3 sigma (G3).
+
+The build of the stage (netlist, layout and the search of its sizes, with the 46 dB bound, the window of Gm at K_MIN and the cases above) is the next issue. These figures are of the engine and of the stage's schematic, and no layout of the stage exists yet.
 
 Ports
 -----

@@ -58,6 +58,7 @@ class Figures:
     gm_low_us: float
     gm_high_us: float
     cm_error_mv: float
+    cm_at: str
     area_um2: float
     unsolved: tuple
     gain_bound: float
@@ -203,7 +204,7 @@ def _greatest(values, places):
 def figures(entry, results, design, vcm, gain_bound):
     gains, gain_places, offsets, offset_places, idds, idd_places = [], [], [], [], [], []
     margins, margin_places, failing, high_margins, unsolved = [], [], set(), [], []
-    lows, highs, cm_errors = [], [], []
+    lows, highs, cm_errors, cm_places = [], [], [], []
     for result in results:
         sweep = result.sweep
         for vdd, estimate in result.estimates.items():
@@ -221,8 +222,11 @@ def figures(entry, results, design, vcm, gain_bound):
             states = np.asarray(sweep.status)[chosen]
             unsolved.extend(f"{place}, k {k:.3g}: {state}" for k, state in zip(sweep.k[chosen], states) if state != "ok")
             margin = sweep.columns["saturation_margin_mv"][chosen]
-            cm_errors.append(float(np.nanmax(np.abs(sweep.columns["vout"][chosen] - vcm))) * 1e3
-                             if np.isfinite(sweep.columns["vout"][chosen]).any() else math.nan)
+            error = (sweep.columns["vout"][chosen] - vcm) * 1e3
+            if np.isfinite(error).any():
+                index = int(np.nanargmax(np.abs(error)))
+                cm_errors.append(float(error[index]))
+                cm_places.append(f"{place}, k {sweep.k[chosen][index]:.3g}")
             if vdd == HEADROOM_VDD:
                 index = int(np.nanargmin(margin)) if np.isfinite(margin).any() else None
                 margins.append(margin[index] if index is not None else math.nan)
@@ -234,13 +238,16 @@ def figures(entry, results, design, vcm, gain_bound):
                 high_margins.append(float(np.nanmin(margin)) if np.isfinite(margin).any() else math.nan)
 
     gain, gain_at = _least(gains, gain_places)
+    cm_error, cm_at = _greatest(np.abs(cm_errors), cm_places)
+    if cm_at:
+        cm_error = cm_errors[cm_places.index(cm_at)]
     saturation, saturation_at = _least(margins, margin_places)
     offset, offset_at = _greatest(offsets, offset_places)
     idd, idd_at = _greatest(idds, idd_places)
     return Figures(entry, gain, gain_at, saturation, saturation_at, tuple(sorted(failing)),
                    _least(high_margins, [""] * len(high_margins))[0], offset, offset_at, idd, idd_at,
                    _greatest(lows, [""] * len(lows))[0], _least(highs, [""] * len(highs))[0],
-                   _greatest(cm_errors, [""] * len(cm_errors))[0], gate_area(design), tuple(unsolved), gain_bound)
+                   cm_error, cm_at, gate_area(design), tuple(unsolved), gain_bound)
 
 
 def study(base, tables, limits, entries):
@@ -370,15 +377,16 @@ def engine_headroom(points, index, skipped=engine.TRIODE + engine.OFF):
 COLUMNS = (
     ("stage", lambda figure: figure.entry.stage.name, "{}"),
     ("gain dB", lambda figure: figure.gain_db, "{:.1f}"),
-    ("least at", lambda figure: figure.gain_at, "{}"),
+    ("gain at", lambda figure: figure.gain_at, "{}"),
     ("sat 3.0 V mV", lambda figure: figure.saturation_mv, "{:.0f}"),
-    ("least at", lambda figure: figure.saturation_at, "{}"),
+    ("sat at", lambda figure: figure.saturation_at, "{}"),
     ("sat 3.3 V mV", lambda figure: figure.saturation_high_mv, "{:.0f}"),
     ("offset mV", lambda figure: figure.offset_mv, "{:.2f}"),
     ("idd uA", lambda figure: figure.idd_ua, "{:.1f}"),
     ("Gm low uS", lambda figure: figure.gm_low_us, "{:.2f}"),
     ("Gm high uS", lambda figure: figure.gm_high_us, "{:.1f}"),
-    ("cm mV", lambda figure: figure.cm_error_mv, "{:.1f}"),
+    ("cm mV", lambda figure: figure.cm_error_mv, "{:+.1f}"),
+    ("cm at", lambda figure: figure.cm_at, "{}"),
     ("gate um2", lambda figure: figure.area_um2, "{:.0f}"),
 )
 

@@ -35,7 +35,7 @@ NMOS_SIZES = "\n".join(f"{name} = {{w = 4.0, l = 2.0, nf = 1, units = 1}}"
 # the stages file
 
 def test_committed_stages_are_read_with_their_flags(entries):
-    assert list(entries)[:2] == ["plain", "long_loads"]
+    assert list(entries)[:3] == ["plain", "plain_replica_pair", "long_loads"]
     assert (entries["both"].stage.nmos, entries["both"].stage.pmos, entries["both"].stage.bias) == (True, True,
                                                                                                     "reference")
     assert entries["both_load_gate"].stage.bias == "replica"
@@ -176,7 +176,7 @@ def test_study_takes_the_least_gain_and_margin_and_the_greatest_offset_and_curre
     assert found.gain_at == ("two, 3 V" if first[0] == 45.0 else "one, 3 V")
     assert found.saturation_mv == -5.0 and found.saturation_at.startswith("two, 3 V, M33")
     assert found.failing == ("M33",) and not found.headroom
-    assert found.cm_error_mv == pytest.approx(10.0)
+    assert found.cm_error_mv == pytest.approx(10.0) and found.cm_at == "one, 3 V, k 5"
 
 
 def test_study_of_gains_that_are_not_numbers_reads_no_gain(design):
