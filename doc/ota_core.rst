@@ -504,7 +504,7 @@ The engine's figures of the chosen stage were compared with ngspice on its schem
 
 The margins are VDS - Vdsat of the least device without the flag's guard. The engine reads the loads' margin at K_FS 11 mV to 28 mV higher than ngspice, which the flag's 50 mV covers. tests/test_stages.py holds the gain at tt within 1.5 dB of ngspice.
 
-The change was reviewed on its schematic (doc/design_review.rst, section "Review of the output stage"). The review found the stage's gain, headroom, common-mode loop and start-up sound, and left three serious cases open for the build: the output common mode spreads by about 30 mV sigma with mismatch (case G1, which the committed block shares), it follows the input common mode at 3.3 V near K_FS (G2), and Gm at K_MIN needs a sigma of 0.80 uS, not 1.2 uS, to stay below 7.5 uS at 3 sigma (G3).
+One review of the change worked its cases on the stage's schematic (doc/design_review.rst, section "Review of the output stage"). It found the stage's gain, headroom, common-mode loop and start-up sound, and left three serious cases open for the build: the output common mode spreads by about 30 mV sigma with mismatch (case G1, which the committed block shares), it follows the input common mode at 3.3 V near K_FS (G2), and Gm at K_MIN needs a sigma of 0.80 uS, not 1.2 uS, to stay below 7.5 uS at 3 sigma (G3).
 
 The build of the stage (netlist, layout and the search of its sizes, with the 46 dB bound, the window of Gm at K_MIN and the cases above) is the next issue. These figures are of the engine and of the stage's schematic, and no layout of the stage exists yet.
 

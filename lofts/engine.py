@@ -421,7 +421,8 @@ class Circuit:
         self.control = design.control
         self.gm_min_us = gm_min_us
         self.stage = stage
-        self.connections = staged(stage) + GM_CONTROL + BIAS_REF
+        self.core_connections = staged(stage)
+        self.connections = self.core_connections + GM_CONTROL + BIAS_REF
         self.drain_node = "xp" if stage.nmos else "vout"
         self.causes = {}
         self.devices = {}
@@ -577,7 +578,7 @@ class Circuit:
                     for _ in range(PASSES):
                         vbias = self.diode("M29", self.current("M30", vdd - vrep, vdd - vbias))
                 if stage.pmos and stage.bias == "replica":
-                    vcp = self.cascode_gate_p(vdd, vbias, vcp)
+                    vcp = self.pmos_diode(vdd, vbias, vcp)
                     if np.all(~(np.abs(vcp - gate) > 0.01 * SETTLED)):
                         break
             if stage.pmos:
@@ -750,10 +751,10 @@ class Circuit:
         nodes["iref_current"] = self.current("MI", nodes["na"], vdd)
         nodes.update(self.loop_bias(vdd, nodes["nb"]))
         if self.stage.nmos:
-            nodes["np"] = self.cascode_gate_p(vdd, nodes["na"], names=("M43", "M44"))
+            nodes["np"] = self.pmos_diode(vdd, nodes["na"], names=("M43", "M44"))
             nodes.update(self.cascode_gate_n(vdd, nodes["na"], nodes["np"]))
         if self.stage.pmos and self.stage.bias == "reference":
-            nodes["vcp"] = self.cascode_gate_p(vdd, nodes["na"])
+            nodes["vcp"] = self.pmos_diode(vdd, nodes["na"])
         return nodes
 
     # cascode gates
@@ -783,14 +784,14 @@ class Circuit:
             previous = vcn
         return {"nf": nf, "vcn": vcn}
 
-    def cascode_gate_p(self, vdd, vgate, vcp=None, names=("M38", "M39")):
-        """vcp: the diode M38 carrying the current of M39, whose gate is vgate; names gives another PMOS
-        diode and its NMOS sink."""
+    def pmos_diode(self, vdd, vgate, start=None, names=("M38", "M39")):
+        """Drain of a PMOS diode carrying the current of its NMOS sink, whose gate is vgate: vcp from M38 and
+        M39 unless names gives another pair (np from M43 and M44)."""
         diode, sink = names
-        vcp = vdd - self.diode(diode, self.current(sink, vgate, np.asarray(vdd) - 1.0)) if vcp is None else vcp
+        node = vdd - self.diode(diode, self.current(sink, vgate, np.asarray(vdd) - 1.0)) if start is None else start
         for _ in range(PASSES):
-            vcp = vdd - self.diode(diode, self.current(sink, vgate, vcp))
-        return vcp
+            node = vdd - self.diode(diode, self.current(sink, vgate, node))
+        return node
 
     def cascode_source_n(self, vcn, vout, current, start=None):
         """Source of the NMOS cascode M31 carrying current, with its gate at vcn and drain at vout."""
@@ -1051,7 +1052,7 @@ def evaluate(circuit, corner, vdd, k, mismatch, spread=True):
     eq7 = np.minimum(eq7_margin(circuit.vcm, nodes["p1"], _op(points, "M3", "vth")),
                      eq7_margin(circuit.vcm, nodes["p2"], _op(points, "M5", "vth")))
     ratio = cmfb_ratio(points)
-    idd, by_cell = supply_current(points, nodes, ictrl, circuit.connections[:-len(GM_CONTROL + BIAS_REF)])
+    idd, by_cell = supply_current(points, nodes, ictrl, circuit.core_connections)
     if spread:
         sigma_gm = gm_sigma(points, circuit, mismatch, vdd, k, nodes[circuit.drain_node])
     else:

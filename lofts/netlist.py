@@ -33,7 +33,7 @@ def number(value):
     return format(float(value), ".10g")
 
 
-def _environment():
+def environment():
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -70,13 +70,13 @@ def _cell(sizing, cell):
 
 def render_cell(sizing, cell):
     """One cell's subcircuit, in a file of its own."""
-    template = _environment().get_template("cell.spice.j2")
+    template = environment().get_template("cell.spice.j2")
     return template.render(source=_source_name(sizing.path), cell=_cell(sizing, cell))
 
 
 def render_tunable_ota(sizing):
     """The block with its three cells, so that one include simulates it."""
-    template = _environment().get_template("tunable_ota.spice.j2")
+    template = environment().get_template("tunable_ota.spice.j2")
     return template.render(
         source=_source_name(sizing.path),
         cells=[_cell(sizing, cell) for cell in CELLS],
@@ -86,7 +86,7 @@ def render_tunable_ota(sizing):
 
 
 def render_device_table(sizing, cell):
-    template = _environment().get_template("devices.rst.j2")
+    template = environment().get_template("devices.rst.j2")
     devices = sizing.cells[cell]
     return template.render(
         source=_source_name(sizing.path),

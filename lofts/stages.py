@@ -12,10 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from lofts import engine, sizing, spice
+from lofts import engine, netlist, sizing, spice
 from lofts.benchdeck import compose
 from lofts.devices import Tables
-from lofts.netlist import number
 from lofts.tables import TABLES_DIR, TableError
 from lofts.topology import (BIAS_REF, CASCODE_NMOS, CASCODE_PMOS, GM_CONTROL, PLAIN, TUNABLE_OTA_PORTS, VCP_SINK,
                             OutputStage, staged)
@@ -61,20 +60,15 @@ class Figures:
     cm_at: str
     area_um2: float
     unsolved: tuple
-    gain_bound: float
+    gain_row: engine.Row
 
     @property
     def meets_gain(self):
-        return gain_holds(self.gain_db, self.gain_bound)
+        return not self.gain_row.misses(self.gain_db)
 
     @property
     def headroom(self):
         return math.isfinite(self.saturation_mv) and self.saturation_mv >= 0.0 and not self.unsolved
-
-
-def gain_holds(value, bound):
-    """The row dc_gain's verdict on one gain in dB; NaN never holds."""
-    return value is not None and math.isfinite(value) and value >= bound
 
 
 # the stages file
@@ -152,8 +146,6 @@ def _table(table, key, path, name):
         raise StageError(f"{path}: stage {name}.{key} is not a table")
     return found
 
-    return entries
-
 
 PLAIN_DEVICES = frozenset(connection.name for connection in staged(PLAIN))
 CELL_OF = {connection.name: "ota_core" for connection in CASCODE_NMOS + CASCODE_PMOS + tuple(VCP_SINK.values())}
@@ -201,7 +193,7 @@ def _greatest(values, places):
     return -value, place
 
 
-def figures(entry, results, design, vcm, gain_bound):
+def figures(entry, results, design, vcm, gain_row):
     gains, gain_places, offsets, offset_places, idds, idd_places = [], [], [], [], [], []
     margins, margin_places, failing, high_margins, unsolved = [], [], set(), [], []
     lows, highs, cm_errors, cm_places = [], [], [], []
@@ -238,16 +230,15 @@ def figures(entry, results, design, vcm, gain_bound):
                 high_margins.append(float(np.nanmin(margin)) if np.isfinite(margin).any() else math.nan)
 
     gain, gain_at = _least(gains, gain_places)
-    cm_error, cm_at = _greatest(np.abs(cm_errors), cm_places)
-    if cm_at:
-        cm_error = cm_errors[cm_places.index(cm_at)]
+    _, cm_at = _greatest(np.abs(cm_errors), cm_places)
+    cm_error = cm_errors[cm_places.index(cm_at)] if cm_at else math.nan
     saturation, saturation_at = _least(margins, margin_places)
     offset, offset_at = _greatest(offsets, offset_places)
     idd, idd_at = _greatest(idds, idd_places)
     return Figures(entry, gain, gain_at, saturation, saturation_at, tuple(sorted(failing)),
                    _least(high_margins, [""] * len(high_margins))[0], offset, offset_at, idd, idd_at,
                    _greatest(lows, [""] * len(lows))[0], _least(highs, [""] * len(highs))[0],
-                   cm_error, cm_at, gate_area(design), tuple(unsolved), gain_bound)
+                   cm_error, cm_at, gate_area(design), tuple(unsolved), gain_row)
 
 
 def study(base, tables, limits, entries):
@@ -256,7 +247,7 @@ def study(base, tables, limits, entries):
         design = design_of(base, entry)
         with np.errstate(all="ignore"):
             results = engine.analyse(design, tables, limits, "table", stage=entry.stage)
-        found.append(figures(entry, results, design, design.operating["vcm"], limits.rows["dc_gain"].bound))
+        found.append(figures(entry, results, design, design.operating["vcm"], limits.rows["dc_gain"]))
     return found
 
 
@@ -270,20 +261,27 @@ CHECKED = (("tt", "tt", 27), ("ff_cold", "ff", -40), ("ss_hot", "ss", 125))
 CHECK_VDD = 3.0
 
 
+def _devices(design):
+    return {name: device for devices in design.cells.values() for name, device in devices.items()}
+
+
 def flat_netlist(design, stage):
     """tunable_ota of a stage as one flat subcircuit in the engine's node names, every unit an instance."""
-    devices = {name: device for devices in design.cells.values() for name, device in devices.items()}
-    ports = [FLAT_PORTS.get(port, port) for port in TUNABLE_OTA_PORTS]
-    lines = [f"* tunable_ota with the output stage {stage.name}, written by lofts.stages from {design.path}",
-             f".subckt tunable_ota {' '.join(ports)}"]
-    for connection in staged(stage) + GM_CONTROL + BIAS_REF:
-        device = devices[connection.name]
-        for unit in range(1, device.units + 1):
-            lines.append(f"X{connection.name}_{unit} {connection.drain} {connection.gate} {connection.source} "
-                         f"{connection.bulk} {device.model} L={number(device.l)} W={number(device.w * device.nf)} "
-                         f"nf={device.nf}")
-    lines.append(".ends tunable_ota")
-    return "\n".join(lines) + "\n"
+    devices = _devices(design)
+    cell = {"name": "tunable_ota", "ports": [FLAT_PORTS.get(port, port) for port in TUNABLE_OTA_PORTS],
+            "groups": [(f"output stage {stage.name}, gm_control and bias_ref",
+                        [(connection, devices[connection.name])
+                         for connection in staged(stage) + GM_CONTROL + BIAS_REF])]}
+    body = netlist.environment().get_template("subckt.spice.j2").render(cell=cell)
+    return f"* tunable_ota with the output stage {stage.name}, written by lofts.stages from {design.path}\n{body}"
+
+
+def write_flat(design, entry, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{entry.stage.name}.spice"
+    path.write_text(flat_netlist(design, entry.stage))
+    return path.resolve()
 
 
 def printed(output, name):
@@ -299,25 +297,22 @@ def printed(output, name):
 
 def check(design, entry, folder, corners=CHECKED, vdd=CHECK_VDD):
     """The gain bench on the stage's schematic at each corner, as (corner, a_db, gm_gain_us)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{entry.stage.name}.spice"
-    netlist.write_text(flat_netlist(design, entry.stage))
+    path = write_flat(design, entry, folder)
     found = []
     for name, process, temperature in corners:
-        deck = compose("gain", {"vdd": vdd}, process=process, temperature=temperature, netlist=netlist.resolve())
-        output = spice.run(deck, folder / f"{entry.stage.name}_{name}", name="gain")
+        deck = compose("gain", {"vdd": vdd}, process=process, temperature=temperature, netlist=path)
+        output = spice.run(deck, Path(folder) / f"{entry.stage.name}_{name}", name="gain")
         found.append((name, printed(output, "a_db"), printed(output, "gm_gain_us")))
     return found
 
 
-def headroom_deck(design, entry, netlist, process, temperature, vdd):
+def headroom_deck(design, entry, netlist_path, process, temperature, vdd):
     """An operating point of the stage's schematic at K_MIN and at K_FS, with every device's VDS and
     Vdsat written to one raw file each."""
     names = []
+    devices = _devices(design)
     for connection in staged(entry.stage) + GM_CONTROL + BIAS_REF:
-        device = {name: device for devices in design.cells.values() for name, device in devices.items()}[
-            connection.name]
+        device = devices[connection.name]
         names.extend(f"@m.xdut.x{connection.name.lower()}_{unit}.m{device.model}"
                      for unit in range(1, device.units + 1))
     saved = " ".join(f"{name}[vds] {name}[vdsat]" for name in names)
@@ -326,7 +321,7 @@ def headroom_deck(design, entry, netlist, process, temperature, vdd):
         *(line for end, k in (("kmin", design.control["k_min"]), ("kfs", design.control["k_fs"]))
           for line in (f"alter @vk[dc] = {k:g}", "op", f"write headroom_{end}.raw", "destroy all")),
         ".endc"])
-    deck = compose("gm", {"vdd": vdd}, process=process, temperature=temperature, netlist=netlist)
+    deck = compose("gm", {"vdd": vdd}, process=process, temperature=temperature, netlist=netlist_path)
     return deck[:deck.index(".control")] + control + deck[deck.index(".endc") + len(".endc"):], names
 
 
@@ -349,14 +344,11 @@ def least_headroom(vectors, names, skipped=engine.TRIODE + engine.OFF):
 
 def check_headroom(design, entry, folder, corners=CHECKED, vdd=CHECK_VDD):
     """(corner, end, least margin in V, device) of the stage's schematic at K_MIN and K_FS."""
-    folder = Path(folder)
-    netlist = folder / f"{entry.stage.name}.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(flat_netlist(design, entry.stage))
+    path = write_flat(design, entry, folder)
     found = []
     for name, process, temperature in corners:
-        deck, names = headroom_deck(design, entry, netlist.resolve(), process, temperature, vdd)
-        run = folder / f"{entry.stage.name}_{name}_headroom"
+        deck, names = headroom_deck(design, entry, path, process, temperature, vdd)
+        run = Path(folder) / f"{entry.stage.name}_{name}_headroom"
         spice.run(deck, run, name="headroom")
         for end in ("kmin", "kfs"):
             margin, device = least_headroom(spice.read_raw(run / f"headroom_{end}.raw"), names)

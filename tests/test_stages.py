@@ -13,6 +13,7 @@ from lofts.stages import StageError
 from lofts.topology import OutputStage, staged
 
 STAGES = ROOT / stages.STAGES
+ROW = engine.Row("dc_gain", 40.0, "min", (3.0, 3.3))
 
 
 
@@ -171,7 +172,7 @@ def figure_inputs(first, second):
 ])
 def test_study_takes_the_least_gain_and_margin_and_the_greatest_offset_and_current(design, first, second):
     entry = stages.Entry(OutputStage("x"), "", {}, {}, {})
-    found = stages.figures(entry, figure_inputs(first, second), design, 2.15, 40.0)
+    found = stages.figures(entry, figure_inputs(first, second), design, 2.15, ROW)
     assert found.gain_db == 42.0 and found.offset_mv == 2.5 and found.idd_ua == 390.0
     assert found.gain_at == ("two, 3 V" if first[0] == 45.0 else "one, 3 V")
     assert found.saturation_mv == -5.0 and found.saturation_at.startswith("two, 3 V, M33")
@@ -179,16 +180,32 @@ def test_study_takes_the_least_gain_and_margin_and_the_greatest_offset_and_curre
     assert found.cm_error_mv == pytest.approx(10.0) and found.cm_at == "one, 3 V, k 5"
 
 
+@pytest.mark.parametrize("first, second, worst, place", [
+    ([2.15, 2.19], [2.12, 2.14], 40.0, "one, 3 V, k 5"),
+    ([2.12, 2.14], [2.15, 2.19], 40.0, "two, 3 V, k 5"),
+    ([2.15, 2.19], [2.10, 2.14], -50.0, "two, 3 V, k 0.1"),
+])
+def test_study_takes_the_greatest_common_mode_error_with_its_sign(design, first, second, worst, place):
+    results = figure_inputs((45.0, 2.0, 380.0), (42.0, 2.5, 390.0))
+    for result, vout in zip(results, (first, second)):
+        result.sweep.columns["vout"] = np.array(vout)
+    found = stages.figures(stages.Entry(OutputStage("x"), "", {}, {}, {}), results, design, 2.15, ROW)
+    assert found.cm_error_mv == pytest.approx(worst) and found.cm_at == place
+
+
 def test_study_of_gains_that_are_not_numbers_reads_no_gain(design):
     entry = stages.Entry(OutputStage("x"), "", {}, {}, {})
-    found = stages.figures(entry, figure_inputs((math.nan, 2.0, 380.0), (math.nan, 2.5, 390.0)), design, 2.15, 40.0)
+    found = stages.figures(entry, figure_inputs((math.nan, 2.0, 380.0), (math.nan, 2.5, 390.0)), design, 2.15, ROW)
     assert math.isnan(found.gain_db) and not found.meets_gain
 
 
 @pytest.mark.parametrize("step, holds", [(0.01, True), (-0.01, False), (math.nan, False), (None, False)])
-def test_gain_just_past_and_just_short_of_the_row(limits, step, holds):
-    bound = limits.rows["dc_gain"].bound
-    assert stages.gain_holds(None if step is None else bound + step, bound) == holds
+def test_gain_just_past_and_just_short_of_the_row(design, limits, step, holds):
+    row = limits.rows["dc_gain"]
+    gain = None if step is None else row.bound + step
+    entry = stages.Entry(OutputStage("x"), "", {}, {}, {})
+    found = stages.figures(entry, figure_inputs((gain, 2.0, 380.0), (gain, 2.5, 390.0)), design, 2.15, row)
+    assert found.meets_gain == holds
 
 
 # ngspice figures of a stage
