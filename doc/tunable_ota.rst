@@ -392,8 +392,8 @@ Figures
      - at least 0.9
      - at least 100 a sample
      - at most 10 a sample
-     - stretch, at most 3
-     - stretch, at most 3
+     - at most 3
+     - at most 3
    * - tt, 27 C
      - 1.515
      - 1.000
@@ -429,8 +429,15 @@ Figures
      - 3.07
      - 6.26
      - 0.755
+   * - status
+     - met
+     - met
+     - met
+     - met
+     - missed, pending
+     - met
 
-Every one of the 200 samples passes. The least Gm at K_FS of the 40 samples at ss, 125 C is 103.3 uS, and the 200-sample Gm Monte Carlo of the schematic at that point puts none of its samples below 100 uS (Gm mean 107.4 uS, sigma 1.53 uS, Schematic check of the sizing). The offset at 10 uS still misses its stretch row at every corner (5.9 mV to 11.7 mV), because the input offset of the quad is amplified by the ratio of the pair gm to Gm, which is largest at the low end (architecture, section "Budgets").
+Every one of the 200 samples passes. The least Gm at K_FS of the 40 samples at ss, 125 C is 103.3 uS, and the 200-sample Gm Monte Carlo of the schematic at that point puts none of its samples below 100 uS (Gm mean 107.4 uS, sigma 1.53 uS, Schematic check of the sizing). Rows offset_gm_low and offset_gm_high bind like the offset row. The offset at 100 uS is met at every corner, and the offset at 10 uS is missed at every corner (5.9 mV to 11.7 mV), so row offset_gm_low stands on the pending list. The same bench at ff, -40 C and 3.3 V, run once outside CI, gives 12.90 mV (signoff sim signoff/tunable_ota.toml mc --corner ff_cold --samples 40 --at vdd=3.3, 2026-12-24). At 10 uS each pair runs near half of the top Gm of its corner, so the quad's threshold mismatch reaches the input amplified by sqrt(g1^2 + g2^2)/Gm, while the current mismatch of the loads and trim devices follows I1 + I2 and hardly moves with Gm. Failure notes, section "Offset at Gm 10 uS", gives the terms and shows the row out of reach within this structure.
 
 The tables below are of the sizing of the first search (trial 1882), before the Gm spread was corrected (design review, case Q1), and were not run again on the committed sizing. ``make mc-full`` was not run on the committed sizing.
 
@@ -481,7 +488,7 @@ The tables below are of the sizing of the first search (trial 1882), before the 
      - 1.000 (0.991 to 1)
      - 0
 
-.. list-table:: Stretch rows of trial 1882, offset sigma in mV, same runs
+.. list-table:: Offset sigma at 10 uS and 100 uS of trial 1882 in mV, same runs
    :header-rows: 1
    :widths: 16 21 21 21 21
 

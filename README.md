@@ -62,5 +62,5 @@ A sizing file that is missing an entry, holds a value outside the kit and layout
 | `signoff/` | sign-off configuration, the locked limits and the list of pending rows |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and files from elsewhere in `tests/fixtures/` |
 | `xschem/` | xschem symbol of tunable_ota and its gm testbench, netlisted and run by tests/test_symbol.py |
-| `doc/` | cell descriptions, the datasheet, the crossings, device tables, the sizing engine and the design review |
+| `doc/` | cell descriptions, the datasheet, the crossings, device tables, the sizing engine, the design review and the failure notes |
 | `tests/faults/` | deliberate test bugs that the sign-off plants |
