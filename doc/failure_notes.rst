@@ -15,7 +15,7 @@ Row offset_gm_low holds the input offset sigma at Gm 10 uS to at most 3 mV at ev
      - sigma (mV) and run
    * - tt, 27 C
      - 3.0 V
-     - 8.35, signoff run signoff/tunable_ota.toml (2026-12-23)
+     - 8.35, signoff run signoff/tunable_ota.toml at commit bef8cb4, the run of the datasheet (2026-12-24)
    * - ss, -40 C
      - 3.0 V
      - 11.03, same run
@@ -24,7 +24,7 @@ Row offset_gm_low holds the input offset sigma at Gm 10 uS to at most 3 mV at ev
      - 5.93, same run
    * - ff, -40 C
      - 3.0 V
-     - 11.71, same run
+     - 11.70, same run
    * - ff, 125 C
      - 3.0 V
      - 6.26, same run
@@ -152,6 +152,6 @@ Every worst figure is at ff, -40 C. The margin is the least phase margin of the 
 Outcome
 ~~~~~~~
 
-The best figure reached is 10.3 mV on the schematic (attempt 3), against 13.2 mV for the committed sizing on the same bench and 3 mV for the row. None of the attempts is committed. Attempt 3 breaks the search's bound on the common-mode loop, and attempt 1 alone would have the layout drawn and signed off again for 11 %, while the cascoded output stage of the gain study (ota_core, section "Output stage") sizes the loads and the trim again. Its sizing is to take the longer loads and trim of these attempts into account. The committed block keeps 11.71 mV at 3.0 V and 12.90 mV at 3.3 V (ff, -40 C).
+The best figure reached is 10.3 mV on the schematic (attempt 3), against 13.2 mV for the committed sizing on the same bench and 3 mV for the row. None of the attempts is committed. Attempt 3 breaks the search's bound on the common-mode loop, and attempt 1 alone would have the layout drawn and signed off again for 11 %, while the cascoded output stage of the gain study (ota_core, section "Output stage") sizes the loads and the trim again. Its sizing is to take the longer loads and trim of these attempts into account. The committed block keeps 11.70 mV at 3.0 V and 12.90 mV at 3.3 V (ff, -40 C).
 
 Not run: the attempts on the extracted block, at 3.3 V, or on the cmfb, cm, gain and startup benches, and make crossings on any of them.

@@ -5,7 +5,7 @@ tunable_ota datasheet
 
 tunable_ota is a tail-current-tuned double-MOS-pair transconductor on SKY130 5 V devices, with its translinear Gm control and its current reference. Gm is set by the control current at ictrl, k times the current sunk at iref, with k from 0.12 to 5.45.
 
-Every figure below is of the sign-off run (signoff run signoff/tunable_ota.toml) at commit d0066e6 on 2026-12-24, on the extracted block at the corners of the specification. The datasheet, its picture and the run's values (tunable_ota_datasheet_values.csv) and Gm curves (tunable_ota_datasheet_gm.csv) are written by python3 -m lofts datasheet (make datasheet).
+Every figure below is of the sign-off run (signoff run signoff/tunable_ota.toml) at commit bef8cb4 on 2026-12-24, on the extracted block at the corners of the specification. The datasheet, its picture and the run's values (tunable_ota_datasheet_values.csv) and Gm curves (tunable_ota_datasheet_gm.csv) are written by python3 -m lofts datasheet (make datasheet).
 
 Ports
 -----
@@ -110,11 +110,11 @@ The margin is the distance of the worst figure to the nearer limit, in the row's
    * - dc_gain
      - open-output differential DC gain at Gm 7.5 uS, the lowest Gm of the filter's locked range
      - at least 40
-     -
+     - 16.83
      - dB
-     -
-     -
-     - not measured
+     - ff_cold vdd=3.3
+     - -23.17
+     - missed
    * - offset
      - input offset sigma at Gm 55 uS
      - at most 3
@@ -146,6 +146,22 @@ The margin is the distance of the worst figure to the nearer limit, in the row's
      -
      - ss_cold ramp=1u vdd=3.3
      - 0.04998
+     - met
+   * - offset_gm_low
+     - input offset sigma at Gm 10 uS
+     - at most 3
+     - 11.7
+     - mV
+     - ff_cold vdd=3.0, sigma of 40 samples
+     - -8.704
+     - missed
+   * - offset_gm_high
+     - input offset sigma at Gm 100 uS
+     - at most 3
+     - 1.177
+     - mV
+     - ff_cold vdd=3.0, sigma of 40 samples
+     - 1.823
      - met
 
 Stretch rows
@@ -180,22 +196,6 @@ These rows are printed by the sign-off and gate nothing.
      - every corner
      -
      - measured
-   * - offset_gm_low
-     - input offset sigma at Gm 10 uS
-     - at most 3
-     - 11.7
-     - mV
-     - ff_cold vdd=3.0, sigma of 40 samples
-     - -8.704
-     - missed
-   * - offset_gm_high
-     - input offset sigma at Gm 100 uS
-     - at most 3
-     - 1.177
-     - mV
-     - ff_cold vdd=3.0, sigma of 40 samples
-     - 1.823
-     - met
 
 Gm against control
 ------------------
