@@ -426,11 +426,16 @@ The floorplans of the matched groups in the three cells and the routing of ictrl
      - serious
      - The engine's spread now sums one threshold term for each device of the reference, its copies, the loop, the copy of I12 and the tails, each slope from the solved block and each sigma from the mismatch table at the device's own gm/ID (Sizing engine, section "Gm spread"). The Gm guard holds gm_min and gm_max at 2.13 sigma each, half of the 3.31 % failure budget a sample that leaves a 1 % chance of five or more failures of 40 (Sizing search, section "Guards"). Trial 1882 missed the corrected guard by 1.0 %, and the sizing was searched again after the reference was enlarged (Sizing search, section "Searched sizing").
      - ``python3 -m lofts gm-spread`` (2026-12-23): on the committed sizing at ss, 125 C, 3.0 V, K_FS the engine gives 1.580 uS against 1.530 uS from 200 samples (+3.2 %), none below 100 uS, and at ff, -40 C, 3.0 V, K_MIN 1.592 uS against 1.509 uS (+5.5 %). Each device term lies within 3 % of a threshold shift in ngspice wherever it exceeds 0.1 uS. ``make check-sizing`` records the Gm Monte Carlo at the corner of least gm_max margin. The sign-off's yield is 1.000 at every corner (40 samples each). tests/test_engine_equations.py holds a pure reference current error at half its share of Gm, tests/test_search.py the guard and its budget, tests/test_gm_spread.py and tests/test_check.py the Monte Carlo and the term runs.
-   * - Q2
+   * - O1
      - The offset sigma at 10 uS reaches 11.7 mV at 3.0 V and 12.9 mV at 3.3 V (ff, -40 C), against 3 mV.
      - serious
      - None. The quad alone gives 3.5 mV to 7.8 mV.
      - mc bench, Failure notes.
+   * - D1
+     - The port tables gave vcm no value, though every figure is measured at 2.15 V.
+     - minor
+     - vcm and the inputs give 2.15 V in both port tables.
+     - tests/test_benches.py.
 
 Review of the output stage
 --------------------------

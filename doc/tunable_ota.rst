@@ -20,13 +20,13 @@ Ports
      - 3.0 V to 3.3 V
    * - inp, inn
      - input
-     - differential input, common mode at vcm
+     - differential input, its common mode at vcm (2.15 V)
    * - outp, outn
      - output
      - differential output current
    * - vcm
      - input
-     - common-mode reference of the CMFB
+     - common-mode reference of the CMFB, 2.15 V, the common mode of the sizing, at which every figure is measured
    * - ictrl
      - input
      - control current sourced into the block, k times the iref current, k from K_MIN to K_FS

@@ -25,10 +25,10 @@ Ports
      - 0 V
    * - inp
      - input
-     - positive input, common mode at vcm
+     - positive input, its common mode at vcm (2.15 V)
    * - inn
      - input
-     - negative input, common mode at vcm
+     - negative input, its common mode at vcm (2.15 V)
    * - outp
      - output
      - positive output current
@@ -37,7 +37,7 @@ Ports
      - negative output current
    * - vcm
      - input
-     - common-mode reference of the CMFB
+     - common-mode reference of the CMFB, 2.15 V, the common mode of the sizing, at which every figure is measured
    * - ictrl
      - input
      - control current sourced into the block, k times the iref current

@@ -166,11 +166,12 @@ def staged(stage):
 TUNABLE_OTA_PORT_TABLE = (
     ("vdd", "supply", "3.0 V to 3.3 V"),
     ("vss", "ground", "0 V"),
-    ("inp", "input", "positive input, common mode at vcm"),
-    ("inn", "input", "negative input, common mode at vcm"),
+    ("inp", "input", "positive input, its common mode at vcm (2.15 V)"),
+    ("inn", "input", "negative input, its common mode at vcm (2.15 V)"),
     ("outp", "output", "positive output current"),
     ("outn", "output", "negative output current"),
-    ("vcm", "input", "common-mode reference of the CMFB"),
+    ("vcm", "input", "common-mode reference of the CMFB, 2.15 V, the common mode of the sizing, "
+                     "at which every figure is measured"),
     ("ictrl", "input", "control current sourced into the block, k times the iref current"),
     ("iref", "output", "copy of the reference current, sunk by the block"),
     ("cmfb", "output", "CMFB amplifier output, joined to vgload outside the block"),

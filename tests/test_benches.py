@@ -10,6 +10,7 @@ from conftest import ROOT, SIZING, STAND_IN_CONTROL, printed
 from lofts import engine, sizing, spice
 from lofts import noise_share
 from lofts.benchdeck import DeckError, compose, control_block
+from lofts.topology import TUNABLE_OTA_PORT_TABLE
 
 BENCHES = ROOT / "benches"
 NETLIST = ROOT / "netlist" / "tunable_ota.spice"
@@ -47,6 +48,16 @@ def test_deck_values_follow_the_sizing(name):
     assert float(found.group(1)) == design.control["k_min"]
     assert float(found.group(2)) == design.control["k_fs"]
     assert float(found.group(3)) == design.operating["vcm"]
+
+
+def test_port_tables_give_the_common_mode_of_the_sizing():
+    vcm = f"{sizing.load(SIZING).operating['vcm']:g} V"
+    described = {name: text for name, _, text in TUNABLE_OTA_PORT_TABLE}
+    for port in ("inp", "inn", "vcm"):
+        assert vcm in described[port], f"port {port} does not give vcm = {vcm}"
+    rows = re.findall(r"^   \* - (inp, inn|vcm)\n     - input\n     - (.*)$", (ROOT / "doc" / "tunable_ota.rst").read_text(),
+                      re.M)
+    assert len(rows) == 2 and all(vcm in text for _, text in rows), "doc/tunable_ota.rst does not give vcm"
 
 
 def test_gain_deck_reads_at_the_engine_gain_point():
