@@ -86,17 +86,17 @@ The engine splits the offset into the terms of each pair (architecture, section 
      - 6.86
      - 7.27
 
-The last column is the mc bench on the schematic, signoff sim signoff/tunable_ota.toml mc --schematic --samples 40 --at vdd=3.0 (2026-12-24). The engine lies 2 % to 6 % below it at every corner. The quad term was also worked by hand at ff, -40 C, 3.0 V. The engine's pair transconductances there are 152.5 uS and 142.5 uS, and the kit's threshold mismatch of a pair, 12.38 mV um (make tables), gives 0.391 mV for one input device of 1,000 um^2. The product is 208.7 uS times 0.391 mV over 10 uS, or 8.17 mV, against the engine's 7.78 mV, which takes the current mismatch at the device's own gm/ID.
+The last column is the mc bench on the schematic, signoff sim signoff/tunable_ota.toml mc --schematic --samples 40 --at vdd=3.0 (2026-12-24). The engine lies 2 % to 6 % below it at every corner. The quad term was also calculated by hand at ff, -40 C, 3.0 V from the formula above. The engine's pair transconductances there are 152.5 uS and 142.5 uS, so sqrt(g1^2 + g2^2) is 208.7 uS, and the kit's threshold mismatch of a pair, 12.38 mV um (make tables), gives 0.391 mV for input devices of 1,000 um^2. The quad term is then 208.7 uS times 0.391 mV over 10 uS, or 8.17 mV, against the engine's 7.78 mV, which takes the current mismatch at the device's own gm/ID.
 
 Why the row is out of reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The quad alone gives 3.54 mV to 7.78 mV, above the row at every corner before the loads and the trim are counted. Its term can fall only through a smaller g1 + g2 at 10 uS or a larger input device, and both are held by other rows.
 
-- g1 + g2 is beta S, where S is the overdrive sum that the reference holds. HD3 of the double pair goes as 1/(S^2 - D^2) with D = Gm/beta, and D is small at -40 C, where beta is about 2.1 times its value at 125 C. Row hd3 is met with 1.86 dB to spare at ss, -40 C, 3.0 V (-51.86 dBc), so S and g1 + g2 at the cold corners can fall by about 10 % at most. At 125 C, g1 + g2 is 133 uS, and row gm_max holds with 6.7 % to spare (106.7 uS at ss, 125 C), so S cannot fall there either. The quad term at ff, -40 C therefore stays at 7.0 mV or more.
+- g1 + g2 is beta S, where S is the overdrive sum that the reference holds. HD3 of the double pair goes as 1/(S^2 - D^2) with D = Gm/beta, and D is small at -40 C, where beta is about 2.1 times its value at 125 C. Row hd3 is met with 1.86 dB to spare at ss, -40 C, 3.0 V (-51.86 dBc), so S and g1 + g2 at the cold corners can fall by about 10 % at most. At 125 C, g1 + g2 is 133 uS to 138 uS, and row gm_max holds with 6.7 % to spare (106.7 uS at ss, 125 C), so S cannot fall there either. The quad term at ff, -40 C therefore stays at 7.0 mV or more.
 - At a fixed beta the quad term falls as 1/sqrt(WL). Reaching 3 mV from the quad alone at ff, -40 C with the best S would take 5.4 times the gate area, about 5,400 um^2 for each input device and about 11 pF of differential gate capacitance for each OTA input. The first node of the filter's Q 0.618 biquad needs about 4.9 pF in all at 1 MHz and already carries about 4.2 pF of OTA inputs (architecture, section "Filter core"), so the highest locked cutoff could no longer be reached.
 
-The loads and the trim devices cannot take the rest either. In strong inversion the current mismatch of a group at a fixed current is A_VT sqrt(2 mu Cox I) / L, whatever its width. Only a longer device lowers it, and its width must then grow with its length to keep the overdrive inside the 0.86 V that the loads have at 3.0 V, so the area grows as L^2. A longer trim device also lowers the pole at vgload as 1/L^2, which the CMFB loop's phase margin does not allow for long (attempt 2).
+The loads and the trim devices cannot take the rest either. In strong inversion the current mismatch of a group at a fixed current is A_VT sqrt(2 mu Cox I) / L, whatever its width. Only a longer device lowers it, and its width must then grow with its length to keep the overdrive inside the 0.86 V that the loads have at 3.0 V, so the area grows as L^2. At a fixed W/L a longer trim device also lowers the pole at vgload as 1/L^2, which the CMFB loop's phase margin does not allow for long (attempt 2).
 
 Attempts
 ~~~~~~~~
@@ -147,7 +147,7 @@ Every worst figure is at ff, -40 C. The margin is the least phase margin of the 
 
 1. The main loads M7 and M8 with their replica MR7 and the CMFB bias device M30 at L = 20 um, the longest length of the device tables, with W kept at 6.5 um. The load term falls as 1/L (8.20 mV to 6.14 mV in the engine at ff, -40 C), and the least saturation margin at 3.0 V falls from 122 mV to 80 mV (ss, -40 C). Every row of the mc bench holds. The offset at 10 uS falls by 11 %.
 2. Attempt 1 with the trim devices M9 and M10 and the CMFB diode M27 at W = 7 um, L = 20 um, so that their overdrive stays inside the headroom. The trim term falls from 5.88 mV to 1.73 mV, but the vgload node carries 6.7 times the gate area, and the common-mode loop keeps 38.8 deg to 52.4 deg at 1 pF. Every sample misses cmfb_pm, so the yield is 0.
-3. Attempt 1 with M9, M10 and M27 at W = 4 um, L = 10 um, the longest trim whose common-mode loop keeps its margin with room. The trim term falls to 3.48 mV, the loop keeps at least 65.8 deg, and every row of the mc bench holds, but the engine's cmfb ratio reaches 0.673 against the search's bound of 0.4. The offset at 10 uS falls by 22 % to 10.3 mV, and the quad's 7.78 mV is now the largest term.
+3. Attempt 1 with M9, M10 and M27 at W = 4 um, L = 10 um, a length between the present 6 um and the 20 um of attempt 2, chosen in the engine at a cmfb ratio near 0.6. The trim term falls to 3.48 mV, the loop keeps at least 65.8 deg, and every row of the mc bench holds, but the engine's cmfb ratio reaches 0.673 against the search's bound of 0.4. The offset at 10 uS falls by 22 % to 10.3 mV, and the quad's 7.78 mV is now the largest term.
 
 Outcome
 ~~~~~~~
