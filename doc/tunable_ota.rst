@@ -437,7 +437,7 @@ Figures
      - missed, pending
      - met
 
-Every one of the 200 samples passes. The least Gm at K_FS of the 40 samples at ss, 125 C is 103.3 uS, and the 200-sample Gm Monte Carlo of the schematic at that point puts none of its samples below 100 uS (Gm mean 107.4 uS, sigma 1.53 uS, Schematic check of the sizing). Rows offset_gm_low and offset_gm_high bind like the offset row. The offset at 100 uS is met at every corner, and the offset at 10 uS is missed at every corner (5.9 mV to 11.7 mV), so row offset_gm_low stands on the pending list. The same bench at ff, -40 C and 3.3 V, run once outside CI, gives 12.90 mV (signoff sim signoff/tunable_ota.toml mc --corner ff_cold --samples 40 --at vdd=3.3, 2026-12-24). At 10 uS each pair runs near half of the top Gm of its corner, so the quad's threshold mismatch reaches the input amplified by sqrt(g1^2 + g2^2)/Gm, while the current mismatch of the loads and trim devices follows I1 + I2 and hardly moves with Gm. Failure notes, section "Offset at Gm 10 uS", gives the terms and shows the row out of reach within this structure.
+Every one of the 200 samples passes. The least Gm at K_FS of the 40 samples at ss, 125 C is 103.3 uS, and the 200-sample Gm Monte Carlo of the schematic at that point puts none of its samples below 100 uS (Gm mean 107.4 uS, sigma 1.53 uS, Schematic check of the sizing). Rows offset_gm_low and offset_gm_high bind like the offset row. The offset at 100 uS is met at every corner, and the offset at 10 uS is missed at every corner (5.9 mV to 11.7 mV), so row offset_gm_low stands on the pending list. Failure notes, section "Offset at Gm 10 uS", gives its figure at 3.3 V, its cause and the attempts that show it out of reach within this structure.
 
 The tables below are of the sizing of the first search (trial 1882), before the Gm spread was corrected (design review, case Q1), and were not run again on the committed sizing. ``make mc-full`` was not run on the committed sizing.
 
